@@ -1,0 +1,196 @@
+Cutos demux start chain from power-up, seven phases
+
+.subckt clock_driver clk ck ckb vdd vss
+* The true phase goes through an always-on pass gate so that it crosses the complement, which has one more inverter.
+xan ck1 clk vss vss sg13_lv_nmos w=6u l=0.13u
+xap ck1 clk vdd vdd sg13_lv_pmos w=12u l=0.13u
+xgn ck1 vdd ck2 vss sg13_lv_nmos w=6u l=0.13u
+xgp ck1 vss ck2 vdd sg13_lv_pmos w=6u l=0.13u
+xbn ck3 ck1 vss vss sg13_lv_nmos w=4u l=0.13u
+xbp ck3 ck1 vdd vdd sg13_lv_pmos w=8u l=0.13u
+xcn ck ck2 vss vss sg13_lv_nmos w=8u l=0.13u
+xcp ck ck2 vdd vdd sg13_lv_pmos w=16u l=0.13u
+xdn ckb ck3 vss vss sg13_lv_nmos w=8u l=0.13u
+xdp ckb ck3 vdd vdd sg13_lv_pmos w=16u l=0.13u
+xwck ck vss cparasitic c=10f
+xwckb ckb vss cparasitic c=10f
+.ends clock_driver
+
+* SUPPLIES
+vsup vdd 0 {vdd}
+vdut vdd_dut 0 {vdd}
+
+* CLOCK PHASES, k/7 UI APART
+vclk0 clk0_src 0 PULSE(0 {vdd} {0.2n} 62.5p 62.5p 0.4375n 1n)
+vclk1 clk1_src 0 PULSE(0 {vdd} {0.2n + 1n/7} 62.5p 62.5p 0.4375n 1n)
+vclk2 clk2_src 0 PULSE(0 {vdd} {0.2n + 2n/7} 62.5p 62.5p 0.4375n 1n)
+vclk3 clk3_src 0 PULSE(0 {vdd} {0.2n + 3n/7} 62.5p 62.5p 0.4375n 1n)
+vclk4 clk4_src 0 PULSE(0 {vdd} {0.2n + 4n/7} 62.5p 62.5p 0.4375n 1n)
+vclk5 clk5_src 0 PULSE(0 {vdd} {0.2n + 5n/7} 62.5p 62.5p 0.4375n 1n)
+vclk6 clk6_src 0 PULSE(0 {vdd} {0.2n + 6n/7} 62.5p 62.5p 0.4375n 1n)
+rclk0 clk0_src clk0_in 50
+rclk1 clk1_src clk1_in 50
+rclk2 clk2_src clk2_in 50
+rclk3 clk3_src clk3_in 50
+rclk4 clk4_src clk4_in 50
+rclk5 clk5_src clk5_in 50
+rclk6 clk6_src clk6_in 50
+xk0 clk0_in ck_0 ckb_0 vdd 0 clock_driver
+xk1 clk1_in ck_1 ckb_1 vdd 0 clock_driver
+xk2 clk2_in ck_2 ckb_2 vdd 0 clock_driver
+xk3 clk3_in ck_3 ckb_3 vdd 0 clock_driver
+xk4 clk4_in ck_4 ckb_4 vdd 0 clock_driver
+xk5 clk5_in ck_5 ckb_5 vdd 0 clock_driver
+xk6 clk6_in ck_6 ckb_6 vdd 0 clock_driver
+
+* START FROM THE LOGIC
+* It rises at a time unrelated to the clocks, so demux 0 synchronises it.
+vstart start_src 0 PULSE(0 {vdd} 4.77n 62.5p 62.5p 100n 200n)
+rstart start_src start_0 50
+
+* DEMULTIPLEXERS
+* The start chain runs 0, 3, 6, 2, 5, 1, 4 and net start_k is the start input of phase k.
+* Presets (preset1 preset0) are 0 for phases 3 and 6, 1 for 2 and 5 and 2 for 1 and 4.
+* Every d is tied low, so the data path holds still and only the clocks and counters move.
+xd0 0 ck_0 ckb_0 vdd_dut start_0 start_3 0 0 q0_0 q1_0 q2_0 q3_0 ck4_0 vdd_dut 0 demux
+xd3 0 ck_3 ckb_3 0 start_3 start_6 0 0 q0_3 q1_3 q2_3 q3_3 ck4_3 vdd_dut 0 demux
+xd6 0 ck_6 ckb_6 0 start_6 start_2 0 0 q0_6 q1_6 q2_6 q3_6 ck4_6 vdd_dut 0 demux
+xd2 0 ck_2 ckb_2 0 start_2 start_5 vdd_dut 0 q0_2 q1_2 q2_2 q3_2 ck4_2 vdd_dut 0 demux
+xd5 0 ck_5 ckb_5 0 start_5 start_1 vdd_dut 0 q0_5 q1_5 q2_5 q3_5 ck4_5 vdd_dut 0 demux
+xd1 0 ck_1 ckb_1 0 start_1 start_4 0 vdd_dut q0_1 q1_1 q2_1 q3_1 ck4_1 vdd_dut 0 demux
+xd4 0 ck_4 ckb_4 0 start_4 start_done 0 vdd_dut q0_4 q1_4 q2_4 q3_4 ck4_4 vdd_dut 0 demux
+
+* LOADS
+* ck4 of phase 0 clocks the logic, taken as 30 fF of clock input plus 30 fF of wire.
+* The other ck4 outputs and every q carry 12 fF, a logic input and its wire.
+xlck4 ck4_0 0 cap_cmim w=4.4u l=4.4u
+xwck4_0 ck4_0 0 cparasitic c=30f
+xwck4_1 ck4_1 0 cparasitic c=12f
+xwck4_2 ck4_2 0 cparasitic c=12f
+xwck4_3 ck4_3 0 cparasitic c=12f
+xwck4_4 ck4_4 0 cparasitic c=12f
+xwck4_5 ck4_5 0 cparasitic c=12f
+xwck4_6 ck4_6 0 cparasitic c=12f
+xwq0_0 q0_0 0 cparasitic c=12f
+xwq1_0 q1_0 0 cparasitic c=12f
+xwq2_0 q2_0 0 cparasitic c=12f
+xwq3_0 q3_0 0 cparasitic c=12f
+xwq0_1 q0_1 0 cparasitic c=12f
+xwq1_1 q1_1 0 cparasitic c=12f
+xwq2_1 q2_1 0 cparasitic c=12f
+xwq3_1 q3_1 0 cparasitic c=12f
+xwq0_2 q0_2 0 cparasitic c=12f
+xwq1_2 q1_2 0 cparasitic c=12f
+xwq2_2 q2_2 0 cparasitic c=12f
+xwq3_2 q3_2 0 cparasitic c=12f
+xwq0_3 q0_3 0 cparasitic c=12f
+xwq1_3 q1_3 0 cparasitic c=12f
+xwq2_3 q2_3 0 cparasitic c=12f
+xwq3_3 q3_3 0 cparasitic c=12f
+xwq0_4 q0_4 0 cparasitic c=12f
+xwq1_4 q1_4 0 cparasitic c=12f
+xwq2_4 q2_4 0 cparasitic c=12f
+xwq3_4 q3_4 0 cparasitic c=12f
+xwq0_5 q0_5 0 cparasitic c=12f
+xwq1_5 q1_5 0 cparasitic c=12f
+xwq2_5 q2_5 0 cparasitic c=12f
+xwq3_5 q3_5 0 cparasitic c=12f
+xwq0_6 q0_6 0 cparasitic c=12f
+xwq1_6 q1_6 0 cparasitic c=12f
+xwq2_6 q2_6 0 cparasitic c=12f
+xwq3_6 q3_6 0 cparasitic c=12f
+
+* START WIRES BETWEEN PHASES
+xws3 start_3 0 cparasitic c=12f
+xws6 start_6 0 cparasitic c=12f
+xws2 start_2 0 cparasitic c=12f
+xws5 start_5 0 cparasitic c=12f
+xws1 start_1 0 cparasitic c=12f
+xws4 start_4 0 cparasitic c=12f
+xwsd start_done 0 cparasitic c=12f
+
+.control
+set num_threads=1
+tran 1p 17n 0 20p
+
+let vh = vecmax(v(vdd))/2
+let tt = time
+let npt = length(tt)
+let tl = tt[0,npt-2]
+let tr = tt[1,npt-1]
+let tstop = tt[npt-1]
+foreach sig ck_0 ck_1 ck_2 ck_3 ck_4 ck_5 ck_6 ck4_0 ck4_1 ck4_2 ck4_3 ck4_4 ck4_5 ck4_6 start_0 start_3 start_6 start_2 start_5 start_1 start_4 start_done
+  let sv = v($sig)
+  let xa = sv[0,npt-2] - vh
+  let xb = sv[1,npt-1] - vh
+  let up_$sig = (xa lt 0) and (xb ge 0)
+  let tc_$sig = tl + (tr - tl)*(0 - xa)/(xb - xa + 10*(1 - up_$sig))
+end
+
+* START THROUGH THE CHAIN
+* The last start_out may come up high from the operating point, and must then clear before start rises.
+let start_at = vecmin(up_start_0*tc_start_0 + (1 - up_start_0))
+let early_start = vecmax(v(start_done)*(tt lt start_at)) gt vh
+let wn = (tr gt start_at)
+let done_at = vecmin(up_start_done*wn*tc_start_done + (1 - up_start_done*wn))
+let chain = (done_at - start_at)*1e9
+
+* CLOCK TO START_OUT AT EVERY HOP
+* The last rise of each start_out is timed from its own phase's clock edge. A hop that misses its 3/7 UI
+* window shows as a slip of one UI between consecutive start_out rises.
+set nets = ( start_3 start_6 start_2 start_5 start_1 start_4 start_done )
+let start_delay = 0
+let hop_slips = 0
+let t_before = 0
+let hop = 0
+foreach sender 0 3 6 2 5 1 4
+  let hop = hop + 1
+  set net = $nets[$&hop]
+  let t_out = vecmax(up_$net*tc_$net)
+  let t_clock = vecmax(up_ck_$sender*(tc_ck_$sender lt t_out)*tc_ck_$sender)
+  if t_out - t_clock gt start_delay
+    let start_delay = t_out - t_clock
+  end
+  if (hop gt 1) and (t_out - t_before gt 0.7n)
+    let hop_slips = hop_slips + 1
+  end
+  let t_before = t_out
+end
+let start_delay_ps = start_delay*1e12
+
+* CK4 PHASES AFTER START
+* Each ck4 period of phase 0 that starts after the last start_out and ends in the run is checked.
+* Every phase's ck4 must rise k/7 UI after phase 0's, within 0.3 UI.
+let out_of_step = vector(7)*0
+let periods = 0
+let wn = (tr gt done_at + 0.2n)
+let ref = vecmin(up_ck4_0*wn*tc_ck4_0 + (1 - up_ck4_0*wn))
+while ref lt tstop - 3.6n
+  let wn = (tr gt ref - 0.5n) and (tr le ref + 3.5n)
+  let phase = 0
+  foreach sig ck4_0 ck4_1 ck4_2 ck4_3 ck4_4 ck4_5 ck4_6
+    let rise = vecmin(up_$sig*wn*tc_$sig + (1 - up_$sig*wn))
+    let late = (rise - ref)/1n - phase/7
+    if abs(late) gt 0.3
+      let out_of_step[phase] = 1
+    end
+    let phase = phase + 1
+  end
+  let periods = periods + 1
+  let wn = (tr gt ref + 0.5n)
+  let ref = vecmin(up_ck4_0*wn*tc_ck4_0 + (1 - up_ck4_0*wn))
+end
+let misaligned = mean(out_of_step)*7
+if periods eq 0
+  let misaligned = 7
+end
+
+echo "chain_ns = $&chain"
+echo "start_delay_ps = $&start_delay_ps"
+echo "hop_slips = $&hop_slips"
+echo "early_start = $&early_start"
+echo "ck4_periods_checked = $&periods"
+echo "misaligned = $&misaligned"
+.endc
+
+.end

@@ -1,0 +1,47 @@
+.subckt ctle inp inn outp outn boost0 boost1 boost2 pd ibias vdd vss
+
+* BIAS AND POWER-DOWN
+xmref ibias ibias vss vss sg13_lv_nmos w=60u l=0.8u ng=6 ; six 10 um fingers, the tails have 58 of them
+xminvn pdb pd vss vss sg13_lv_nmos w=1u l=0.13u ; drives one pass gate
+xminvp pdb pd vdd vdd sg13_lv_pmos w=2u l=0.13u ; drives one pass gate
+xmpassn ibias pdb bias vss sg13_lv_nmos w=2u l=0.13u ; carries no DC current
+xmpassp ibias pd bias vdd sg13_lv_pmos w=2u l=0.13u ; carries no DC current
+xmoff bias pd vss vss sg13_lv_nmos w=2u l=0.13u ; discharges the tail gates in a few ns
+
+* TAILS
+xmtailp srcp bias vss vss sg13_lv_nmos w=580u l=0.8u ng=58 ; W/L 725 for 0.18 V Vdsat at ss and 464 um2 for matching, 58 fingers to the diode's 6 as the drains sit 70 mV above it
+xmtailn srcn bias vss vss sg13_lv_nmos w=580u l=0.8u ng=58 ; W/L 725 for 0.18 V Vdsat at ss and 464 um2 for matching, 58 fingers to the diode's 6 as the drains sit 70 mV above it
+
+* INPUT PAIR AND LOADS
+xminp outn inp srcp vss sg13_lv_nmos w=50u l=0.3u ng=10 ; 15 um2 for offset, short L for gm at low Cgs
+xminn outp inn srcn vss sg13_lv_nmos w=50u l=0.3u ng=10 ; 15 um2 for offset, short L for gm at low Cgs
+xrloadp vdd outp vss rppd w=10u l=10.12u ; 270 ohm, 100 um2 for matching
+xrloadn vdd outn vss rppd w=10u l=10.12u ; 270 ohm, 100 um2 for matching
+
+* DEGENERATION
+xrdeg srcp srcn vss rppd w=4u l=9u ; 600 ohm sets the boost ceiling near 9.5 dB
+xcdeg srcp srcn cap_cmim w=24.5u l=24.5u ; 0.9 pF with the tail drains sets the code 0 zero
+
+* BOOST BANK
+xcb0p srcp mid0p cap_cmim w=17.5u l=17.5u ; 0.46 pF a side, 0.23 pF across
+xcb0n srcn mid0n cap_cmim w=17.5u l=17.5u ; 0.46 pF a side, 0.23 pF across
+xmb0 mid0p boost0 mid0n vss sg13_lv_nmos w=5u l=0.13u ; 125 ohm, corner near 5 GHz with its caps
+xrb0p mid0p vss vss rppd w=0.5u l=38u ; 20 kohm sets the switch nodes at vss
+xrb0n mid0n vss vss rppd w=0.5u l=38u ; 20 kohm sets the switch nodes at vss
+xcb1p srcp mid1p cap_cmim w=24.8u l=24.8u ; 0.92 pF a side, 0.46 pF across
+xcb1n srcn mid1n cap_cmim w=24.8u l=24.8u ; 0.92 pF a side, 0.46 pF across
+xmb1 mid1p boost1 mid1n vss sg13_lv_nmos w=10u l=0.13u ; 62 ohm, corner near 5 GHz with its caps
+xrb1p mid1p vss vss rppd w=0.5u l=38u ; 20 kohm sets the switch nodes at vss
+xrb1n mid1n vss vss rppd w=0.5u l=38u ; 20 kohm sets the switch nodes at vss
+xcb2p srcp mid2p cap_cmim w=35u l=35u ; 1.84 pF a side, 0.92 pF across
+xcb2n srcn mid2n cap_cmim w=35u l=35u ; 1.84 pF a side, 0.92 pF across
+xmb2 mid2p boost2 mid2n vss sg13_lv_nmos w=20u l=0.13u ; 31 ohm, corner near 5 GHz with its caps
+xrb2p mid2p vss vss rppd w=0.5u l=38u ; 20 kohm sets the switch nodes at vss
+xrb2n mid2n vss vss rppd w=0.5u l=38u ; 20 kohm sets the switch nodes at vss
+
+* WIRE LOADS
+xwoutp outp vss cparasitic c=10f ; output route
+xwoutn outn vss cparasitic c=10f ; output route
+xwsrcp srcp vss cparasitic c=5f ; source route
+xwsrcn srcn vss cparasitic c=5f ; source route
+.ends ctle
