@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG = signoff/cutos.toml
 
-.PHONY: build test lane signoff channel budget clean
+.PHONY: build test lane eye signoff channel budget clean
 
 # BUILD
 build: channel-check rtl-build
@@ -26,6 +26,10 @@ test: rtl-test
 # SIMULATION
 lane:
 	$(SIGNOFF) sim $(CONFIG) lane --corner tt
+
+# Eye plot from the last typical lane run.
+eye:
+	$(PYTHON) model/plot_eye.py build/signoff/cutos.sim.lane/spec/lane/tt/lane.raw tt doc/eye_tt.png
 
 signoff:
 	$(SIGNOFF) run $(CONFIG)

@@ -75,7 +75,11 @@ Lane
   and trtol) changed it by less than 5 %. The seven PULSE clock sources put 28 breakpoints in
   every ns. Clocks made as the tanh of a sine keep the 50 ps 10-90 % edges without breakpoints
   and cut the time points by 45 %, to about 12 s a UI.
-- The replay of the demultiplexer words first held the line after the last word, so the logic
-  entered idle at the end of every run and flushed a short word that the bench counts as an error.
-  The replay now stops with the last word, and bits still in the logic's pipeline are not
-  delivered or counted.
+- The lane bench first counted every short word after the lock as an idle entry inside the
+  burst. The replay holds the line after the last demultiplexer word, so the logic enters idle at
+  the end of every run and flushes the bits still in its pipeline. The replay now prints where the
+  words end, and only short words before that count as errors. Dropping the hold instead lost
+  about 80 UI of simulated line at the end of every run.
+- At ss and ff the first ck4 edges after power-up caught some demultiplexer outputs at mid-rail,
+  because slave counters run before the start chain has passed, and the word reader stopped the
+  bench. Outputs are now held to logic levels only from 12 UI after start is raised.

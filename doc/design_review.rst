@@ -24,17 +24,18 @@ A covering test that is not built yet is marked so, and its part stands in ``sig
      - Phase 0's counter (master) is never held and clocks the logic from power-up. Its start
        output passes two synchronising flip-flops and rises at count 0. Slaves hold their preset
        while start is low.
-     - Bench ``demux_chain`` (seven demultiplexers from their DC state, start at 23.37 ns) at tt,
-       ss and ff. The lane starts from power-up with start at 23.37 ns. The logic bench and Icarus
-       reset test with the model demultiplexer are not built yet.
+     - Bench ``demux_chain`` (seven demultiplexers from their DC state) at tt, ss and ff, row
+       ``demux_start_chain``. The lane starts every block from its DC state and raises start at
+       6.37 ns. The logic bench and Icarus reset test with the model demultiplexer are not built
+       yet.
    * - R2
      - Counter and shift register both move on ck, and q is loaded through ck4, one buffer delay
        later. The margin is a buffer delay less setup, of either sign.
      - high
      - q is loaded on ck with an enable decoded from the count, so the shift register has been
        stable for a whole UI. ck4 rises on the same edge.
-     - Bench ``demux`` at tt, ss and ff with phase 0's ck4 load, printing the setup and hold
-       margins of the q load.
+     - Bench ``demux`` at tt, ss and ff with phase 0's ck4 load (60 fF), rows
+       ``demux_word_setup``, ``demux_word_hold``, ``demux_data_setup`` and ``demux_data_hold``.
    * - R3
      - A backward wrap of the pick from 0 to 6 repeats a bit instead of emitting the new one,
        about 6000 times in 10\ :sup:`6` bits at -6000 ppm.
@@ -47,9 +48,9 @@ A covering test that is not built yet is marked so, and its part stands in ``sig
      - 350 UI at 1000 ppm drift 0.35 UI, so in most start phases the transistor lane never wraps
        and the drop and keep paths never run on transistors.
      - medium
-     - A short probe run of the lane measures the path delay and the sampling clock at the corner,
-       and the TX delay is set so that the 6 to 0 wrap falls at UI 230, the middle of the checked
-       bits. The bench prints the wraps after the first lock.
+     - A 16 UI probe run of the lane measures the path delay and the sampling clock at the
+       corner, and the TX delay is set so that the 6 to 0 wrap falls at UI 160, the middle of the
+       checked bits. The bench counts the wraps after the first lock.
      - Row ``lane_phase_wraps`` at every corner.
    * - R5
      - No bench printed energy per bit, and the ±10000 ppm stretch runs were missing.

@@ -16,10 +16,10 @@ from model import measure, rawfile, tx  # noqa: E402
 
 UI = 1e-9
 PPM = 1000                 # receiver clock faster than the line, so the pick wraps forward
-RUN_UI = int(os.environ.get("LANE_RUN_UI", 390))
+RUN_UI = int(os.environ.get("LANE_RUN_UI", 310))
 PROBE_UI = 16
 START_AT = 6.37e-9         # logic's start, unrelated to any clock edge
-WRAP_AT_UI = 170           # middle of the checked bits
+WRAP_AT_UI = 160           # middle of the checked bits
 PAYLOAD_SEED = 0x5A
 PHASES = 7
 
@@ -222,34 +222,29 @@ def parse_replay(text):
             figures["finished"] = 1
         else:
             raise LaneError(f"unparsed replay line: {line}")
-    for name in ("wraps_forward", "wraps_backward", "prbs_bits", "prbs_errors", "stuff_errors", "finished"):
+    for name in ("wraps_forward", "wraps_backward", "prbs_bits", "prbs_errors", "stuff_errors", "words_end",
+                 "finished"):
         if name not in figures:
             raise LaneError(f"replay printed no {name}")
     return delivered, cycles, events, figures
 
 
-# MAIN
-def main():
-    env = environment()
-    write_spiceinit(env["folder"])
-    boost = boost_code()
-    trims = [0] * PHASES
+# ANALYSIS
+def analyse(env, data, tx_delay, path_delay):
+    """Figures of a lane run from its waveforms, with the logic replayed on its words."""
     payload, payload_ui, levels = line_pattern()
-
-    probe, _ = simulate(env, deck(env, levels, 0.0, PROBE_UI * UI, trims, boost, "probe.raw"), "probe")
-    tx_delay, path_delay = tx_delay_for_wrap(env, probe, levels)
-
-    stop = RUN_UI * UI
-    data, cpu_seconds = simulate(env, deck(env, levels, tx_delay, stop, trims, boost, "lane.raw"), "lane")
     time = data["time"]
 
     bits = [data[f"v(q{k}_{u})"] for k in range(PHASES) for u in range(4)]
-    _, words = measure.sample_words(time, data["v(ck4)"], bits, env["vdd"])
+    # the start chain takes about 5 ns, and slave counters may run before it at power-up
+    _, words = measure.sample_words(time, data["v(ck4)"], bits, env["vdd"], settled=START_AT + 12 * UI)
     delivered, cycles, events, figures = replay(env, words)
 
     errors, checked, lock_index, lock_offset = measure.compare_in_order(delivered, payload)
     lock_cycle = cycles[lock_index]
-    short_words = sum(1 for kind, cycle in events if kind == "short" and cycle >= lock_cycle)
+    # the replay holds the line after the last word, so only the short word of that idle entry is expected
+    short_words = sum(1 for kind, cycle in events
+                      if kind == "short" and lock_cycle <= cycle < figures["words_end"])
     wraps = sum(1 for kind, cycle in events if kind in ("forward", "backward") and cycle >= lock_cycle)
 
     # checked window on the line, from the first to the last compared payload bit
@@ -268,22 +263,41 @@ def main():
     supplies = [(env["vdd"], data[f"i({name})"]) for name in ("vddc", "vdds", "vddd")]
     energy = measure.energy_per_bit(time, supplies, window[0], window[1], 1 / UI)
 
-    print(f"bit_errors = {errors + short_words}")
-    print(f"bits_checked = {checked}")
-    print(f"clock_offset_ppm = {PPM}")
-    print(f"phase_wraps = {wraps}")
-    print(f"eye_mv = {height * 1e3:.1f}")
-    print(f"energy_pj = {energy * 1e12:.2f}")
-    print(f"boost_code = {boost}")
-    print(f"tx_delay_ps = {tx_delay * 1e12:.1f}")
-    print(f"path_delay_ps = {path_delay * 1e12:.1f}")
-    print(f"short_words = {short_words}")
-    print(f"wraps_forward = {figures['wraps_forward']}")
-    print(f"wraps_backward = {figures['wraps_backward']}")
-    print(f"checker_bits = {figures['prbs_bits']}")
-    print(f"checker_errors = {figures['prbs_errors']}")
-    print(f"stuff_errors = {figures['stuff_errors']}")
-    print(f"cpu_s_per_ui = {cpu_seconds / RUN_UI:.2f}")
+    return {
+        "bit_errors": errors + short_words,
+        "bits_checked": checked,
+        "clock_offset_ppm": PPM,
+        "phase_wraps": wraps,
+        "eye_mv": round(height * 1e3, 1),
+        "energy_pj": round(energy * 1e12, 2),
+        "tx_delay_ps": round(tx_delay * 1e12, 1),
+        "path_delay_ps": round(path_delay * 1e12, 1),
+        "short_words": short_words,
+        "wraps_forward": figures["wraps_forward"],
+        "wraps_backward": figures["wraps_backward"],
+        "checker_bits": figures["prbs_bits"],
+        "checker_errors": figures["prbs_errors"],
+        "stuff_errors": figures["stuff_errors"],
+    }
+
+
+# MAIN
+def main():
+    env = environment()
+    write_spiceinit(env["folder"])
+    boost = boost_code()
+    trims = [0] * PHASES
+    _, _, levels = line_pattern()
+
+    probe, _ = simulate(env, deck(env, levels, 0.0, PROBE_UI * UI, trims, boost, "probe.raw"), "probe")
+    tx_delay, path_delay = tx_delay_for_wrap(env, probe, levels)
+    data, cpu_seconds = simulate(env, deck(env, levels, tx_delay, RUN_UI * UI, trims, boost, "lane.raw"), "lane")
+
+    figures = analyse(env, data, tx_delay, path_delay)
+    figures["boost_code"] = boost
+    figures["cpu_s_per_ui"] = round(cpu_seconds / RUN_UI, 2)
+    for name, value in figures.items():
+        print(f"{name} = {value}")
 
 
 if __name__ == "__main__":

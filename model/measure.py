@@ -23,11 +23,13 @@ def crossings(time, wave, level, rising):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
-def sample_words(time, clock, bits, vdd, margin=0.2):
+def sample_words(time, clock, bits, vdd, settled=0.0, margin=0.2):
     """Sample the demux outputs at every falling edge of clock.
 
-    bits is a list of waves, bit i of each word. A level within margin * vdd of
-    mid-rail at an edge is neither 0 nor 1 and ends the measurement.
+    bits is a list of waves, bit i of each word. From the time settled on, a
+    level within margin * vdd of mid-rail at an edge is neither 0 nor 1 and ends
+    the measurement; before it the outputs are still starting up and are only
+    compared with mid-rail.
     """
     if not bits:
         raise MeasureError("no demux outputs given")
@@ -40,7 +42,7 @@ def sample_words(time, clock, bits, vdd, margin=0.2):
         word = 0
         for position, wave in enumerate(bits):
             level = np.interp(edge, time, wave)
-            if abs(level - vdd / 2) < margin * vdd:
+            if edge >= settled and abs(level - vdd / 2) < margin * vdd:
                 raise MeasureError(
                     f"demux bit {position} at {level:.3f} V at {edge * 1e9:.3f} ns is not a logic level")
             if level > vdd / 2:

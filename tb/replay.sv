@@ -3,6 +3,7 @@
 module replay;
 
   localparam int RESET_WORDS = 2;
+  localparam int FLUSH_WORDS = 48;   // held line after the last word, enough to reach idle
 
   // DESIGN UNDER TEST
   logic        ck4 = 1'b1;
@@ -114,20 +115,27 @@ module replay;
   end
 
   // RUN
-  // The run stops with the last word, so bits still in the pipeline are not
-  // delivered; holding the line after it would enter idle and flush a short word.
+  // After the last word the last sample in time is held, so the logic enters idle
+  // and flushes the bits still in its pipeline as a short word.
   initial begin
-    string path;
+    string       path;
+    logic [27:0] last;
 
     if (!$value$plusargs("words=%s", path))
       $fatal(1, "replay: no word file given, use +words=PATH");
     load(path);
 
-    for (int index = 0; index < words.size(); index++) begin
+    for (int index = 0; index < words.size() + FLUSH_WORDS; index++) begin
       #1;
       if (index == RESET_WORDS)
         rst_n = 1'b1;
-      demux_q = words[index];
+      if (index == words.size())
+        $display("words_end = %0d", cycle);
+      if (index < words.size()) begin
+        demux_q = words[index];
+        last    = words[index];
+      end else
+        demux_q = {28{last[27]}};
       #3;
     end
 

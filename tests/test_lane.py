@@ -39,7 +39,8 @@ def test_replay_delivers_payload_in_order(tmp_path, line, ppm, direction):
     assert errors == 0
     assert checked > 600
     assert sum(1 for kind, _ in events if kind == direction) >= 3
-    assert not any(kind == "short" for kind, _ in events)
+    assert [kind for kind, cycle in events if kind == "short"] == ["short"]
+    assert all(cycle >= figures["words_end"] for kind, cycle in events if kind == "short")
 
 
 def test_replay_shows_a_lost_word_as_errors(tmp_path, line):
@@ -63,6 +64,16 @@ def test_parse_replay_rejects_unknown_lines():
         lane.parse_replay("word 3 ff 8\n")
     with pytest.raises(lane.LaneError):
         lane.parse_replay("word 3 ff 9\nwraps_forward = 0\n")
+
+
+def test_replay_flushes_the_tail(tmp_path, line):
+    payload, levels = line
+    words = demux_words(levels, 0, 0.3, 90)
+    delivered, _, _, figures = run_replay(tmp_path, words)
+    errors, checked, _, _ = measure.compare_in_order(delivered, payload)
+    assert errors == 0
+    # everything but the pipeline's first UIs and the held last ones comes out
+    assert checked > 330
 
 
 def test_trim_bits_sign_magnitude():

@@ -31,6 +31,16 @@ def test_sample_words_on_falling_edge():
     assert words[:4] == [1, 2, 1, 0]
 
 
+def test_sample_words_ignores_mid_rail_before_settling():
+    time = np.linspace(0, 8e-9, 801)
+    clock = square(time, 4e-9, 0.0)
+    wave = np.where(time < 3e-9, 0.7, 1.2)
+    edges, words = measure.sample_words(time, clock, [wave], 1.2, settled=4e-9)
+    assert words == [1, 1]
+    with pytest.raises(measure.MeasureError):
+        measure.sample_words(time, clock, [wave], 1.2, settled=1e-9)
+
+
 def test_sample_words_rejects_mid_rail_and_dead_clock():
     time = np.linspace(0, 8e-9, 801)
     clock = square(time, 4e-9, 0.0)

@@ -1,0 +1,63 @@
+#!/usr/bin/env python3
+import argparse
+import io
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+from PIL import Image  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from model import lane, measure, rawfile  # noqa: E402
+
+UI = lane.UI
+SKIP_UI = 40
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Eye at ctle #2 from the lane bench's lane.raw.")
+    parser.add_argument("raw", help="lane.raw of a lane run")
+    parser.add_argument("corner", help="corner of that run, for the title")
+    parser.add_argument("output", help="PNG to write")
+    args = parser.parse_args(argv)
+
+    data = rawfile.read(args.raw)
+    time = data["time"]
+    eye = data["v(eye_p)"] - data["v(eye_n)"]
+    _, _, levels = lane.line_pattern()
+
+    # the TX delay is below a UI and the path about 2 ns, so 5 ns covers the search
+    first = measure.align_levels(time, eye, levels, UI, 0.0, 5e-9)
+    count = int((time[-1] - first) / UI) - 1
+    keep_levels = levels[SKIP_UI:count]
+    start = first + SKIP_UI * UI
+    height, phase = measure.eye_height(time, eye, keep_levels, UI, start)
+
+    figure, axes = plt.subplots(figsize=(6, 4), dpi=80)
+    for index in range(keep_levels.size - 1):
+        edge = start + index * UI
+        window = (time >= edge - 0.5 * UI) & (time <= edge + 1.5 * UI)
+        axes.plot((time[window] - edge) / UI, 1e3 * eye[window], color="tab:blue", linewidth=0.5)
+    axes.axvline(phase, color="tab:red", linewidth=0.8)
+    axes.set_xlim(-0.5, 1.5)
+    axes.set_xlabel("time (UI)")
+    axes.set_ylabel("ctle #2 output (mV differential)")
+    axes.set_title(f"Transistor lane (schematic) at {args.corner}: inner eye {1e3 * height:.0f} mV "
+                   f"over {keep_levels.size} UI", fontsize=9)
+    axes.grid(True, linewidth=0.3)
+    figure.tight_layout()
+
+    # a 16-colour palette keeps the committed PNG small
+    buffer = io.BytesIO()
+    figure.savefig(buffer, format="png")
+    Image.open(buffer).convert("RGB").quantize(colors=16).save(args.output, optimize=True)
+    print(f"eye_mv = {1e3 * height:.1f}")
+
+
+if __name__ == "__main__":
+    main()

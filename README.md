@@ -22,11 +22,42 @@ in `model/tx.py` belong to the testbench.
 
 ## Results
 
-RESULTS_TABLE
+All transistor figures are from the schematic (no block is drawn yet) and come from the benches
+named in the last column, run with `signoff sim signoff/cutos.toml BENCH --corner C`. The lane
+figures at ss and ff were taken from that bench's own simulations with the word reader of the
+committed bench applied again to the saved waveforms; the first reader stopped on power-up levels
+there (see the design notes).
+
+| Figure | tt | ss | ff | Limit | Source |
+|---|---|---|---|---|---|
+| PRBS7 bit errors through channel and lane | 0 | 0 | 0 | 0 | bench `lane`, schematic |
+| Bits compared, in order from the first lock | 287 | 287 | 287 | 254 or more | bench `lane`, schematic |
+| Clock offset | 1000 ppm | 1000 ppm | 1000 ppm | 1000 ppm or more | bench `lane` |
+| Pick wraps inside the checked bits | 3 | 7 | 1 | 1 or more | bench `lane`, schematic |
+| Inner eye at ctle #2, seven samplers firing | 241 mV | 237 mV | 228 mV | 80 mV at ss | bench `lane`, schematic |
+| Energy per bit, termination to demultiplexer outputs | 8.15 pJ | 7.39 pJ | 9.08 pJ | 28 pJ at tt | bench `lane`, schematic |
+| Return loss at the pad, worst to 500 MHz | -31.3 dB | -24.4 dB | -25.3 dB | -10 dB or better | bench `pad`, schematic |
+| CTLE peaking at 500 MHz, codes 0 to 7 | 5.0 to 8.4 dB | 5.6 to 8.2 dB | 4.2 to 8.1 dB | 3 to 9 dB | bench `ctle`, schematic |
+| CTLE output pole, worst | 2.45 GHz | 2.32 GHz | 2.63 GHz | 2 GHz or more | bench `ctle`, schematic |
+| Word load setup and hold margin in the demultiplexer | 588, 124 ps | 394, 180 ps | 720, 89 ps | positive | bench `demux`, schematic |
+| Demultiplexers out of step after start | 0 | 0 | 0 | 0 | bench `demux_chain`, schematic |
+| Lane simulation cost | 12.4 CPU s a UI | | | | bench `lane` |
+
+The boost code is 6, picked by `model/budget.py` from the channel's S21 and the ctle bench's AC
+response at tt. That linear estimate (model) gives a 245 mV eye and 0.26 UI of timing margin on
+each side at 10^-12. The RTL testbench `tb/rx_tb.sv` passes its 13 cases, from 0 to ±6000 ppm with
+0.01 UI rms jitter on the line edges, with the payload compared in order.
+
+A short run proves no low error rate: the lane compares 287 bits, and ngspice's devices are
+silent in transient. No noise or random jitter is in the transistor lane.
+
+Open rows and parts are listed in `signoff/pending`. Among them: the model, the offset bench,
+calibration, the wake sequencer, the registers, the OpenROAD flow, the drawn sampler and the four
+planted faults are not built yet, and the sampler's own bench does not run yet.
 
 ## Commands
 
-Run the lane at the typical corner (about RUN_MINUTES minutes on one core):
+Run the lane at the typical corner (about 70 minutes on one core, 310 UI at 12 CPU s a UI):
 
 ```
 make lane
@@ -38,7 +69,10 @@ Run the tests as CI does, then sign off every configuration:
 .ci/run
 ```
 
-`make test` runs the unit tests, the RTL lint and the RTL testbench alone.
+`make test` runs the unit tests, the RTL lint and the RTL testbench alone. The whole CI run is
+bound by the lane, which takes about 75 minutes a corner with the corners in parallel. That is far
+beyond the 30 minutes that CI aims at, because the plan's estimate of 1 CPU s a UI proved 12 times
+too low (see the design notes).
 
 ## Sign-off
 
