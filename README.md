@@ -22,11 +22,9 @@ in `model/tx.py` belong to the testbench.
 
 ## Results
 
-All transistor figures are from the schematic (no block is drawn yet) and come from the benches
-named in the last column, run with `signoff sim signoff/cutos.toml BENCH --corner C`. The lane
-figures at ss and ff were taken from that bench's own simulations with the word reader of the
-committed bench applied again to the saved waveforms; the first reader stopped on power-up levels
-there (see the design notes).
+All transistor figures are from the schematic (no block is drawn yet). They come from the
+`signoff run` that `.ci/run` made in a clean clone at commit c82a253, from the
+benches named in the last column; `signoff sim signoff/cutos.toml BENCH --corner C` repeats one.
 
 | Figure | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|
@@ -41,7 +39,7 @@ there (see the design notes).
 | CTLE output pole, worst | 2.45 GHz | 2.32 GHz | 2.63 GHz | 2 GHz or more | bench `ctle`, schematic |
 | Word load setup and hold margin in the demultiplexer | 588, 124 ps | 394, 180 ps | 720, 89 ps | positive | bench `demux`, schematic |
 | Demultiplexers out of step after start | 0 | 0 | 0 | 0 | bench `demux_chain`, schematic |
-| Lane simulation cost | 12.4 CPU s a UI | | | | bench `lane` |
+| Lane simulation cost | 12.4 CPU s a UI | 8.9 CPU s a UI | 13.3 CPU s a UI | | bench `lane` |
 
 The boost code is 6, picked by `model/budget.py` from the channel's S21 and the ctle bench's AC
 response at tt. That linear estimate (model) gives a 245 mV eye and 0.26 UI of timing margin on
@@ -70,7 +68,8 @@ Run the tests as CI does, then sign off every configuration:
 ```
 
 `make test` runs the unit tests, the RTL lint and the RTL testbench alone. The whole CI run is
-bound by the lane, which takes about 75 minutes a corner with the corners in parallel. That is far
+bound by the lane, which takes about 75 minutes a corner with the corners in parallel (75 minutes
+for the whole of `.ci/run` on 8 cores). That is far
 beyond the 30 minutes that CI aims at, because the plan's estimate of 1 CPU s a UI proved 12 times
 too low (see the design notes).
 
