@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from model import lane, measure, tx
+from bench import lane, measure, tx
 
 
 def demux_words(levels, ppm, start_phase, count):

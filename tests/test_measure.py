@@ -3,7 +3,7 @@ import subprocess
 import numpy as np
 import pytest
 
-from model import measure, rawfile, tx
+from bench import measure, rawfile, tx
 
 
 # EDGES AND WORDS

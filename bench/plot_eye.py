@@ -13,7 +13,7 @@ from PIL import Image  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model import lane, measure, rawfile  # noqa: E402
+from bench import lane, measure, rawfile  # noqa: E402
 
 UI = lane.UI
 SKIP_UI = 40

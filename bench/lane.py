@@ -12,7 +12,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model import measure, rawfile, tx  # noqa: E402
+from bench import measure, rawfile, tx  # noqa: E402
 
 UI = 1e-9
 PPM = 1000                 # receiver clock faster than the line, so the pick wraps forward
