@@ -29,7 +29,7 @@ lane:
 
 # Eye plot from the last typical lane run.
 eye:
-	$(PYTHON) bench/plot_eye.py build/signoff/cutos.sim.lane/spec/lane/tt/lane.raw tt doc/eye_tt.png
+	$(PYTHON) bench/plot_eye.py build/signoff/cutos.sim.lane/spec/lane/tt/lane_5a.raw tt doc/eye_tt.png
 
 signoff:
 	$(SIGNOFF) run $(CONFIG)

@@ -7,10 +7,12 @@ vref vref 0 {vdd}
 iref1 vref ibias1 100u
 iref2 vref ibias2 100u
 
+.param linecm=0.9
+
 * LINE
 * The line is a differential source behind 50 ohm a leg at the line common mode.
 vline diff 0 dc 0 ac 1
-vlinecm cm 0 0.9
+vlinecm cm 0 {linecm}
 eline_p linep cm diff 0 0.5
 eline_n linen cm diff 0 -0.5
 rline_p linep inp1 50
@@ -42,6 +44,8 @@ set wr_singlescale
 op
 let vhigh = v(vdd1)
 set vhigh = "$&vhigh"
+let cmline = v(cm)
+set cmline = "$&cmline"
 let cm_out = (v(outp2)+v(outn2))/2
 let idd_ma = -1000*i(vdd1)
 let power_mw = -1000*v(vdd1)*(i(vdd1)+i(vdd2)+i(vref))
@@ -90,7 +94,7 @@ foreach linecm 080 100
   let g = response[0]
   echo "gain_db_cm$linecm = $&g"
 end
-alter vlinecm dc = 0.9
+alter vlinecm dc = $cmline
 echo "tail_vds_min = $srcmin"
 
 * DC TRANSFER

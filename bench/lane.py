@@ -16,11 +16,13 @@ from bench import measure, rawfile, tx  # noqa: E402
 
 UI = 1e-9
 PPM = 1000                 # receiver clock faster than the line, so the pick wraps forward
-RUN_UI = int(os.environ.get("LANE_RUN_UI", 310))
-PROBE_UI = 16
+RUN_UI = 160               # each run, from power-up
+PAYLOAD_SEEDS = (0x5A, 0x27)   # one run each, in parallel
 START_AT = 6.37e-9         # logic's start, unrelated to any clock edge
-WRAP_AT_UI = 160           # middle of the checked bits
-PAYLOAD_SEED = 0x5A
+CHECK_FROM_UI = 30         # about where the first lock falls in a run
+MODEL_PREFIX_UI = 2400     # calibration and acquisition in the model before the lane's pattern
+PREFIX_SEED = 0x11
+DELAY_STEPS = 14           # TX delays tried on the model, a step of 1/14 UI
 PHASES = 7
 
 
@@ -65,13 +67,13 @@ def trim_bits(code):
     return [(magnitude >> bit) & 1 for bit in range(5)] + [int(code < 0)]
 
 
-def line_pattern():
-    """Payload, the line UI of each payload bit, and the line levels."""
-    payload = tx.prbs7(RUN_UI + 40, state=PAYLOAD_SEED)
+def line_pattern(seed, run_ui=RUN_UI):
+    """Payload, the line UI of each payload bit, and the line levels of one run."""
+    payload = tx.prbs7(run_ui + 40, state=seed)
     stuffed, positions = tx.stuff(payload)
     inserted = set(positions)
     payload_ui = np.array([n for n in range(len(stuffed)) if n not in inserted])
-    levels = np.array(tx.nrzi(stuffed)[:RUN_UI + 20])
+    levels = np.array(tx.nrzi(stuffed)[:run_ui + 20])
     return payload, payload_ui, levels
 
 
@@ -145,40 +147,70 @@ def deck(env, levels, tx_delay, stop, trims, boost, raw_name):
     return "\n".join(lines) + "\n"
 
 
-def simulate(env, text, name):
-    folder = env["folder"]
+def start_simulation(folder, text, name):
     (folder / f"{name}.sp").write_text(text)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder,
-                            stdout=open(folder / f"{name}.log", "w"), stderr=subprocess.STDOUT)
-    seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    log = open(folder / f"{name}.log", "w")
+    return subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+
+
+def finish_simulation(folder, process, name):
+    result = process.wait()
     log = (folder / f"{name}.log").read_text(errors="replace")
-    if result.returncode != 0 or re.search(r"^\s*error", log, re.IGNORECASE | re.MULTILINE):
-        raise LaneError(f"ngspice failed on {name}.sp (exit {result.returncode}); see {folder / name}.log")
-    return rawfile.read(folder / f"{name}.raw"), seconds
+    if result != 0 or re.search(r"^\s*error", log, re.IGNORECASE | re.MULTILINE):
+        raise LaneError(f"ngspice failed on {name}.sp (exit {result}); see {folder / name}.log")
+    return rawfile.read(folder / f"{name}.raw")
 
 
-# TIMING
-def tx_delay_for_wrap(env, probe, levels):
-    """TX delay that puts the pick's 6/0 wrap at WRAP_AT_UI.
+# TIMING FROM THE MODEL
+def model_offset(tx_delay, prefix_ui=MODEL_PREFIX_UI, ppm=PPM):
+    """TX delay of the model run and the time by which its copy of the lane's pattern lies later.
 
-    The probe run was made with a TX delay of 0. An edge counted at position p
-    gives pick p + 3, so the pick crosses from 6 to 0 where the edge phase
-    within the clock period passes 3/7.
+    The model calibrates and acquires on prefix_ui UIs of its own before the lane's pattern. Its TX
+    delay is chosen so that every sampling clock meets the pattern at the same phase as in the lane.
     """
-    time = probe["time"]
-    eye = probe["v(eye_p)"] - probe["v(eye_n)"]
-    path = measure.align_levels(time, eye, levels[:PROBE_UI], UI, 0.0, 5e-9)
-    clock = measure.crossings(time, probe["v(xlane.sck0)"], env["vdd"] / 2, rising=True)
-    if clock.size < 3:
-        raise LaneError("phase 0 sampler clock does not run in the probe")
+    period = UI / (1 + ppm * 1e-6)
+    model_delay = (tx_delay - prefix_ui * UI) % period
+    return model_delay, model_delay - tx_delay + prefix_ui * UI
 
+
+def model_run_for(params, folder, levels, tx_delay):
+    from model import run as model_run
+
+    _, _, prefix = line_pattern(PREFIX_SEED, MODEL_PREFIX_UI)
+    prefix = list(prefix[:MODEL_PREFIX_UI])
+    model_delay, shift = model_offset(tx_delay)
+    result = model_run.lane_support(params, folder, prefix + [int(level) for level in levels], PPM, model_delay)
+    return result, shift
+
+
+def forward_wraps(picks, shift):
+    """Lane times of the model's forward wraps (pick 6 to 0), picks being (model time, pick) pairs."""
+    times = []
+    for (_, before), (time, after) in zip(picks, picks[1:]):
+        if before == 6 and after == 0:
+            times.append(time - shift)
+    return times
+
+
+def choose_tx_delay(params, folder, levels):
+    """TX delay whose model run wraps the pick nearest the middle of the checked bits.
+
+    A forward wrap moves by ppm * UI of TX delay per UI of line, so 1/14 UI steps of delay move it by
+    about 70 UI at 1000 ppm, and one of them lands within 36 UI of the aim.
+    """
+    aim = (CHECK_FROM_UI + RUN_UI) / 2 * UI
     period = UI / (1 + PPM * 1e-6)
-    sample_zero = clock[-1] % period
-    edge_zero = path
-    phase_at_zero = ((edge_zero - sample_zero) / period) % 1.0
-    drift = PPM * 1e-6 * WRAP_AT_UI
-    return ((3 / 7 - phase_at_zero - drift) % 1.0) * period, path
+    best = None
+    for step in range(DELAY_STEPS):
+        tx_delay = step * period / DELAY_STEPS
+        result, shift = model_run_for(params, folder / f"delay{step}", levels, tx_delay)
+        for wrap in forward_wraps(result["picks"], shift):
+            miss = abs(wrap - tx_delay - aim)
+            if best is None or miss < best[0]:
+                best = (miss, tx_delay, result, shift)
+    if best is None or best[0] > 0.25 * RUN_UI * UI:
+        raise LaneError("no TX delay puts a wrap of the model's pick inside the checked bits")
+    return best[1:]
 
 
 # LOGIC
@@ -230,15 +262,26 @@ def parse_replay(text):
 
 
 # ANALYSIS
-def analyse(env, data, tx_delay, path_delay):
-    """Figures of a lane run from its waveforms, with the logic replayed on its words."""
-    payload, payload_ui, levels = line_pattern()
+def eye_in_window(time, eye, levels, tx_delay, window):
+    """Inner eye over the UIs that lie inside window, labelled by the line levels."""
+    keep = (time >= window[0] - UI) & (time <= window[1] + UI)
+    delay = measure.align_levels(time[keep], eye[keep], levels, UI, tx_delay, 5e-9)
+    first = tx_delay + delay
+    span = np.arange(levels.size)
+    inside = (first + span * UI >= window[0]) & (first + (span + 1) * UI <= window[1])
+    height, _ = measure.eye_height(time, eye, levels[inside], UI, first + span[inside][0] * UI)
+    return height
+
+
+def analyse(env, folder, seed, data, tx_delay, model):
+    """Figures of one lane run from its waveforms, with the logic replayed on its words."""
+    payload, payload_ui, levels = line_pattern(seed)
     time = data["time"]
 
     bits = [data[f"v(q{k}_{u})"] for k in range(PHASES) for u in range(4)]
     # the start chain takes about 5 ns, and slave counters may run before it at power-up
     _, words = measure.sample_words(time, data["v(ck4)"], bits, env["vdd"], settled=START_AT + 12 * UI)
-    delivered, cycles, events, figures = replay(env, words)
+    delivered, cycles, events, figures = replay({"folder": folder}, words)
 
     errors, checked, lock_index, lock_offset = measure.compare_in_order(delivered, payload)
     lock_cycle = cycles[lock_index]
@@ -247,29 +290,27 @@ def analyse(env, data, tx_delay, path_delay):
                       if kind == "short" and lock_cycle <= cycle < figures["words_end"])
     wraps = sum(1 for kind, cycle in events if kind in ("forward", "backward") and cycle >= lock_cycle)
 
-    # checked window on the line, from the first to the last compared payload bit
-    first_ui, last_ui = payload_ui[lock_offset], payload_ui[lock_offset + checked - 1]
-    window = (tx_delay + first_ui * UI + path_delay, tx_delay + (last_ui + 1) * UI + path_delay)
-    window = (window[0], min(window[1], time[-1]))
-
+    # checked window at ctle #2, from the first to the last compared payload bit
     eye = data["v(eye_p)"] - data["v(eye_n)"]
-    keep = (time >= window[0] - UI) & (time <= window[1] + UI)
-    delay = measure.align_levels(time[keep], eye[keep], levels, UI, tx_delay, 5e-9)
-    first = tx_delay + delay
-    span = np.arange(levels.size)
-    inside = (first + span * UI >= window[0]) & (first + (span + 1) * UI <= window[1])
-    height, _ = measure.eye_height(time, eye, levels[inside], UI, first + span[inside][0] * UI)
+    path_delay = measure.align_levels(time, eye, levels, UI, tx_delay, 5e-9)
+    first_ui, last_ui = payload_ui[lock_offset], payload_ui[lock_offset + checked - 1]
+    window = (tx_delay + first_ui * UI + path_delay, min(tx_delay + (last_ui + 1) * UI + path_delay, time[-1]))
+
+    height = eye_in_window(time, eye, levels, tx_delay, window)
+    model_time = np.asarray(model["eye_time"]) - model["shift"]
+    model_height = eye_in_window(model_time, np.asarray(model["eye_v"]), levels, tx_delay, window)
 
     supplies = [(env["vdd"], data[f"i({name})"]) for name in ("vddc", "vdds", "vddd")]
-    energy = measure.energy_per_bit(time, supplies, window[0], window[1], 1 / UI)
+    energy = measure.energy_per_bit(time, supplies, window[0], window[1], 1 / UI) * (window[1] - window[0]) / UI
 
     return {
         "bit_errors": errors + short_words,
         "bits_checked": checked,
-        "clock_offset_ppm": PPM,
         "phase_wraps": wraps,
-        "eye_mv": round(height * 1e3, 1),
-        "energy_pj": round(energy * 1e12, 2),
+        "eye_v": height,
+        "model_eye_v": model_height,
+        "energy_j": energy,
+        "window_ui": (window[1] - window[0]) / UI,
         "tx_delay_ps": round(tx_delay * 1e12, 1),
         "path_delay_ps": round(path_delay * 1e12, 1),
         "short_words": short_words,
@@ -281,21 +322,85 @@ def analyse(env, data, tx_delay, path_delay):
     }
 
 
+def combine(runs):
+    """Lane figures over parallel runs: sums of bits, errors and wraps, the smallest eye, energy over all."""
+    eye_errors = [abs(run["model_eye_v"] - run["eye_v"]) / run["eye_v"] * 100 for run in runs]
+    worst = min(runs, key=lambda run: run["eye_v"])
+    return {
+        "bit_errors": sum(run["bit_errors"] for run in runs),
+        "bits_checked": sum(run["bits_checked"] for run in runs),
+        "clock_offset_ppm": PPM,
+        "phase_wraps": sum(run["phase_wraps"] for run in runs),
+        "eye_mv": round(worst["eye_v"] * 1e3, 1),
+        "model_eye_mv": round(worst["model_eye_v"] * 1e3, 1),
+        "eye_error_pct": round(max(eye_errors), 1),
+        "energy_pj": round(sum(run["energy_j"] for run in runs) / sum(run["window_ui"] for run in runs) * 1e12, 2),
+        "short_words": sum(run["short_words"] for run in runs),
+        "stuff_errors": sum(run["stuff_errors"] for run in runs),
+    }
+
+
 # MAIN
-def main():
+def model_stage(env):
+    """Characterise the blocks at the corner and run the real-number model with the logic."""
+    from bench import characterise
+    from model import run as model_run
+
+    params = characterise.run(env)
+    return model_run.model_bench(params, env["folder"])
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if argv not in (["model"], ["lane"]):
+        raise LaneError("usage: lane.py model|lane")
     env = environment()
     write_spiceinit(env["folder"])
+    if argv == ["model"]:
+        for name, value in model_stage(env).items():
+            print(f"{name} = {value}")
+        return
+
+    from bench import characterise
+
+    folder = env["folder"]
     boost = boost_code()
-    trims = [0] * PHASES
-    _, _, levels = line_pattern()
+    params = characterise.run(env)
 
-    probe, _ = simulate(env, deck(env, levels, 0.0, PROBE_UI * UI, trims, boost, "probe.raw"), "probe")
-    tx_delay, path_delay = tx_delay_for_wrap(env, probe, levels)
-    data, cpu_seconds = simulate(env, deck(env, levels, tx_delay, RUN_UI * UI, trims, boost, "lane.raw"), "lane")
+    # codes and TX delays from the model, one run a payload seed
+    plans = []
+    for seed in PAYLOAD_SEEDS:
+        _, _, levels = line_pattern(seed)
+        tx_delay, model, shift = choose_tx_delay(params, folder / f"model_{seed:02x}", levels)
+        model["shift"] = shift
+        plans.append((seed, levels, tx_delay, model))
+    trims = plans[0][3]["trims"]
+    if any(plan[3]["trims"] != trims for plan in plans):
+        raise LaneError("the model's calibration found different codes for the runs")
 
-    figures = analyse(env, data, tx_delay, path_delay)
+    # transistor runs in parallel, one ngspice thread each
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    started = []
+    for seed, levels, tx_delay, model in plans:
+        name = f"lane_{seed:02x}"
+        text = deck(env, levels, tx_delay, RUN_UI * UI, trims, boost, f"{name}.raw")
+        started.append((name, start_simulation(folder, text, name)))
+    raws = [finish_simulation(folder, process, name) for name, process in started]
+    cpu_seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+
+    runs = []
+    for (seed, _, tx_delay, model), data in zip(plans, raws):
+        run_folder = folder / f"replay_{seed:02x}"
+        run_folder.mkdir(exist_ok=True)
+        runs.append(analyse(env, run_folder, seed, data, tx_delay, model))
+        for name in ("bits_checked", "bit_errors", "phase_wraps", "tx_delay_ps", "path_delay_ps"):
+            print(f"run_{seed:02x}_{name} = {runs[-1][name]}")
+
+    figures = combine(runs)
     figures["boost_code"] = boost
-    figures["cpu_s_per_ui"] = round(cpu_seconds / RUN_UI, 2)
+    figures["cpu_s_per_ui"] = round(cpu_seconds / (RUN_UI * len(plans)), 2)
+    for phase, code in enumerate(trims):
+        figures[f"trim_code_{phase}"] = code
     for name, value in figures.items():
         print(f"{name} = {value}")
 

@@ -1,9 +1,11 @@
 Differential return loss at the pad, termination with the first CTLE
 
+.param linecm=0.9
+
 * LINE PORTS
 * Each leg is driven from 50 ohm, so the differential reference is 100 ohm and SDD11 = 2 v(pad_p,pad_n) - 1.
-vport_p linep 0 dc 0.9 ac 0.5
-vport_n linen 0 dc 0.9 ac 0.5 180
+vport_p linep 0 dc {linecm} ac 0.5
+vport_n linen 0 dc {linecm} ac 0.5 180
 rport_p linep pad_p 50
 rport_n linen pad_n 50
 

@@ -24,12 +24,14 @@ def main(argv=None):
     parser.add_argument("raw", help="lane.raw of a lane run")
     parser.add_argument("corner", help="corner of that run, for the title")
     parser.add_argument("output", help="PNG to write")
+    parser.add_argument("--seed", type=lambda text: int(text, 0), default=lane.PAYLOAD_SEEDS[0],
+                        help="payload seed of that run")
     args = parser.parse_args(argv)
 
     data = rawfile.read(args.raw)
     time = data["time"]
     eye = data["v(eye_p)"] - data["v(eye_n)"]
-    _, _, levels = lane.line_pattern()
+    _, _, levels = lane.line_pattern(args.seed)
 
     # the TX delay is below a UI and the path about 2 ns, so 5 ns covers the search
     first = measure.align_levels(time, eye, levels, UI, 0.0, 5e-9)

@@ -23,18 +23,18 @@ xrdeg srcp srcn vss rppd w=4u l=9u ; 600 ohm sets the boost ceiling near 9.5 dB
 xcdeg srcp srcn cap_cmim w=24.5u l=24.5u ; 0.9 pF with the tail drains sets the code 0 zero
 
 * BOOST BANK
-xcb0p srcp mid0p cap_cmim w=17.5u l=17.5u ; 0.46 pF a side, 0.23 pF across
-xcb0n srcn mid0n cap_cmim w=17.5u l=17.5u ; 0.46 pF a side, 0.23 pF across
+xcb0p srcp mid0p cap_cmim w=13.4u l=13.4u ; 0.27 pF a side, 0.13 pF across
+xcb0n srcn mid0n cap_cmim w=13.4u l=13.4u ; 0.27 pF a side, 0.13 pF across
 xmb0 mid0p boost0 mid0n vss sg13_lv_nmos w=5u l=0.13u ; 125 ohm, corner near 5 GHz with its caps
 xrb0p mid0p vss vss rppd w=0.5u l=38u ; 20 kohm sets the switch nodes at vss
 xrb0n mid0n vss vss rppd w=0.5u l=38u ; 20 kohm sets the switch nodes at vss
-xcb1p srcp mid1p cap_cmim w=24.8u l=24.8u ; 0.92 pF a side, 0.46 pF across
-xcb1n srcn mid1n cap_cmim w=24.8u l=24.8u ; 0.92 pF a side, 0.46 pF across
+xcb1p srcp mid1p cap_cmim w=19u l=19u ; 0.54 pF a side, 0.27 pF across
+xcb1n srcn mid1n cap_cmim w=19u l=19u ; 0.54 pF a side, 0.27 pF across
 xmb1 mid1p boost1 mid1n vss sg13_lv_nmos w=10u l=0.13u ; 62 ohm, corner near 5 GHz with its caps
 xrb1p mid1p vss vss rppd w=0.5u l=38u ; 20 kohm sets the switch nodes at vss
 xrb1n mid1n vss vss rppd w=0.5u l=38u ; 20 kohm sets the switch nodes at vss
-xcb2p srcp mid2p cap_cmim w=35u l=35u ; 1.84 pF a side, 0.92 pF across
-xcb2n srcn mid2n cap_cmim w=35u l=35u ; 1.84 pF a side, 0.92 pF across
+xcb2p srcp mid2p cap_cmim w=26.8u l=26.8u ; 1.08 pF a side, 0.54 pF across
+xcb2n srcn mid2n cap_cmim w=26.8u l=26.8u ; 1.08 pF a side, 0.54 pF across
 xmb2 mid2p boost2 mid2n vss sg13_lv_nmos w=20u l=0.13u ; 31 ohm, corner near 5 GHz with its caps
 xrb2p mid2p vss vss rppd w=0.5u l=38u ; 20 kohm sets the switch nodes at vss
 xrb2n mid2n vss vss rppd w=0.5u l=38u ; 20 kohm sets the switch nodes at vss

@@ -137,7 +137,10 @@ def main(argv=None):
             "gain_db_500mhz": round(20 * np.log10(gain), 2),
         })
 
-    chosen = max(rows, key=lambda row: row["eye_mv"])
+    # More boost adds crossing jitter and noise for an eye that has stopped growing, so the lowest
+    # code within 1 % of the best eye is taken.
+    best = max(row["eye_mv"] for row in rows)
+    chosen = min((row for row in rows if row["eye_mv"] >= 0.99 * best), key=lambda row: row["code"])
     margin = 0.5 - (chosen["isi_jitter_ui"] / 2 + Q_1E12 * RANDOM_JITTER_RMS
                     + PHASE_QUANTISATION + PHASE_ERROR + WINDOW_DRIFT)
     result = {

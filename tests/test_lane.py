@@ -82,3 +82,37 @@ def test_trim_bits_sign_magnitude():
     assert lane.trim_bits(0) == [0] * 6
     with pytest.raises(lane.LaneError):
         lane.trim_bits(32)
+
+
+# TIMING FROM THE MODEL
+def test_model_offset_keeps_the_clock_phase():
+    period = lane.UI / 1.001
+    for tx_delay in (0.0, 0.3e-9, 0.95e-9):
+        model_delay, shift = lane.model_offset(tx_delay, prefix_ui=2400, ppm=1000)
+        assert 0 <= model_delay < period
+        cycles = shift / period
+        assert abs(cycles - round(cycles)) < 1e-6
+        # the shift is about the prefix, not a wrong sign of the drift
+        assert abs(shift - 2400 * lane.UI) < period
+
+
+def test_forward_wraps_only_six_to_zero():
+    picks = [(0.0, 5), (8e-9, 6), (16e-9, 0), (24e-9, 6), (32e-9, 0), (40e-9, 1)]
+    assert lane.forward_wraps(picks, 10e-9) == pytest.approx([6e-9, 22e-9])
+    assert lane.forward_wraps([(0.0, 0), (8e-9, 6)], 0.0) == []
+
+
+def test_combine_takes_sums_and_the_smallest_eye():
+    small = {"bit_errors": 1, "bits_checked": 130, "phase_wraps": 0, "eye_v": 0.100, "model_eye_v": 0.110,
+             "energy_j": 1e-10, "window_ui": 100, "short_words": 0, "stuff_errors": 0}
+    large = {"bit_errors": 0, "bits_checked": 140, "phase_wraps": 2, "eye_v": 0.200, "model_eye_v": 0.150,
+             "energy_j": 3e-10, "window_ui": 100, "short_words": 1, "stuff_errors": 0}
+    for runs in ([small, large], [large, small]):
+        figures = lane.combine(runs)
+        assert figures["bits_checked"] == 270
+        assert figures["bit_errors"] == 1
+        assert figures["phase_wraps"] == 2
+        assert figures["eye_mv"] == 100.0
+        assert figures["model_eye_mv"] == 110.0
+        assert figures["eye_error_pct"] == 25.0
+        assert figures["energy_pj"] == 2.0
