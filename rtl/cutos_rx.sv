@@ -5,12 +5,14 @@ module cutos_rx (
   input  logic [27:0] demux_q,
   input  logic [6:0]  cal_fail,
   input  logic        idle_enable,
+  input  logic        hold,          // held in idle, counts cleared
   output logic [7:0]  word,
   output logic        word_valid,
   output logic [3:0]  word_bits,
   output logic [7:0]  word2,
   output logic        word2_valid,
   output logic        word_clock,
+  output logic [55:0] samples,       // paired demux words, index 7 * ui + phase
   output logic [2:0]  pick,
   output logic        idle,
   output logic [15:0] wraps_forward,
@@ -23,7 +25,6 @@ module cutos_rx (
 
   logic [1:0]  reset_sync;
   logic        core_rst_n;
-  logic [55:0] samples;
   logic [6:0]  history;
   logic [8:0]  line_bits;
   logic [3:0]  line_count;
@@ -68,6 +69,7 @@ module cutos_rx (
     .samples        (samples),
     .history        (history),
     .cal_fail       (cal_fail),
+    .clear          (hold),
     .bits           (line_bits),
     .bit_count      (line_count),
     .pick           (pick),
@@ -88,6 +90,7 @@ module cutos_rx (
     .word_clock   (word_clock),
     .rst_n        (core_rst_n),
     .idle_enable  (idle_enable),
+    .hold         (hold),
     .bits         (decoded),
     .bit_count    (decoded_count),
     .data         (data),
@@ -106,6 +109,7 @@ module cutos_rx (
   prbs7_check u_prbs7_check (
     .word_clock  (word_clock),
     .rst_n       (core_rst_n),
+    .clear       (hold),
     .bits        (data),
     .bit_count   (data_count),
     .flush       (flush),

@@ -3,6 +3,7 @@ module destuff (
   input  logic        word_clock,
   input  logic        rst_n,
   input  logic        idle_enable,
+  input  logic        hold,          // forced idle with no wake, words and errors stopped
   input  logic [8:0]  bits,          // decoded, oldest in bit 0
   input  logic [3:0]  bit_count,
   output logic [8:0]  data,          // destuffed, to the checker
@@ -50,6 +51,8 @@ module destuff (
   // the line longer. Every bit in idle is dropped, and the first 0 wakes the
   // lane as the first bit of the burst. Two entries in one word clock (a burst
   // of one or two bits right after an entry) keep only the bits around them.
+  // A hold makes every bit an idle bit, so a busy lane enters idle at its
+  // first bit and an idle one cannot wake.
   always_comb begin
     for (int index = 0; index < 9; index++) begin
       valid[index]   = index < int'(bit_count);
@@ -58,13 +61,13 @@ module destuff (
         long_run[index] = &bits[index -: 6];
       else
         long_run[index] = ones_to[index] && int'(run_q) >= 5 - index;
-      idle_after[index] = bits[index] && ((idle_enable && long_run[index]) || (idle_q && ones_to[index]));
+      idle_after[index] = hold || (bits[index] && ((idle_enable && long_run[index]) || (idle_q && ones_to[index])));
     end
 
     for (int index = 0; index < 9; index++) begin
       idle_before[index] = (index == 0) ? idle_q : idle_after[index - 1];
       cut[index]         = valid[index] && !idle_before[index] && idle_after[index];
-      wake[index]        = valid[index] && idle_before[index] && !bits[index];
+      wake[index]        = valid[index] && idle_before[index] && !bits[index] && !hold;
     end
 
     idle_next = idle_q;
@@ -344,6 +347,19 @@ module destuff (
       word_valid   <= 1'b0;
       word_bits    <= '0;
       word2        <= '0;
+      word2_valid  <= 1'b0;
+      stuff_errors <= '0;
+      idle_delay_q <= '1;
+      idle         <= 1'b1;
+    end else if (hold) begin
+      // the tail word of a burst cut by the hold is dropped with it
+      pack_q       <= '0;
+      pack_fill_q  <= '0;
+      tail_valid_q <= 1'b0;
+      tail_q       <= '0;
+      tail_bits_q  <= '0;
+      word_valid   <= 1'b0;
+      word_bits    <= '0;
       word2_valid  <= 1'b0;
       stuff_errors <= '0;
       idle_delay_q <= '1;

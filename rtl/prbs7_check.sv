@@ -2,6 +2,7 @@
 module prbs7_check (
   input  logic        word_clock,
   input  logic        rst_n,
+  input  logic        clear,         // lock, history and totals to zero
   input  logic [8:0]  bits,          // oldest in bit 0
   input  logic [3:0]  bit_count,
   input  logic        flush,         // idle entry before bit flush_at
@@ -104,6 +105,15 @@ module prbs7_check (
 
   always_ff @(posedge word_clock or negedge rst_n)
     if (!rst_n) begin
+      history_q   <= '0;
+      fill_q      <= '0;
+      good_q      <= '0;
+      locked      <= 1'b0;
+      checked_q   <= '0;
+      wrong_q     <= '0;
+      bit_total   <= '0;
+      error_total <= '0;
+    end else if (clear) begin
       history_q   <= '0;
       fill_q      <= '0;
       good_q      <= '0;

@@ -5,6 +5,7 @@ module vote (
   input  logic [55:0] samples,        // index 7 * ui + phase
   input  logic [6:0]  history,        // last UI of the previous pair
   input  logic [6:0]  cal_fail,
+  input  logic        clear,          // wrap counts to zero
   output logic [8:0]  bits,           // oldest in bit 0
   output logic [3:0]  bit_count,      // 7, 8 or 9
   output logic [2:0]  pick,
@@ -174,10 +175,15 @@ module vote (
         bit_count <= 4'd8;
       end
 
-      if (cross_forward_q && wraps_forward != 16'hffff)
-        wraps_forward <= wraps_forward + 16'd1;
-      if (cross_backward_q && wraps_backward != 16'hffff)
-        wraps_backward <= wraps_backward + 16'd1;
+      if (clear) begin
+        wraps_forward  <= '0;
+        wraps_backward <= '0;
+      end else begin
+        if (cross_forward_q && wraps_forward != 16'hffff)
+          wraps_forward <= wraps_forward + 16'd1;
+        if (cross_backward_q && wraps_backward != 16'hffff)
+          wraps_backward <= wraps_backward + 16'd1;
+      end
     end
 
 endmodule
