@@ -12,7 +12,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from bench import measure, rawfile, tx  # noqa: E402
+from bench import characterise, measure, rawfile, tx  # noqa: E402
+from model import run as model_run  # noqa: E402
 
 UI = 1e-9
 PPM = 1000                 # receiver clock faster than the line, so the pick wraps forward
@@ -174,8 +175,6 @@ def model_offset(tx_delay, prefix_ui=MODEL_PREFIX_UI, ppm=PPM):
 
 
 def model_run_for(params, folder, levels, tx_delay):
-    from model import run as model_run
-
     _, _, prefix = line_pattern(PREFIX_SEED, MODEL_PREFIX_UI)
     prefix = list(prefix[:MODEL_PREFIX_UI])
     model_delay, shift = model_offset(tx_delay)
@@ -203,7 +202,7 @@ def choose_tx_delay(params, folder, levels):
     best = None
     for step in range(DELAY_STEPS):
         tx_delay = step * period / DELAY_STEPS
-        result, shift = model_run_for(params, folder / f"delay{step}", levels, tx_delay)
+        result, shift = model_run_for(params, folder, levels, tx_delay)
         for wrap in forward_wraps(result["picks"], shift):
             miss = abs(wrap - tx_delay - aim)
             if best is None or miss < best[0]:
@@ -343,9 +342,6 @@ def combine(runs):
 # MAIN
 def model_stage(env):
     """Characterise the blocks at the corner and run the real-number model with the logic."""
-    from bench import characterise
-    from model import run as model_run
-
     params = characterise.run(env)
     return model_run.model_bench(params, env["folder"])
 
@@ -361,8 +357,6 @@ def main(argv=None):
             print(f"{name} = {value}")
         return
 
-    from bench import characterise
-
     folder = env["folder"]
     boost = boost_code()
     params = characterise.run(env)
@@ -371,7 +365,7 @@ def main(argv=None):
     plans = []
     for seed in PAYLOAD_SEEDS:
         _, _, levels = line_pattern(seed)
-        tx_delay, model, shift = choose_tx_delay(params, folder / f"model_{seed:02x}", levels)
+        tx_delay, model, shift = choose_tx_delay(params, folder / "model", levels)
         model["shift"] = shift
         plans.append((seed, levels, tx_delay, model))
     trims = plans[0][3]["trims"]
@@ -408,6 +402,7 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         main()
-    except (LaneError, measure.MeasureError, rawfile.RawFileError) as error:
+    except (LaneError, measure.MeasureError, rawfile.RawFileError, characterise.CharacteriseError,
+            model_run.ModelError) as error:
         print(f"lane: {error}", file=sys.stderr)
         sys.exit(1)

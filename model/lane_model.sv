@@ -1,0 +1,264 @@
+// Lane model: the real logic closed around the channel, CTLE, sampler, demultiplexer and clock models.
+module lane_model;
+
+  timeunit 1ns;
+  timeprecision 1fs;
+
+  localparam int PHASES = 7;
+
+  // Start passes from phase k to phase k + 3, so phases 3 and 6 start in the UI of phase 0,
+  // 2 and 5 one UI later and 1 and 4 two UIs later.
+  localparam logic [1:0] PRESET [PHASES] = '{2'd0, 2'd2, 2'd1, 2'd0, 2'd2, 2'd1, 2'd0};
+
+  logic [PHASES-1:0] ck;
+  real               jitter_s [PHASES];
+  logic [PHASES-1:0] sample;
+  int                late [PHASES];
+  logic [PHASES-1:0] ck4;
+  logic [PHASES-1:0] start_out;
+  logic [27:0]       demux_q;
+
+  logic        rst_n = 1'b0;
+  logic [3:0]  reg_addr = '0;
+  logic [7:0]  reg_wdata = '0;
+  logic        reg_wr = 1'b0;
+  logic [7:0]  reg_rdata;
+  logic        start;
+  logic        ctle_pd;
+  logic [2:0]  boost;
+  logic [41:0] trim;
+  logic [7:0]  word;
+  logic        word_valid;
+  logic [3:0]  word_bits;
+  logic [7:0]  word2;
+  logic        word2_valid;
+  logic        word_clock;
+  logic [2:0]  state;
+  logic        cal_done;
+  logic [6:0]  cal_fail;
+  logic        idle;
+  logic [2:0]  pick;
+  logic [15:0] wraps_forward;
+  logic [15:0] wraps_backward;
+  logic [15:0] stuff_errors;
+  logic        prbs_locked;
+  logic [31:0] prbs_bits;
+  logic [31:0] prbs_errors;
+
+  // LINE AND FRONT END
+  // The line arrives as its UI count and then hex words of 32 levels, UI 0 in bit 0.
+  bit levels[];
+  int events;
+
+  initial begin
+    string       path;
+    int          file;
+    int          count;
+    logic [31:0] packed_levels;
+    real         tx_delay_s;
+    real         dump_from_s;
+    real         dump_to_s;
+
+    if (!$value$plusargs("levels=%s", path))
+      $fatal(1, "model: no +levels= file");
+    file = $fopen(path, "r");
+    if (file == 0 || $fscanf(file, "%d", count) != 1 || count < 1)
+      $fatal(1, "model: cannot read the line levels in %s", path);
+    levels = new[count];
+    for (int index = 0; index < count; index += 32) begin
+      if ($fscanf(file, "%h", packed_levels) != 1)
+        $fatal(1, "model: %s is cut short", path);
+      for (int bit_index = 0; bit_index < 32 && index + bit_index < count; bit_index++)
+        levels[index + bit_index] = packed_levels[bit_index];
+    end
+    $fclose(file);
+
+    // arguments are read into variables first, as everywhere in the model (see front_end.sv)
+    tx_delay_s             = model_params::number("run.tx_delay_s");
+    front_end_model::chain = new(levels, tx_delay_s);
+    front_end_model::chain.ctle_pd = ctle_pd;
+    front_end_model::chain.set_boost(int'(boost));
+    if ($value$plusargs("dump=%s", path)) begin
+      dump_from_s = model_params::number("run.dump_from_s");
+      dump_to_s   = model_params::number("run.dump_to_s");
+      front_end_model::chain.dump(path, dump_from_s, dump_to_s);
+    end
+
+    if (!$value$plusargs("events=%s", path))
+      $fatal(1, "model: no +events= file");
+    events = $fopen(path, "w");
+    if (events == 0)
+      $fatal(1, "model: cannot write %s", path);
+  end
+
+  // CLOCKS, SAMPLERS AND DEMULTIPLEXERS
+  clocks #(.PHASES(PHASES)) u_clocks (
+    .ck       (ck),
+    .jitter_s (jitter_s)
+  );
+
+  for (genvar k = 0; k < PHASES; k++) begin : phase
+    sampler #(.PHASE(k)) u_sampler (
+      .ck       (ck[k]),
+      .jitter_s (jitter_s[k]),
+      .trim     (trim[6 * k +: 6]),
+      .q        (sample[k]),
+      .late     (late[k])
+    );
+
+    demux u_demux (
+      .ck        (ck[k]),
+      .d         (sample[k]),
+      .master    (k == 0),
+      .start_in  ((k == 0) ? start : start_out[(k + 4) % PHASES]),
+      .preset    (PRESET[k]),
+      .start_out (start_out[k]),
+      .q         (demux_q[4 * k +: 4]),
+      .ck4       (ck4[k])
+    );
+  end
+
+  // LOGIC
+  cutos_logic u_logic (
+    .ck4            (ck4[0]),
+    .rst_n          (rst_n),
+    .demux_q        (demux_q),
+    .reg_addr       (reg_addr),
+    .reg_wdata      (reg_wdata),
+    .reg_wr         (reg_wr),
+    .reg_rdata      (reg_rdata),
+    .start          (start),
+    .ctle_pd        (ctle_pd),
+    .boost          (boost),
+    .trim           (trim),
+    .word           (word),
+    .word_valid     (word_valid),
+    .word_bits      (word_bits),
+    .word2          (word2),
+    .word2_valid    (word2_valid),
+    .word_clock     (word_clock),
+    .state          (state),
+    .cal_done       (cal_done),
+    .cal_fail       (cal_fail),
+    .idle           (idle),
+    .pick           (pick),
+    .wraps_forward  (wraps_forward),
+    .wraps_backward (wraps_backward),
+    .stuff_errors   (stuff_errors),
+    .prbs_locked    (prbs_locked),
+    .prbs_bits      (prbs_bits),
+    .prbs_errors    (prbs_errors)
+  );
+
+  always @(ctle_pd or boost)
+    if (front_end_model::chain != null) begin
+      front_end_model::chain.ctle_pd = ctle_pd;
+      front_end_model::chain.set_boost(int'(boost));
+    end
+
+  // RESET
+  // Asserted from power-up and released at a time unrelated to any clock edge. The build runs
+  // the initial X to 0 edges, so the asynchronous resets behind the logic's synchroniser run.
+  initial begin
+    #(1e9 * model_params::number("run.reset_release_s"));
+    rst_n = 1'b1;
+  end
+
+  // REGISTER WRITES
+  // Each write is (word clock, address, data), in order of word clock, driven after the falling
+  // edge so that the logic takes it on the next rising one.
+  longint word_clocks = 0;
+  real    word_edge_ns = 0.0;
+  real    writes[$];
+  int     next_write = 0;
+
+  initial begin
+    writes = model_params::vector("run.register_writes");
+    if (writes.size() % 3 != 0)
+      $fatal(1, "model: register writes come in threes");
+  end
+
+  // Every edge trigger also fires once at time 0, which is not a word clock.
+  always @(posedge word_clock) if ($realtime > 0.0)
+    word_edge_ns = $realtime;
+
+  always @(negedge word_clock) if ($realtime > 0.0) begin
+    word_clocks++;
+    reg_wr = 1'b0;
+    if (next_write < writes.size() && longint'(writes[next_write]) == word_clocks) begin
+      reg_addr   = 4'(int'(writes[next_write + 1]));
+      reg_wdata  = 8'(int'(writes[next_write + 2]));
+      reg_wr     = 1'b1;
+      next_write += 3;
+    end
+  end
+
+  // EVENTS
+  // One line an event, the time being that of the word clock's rising edge in ns:
+  //   w time bits value      delivered word, word2 following word
+  //   p time pick            pick at every word clock, when asked for
+  //   i time idle            idle changes
+  //   s time state cal_done cal_fail trim0 .. trim6   state, calibration or trim changes
+  bit          log_picks;
+  logic [2:0]  state_seen = '1;
+  logic        cal_done_seen = 1'b1;
+  logic [6:0]  cal_fail_seen = '1;
+  logic [41:0] trim_seen = '1;
+  logic        idle_seen = 1'b0;
+
+  function automatic int code(input int k);
+    return trim[6 * k + 5] ? -int'(trim[6 * k +: 5]) : int'(trim[6 * k +: 5]);
+  endfunction
+
+  always @(negedge word_clock) if ($realtime > 0.0) begin
+    if (word_valid)
+      $fwrite(events, "w %.6f %0d %02x\n", word_edge_ns, word_bits, word);
+    if (word2_valid)
+      $fwrite(events, "w %.6f 8 %02x\n", word_edge_ns, word2);
+    if (log_picks)
+      $fwrite(events, "p %.6f %0d\n", word_edge_ns, pick);
+    if (idle != idle_seen)
+      $fwrite(events, "i %.6f %0d\n", word_edge_ns, idle);
+    idle_seen = idle;
+  end
+
+  // Calibration moves the trims between word clocks, so they are watched on every ck4 edge.
+  always @(posedge ck4[0])
+    if ($realtime > 0.0 && (state != state_seen || cal_done != cal_done_seen || cal_fail != cal_fail_seen
+                            || trim != trim_seen)) begin
+      $fwrite(events, "s %.6f %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d\n", $realtime, state, cal_done,
+              cal_fail, code(0), code(1), code(2), code(3), code(4), code(5), code(6));
+      state_seen    = state;
+      cal_done_seen = cal_done;
+      cal_fail_seen = cal_fail;
+      trim_seen     = trim;
+    end
+
+  // END OF RUN
+  initial begin
+    int late_total;
+    log_picks = model_params::number("run.log_picks") != 0.0;
+    #(1e9 * model_params::number("run.stop_s"));
+    late_total = 0;
+    foreach (late[k])
+      late_total += late[k];
+    $fclose(events);
+    $display("state = %0d", state);
+    $display("cal_done = %0d", cal_done);
+    $display("cal_fail = %0d", cal_fail);
+    for (int k = 0; k < PHASES; k++)
+      $display("trim_%0d = %0d", k, code(k));
+    $display("boost = %0d", boost);
+    $display("start = %0d", start);
+    $display("word_clocks = %0d", word_clocks);
+    $display("wraps_forward = %0d", wraps_forward);
+    $display("wraps_backward = %0d", wraps_backward);
+    $display("stuff_errors = %0d", stuff_errors);
+    $display("prbs_locked = %0d", prbs_locked);
+    $display("prbs_bits = %0d", prbs_bits);
+    $display("prbs_errors = %0d", prbs_errors);
+    $display("late_decisions = %0d", late_total);
+    $finish;
+  end
+
+endmodule
