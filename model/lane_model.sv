@@ -164,18 +164,27 @@ module lane_model;
     rst_n = 1'b1;
   end
 
-  // REGISTER WRITES
-  // Each write is (word clock, address, data), in order of word clock, driven after the falling
-  // edge so that the logic takes it on the next rising one.
+  // REGISTER WRITES AND READS
+  // Each write is (word clock, address, data) and each read (word clock, address), in order of
+  // word clock, driven after the falling edge so that the logic takes it on the next rising one.
+  // A read is logged one word clock later, when reg_rdata holds it, with the logic's outputs as
+  // they stood when the address was driven, which are the values that the register block read.
   longint word_clocks = 0;
   real    word_edge_ns = 0.0;
   real    writes[$];
   int     next_write = 0;
+  real    reads[$];
+  int     next_read = 0;
+  bit     read_due = 1'b0;
+  string  read_seen;
 
   initial begin
     writes = model_params::vector("run.register_writes");
     if (writes.size() % 3 != 0)
       $fatal(1, "model: register writes come in threes");
+    reads = model_params::vector("run.register_reads");
+    if (reads.size() % 2 != 0)
+      $fatal(1, "model: register reads come in twos");
   end
 
   // Every edge trigger also fires once at time 0, which is not a word clock.
@@ -185,11 +194,21 @@ module lane_model;
   always @(negedge word_clock) if ($realtime > 0.0) begin
     word_clocks++;
     reg_wr = 1'b0;
+    if (read_due)
+      $fwrite(events, "r %.6f %0d %0d %s\n", word_edge_ns, reg_addr, reg_rdata, read_seen);
+    read_due = 1'b0;
     if (next_write < writes.size() && longint'(writes[next_write]) == word_clocks) begin
       reg_addr   = 4'(int'(writes[next_write + 1]));
       reg_wdata  = 8'(int'(writes[next_write + 2]));
       reg_wr     = 1'b1;
       next_write += 3;
+    end else if (next_read < reads.size() && longint'(reads[next_read]) == word_clocks) begin
+      reg_addr  = 4'(int'(reads[next_read + 1]));
+      read_due  = 1'b1;
+      read_seen = $sformatf("%0d %0d %0d %0d %0d %0d %011x %0d %0d %0d %0d %0d", state, cal_done, cal_fail,
+                            idle, prbs_locked, boost, trim, prbs_bits, prbs_errors, stuff_errors,
+                            wraps_forward, wraps_backward);
+      next_read += 2;
     end
   end
 
@@ -199,6 +218,10 @@ module lane_model;
   //   p time pick            pick at every word clock, when asked for
   //   i time idle            idle changes
   //   s time state cal_done cal_fail trim0 .. trim6   state, calibration or trim changes
+  //   c time state wraps_forward wraps_backward stuff_errors prbs_bits prbs_errors
+  //                          count changes, prbs_bits only outside acquire, track and idle
+  //   r time address data state cal_done cal_fail idle prbs_locked boost trim counts
+  //                          register read, as above
   bit          log_picks;
   logic [2:0]  state_seen = '1;
   logic        cal_done_seen = 1'b1;
@@ -222,6 +245,25 @@ module lane_model;
     idle_seen = idle;
   end
 
+  logic [15:0] wraps_forward_seen = '0;
+  logic [15:0] wraps_backward_seen = '0;
+  logic [15:0] stuff_errors_seen = '0;
+  logic [31:0] prbs_bits_seen = '0;
+  logic [31:0] prbs_errors_seen = '0;
+
+  always @(negedge word_clock) if ($realtime > 0.0) begin
+    if (wraps_forward != wraps_forward_seen || wraps_backward != wraps_backward_seen
+        || stuff_errors != stuff_errors_seen || prbs_errors != prbs_errors_seen
+        || (state < 3'd4 && prbs_bits != prbs_bits_seen))
+      $fwrite(events, "c %.6f %0d %0d %0d %0d %0d %0d\n", word_edge_ns, state, wraps_forward, wraps_backward,
+              stuff_errors, prbs_bits, prbs_errors);
+    wraps_forward_seen  = wraps_forward;
+    wraps_backward_seen = wraps_backward;
+    stuff_errors_seen   = stuff_errors;
+    prbs_bits_seen      = prbs_bits;
+    prbs_errors_seen    = prbs_errors;
+  end
+
   // Calibration moves the trims between word clocks, so they are watched on every ck4 edge.
   always @(posedge ck4[0])
     if ($realtime > 0.0 && (state != state_seen || cal_done != cal_done_seen || cal_fail != cal_fail_seen
@@ -233,6 +275,31 @@ module lane_model;
       cal_fail_seen = cal_fail;
       trim_seen     = trim;
     end
+
+  // WORD CLOCKS OF THE DEMULTIPLEXERS
+  // The first change of each ck4 shows when its counter left its preset, and the last rising
+  // edge where its words load against those of phase 0.
+  real ck4_first_ns [PHASES];
+  real ck4_rise_ns [PHASES];
+
+  for (genvar k = 0; k < PHASES; k++) begin : word_clock_watch
+    real now_ns;
+
+    initial begin
+      ck4_first_ns[k] = 0.0;
+      ck4_rise_ns[k]  = 0.0;
+    end
+
+    always @(ck4[k]) begin
+      now_ns = $realtime;
+      if (now_ns > 0.0) begin
+        if (ck4_first_ns[k] == 0.0)
+          ck4_first_ns[k] = now_ns;
+        if (ck4[k])
+          ck4_rise_ns[k] = now_ns;
+      end
+    end
+  end
 
   // END OF RUN
   initial begin
@@ -258,6 +325,10 @@ module lane_model;
     $display("prbs_bits = %0d", prbs_bits);
     $display("prbs_errors = %0d", prbs_errors);
     $display("late_decisions = %0d", late_total);
+    for (int k = 0; k < PHASES; k++) begin
+      $display("ck4_first_change_fs_%0d = %0d", k, longint'(1e6 * ck4_first_ns[k]));
+      $display("ck4_last_rise_fs_%0d = %0d", k, longint'(1e6 * ck4_rise_ns[k]));
+    end
     $finish;
   end
 

@@ -261,6 +261,8 @@ def _child_cpu():
 FIGURES = ["state", "cal_done", "cal_fail", *[f"trim_{k}" for k in range(PHASES)], "boost", "start", "word_clocks",
            "wraps_forward", "wraps_backward", "stuff_errors", "prbs_locked", "prbs_bits", "prbs_errors",
            "late_decisions"]
+READ_FIELDS = ["address", "data", "state", "cal_done", "cal_fail", "idle", "prbs_locked", "boost", "trim",
+               "prbs_bits", "prbs_errors", "stuff_errors", "wraps_forward", "wraps_backward"]
 
 
 @dataclass
@@ -270,16 +272,20 @@ class Run:
     picks: list = field(default_factory=list)        # (s, pick)
     idle: list = field(default_factory=list)         # (s, idle)
     states: list = field(default_factory=list)       # (s, state, cal_done, cal_fail, [seven trim codes])
+    counts: list = field(default_factory=list)       # (s, state, wraps_forward, wraps_backward, stuff_errors,
+                                                     #  prbs_bits, prbs_errors)
+    reads: list = field(default_factory=list)        # (s, {READ_FIELDS: value}), trim as the raw 42 bits
     grid: tuple = (np.zeros(0), np.zeros(0))         # ctle #2 output, (s, V)
     cpu_s: float = 0.0
 
 
 def simulate(folder, name, params, levels, ppm, tx_delay_s, stop_s, offsets, ctle1_offset_v, jitter_seed=1,
              noise_seed=1, rj_rms_ui=None, register_writes=(), log_picks=False, dump=None,
-             master_count=0, reset_release_s=RESET_RELEASE_S):
+             master_count=0, reset_release_s=RESET_RELEASE_S, register_reads=()):
     """One run of the compiled model from power-up; dump is a (from_s, to_s) window of ctle #2 output.
 
-    The jitter is the parameter file's unless rj_rms_ui is given.
+    The jitter is the parameter file's unless rj_rms_ui is given. A register read is
+    (word clock, address) and may not share its word clock with a write.
     """
     folder = Path(folder).resolve()
     executable = folder / EXECUTABLE
@@ -294,12 +300,20 @@ def simulate(folder, name, params, levels, ppm, tx_delay_s, stop_s, offsets, ctl
         raise ModelError("register writes are (word clock from 1, address 0 to 15, data 0 to 255), "
                          "in order of word clock")
     writes = [int(value) for write in register_writes for value in write]
+    read_clocks = [read[0] for read in register_reads]
+    if (any(len(read) != 2 for read in register_reads) or read_clocks != sorted(set(read_clocks))
+            or any(clock < 1 or not 0 <= address < 16 for clock, address in register_reads)
+            or set(read_clocks) & set(clocks)):
+        raise ModelError("register reads are (word clock from 1, address 0 to 15), in order of word clock, "
+                         "at word clocks without a write")
+    reads = [int(value) for read in register_reads for value in read]
     dump_from, dump_to = dump if dump else (0.0, 0.0)
     rj_rms_ui = params["clocks"]["rj_rms_ui"] if rj_rms_ui is None else rj_rms_ui
     run = {"ppm": ppm, "rj_rms_ui": rj_rms_ui, "jitter_seed": jitter_seed, "noise_seed": noise_seed,
            "tx_delay_s": tx_delay_s, "offset_v": offsets, "ctle1_offset_v": ctle1_offset_v,
            "master_count": master_count, "reset_release_s": reset_release_s, "stop_s": stop_s,
-           "log_picks": int(log_picks), "dump_from_s": dump_from, "dump_to_s": dump_to, "register_writes": writes}
+           "log_picks": int(log_picks), "dump_from_s": dump_from, "dump_to_s": dump_to, "register_writes": writes,
+           "register_reads": reads}
     if tx_delay_s < 0 or stop_s <= 0:
         raise ModelError("need tx_delay_s >= 0 and stop_s > 0")
 
@@ -363,6 +377,12 @@ def parse_events(path, outcome):
             elif kind == "s" and len(fields) == 12:
                 outcome.states.append((time, int(fields[2]), int(fields[3]), int(fields[4]),
                                        [int(x) for x in fields[5:]]))
+            elif kind == "c" and len(fields) == 8:
+                outcome.counts.append((time, *[int(x) for x in fields[2:]]))
+            elif kind == "r" and len(fields) == 2 + len(READ_FIELDS):
+                values = {name: int(value, 16 if name == "trim" else 10)
+                          for name, value in zip(READ_FIELDS, fields[2:])}
+                outcome.reads.append((time, values))
             else:
                 raise ValueError
         except (ValueError, IndexError):

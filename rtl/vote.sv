@@ -30,10 +30,15 @@ module vote (
   logic [6:0]      top;
   logic [2:0]      lowest;
   logic [2:0]      peak;
+  logic [2:0]      candidate;
+  logic [2:0]      pick_candidate;
+  logic            crossing;
   logic [2:0]      peak_next;
   logic [2:0]      pick_next;
   logic            cross_forward;
   logic            cross_backward;
+  logic            window_active_q;   // the window before this one held an edge
+  logic            counted_q;
   logic [55:0]     picked_samples;
   logic [6:0]      picked_history;
   logic            cross_forward_q;
@@ -104,6 +109,24 @@ module vote (
   // lowest index wins. An empty window (a held line in idle) ties all seven,
   // so the pick stays frozen. The data phase sits 3 steps after the peak and
   // moves forward off a masked phase.
+  function automatic logic [2:0] data_phase(input logic [2:0] from_peak);
+    return moved_q[(from_peak > 3'd3) ? from_peak - 3'd4 : from_peak + 3'd3];
+  endfunction
+
+  // A move of 1 to 3 steps is forward and one of 4 to 6 backward, and it
+  // crosses the UI boundary when the index wraps the other way.
+  function automatic logic wraps_forward_from(input logic [2:0] from, input logic [2:0] to);
+    return (to < from) && (from - to) >= 3'd4;
+  endfunction
+
+  function automatic logic wraps_backward_from(input logic [2:0] from, input logic [2:0] to);
+    return (to > from) && (to - from) >= 3'd4;
+  endfunction
+
+  // Edges that straddle two positions split their count between them, and at
+  // the 6/0 boundary that made the pick wrap forward and straight back. A move
+  // across the boundary therefore needs two more edges at the new peak than at
+  // the old one.
   always_comb begin
     for (int phase = 0; phase < 7; phase++) begin
       top[phase] = 1'b1;
@@ -117,19 +140,17 @@ module vote (
       if (top[phase])
         lowest = 3'(phase);
 
-    peak_next = top[peak] ? peak : lowest;
-    pick_next = moved_q[(peak_next > 3'd3) ? peak_next - 3'd4 : peak_next + 3'd3];
-  end
+    candidate      = top[peak] ? peak : lowest;
+    pick_candidate = data_phase(candidate);
+    crossing       = wraps_forward_from(pick, pick_candidate) || wraps_backward_from(pick, pick_candidate);
+    if (crossing && 4'(count_q[candidate]) < 4'(count_q[peak]) + 4'd2)
+      peak_next = peak;
+    else
+      peak_next = candidate;
+    pick_next = data_phase(peak_next);
 
-  // A move of 1 to 3 steps is forward and one of 4 to 6 backward, and it
-  // crosses the UI boundary when the index wraps the other way.
-  always_comb begin
-    cross_forward  = 1'b0;
-    cross_backward = 1'b0;
-    if (pick_next < pick)
-      cross_forward = (pick - pick_next) >= 3'd4;
-    else if (pick_next > pick)
-      cross_backward = (pick_next - pick) >= 3'd4;
+    cross_forward  = wraps_forward_from(pick, pick_next);
+    cross_backward = wraps_backward_from(pick, pick_next);
   end
 
   always_ff @(posedge word_clock or negedge rst_n)
@@ -138,6 +159,8 @@ module vote (
       pick             <= 3'd3;
       cross_forward_q  <= 1'b0;
       cross_backward_q <= 1'b0;
+      window_active_q  <= 1'b0;
+      counted_q        <= 1'b0;
       picked_samples   <= '0;
       picked_history   <= '0;
     end else begin
@@ -145,6 +168,8 @@ module vote (
       pick             <= pick_next;
       cross_forward_q  <= cross_forward;
       cross_backward_q <= cross_backward;
+      window_active_q  <= |count_q;
+      counted_q        <= window_active_q;
       picked_samples   <= masked_q;
       picked_history   <= history_q;
     end
@@ -152,7 +177,9 @@ module vote (
   // BIT SELECT
   // A forward crossing drops the first UI, whose sample repeats the last bit
   // of the previous pair. A backward crossing first emits the sample of the
-  // previous pair's last UI, a bit that would otherwise be skipped.
+  // previous pair's last UI, a bit that would otherwise be skipped. A crossing
+  // out of an empty window is the pick finding a new burst, not a drift, so it
+  // is not counted as a wrap.
   always_comb
     for (int ui = 0; ui < 8; ui++)
       column[ui] = picked_samples[7 * ui + int'(pick)];
@@ -179,9 +206,9 @@ module vote (
         wraps_forward  <= '0;
         wraps_backward <= '0;
       end else begin
-        if (cross_forward_q && wraps_forward != 16'hffff)
+        if (cross_forward_q && counted_q && wraps_forward != 16'hffff)
           wraps_forward <= wraps_forward + 16'd1;
-        if (cross_backward_q && wraps_backward != 16'hffff)
+        if (cross_backward_q && counted_q && wraps_backward != 16'hffff)
           wraps_backward <= wraps_backward + 16'd1;
       end
     end

@@ -1,0 +1,351 @@
+import importlib.util
+import shutil
+from pathlib import Path
+
+import pytest
+
+from bench import tx
+from model import run
+
+PATH = Path(__file__).resolve().parent.parent / "tb" / "logic_bench.py"
+SPEC = importlib.util.spec_from_file_location("logic_bench", PATH)
+logic = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(logic)
+
+UI = 1e-9
+WORD = 8 * UI
+CODES = [-2, -3, -2, 3, -3, -2, 1]
+
+
+# OUTCOMES
+def words_of(bits, first, step=WORD):
+    """Delivered words of bits, eight a word clock from first, the last one short."""
+    words = []
+    for index in range(0, len(bits), 8):
+        chunk = bits[index:index + 8]
+        words.append((first + step * (index // 8), len(chunk), sum(bit << k for k, bit in enumerate(chunk))))
+    return words
+
+
+def counts_figures(**changes):
+    figures = {name: 0 for name in run.FIGURES}
+    figures.update({"start": 1, "cal_done": 1, "boost": 6, "state": logic.TRACK})
+    figures.update({f"trim_{k}": code for k, code in enumerate(CODES)})
+    for k in range(run.PHASES):
+        figures[f"ck4_first_change_fs_{k}"] = 1_000_000 if k == 0 else 40_000_000 + 10_000 * k
+        figures[f"ck4_last_rise_fs_{k}"] = 3_000_000_000 + round(1e6 * k / 7)
+    figures.update(changes)
+    return figures
+
+
+def calibrated_states(acquire=630e-9, then=(logic.IDLE,)):
+    states = [(3e-9, logic.RESET, 0, 0, [0] * 7), (23e-9, logic.START, 0, 0, [0] * 7),
+              (55e-9, logic.CAL, 0, 0, [0] * 7), (300e-9, logic.CAL, 0, 0, [-4] * 7),
+              (500e-9, logic.SETTLE, 1, 0, CODES), (acquire, logic.ACQUIRE, 1, 0, CODES)]
+    return states + [(acquire + 130e-9 * (n + 1), state, 1, 0, CODES) for n, state in enumerate(then)]
+
+
+def burst_outcome(payloads, starts, wake_clocks=3, **figures):
+    """A clean run: calibration, then each burst delivered whole, with idle between bursts."""
+    words, idle = [], [(19e-9, 1)]
+    for payload, start in zip(payloads, starts):
+        first = run.TX_DELAY_S + start * UI + wake_clocks * WORD
+        delivered = words_of(payload, first)
+        words += delivered
+        idle += [(first, 0), (delivered[-1][0] + 2 * WORD, 1)]
+    return run.Run(figures=counts_figures(**figures), words=words, idle=idle, states=calibrated_states())
+
+
+def failures(judge, *args):
+    verdict = logic.Verdict("case")
+    result = judge(verdict, *args)
+    return verdict.failed, result
+
+
+PAYLOAD, _ = run.payload_chunk(tx.prbs7(600, state=0x2D), 0, 400)
+SECOND, _ = run.payload_chunk(tx.prbs7(600, state=0x51), 0, 200)
+
+
+# RESET TEST
+def test_reset_log_takes_the_last_figure():
+    text = "unknown reg_rdata[0] at 40\nunknown_outputs = 5\nck4_cycles = 600\nunknown_outputs = 2\n"
+    assert logic.parse_reset_log(text) == 2
+    assert logic.parse_reset_log("output_bits = 206\nunknown_outputs = 0\n") == 0
+
+
+@pytest.mark.parametrize("text", ["", "ck4_cycles = 600\noutput_bits = 206\n", "unknown_outputs = x\n",
+                                  "unknown_outputs = 0\nunknown_outputs =\n", "unknown_outputs = -1\n",
+                                  "unknown_outputs = 0\nFATAL: tb/reset_tb.sv:150: reset_tb: start rose 0 times\n"])
+def test_garbled_or_missing_reset_log_fails(text):
+    with pytest.raises(logic.BenchError):
+        logic.parse_reset_log(text)
+
+
+def small_bench(tmp_path, body):
+    path = tmp_path / "bench.sv"
+    path.write_text(f"module reset_tb; initial begin {body} end endmodule\n")
+    return path
+
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus is not installed")
+def test_reset_test_reads_its_figure(tmp_path):
+    bench = small_bench(tmp_path, '$display("unknown_outputs = 3"); $finish;')
+    assert logic.reset_test(tmp_path / "run", bench, sources=[]) == 3
+
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus is not installed")
+@pytest.mark.parametrize("body", ['$display("unknown_outputs = 0"); $fatal(1, "stop");',
+                                  '$display("output_bits = 206"); $finish;',
+                                  '$display("unknown_outputs = 0") $finish;'])
+def test_reset_test_crash_silence_or_compile_error_fails(tmp_path, body):
+    with pytest.raises(logic.BenchError):
+        logic.reset_test(tmp_path / "run", small_bench(tmp_path, body), sources=[])
+
+
+# POWER-UP
+def power_up_outcome(**figures):
+    return run.Run(figures=counts_figures(**figures), states=calibrated_states(then=(logic.TRACK,)),
+                   words=words_of(PAYLOAD, 700e-9), idle=[(19e-9, 1), (700e-9, 0)],
+                   counts=[(800e-9, logic.TRACK, 1, 0, 0, 120, 0)])
+
+
+def test_power_up_passes():
+    assert failures(logic.judge_power_up, power_up_outcome(), 0, UI)[0] == []
+
+
+@pytest.mark.parametrize("fault, changes", [
+    ("start never rose", {"start": 0}),
+    ("demux 3 one UI late", {"ck4_last_rise_fs_3": 3_000_000_000 + round(1e6 * (1 + 3 / 7))}),
+    ("demux 5 counted before start", {"ck4_first_change_fs_5": 10_000_000}),
+    ("demux 2 never started", {"ck4_last_rise_fs_2": 0}),
+    ("master held", {"ck4_first_change_fs_0": 30_000_000}),
+])
+def test_power_up_faults_fail(fault, changes):
+    assert failures(logic.judge_power_up, power_up_outcome(**changes), 0, UI)[0], fault
+
+
+def test_power_up_word_or_count_before_acquire_fails():
+    early_word = power_up_outcome()
+    early_word.words.insert(0, (600e-9, 8, 0xFF))
+    early_count = power_up_outcome()
+    early_count.counts.insert(0, (400e-9, logic.CAL, 0, 1, 0, 0, 0))
+    stuck = power_up_outcome()
+    stuck.states = [state for state in stuck.states if state[1] != logic.START]
+    for outcome in (early_word, early_count, stuck):
+        assert failures(logic.judge_power_up, outcome, 0, UI)[0]
+
+
+# QUIET CALIBRATION
+def test_quiet_calibration_passes():
+    found, checked = failures(logic.judge_quiet_calibration, burst_outcome([PAYLOAD], [2500]), PAYLOAD, 2500, UI)
+    assert found == [] and checked == len(PAYLOAD)
+
+
+def test_quiet_calibration_faults_fail():
+    wrap = burst_outcome([PAYLOAD], [2500])
+    wrap.counts = [(1000e-9, logic.IDLE, 1, 0, 0, 0, 0)]
+    stuffing = burst_outcome([PAYLOAD], [2500])
+    stuffing.counts = [(1000e-9, logic.IDLE, 0, 0, 3, 0, 0)]
+    garbage = burst_outcome([PAYLOAD], [2500])
+    garbage.words.insert(0, (900e-9, 8, 0xFF))
+    garbage.idle[1:1] = [(900e-9, 0), (920e-9, 1)]
+    flipped = burst_outcome([PAYLOAD], [2500])
+    time, count, value = flipped.words[20]
+    flipped.words[20] = (time, count, value ^ 0x10)
+    cut = burst_outcome([PAYLOAD], [2500])
+    del cut.words[-3:]
+    late = burst_outcome([PAYLOAD], [300])
+    for outcome in (wrap, stuffing, garbage, flipped, cut):
+        assert failures(logic.judge_quiet_calibration, outcome, PAYLOAD, 2500, UI)[0]
+    assert failures(logic.judge_quiet_calibration, late, PAYLOAD, 300, UI)[0]
+
+
+# BURSTS
+def bursts_setup():
+    return [PAYLOAD, SECOND], [1500, 1500 + len(tx.burst(PAYLOAD)) + 60]
+
+
+def test_bursts_pass():
+    payloads, starts = bursts_setup()
+    found, (checked, wakes) = failures(logic.judge_bursts, burst_outcome(payloads, starts), payloads, starts, 0, UI)
+    assert found == []
+    assert checked == len(PAYLOAD) + len(SECOND)
+    assert wakes == [3]
+
+
+def test_bursts_faults_fail():
+    payloads, starts = bursts_setup()
+    during_idle = burst_outcome(payloads, starts)
+    during_idle.words.insert(len(words_of(PAYLOAD, 0)), (during_idle.idle[2][0] + WORD, 8, 0xFF))
+    short_inside = burst_outcome(payloads, starts)
+    time, _, value = short_inside.words[10]
+    short_inside.words[10] = (time, 7, value & 0x7F)
+    trims = burst_outcome(payloads, starts)
+    trims.states.append((3000e-9, logic.IDLE, 1, 0, [0] * 7))
+    recal = burst_outcome(payloads, starts)
+    recal.states.append((3000e-9, logic.CAL, 0, 0, CODES))
+    slow = burst_outcome(payloads, starts, wake_clocks=17)
+    errors = burst_outcome(payloads, starts, prbs_errors=2)
+    for outcome in (during_idle, short_inside, trims, recal, slow, errors):
+        assert failures(logic.judge_bursts, outcome, payloads, starts, 0, UI)[0]
+
+
+def test_idle_at_follows_the_log():
+    outcome = run.Run(figures={}, idle=[(10e-9, 1), (50e-9, 0), (90e-9, 1)])
+    assert [logic.idle_at(outcome, t) for t in (5e-9, 10e-9, 49e-9, 50e-9, 89e-9, 90e-9)] == [1, 1, 1, 0, 0, 1]
+
+
+# OFFSETS
+def offset_outcome(forward, backward, counts=()):
+    outcome = burst_outcome([PAYLOAD], [1500], wraps_forward=forward, wraps_backward=backward)
+    outcome.counts = list(counts)
+    return outcome
+
+
+def judge_offset(outcome, ppm, burst_ui=2000):
+    return failures(logic.judge_offset, outcome, PAYLOAD, 1500, burst_ui, ppm, UI)[0]
+
+
+def test_offset_wraps_with_the_drift_pass():
+    assert judge_offset(offset_outcome(12, 0), 6000) == []
+    assert judge_offset(offset_outcome(0, 13), -6000) == []
+
+
+def test_offset_wraps_against_the_drift_fail():
+    counts = [(1e-6, logic.TRACK, 1, 0, 0, 0, 0), (2e-6, logic.TRACK, 1, 1, 0, 0, 0),
+              (3e-6, logic.TRACK, 2, 1, 0, 0, 0)]
+    found = judge_offset(offset_outcome(13, 1, counts), 6000)
+    assert len(found) == 1 and "2000.0 ns" in found[0]
+    assert judge_offset(offset_outcome(12, 0), -6000)
+    assert judge_offset(offset_outcome(1, 13), -6000)
+
+
+def test_offset_wrap_count_off_the_drift_fails():
+    assert judge_offset(offset_outcome(24, 0), 6000)
+    assert judge_offset(offset_outcome(6, 0), 6000)
+    assert judge_offset(offset_outcome(0, 0), 6000)
+
+
+# CALIBRATION FAILURE
+def cal_fail_outcome(phase, flags, end, picks=None):
+    outcome = burst_outcome([PAYLOAD], [1500], cal_fail=flags, **{f"trim_{phase}": end})
+    outcome.picks = picks or [(t * WORD + 600e-9, (t // 40) % 7) for t in range(400)]
+    outcome.picks = [(time, pick if pick != phase else (pick + 1) % 7) for time, pick in outcome.picks]
+    return outcome
+
+
+def test_cal_fail_flag_of_the_right_phase_passes():
+    found, (flagged, checked) = failures(logic.judge_cal_fail, cal_fail_outcome(3, 1 << 3, -31), PAYLOAD, 1500,
+                                         6000, 3, 0.2, UI)
+    assert found == [] and flagged and checked == len(PAYLOAD)
+
+
+@pytest.mark.parametrize("flags, end, offset_v", [
+    ((1 << 3) | (1 << 4), -31, 0.2),     # a second phase flagged
+    (1 << 2, -31, 0.2),                  # the wrong phase
+    (0, -31, 0.2),                       # nothing flagged
+])
+def test_cal_fail_wrong_flags_fail(flags, end, offset_v):
+    found, (flagged, _) = failures(logic.judge_cal_fail, cal_fail_outcome(3, flags, end), PAYLOAD, 1500, 6000, 3,
+                                   offset_v, UI)
+    assert found and not flagged
+
+
+def test_cal_fail_wrong_end_or_unmasked_phase_fails():
+    assert failures(logic.judge_cal_fail, cal_fail_outcome(3, 1 << 3, 31), PAYLOAD, 1500, 6000, 3, 0.2, UI)[0]
+    landed = cal_fail_outcome(3, 1 << 3, -31)
+    landed.picks.append((5e-6, 3))
+    assert failures(logic.judge_cal_fail, landed, PAYLOAD, 1500, 6000, 3, 0.2, UI)[0]
+    unlogged = cal_fail_outcome(3, 1 << 3, -31)
+    unlogged.picks = []
+    assert failures(logic.judge_cal_fail, unlogged, PAYLOAD, 1500, 6000, 3, 0.2, UI)[0]
+
+
+# REGISTERS
+def sample(address, data, **outputs):
+    values = {name: 0 for name in run.READ_FIELDS}
+    values.update({"state": logic.IDLE, "cal_done": 1, "idle": 1, "boost": 6, "trim": logic.raw_trim(CODES)})
+    values.update(outputs, address=address, data=data)
+    return values
+
+
+def test_register_map_known_answers():
+    status = sample(2, 0, idle=1, prbs_locked=1, cal_done=1, state=logic.TRACK)
+    assert logic.register_value(2, status, 7, 6, 0, 0) == 0x6D
+    assert logic.register_value(0, status, 0x17, 6, 0, 0) == 0x07
+    assert logic.register_value(1, status, 7, 5, 0, 0) == 5
+    assert logic.raw_trim([-2, 0, 0, 0, 0, 0, 0]) == 0x22
+    assert logic.raw_trim([0, 3, 0, 0, 0, 0, 31]) == 3 << 6 | 31 << 36
+    assert logic.register_value(5, sample(5, 0, trim=logic.raw_trim([0, -9, 0, 0, 0, 0, 0])), 7, 6, 0, 0) == 0x29
+    counts = sample(12, 0, prbs_bits=0x01020304, wraps_forward=0x0506, wraps_backward=0x0708)
+    assert logic.register_value(12, counts, 7, 6, 0, 0) == 0x04
+    assert logic.register_value(12, counts, 7, 6, 3, 0) == 0x06
+    assert logic.register_value(12, counts, 7, 6, 4, 0) == 0x08
+    assert logic.register_value(12, counts, 7, 6, 5, 0) == 0
+    assert logic.register_value(14, counts, 7, 6, 0, 0xAABBCCDD) == 0xBB
+
+
+def register_case():
+    Access = logic.Access
+    plan = [Access(2, 0), Access(3, 1, 5), Access(4, 1), Access(5, 11, 0),
+            Access(6, 12), Access(7, 13), Access(8, 14), Access(9, 15),
+            Access(10, 4, 0x21), Access(11, 4, trims="calibrated"), Access(12, 0, 0x0F),
+            Access(13, 4, trims="override"), Access(14, 0, states=(logic.IDLE,), cal_done=1)]
+    override = logic.raw_trim([-1, 0, 0, 0, 0, 0, 0])
+    reads = [sample(0, 7), sample(1, 5, boost=5), sample(12, 0x34, prbs_bits=0x1234),
+             sample(13, 0x12, prbs_bits=0x1240), sample(14, 0, prbs_bits=0x1248), sample(15, 0, prbs_bits=0x1250),
+             sample(4, 0x22), sample(4, 0x21, trim=override), sample(0, 0x0F)]
+    outcome = run.Run(figures=counts_figures(), states=calibrated_states(),
+                      reads=[(1e-7 * index, values) for index, values in enumerate(reads)])
+    return outcome, plan
+
+
+def test_registers_pass():
+    outcome, plan = register_case()
+    assert failures(logic.judge_registers, outcome, plan)[0] == []
+
+
+@pytest.mark.parametrize("index, changes", [
+    (0, {"data": 0x0F}),                  # control reads back wrong
+    (1, {"boost": 6}),                    # boost read back but not at the ctle
+    (1, {"data": 6}),
+    (2, {"address": 13}),                 # read went elsewhere
+    (3, {"data": 0x13}),                  # upper byte not from the snapshot
+    (6, {"trim": logic.raw_trim([-1] + CODES[1:])}),  # written code reached the sampler without override
+    (7, {"trim": logic.raw_trim(CODES), "data": 0x22}),  # override did not reach the sampler
+    (8, {"state": logic.TRACK, "data": 0x0F}),           # state premise broken
+])
+def test_register_faults_fail(index, changes):
+    outcome, plan = register_case()
+    outcome.reads[index][1].update(changes)
+    assert failures(logic.judge_registers, outcome, plan)[0]
+
+
+def test_registers_missing_read_or_still_snapshot_fails():
+    outcome, plan = register_case()
+    del outcome.reads[-1]
+    assert failures(logic.judge_registers, outcome, plan)[0]
+    outcome, plan = register_case()
+    for index in range(2, 6):
+        outcome.reads[index][1]["prbs_bits"] = 0x1234
+    assert failures(logic.judge_registers, outcome, plan)[0]
+
+
+def test_recalibration_path():
+    outcome = run.Run(figures=counts_figures(), states=calibrated_states() + [
+        (4e-6, logic.CAL, 0, 0, [0] * 7), (4.4e-6, logic.SETTLE, 1, 0, CODES), (4.5e-6, logic.ACQUIRE, 1, 0, CODES)])
+    assert failures(logic.judge_recalibration, outcome, 3.9e-6)[0] == []
+    assert failures(logic.judge_recalibration, outcome, 4.2e-6)[0]
+    moved = run.Run(figures=counts_figures(trim_0=5), states=outcome.states)
+    assert failures(logic.judge_recalibration, moved, 3.9e-6)[0]
+
+
+# PRINTING
+def test_failed_checks_print_as_sentences(capsys, monkeypatch, tmp_path):
+    bench = logic.Bench(tmp_path, {}, [], 0.0, figures={"failures": 1, "unknown_outputs": 0, "cal_fail_cases": 2})
+    monkeypatch.setattr(logic, "logic_bench", lambda folder, params: (bench, ["bursts: code = 3 moved"]))
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    logic.main([str(tmp_path)])
+    lines = capsys.readouterr().out.splitlines()
+    assert "=" not in lines[0] and lines[0].startswith("FAILED bursts")
+    assert lines[1:] == ["failures = 1", "unknown_outputs = 0", "cal_fail_cases = 2"]
