@@ -1,82 +1,105 @@
 .subckt sampler inp inn clk trim0 trim1 trim2 trim3 trim4 trim5 q qb ck ckb vdd vss
 
 * CLOCK BUFFER
-xmc1n cka clk vss vss sg13_lv_nmos w=4u l=0.13u ng=4
-xmc1p cka clk vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4
-xmc2n ckt cka vss vss sg13_lv_nmos w=2.4u l=0.13u ng=2
-xmc2p ckt cka vdd vdd sg13_lv_pmos w=4.8u l=0.13u ng=4
-xmtgn cka vdd ckd vss sg13_lv_nmos w=3u l=0.13u ng=2
-xmtgp cka vss ckd vdd sg13_lv_pmos w=6u l=0.13u ng=4
-xmk1n ckd ckt vss vss sg13_lv_nmos w=0.3u l=0.13u
-xmk1p ckd ckt vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xmk2n ckt ckd vss vss sg13_lv_nmos w=0.3u l=0.13u
-xmk2p ckt ckd vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xmfan ck ckd vss vss sg13_lv_nmos w=6u l=0.13u ng=6
-xmfap ck ckd vdd vdd sg13_lv_pmos w=12u l=0.13u ng=12
-xmfbn ckb ckt vss vss sg13_lv_nmos w=5u l=0.13u ng=4
-xmfbp ckb ckt vdd vdd sg13_lv_pmos w=10u l=0.13u ng=8
+* The ckb branch passes an always-on transmission gate where the ck branch has an inverter, so ck
+* and ckb cross within 10 ps at every corner. The demultiplexer's pass-gate flip-flops race through
+* while ck and ckb overlap.
+xmc1n clkb clk vss vss sg13_lv_nmos w=3u l=0.13u ng=3 ; fanout 3 into the ck driver
+xmc1p clkb clk vdd vdd sg13_lv_pmos w=6u l=0.13u ng=6 ; twice the nmos for equal edges
+xmc2n ck clkb vss vss sg13_lv_nmos w=6u l=0.13u ng=6 ; demux, tail and reset gates, 41 ps edges at tt
+xmc2p ck clkb vdd vdd sg13_lv_pmos w=12u l=0.13u ng=12 ; twice the nmos
+xmtgn clk vdd clkd vss sg13_lv_nmos w=1.5u l=0.13u ng=2 ; delay set to match the extra inverter
+xmtgp clk vss clkd vdd sg13_lv_pmos w=3u l=0.13u ng=3 ; twice the nmos
+xmc3n ckb clkd vss vss sg13_lv_nmos w=5u l=0.13u ng=5 ; demux load only, sized for the skew
+xmc3p ckb clkd vdd vdd sg13_lv_pmos w=10u l=0.13u ng=10 ; twice the nmos
 
 * STRONGARM
-xmtail tail ck vss vss sg13_lv_nmos w=4u l=0.13u ng=4
-xmin1 dp inp tail vss sg13_lv_nmos w=2u l=0.15u ng=2
-xmin2 dn inn tail vss sg13_lv_nmos w=2u l=0.15u ng=2
-xmln1 lp ln dp vss sg13_lv_nmos w=1u l=0.13u
-xmln2 ln lp dn vss sg13_lv_nmos w=1u l=0.13u
-xmlp1 lp ln vdd vdd sg13_lv_pmos w=1u l=0.13u
-xmlp2 ln lp vdd vdd sg13_lv_pmos w=1u l=0.13u
-xmrl1 lp ck vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xmrl2 ln ck vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xmrd1 dp ck vdd vdd sg13_lv_pmos w=0.4u l=0.13u
-xmrd2 dn ck vdd vdd sg13_lv_pmos w=0.4u l=0.13u
+xmtail tail ck vss vss sg13_lv_nmos w=10u l=0.13u ng=10 ; as wide as one input device
+xmin1 dp inp tail vss sg13_lv_nmos w=10u l=0.13u ng=10 ; 13 fF input, 280 ps for 5 mV at ss
+xmin2 dn inn tail vss sg13_lv_nmos w=10u l=0.13u ng=10 ; matches xmin1
+xmln1 lp ln dp vss sg13_lv_nmos w=2u l=0.13u ng=2 ; wider only adds its own load
+xmln2 ln lp dn vss sg13_lv_nmos w=2u l=0.13u ng=2 ; matches xmln1
+xmlp1 lp ln vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2 ; 3u was 15 ps slower at ss
+xmlp2 ln lp vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2 ; matches xmlp1
+xmrl1 lp ck vdd vdd sg13_lv_pmos w=0.8u l=0.13u ; 0.5u missed decisions at ss
+xmrl2 ln ck vdd vdd sg13_lv_pmos w=0.8u l=0.13u ; matches xmrl1
+* A weaker dp and dn reset decides faster only because the residue of the last decision is left on
+* them. At 0.3u that residue moved the threshold by 19 mV at ss, and at 0.8u dp with all 31 trim
+* units on still kept enough of it to take 4 mV off the trim range at ss (1 mV at 2.4u).
+xmrd1 dp ck vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=3 ; full reset, see above
+xmrd2 dn ck vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=3 ; matches xmrd1
 
 * OFFSET TRIM
-xmsin trim5b trim5 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xmsip trim5b trim5 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xmtp0 dp trim0 tp0 vss sg13_lv_nmos w=0.15u l=0.25u
-xmsp0 tp0 trim5 tail vss sg13_lv_nmos w=0.15u l=0.25u
-xmtp1 dp trim1 tp1 vss sg13_lv_nmos w=0.3u l=0.25u ng=2
-xmsp1 tp1 trim5 tail vss sg13_lv_nmos w=0.3u l=0.25u ng=2
-xmtp2 dp trim2 tp2 vss sg13_lv_nmos w=0.6u l=0.25u ng=4
-xmsp2 tp2 trim5 tail vss sg13_lv_nmos w=0.6u l=0.25u ng=4
-xmtp3 dp trim3 tp3 vss sg13_lv_nmos w=1.2u l=0.25u ng=8
-xmsp3 tp3 trim5 tail vss sg13_lv_nmos w=1.2u l=0.25u ng=8
-xmtp4 dp trim4 tp4 vss sg13_lv_nmos w=2.4u l=0.25u ng=16
-xmsp4 tp4 trim5 tail vss sg13_lv_nmos w=2.4u l=0.25u ng=16
-xmtn0 dn trim0 tn0 vss sg13_lv_nmos w=0.15u l=0.25u
-xmsn0 tn0 trim5b tail vss sg13_lv_nmos w=0.15u l=0.25u
-xmtn1 dn trim1 tn1 vss sg13_lv_nmos w=0.3u l=0.25u ng=2
-xmsn1 tn1 trim5b tail vss sg13_lv_nmos w=0.3u l=0.25u ng=2
-xmtn2 dn trim2 tn2 vss sg13_lv_nmos w=0.6u l=0.25u ng=4
-xmsn2 tn2 trim5b tail vss sg13_lv_nmos w=0.6u l=0.25u ng=4
-xmtn3 dn trim3 tn3 vss sg13_lv_nmos w=1.2u l=0.25u ng=8
-xmsn3 tn3 trim5b tail vss sg13_lv_nmos w=1.2u l=0.25u ng=8
-xmtn4 dn trim4 tn4 vss sg13_lv_nmos w=2.4u l=0.25u ng=16
-xmsn4 tn4 trim5b tail vss sg13_lv_nmos w=2.4u l=0.25u ng=16
+* Binary-weighted MOS varactors on dp for positive codes (trim5 = 0) raise the threshold, those on dn
+* lower it for negative codes. A varactor is on with its source and drain low. Each control node is
+* pulled to its side's rail (trim5 for dp, trimb5 for dn) when its bit is set, else to vdd.
+* On the idle side a set bit leaves its node held only by a pass device that is off. dp or dn pump
+* it to vdd or a little above within a few cycles, which keeps that varactor off.
+* Capacitance on dp and dn moves the threshold against the ctle common mode far less than the
+* same on lp and ln (25 % against 80 % over 0.84 to 1.02 V), and current steering did not follow
+* its code at all because the channel capacitance of its devices outweighed their current.
+xmsn trimb5 trim5 vss vss sg13_lv_nmos w=5u l=0.13u ng=5 ; rail of the dn side, 2u lost 4 % of the negative range
+xmsp trimb5 trim5 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2 ; static
+xmdp0 cp0 trim0 trim5 vss sg13_lv_nmos w=0.15u l=0.13u ; charges one unit
+xmdp1 cp1 trim1 trim5 vss sg13_lv_nmos w=0.15u l=0.13u ; charges two units
+xmdp2 cp2 trim2 trim5 vss sg13_lv_nmos w=0.3u l=0.13u ; scaled with its bit
+xmdp3 cp3 trim3 trim5 vss sg13_lv_nmos w=0.6u l=0.13u ; scaled with its bit
+xmdp4 cp4 trim4 trim5 vss sg13_lv_nmos w=1.2u l=0.13u ; scaled with its bit, 6 ps with its varactor
+xmup0 cp0 trim0 vdd vdd sg13_lv_pmos w=0.15u l=0.13u ; static
+xmup1 cp1 trim1 vdd vdd sg13_lv_pmos w=0.15u l=0.13u ; static
+xmup2 cp2 trim2 vdd vdd sg13_lv_pmos w=0.15u l=0.13u ; static
+xmup3 cp3 trim3 vdd vdd sg13_lv_pmos w=0.15u l=0.13u ; static
+xmup4 cp4 trim4 vdd vdd sg13_lv_pmos w=0.15u l=0.13u ; static
+xmvp0 cp0 dp cp0 vss sg13_lv_nmos w=0.15u l=0.2u ; unit, 1.9 mV at ss and 2.9 mV at ff
+xmvp1 cp1 dp cp1 vss sg13_lv_nmos w=0.3u l=0.2u ng=2 ; two units
+xmvp2 cp2 dp cp2 vss sg13_lv_nmos w=0.6u l=0.2u ng=4 ; four units
+xmvp3 cp3 dp cp3 vss sg13_lv_nmos w=1.2u l=0.2u ng=8 ; eight units
+xmvp4 cp4 dp cp4 vss sg13_lv_nmos w=2.4u l=0.2u ng=16 ; sixteen units
+xmdn0 cn0 trim0 trimb5 vss sg13_lv_nmos w=0.15u l=0.13u ; matches xmdp0
+xmdn1 cn1 trim1 trimb5 vss sg13_lv_nmos w=0.15u l=0.13u ; matches xmdp1
+xmdn2 cn2 trim2 trimb5 vss sg13_lv_nmos w=0.3u l=0.13u ; matches xmdp2
+xmdn3 cn3 trim3 trimb5 vss sg13_lv_nmos w=0.6u l=0.13u ; matches xmdp3
+xmdn4 cn4 trim4 trimb5 vss sg13_lv_nmos w=1.2u l=0.13u ; matches xmdp4
+xmun0 cn0 trim0 vdd vdd sg13_lv_pmos w=0.15u l=0.13u ; static
+xmun1 cn1 trim1 vdd vdd sg13_lv_pmos w=0.15u l=0.13u ; static
+xmun2 cn2 trim2 vdd vdd sg13_lv_pmos w=0.15u l=0.13u ; static
+xmun3 cn3 trim3 vdd vdd sg13_lv_pmos w=0.15u l=0.13u ; static
+xmun4 cn4 trim4 vdd vdd sg13_lv_pmos w=0.15u l=0.13u ; static
+xmvn0 cn0 dn cn0 vss sg13_lv_nmos w=0.15u l=0.2u ; matches xmvp0
+xmvn1 cn1 dn cn1 vss sg13_lv_nmos w=0.3u l=0.2u ng=2 ; matches xmvp1
+xmvn2 cn2 dn cn2 vss sg13_lv_nmos w=0.6u l=0.2u ng=4 ; matches xmvp2
+xmvn3 cn3 dn cn3 vss sg13_lv_nmos w=1.2u l=0.2u ng=8 ; matches xmvp3
+xmvn4 cn4 dn cn4 vss sg13_lv_nmos w=2.4u l=0.2u ng=16 ; matches xmvp4
 
 * SR LATCH
-xmq1p q lp vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-xmq2p q qb vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-xmq1n q qb sq vss sg13_lv_nmos w=0.6u l=0.13u
-xmq2n sq lp vss vss sg13_lv_nmos w=0.6u l=0.13u
-xmb1p qb ln vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-xmb2p qb q vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-xmb1n qb q sb vss sg13_lv_nmos w=0.6u l=0.13u
-xmb2n sb ln vss vss sg13_lv_nmos w=0.6u l=0.13u
+* lp low pulls q up and, through its inverter, qb down, so both outputs move at once. The weak
+* cross-coupled pair holds q and qb while lp and ln are reset high.
+xmsp1n lpb lp vss vss sg13_lv_nmos w=0.3u l=0.13u ; small load on lp
+xmsp1p lpb lp vdd vdd sg13_lv_pmos w=0.5u l=0.13u ; small load on lp
+xmsn1n lnb ln vss vss sg13_lv_nmos w=0.3u l=0.13u ; matches xmsp1n
+xmsn1p lnb ln vdd vdd sg13_lv_pmos w=0.5u l=0.13u ; matches xmsp1p
+xmqu q lp vdd vdd sg13_lv_pmos w=1u l=0.13u ; demux input and 2 fF of wire
+xmqd q lnb vss vss sg13_lv_nmos w=0.8u l=0.13u ; overrides the keeper
+xmbu qb ln vdd vdd sg13_lv_pmos w=1u l=0.13u ; matches xmqu
+xmbd qb lpb vss vss sg13_lv_nmos w=0.8u l=0.13u ; matches xmqd
+xmkqn q qb vss vss sg13_lv_nmos w=0.15u l=0.13u ; keeper, minimum
+xmkqp q qb vdd vdd sg13_lv_pmos w=0.15u l=0.13u ; keeper, minimum
+xmkbn qb q vss vss sg13_lv_nmos w=0.15u l=0.13u ; keeper, minimum
+xmkbp qb q vdd vdd sg13_lv_pmos w=0.15u l=0.13u ; keeper, minimum
 
 * WIRE LOADS
 xcw1 inp vss cparasitic c=1f
 xcw2 inn vss cparasitic c=1f
-xcw3 dp vss cparasitic c=1f
-xcw4 dn vss cparasitic c=1f
-xcw5 lp vss cparasitic c=1f
-xcw6 ln vss cparasitic c=1f
-xcw7 tail vss cparasitic c=1f
+xcw3 tail vss cparasitic c=1f
+xcw4 dp vss cparasitic c=1f
+xcw5 dn vss cparasitic c=1f
+xcw6 lp vss cparasitic c=1f
+xcw7 ln vss cparasitic c=1f
 xcw8 q vss cparasitic c=2f
 xcw9 qb vss cparasitic c=2f
-xcw10 ck vss cparasitic c=5f
-xcw11 ckb vss cparasitic c=5f
-xcw12 cka vss cparasitic c=1f
-xcw13 ckt vss cparasitic c=1f
-xcw14 ckd vss cparasitic c=1f
-xcw15 clk vss cparasitic c=1f
+xcw10 clk vss cparasitic c=1f
+xcw11 clkb vss cparasitic c=1f
+xcw12 clkd vss cparasitic c=1f
+xcw13 ck vss cparasitic c=5f
+xcw14 ckb vss cparasitic c=5f
 .ends sampler
