@@ -52,7 +52,7 @@ TRIP_STEPS = (8, 8, 7, 7)
 STEP_V = 0.1                   # sampling-instant step, -50 to +50 mV about the code 0 trip
 STEP_BRACKET = (0.0, 300e-12)                         # after the trial edge
 STEP_STEPS = 8
-DECISION_LEVELS = (5e-3, 1.25e-3, 0.3125e-3)
+DECISION_LEVELS = (5e-3, 2.5e-3, 1.25e-3)   # well above the few tenths of a mV that the trip moves with the time step
 UNSETTLED_LIMIT = 3            # search trials that end within a few uV of the trip, so q is still mid-rail
 
 # DEMUX
@@ -702,6 +702,7 @@ def run(env):
             "channel": channel,
             "ctle_fit": ctle["fit_details"],
             "ctle_dc_transfer": [{"gain": limiter["gain"], "limit_v": limiter["limit"],
+                                  "limit_is_lower_bound": limiter["bound"],
                                   "worst_error_of_peak": limiter["error"]} for limiter in ctle["limiters"]],
             "ctle_common_mode_v": {"ctle1_out": ctle["cm_mid"], "ctle2_out": ctle["cm_eye"]},
             "noise_band_hz": [NOISE_BAND[0], NOISE_BAND[1]],

@@ -194,9 +194,9 @@ def tanh_transfer(x, gain, limit):
 def fit_tanh(x, y, min_compression=0.02):
     """Fit y = limit * tanh(gain * x / limit) to a DC transfer.
 
-    Returns gain, limit and the worst error as a fraction of the largest output. The transfer
-    must fall short of its small-signal line by min_compression at its ends, or the data do
-    not set the limit.
+    Returns gain, limit, the worst error as a fraction of the largest output, and whether the
+    limit is only a lower bound: a transfer that falls short of its small-signal line by less than
+    min_compression at its ends does not set the limit.
     """
     try:
         x = np.asarray(x, dtype=float)
@@ -223,7 +223,20 @@ def fit_tanh(x, y, min_compression=0.02):
     end = np.argmax(np.abs(y))
     compression = 1 - reach / (slope * abs(x[end]))
     if compression < min_compression:
-        raise FitError(f"the DC transfer compresses by {100 * compression:.1f} % only, so its limit is not set")
+        # The stage stays linear over every input it was given, so the data bound the limit from
+        # below only. The limit that falls short of the line by min_compression at the sweep's end
+        # is taken, which compresses a little more than the stage does.
+        drive = slope * abs(x[end])
+        low, high = drive, 1e6 * drive
+        for _ in range(200):
+            middle = np.sqrt(low * high)
+            if middle * np.tanh(drive / middle) < drive * (1 - min_compression):
+                low = middle
+            else:
+                high = middle
+        limit = np.sqrt(low * high)
+        error = np.max(np.abs(tanh_transfer(x, slope, limit) - y)) / reach
+        return {"gain": float(slope), "limit": float(limit), "error": float(error), "bound": True}
 
     def residual(parameters):
         gain, limit = np.exp(parameters)
@@ -233,4 +246,4 @@ def fit_tanh(x, y, min_compression=0.02):
     start = min(starts, key=lambda p: residual(p) @ residual(p))
     parameters, r = _levenberg_marquardt(residual, start, largest_step=1.0)
     gain, limit = np.exp(parameters)
-    return {"gain": float(gain), "limit": float(limit), "error": float(np.max(np.abs(r)) / reach)}
+    return {"gain": float(gain), "limit": float(limit), "error": float(np.max(np.abs(r)) / reach), "bound": False}

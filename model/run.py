@@ -567,24 +567,27 @@ def _check_calibrated(outcome, first_ui, ui):
 
 
 def wake_clocks(outcome, payloads, starts, ui, ppm):
-    """Word clocks from each burst's first transition at the transmitter to its first error-free word."""
+    """Word clocks from each burst's first transition at the transmitter to its first error-free word.
+
+    A burst that delivers no error-free word at all is given one word clock more than the burst
+    lasts on the line, so it fails any limit the burst could have met.
+    """
     word_clock = 8 * ui / (1 + 1e-6 * ppm)
     segments = delivered_segments(outcome)
     wakes = []
     for payload, start in zip(payloads, starts):
         first = TX_DELAY_S + start * ui
+        never = math.ceil(len(tx.stuff(payload)[0]) * ui / word_clock) + 1
         after = [segment for segment in segments if segment[0][0] > first]
-        if not after:
-            raise ModelError(f"nothing was delivered after the burst at UI {start}")
         position = 0
-        for time, count, value in after[0]:
+        for time, count, value in after[0] if after else []:
             bits = [(value >> bit) & 1 for bit in range(count)]
             if bits == list(payload[position:position + count]) and count == 8:
                 wakes.append(math.ceil((time - first) / word_clock - 1e-9))
                 break
             position += count
         else:
-            raise ModelError(f"no error-free word in the burst at UI {start}")
+            wakes.append(never)
     return wakes
 
 

@@ -117,12 +117,20 @@ def test_hard_clip_fits_with_a_visible_error():
     assert 0.01 < result["error"] < 0.2
 
 
-@pytest.mark.parametrize("case", ["linear", "nan", "order", "one_sided", "falling", "bumpy", "short"])
+def test_tanh_linear_transfer_gives_a_lower_bound():
+    result = fit.fit_tanh(X, 0.65 * X)
+    assert result["bound"]
+    assert result["gain"] == pytest.approx(0.65, rel=1e-6)
+    # at the sweep's end the bound falls 2 % short of the line, the least the data can rule out
+    end = fit.tanh_transfer(np.array([0.6]), 0.65, result["limit"])[0]
+    assert end == pytest.approx(0.98 * 0.65 * 0.6, rel=1e-4)
+    assert not fit.fit_tanh(X, fit.tanh_transfer(X, 0.65, 0.5))["bound"]
+
+
+@pytest.mark.parametrize("case", ["nan", "order", "one_sided", "falling", "bumpy", "short"])
 def test_tanh_bad_transfer_fails(case):
     x, y = X.copy(), fit.tanh_transfer(X, 0.65, 0.5)
-    if case == "linear":
-        y = 0.65 * x
-    elif case == "nan":
+    if case == "nan":
         y[5] = np.nan
     elif case == "order":
         x = x[::-1]

@@ -1,9 +1,11 @@
 import json
+import math
 from pathlib import Path
 
 import numpy as np
 import pytest
 
+from bench import tx
 from model import run
 
 CASE = Path(__file__).resolve().parent / "cases" / "model_params_tt.json"
@@ -237,8 +239,13 @@ def test_wake_counts_word_clocks_to_first_good_word():
     assert max(run.wake_clocks(outcome, first_bursts, starts, ui, 0)) == 14
 
 
-def test_wake_without_a_good_word_fails():
+def test_wake_without_a_good_word_lasts_beyond_the_burst():
+    # 80 payload bits last 80 UI or a little more with stuffing, 10 or 11 word clocks
     words = words_of([1 - bit for bit in PAYLOAD[:80]], run.TX_DELAY_S + 1500e-9)
     outcome = run.Run(figures={}, words=words, idle=[(2900e-9, 1)])
-    with pytest.raises(run.ModelError):
-        run.wake_clocks(outcome, [PAYLOAD[:80]], [1000], 1e-9, 0)
+    wake = run.wake_clocks(outcome, [PAYLOAD[:80]], [1000], 1e-9, 0)[0]
+    assert wake == math.ceil(len(tx.stuff(PAYLOAD[:80])[0]) / 8) + 1
+    assert (wake - 1) * 8 >= len(tx.stuff(PAYLOAD[:80])[0])
+    # nothing delivered at all gives the same
+    silent = run.Run(figures={}, words=[], idle=[(2900e-9, 1)])
+    assert run.wake_clocks(silent, [PAYLOAD[:80]], [1000], 1e-9, 0) == [wake]
