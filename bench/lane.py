@@ -19,11 +19,12 @@ UI = 1e-9
 PPM = 1000                 # receiver clock faster than the line, so the pick wraps forward
 RUN_UI = 160               # each run, from power-up
 PAYLOAD_SEEDS = (0x5A, 0x27)   # one run each, in parallel
+WRAP_AIMS_UI = (95, 125)       # where each run's wrap is put, in the model
 START_AT = 6.37e-9         # logic's start, unrelated to any clock edge
 CHECK_FROM_UI = 30         # about where the first lock falls in a run
 MODEL_PREFIX_UI = 2400     # calibration and acquisition in the model before the lane's pattern
 PREFIX_SEED = 0x11
-DELAY_STEPS = 14           # TX delays tried on the model, a step of 1/14 UI
+DELAY_STEPS = 28           # TX delays tried on the model, a step of 1/28 UI
 PHASES = 7
 
 
@@ -136,7 +137,9 @@ def deck(env, levels, tx_delay, stop, trims, boost, raw_name):
         "* LANE",
         *instance,
         "",
-        ".options method=gear",
+        "* The demultiplexers' dynamic nodes have no DC path, so the operating point needs a shunt.",
+        "* 10 Gohm on every node draws 0.12 nA at vdd, far below any current of the lane.",
+        ".options method=gear rshunt=1e10",
         f".tran 5p {stop:.4e} 0 20p",
         ".control",
         "set filetype=binary",
@@ -191,13 +194,16 @@ def forward_wraps(picks, shift):
     return times
 
 
-def choose_tx_delay(params, folder, levels):
-    """TX delay whose model run wraps the pick nearest the middle of the checked bits.
+def choose_tx_delay(params, folder, levels, aim_ui):
+    """TX delay whose model run wraps the pick nearest aim_ui.
 
-    A forward wrap moves by ppm * UI of TX delay per UI of line, so 1/14 UI steps of delay move it by
-    about 70 UI at 1000 ppm, and one of them lands within 36 UI of the aim.
+    A forward wrap moves by ppm * UI of TX delay per UI of line, so 1/28 UI steps of delay move it by
+    about 36 UI at 1000 ppm, and one of them lands within 18 UI of the aim. The transistors meet the
+    data some tens of ps away from the model, which moves their wrap by as many UI, so the runs aim
+    at different points of the checked bits. An aim late in the run also keeps the pick's first
+    acquisition clear of the 6/0 boundary, where it could land on either side.
     """
-    aim = (CHECK_FROM_UI + RUN_UI) / 2 * UI
+    aim = aim_ui * UI
     period = UI / (1 + PPM * 1e-6)
     best = None
     for step in range(DELAY_STEPS):
@@ -206,10 +212,12 @@ def choose_tx_delay(params, folder, levels):
         for wrap in forward_wraps(result["picks"], shift):
             miss = abs(wrap - tx_delay - aim)
             if best is None or miss < best[0]:
-                best = (miss, tx_delay, result, shift)
+                best = (miss, tx_delay, result, shift, (wrap - tx_delay) / UI)
     if best is None or best[0] > 0.25 * RUN_UI * UI:
         raise LaneError("no TX delay puts a wrap of the model's pick inside the checked bits")
-    return best[1:]
+    _, tx_delay, result, shift, wrap_ui = best
+    result["wrap_ui"] = round(wrap_ui)
+    return tx_delay, result, shift
 
 
 # LOGIC
@@ -311,6 +319,7 @@ def analyse(env, folder, seed, data, tx_delay, model):
         "energy_j": energy,
         "window_ui": (window[1] - window[0]) / UI,
         "tx_delay_ps": round(tx_delay * 1e12, 1),
+        "model_wrap_ui": model["wrap_ui"],
         "path_delay_ps": round(path_delay * 1e12, 1),
         "short_words": short_words,
         "wraps_forward": figures["wraps_forward"],
@@ -363,9 +372,9 @@ def main(argv=None):
 
     # codes and TX delays from the model, one run a payload seed
     plans = []
-    for seed in PAYLOAD_SEEDS:
+    for seed, aim in zip(PAYLOAD_SEEDS, WRAP_AIMS_UI):
         _, _, levels = line_pattern(seed)
-        tx_delay, model, shift = choose_tx_delay(params, folder / "model", levels)
+        tx_delay, model, shift = choose_tx_delay(params, folder / "model", levels, aim)
         model["shift"] = shift
         plans.append((seed, levels, tx_delay, model))
     trims = plans[0][3]["trims"]
@@ -387,7 +396,7 @@ def main(argv=None):
         run_folder = folder / f"replay_{seed:02x}"
         run_folder.mkdir(exist_ok=True)
         runs.append(analyse(env, run_folder, seed, data, tx_delay, model))
-        for name in ("bits_checked", "bit_errors", "phase_wraps", "tx_delay_ps", "path_delay_ps"):
+        for name in ("bits_checked", "bit_errors", "phase_wraps", "tx_delay_ps", "path_delay_ps", "model_wrap_ui"):
             print(f"run_{seed:02x}_{name} = {runs[-1][name]}")
 
     figures = combine(runs)
