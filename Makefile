@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG = signoff/cutos.toml
 
-.PHONY: build test lane eye signoff channel budget clean
+.PHONY: build test lane eye signoff channel budget clean crossed
 
 # BUILD
 build: channel-check rtl-build
@@ -16,8 +16,8 @@ channel-check:
 	cmp build/channel/channel.spice channel/channel.spice
 
 budget:
-	$(SIGNOFF) sim $(CONFIG) ctle --corner tt
-	$(PYTHON) model/budget.py build/signoff/cutos.sim.ctle/spec/ctle/tt/ctle_ac.txt
+	$(SIGNOFF) sim $(CONFIG) ctle --corner tt --out build/budget
+	$(PYTHON) model/budget.py build/budget/spec/ctle/tt/ctle_ac.txt
 
 # TESTS
 test: rtl-test
@@ -25,11 +25,11 @@ test: rtl-test
 
 # SIMULATION
 lane:
-	$(SIGNOFF) sim $(CONFIG) lane --corner tt
+	$(SIGNOFF) sim $(CONFIG) lane --corner tt --out build/lane
 
-# Eye plot from the last typical lane run.
+# Eye plot from the last typical lane run (make lane).
 eye:
-	$(PYTHON) bench/plot_eye.py build/signoff/cutos.sim.lane/spec/lane/tt/lane_5a.raw tt doc/eye_tt.png
+	$(PYTHON) bench/plot_eye.py build/lane/spec/lane/tt/lane_5a.raw tt doc/eye_tt.png
 
 signoff:
 	$(SIGNOFF) run $(CONFIG)
@@ -38,3 +38,13 @@ clean:
 	rm -rf build
 
 include rtl.mk
+
+# CROSSED CORNERS
+# Run by hand, outside CI: each block's shortest bench at the crossings of the specification's
+# ranges (bench/crossed.toml), and the pad and ctle benches at line common modes of 0.8 and 1.0 V.
+CROSSED = bench/crossed.toml
+CROSSED_CORNERS = ss_cold,ff_hot_low,ss_bcs,ff_wcs
+
+crossed:
+	$(SIGNOFF) sim $(CROSSED) pad ctle sampler demux demux_chain --corner $(CROSSED_CORNERS) --out build/crossed/blocks
+	$(SIGNOFF) sim $(CROSSED) pad ctle --corner tt,ss,ff,$(CROSSED_CORNERS) --at linecm=0.8,1.0 --out build/crossed/linecm

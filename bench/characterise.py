@@ -60,19 +60,24 @@ UNSETTLED_LIMIT = 3            # search trials that end within a few uV of the t
 # even edges and falling at the odd ones, so the captured bits bracket the setup time of each
 # direction at every corner. The order of q is the logic's: q0 is the oldest bit.
 SWEEP_FIRST = 2
-RISE_OFFSETS = (-45e-12, -19e-12, 7e-12, 33e-12, 59e-12, 85e-12)
-FALL_OFFSETS = (-5e-12, 25e-12, 55e-12, 85e-12, 115e-12)
+# The demux input inverter adds about 30 ps to the flip-flop's own setup at tt, so the sweep runs
+# from d 165 ps (rising) and 135 ps (falling) before ck to 45 ps after it at tt.
+RISE_OFFSETS = (-125e-12, -99e-12, -73e-12, -47e-12, -21e-12, 5e-12, 31e-12, 57e-12, 83e-12)
+FALL_OFFSETS = (-95e-12, -65e-12, -35e-12, -5e-12, 25e-12, 55e-12, 85e-12, 115e-12)
 SWEEP_OFFSETS = tuple(offset for pair in zip(RISE_OFFSETS, FALL_OFFSETS + (None,)) for offset in pair
                       if offset is not None)
 DEMUX_EDGES = SWEEP_FIRST + len(SWEEP_OFFSETS) + 3
 
 # STATED CONSTANTS
-# The offset bench has not run, so the sigmas are the budget values of the threshold error (one
-# LSB plus 3 sigma of ctle #1), not measured figures.
-OFFSET_SIGMA = 0.006
+# Stated sigmas of the model's offset draws, no smaller than the offset bench measured on the
+# schematic (20 mismatch samples a corner, signoff sim signoff/cutos.toml offset --corner
+# tt,ss,ff): final codes of sigma 4.75, 5.6 and 4.41 codes at tt, ss and ff, about 8.8, 8.6 and
+# 9.9 mV of sampler and ctle #2 offset at the sampler bench's mean trim step, and ctle #1's offset
+# at the sampler input of sigma 0.91, 0.80 and 0.98 mV.
+OFFSET_SIGMA = 0.010
 CTLE1_OFFSET_SIGMA = 0.002
-OFFSET_SIGMA_SOURCE = ("budget value of the design for the sampler and ctle #2, not measured: "
-                       "the offset bench has not run")
+OFFSET_SIGMA_SOURCE = ("stated 10 mV for the sampler and ctle #2 and 2 mV for ctle #1, no smaller than the "
+                       "offset bench's 8.6 to 9.9 mV and 0.80 to 0.98 mV at tt, ss and ff on the schematic")
 RANDOM_JITTER_UI = 0.01        # model runs at 0.01 UI rms on the clock phases
 
 
@@ -422,7 +427,7 @@ def demux_timing(data, vdd, plan):
             sample = np.interp(ck[index] + 0.95 * UI, time, data[f"v(q{bit})"])
             if abs(sample - level) < 0.3 * vdd:
                 raise CharacteriseError(f"q{bit} at {sample:.3f} V before the edge after {ck[index] * 1e9:.3f} ns")
-            bits[index - 4 + bit] = int(sample > level)
+            bits[index - 3 + bit] = int(sample > level)
     for bit in range(4):
         wave = data[f"v(q{bit})"]
         moves = np.sort(np.concatenate([measure.crossings(time, wave, level, True),

@@ -64,6 +64,7 @@ xwstart start_out 0 cparasitic c=12f
 
 * FLIP-FLOP CHARACTERISATION
 * Four more flip-flops of the demux on the same ck and ckb, so that setup and hold are taken with the real clock edges.
+* Its master is the one that takes d and every bit of the word at the load edge.
 * Each is held at its old value until edge 2, then sees a setup step (ts before the edge) or a hold pulse (th after it).
 vsr sr_src 0 PULSE({vdd} 0 {2.2n - ts} 62.5p 62.5p 10n 20n)
 vsf sf_src 0 PULSE(0 {vdd} {2.2n - ts} 62.5p 62.5p 10n 20n)
@@ -81,14 +82,18 @@ xhrn dhr hr_in 0 0 sg13_lv_nmos w=0.6u l=0.13u
 xhrp dhr hr_in vdd vdd sg13_lv_pmos w=1.2u l=0.13u
 xhfn dhf hf_in 0 0 sg13_lv_nmos w=0.6u l=0.13u
 xhfp dhf hf_in vdd vdd sg13_lv_pmos w=1.2u l=0.13u
-xfsr dsr qsr qsr_n ck ckb vdd 0 demux_dff
-xfsf dsf qsf qsf_n ck ckb vdd 0 demux_dff
-xfhr dhr qhr qhr_n ck ckb vdd 0 demux_dff
-xfhf dhf qhf qhf_n ck ckb vdd 0 demux_dff
+xfsr dsr asr msr ssr qsr ck ckb vdd 0 demux_ff
+xfsf dsf asf msf ssf qsf ck ckb vdd 0 demux_ff
+xfhr dhr ahr mhr shr qhr ck ckb vdd 0 demux_ff
+xfhf dhf ahf mhf shf qhf ck ckb vdd 0 demux_ff
 xwqsr qsr 0 cparasitic c=3f
 xwqsf qsf 0 cparasitic c=3f
 xwqhr qhr 0 cparasitic c=3f
 xwqhf qhf 0 cparasitic c=3f
+
+* The demux's dynamic nodes and the nodes between its clocked keeper devices have no DC path, so
+* the operating point needs a shunt. 10 Gohm on every node draws 0.12 nA at vdd.
+.options rshunt=1e10
 
 .control
 set num_threads=1
@@ -116,6 +121,10 @@ let before_min = 1
 let after_min = 1
 let d_before_min = 1
 let d_after_min = 1
+let pin_before_min = 1
+let pin_after_min = 1
+let window_min = 1
+let latch_hold_min = 1
 let skew_max = -1
 let duty_sum = 0
 let duty_count = 0
@@ -280,17 +289,19 @@ while pass_no lt 3
   let ix = vector(npt)
   let s_ck = v(ck)
   let s_d = v(d)
+  let s_dn = v(xdut.dn)
   let s_ck4 = v(ck4)
   let s_q0 = v(q0)
   let s_q1 = v(q1)
   let s_q2 = v(q2)
   let s_q3 = v(q3)
-  let s_wd0 = v(xdut.wd0)
-  let s_wd1 = v(xdut.wd1)
-  let s_wd2 = v(xdut.wd2)
-  let s_wd3 = v(xdut.wd3)
+  let s_sr0 = v(xdut.sr0)
+  let s_sr1 = v(xdut.sr1)
+  let s_sr2 = v(xdut.sr2)
+  let s_sr3 = v(xdut.sr3)
+  let s_load = v(xdut.load)
   let s_so = v(start_out)
-  foreach sig ck d ck4 q0 q1 q2 q3 wd0 wd1 wd2 wd3 so
+  foreach sig ck d dn ck4 q0 q1 q2 q3 sr0 sr1 sr2 sr3 load so
     let sv = s_$sig
     let xa = sv[0,npt-2] - vh
     let xb = sv[1,npt-1] - vh
@@ -330,6 +341,7 @@ while pass_no lt 3
   end
 
   * d after and before each edge
+  * The margins are taken at dn, the flip-flop input behind the block's input inverter.
   let nn = 1
   while nn lt nui
     if pass_no eq 0
@@ -345,15 +357,32 @@ while pass_no lt 3
         end
       end
     else
-      let wn = (tr gt edge[nn]) and (tr le edge[nn] + 0.95n)
-      let after = vecmin(ch_d*wn*tc_d + (1 - ch_d*wn)) - edge[nn]
-      if after lt d_after_min
-        let d_after_min = after
-      end
-      let wn = (tr gt edge[nn] - 0.95n) and (tr le edge[nn])
-      let t_last = vecmax(ch_d*wn*tc_d)
-      if (t_last gt 0) and (edge[nn] - t_last lt d_before_min)
-        let d_before_min = edge[nn] - t_last
+      let at_pin = 1
+      foreach node d dn
+        let wn = (tr gt edge[nn]) and (tr le edge[nn] + 0.95n)
+        let after = vecmin(ch_$node*wn*tc_$node + (1 - ch_$node*wn)) - edge[nn]
+        let wn = (tr gt edge[nn] - 0.95n) and (tr le edge[nn])
+        let t_last = vecmax(ch_$node*wn*tc_$node)
+        let before = 1
+        if t_last gt 0
+          let before = edge[nn] - t_last
+        end
+        if at_pin
+          if after lt pin_after_min
+            let pin_after_min = after
+          end
+          if before lt pin_before_min
+            let pin_before_min = before
+          end
+        else
+          if after lt d_after_min
+            let d_after_min = after
+          end
+          if before lt d_before_min
+            let d_before_min = before
+          end
+        end
+        let at_pin = 0
       end
     end
     let nn = nn + 1
@@ -379,17 +408,18 @@ while pass_no lt 3
         foreach out q0 q1 q2 q3
           let sv = s_$out
           let seen = sv[pos] gt vh
-          let sent = bits[nn - 5 + bit]
+          let sent = bits[nn - 4 + bit]
           if seen ne sent
             let word_errors = word_errors + 1
           end
           let bit = bit + 1
         end
 
-        * stability of the word register inputs
+        * stability of the shift register at the load edge
+        * The masters of the next stages take the word at this edge, and the word latches pass it on.
         let wn = (tr gt edge[nn] - 1.3n) and (tr le edge[nn])
         let wa = (tr gt edge[nn]) and (tr le edge[nn] + 0.9n)
-        foreach node wd0 wd1 wd2 wd3
+        foreach node sr0 sr1 sr2 sr3
           let t_last = vecmax(ch_$node*wn*tc_$node)
           if t_last gt 0
             if edge[nn] - t_last lt before_min
@@ -399,6 +429,32 @@ while pass_no lt 3
           let t_first = vecmin(ch_$node*wa*tc_$node + (1 - ch_$node*wa)) - edge[nn]
           if t_first lt after_min
             let after_min = t_first
+          end
+        end
+
+        * word latch window
+        * Each latch must have its output settled before the load window closes, and its input must hold
+        * until after it closes. The outputs are loop nodes of their latches, so one that moves after the
+        * close gives a negative margin.
+        let close = vecmin(dn_load*wa*tc_load + (1 - dn_load*wa))
+        if close gt edge[nn] + 0.85n
+          echo "no load window after a ck4 edge, margins forced to fail"
+          let window_min = -1
+        end
+        let wz = (tr gt edge[nn]) and (tr le edge[nn] + 0.95n)
+        foreach node q0 q1 q2 q3
+          let t_last = vecmax(ch_$node*wz*tc_$node)
+          if t_last gt 0
+            if close - t_last lt window_min
+              let window_min = close - t_last
+            end
+          end
+        end
+        let wi = (tr gt close) and (tr le close + 0.9n)
+        foreach node sr3 sr2 sr1 sr0
+          let t_first = vecmin(ch_$node*wi*tc_$node + (1 - ch_$node*wi)) - close
+          if t_first lt latch_hold_min
+            let latch_hold_min = t_first
           end
         end
 
@@ -454,19 +510,27 @@ if words lt 10
   let word_errors = word_errors + 4*(10 - words)
 end
 * A window in which nothing moved would read as a huge margin, so it is taken as a failure.
-if (before_min gt 1.2n) or (after_min gt 0.8n) or (d_before_min gt 0.9n) or (d_after_min gt 0.9n)
+if (before_min gt 1.2n) or (after_min gt 0.8n) or (d_before_min gt 0.9n) or (d_after_min gt 0.9n) or (window_min gt 0.8n) or (latch_hold_min gt 0.85n)
   echo "no transition seen in a timing window, margins forced to fail"
   let t_setup = 1
   let t_hold = 1
 end
 let setup_margin = (before_min - t_setup)*1e12
 let hold_margin = (after_min - t_hold)*1e12
+if window_min*1e12 lt setup_margin
+  let setup_margin = window_min*1e12
+end
+if latch_hold_min*1e12 lt hold_margin
+  let hold_margin = latch_hold_min*1e12
+end
+let window_ps = window_min*1e12
+let latch_hold_ps = latch_hold_min*1e12
 let d_setup_margin = (d_before_min - t_setup)*1e12
 let d_hold_margin = (d_after_min - t_hold)*1e12
 let setup_ps = t_setup*1e12
 let hold_ps = t_hold*1e12
-let d_early_ps = d_after_min*1e12
-let d_late_ps = (1n - d_before_min)*1e12
+let d_early_ps = pin_after_min*1e12
+let d_late_ps = (1n - pin_before_min)*1e12
 let duty = 0
 if duty_count gt 0
   let duty = 100*duty_sum/duty_count
@@ -481,6 +545,8 @@ echo "flop_setup_ps = $&setup_ps"
 echo "flop_hold_ps = $&hold_ps"
 echo "d_early_ps = $&d_early_ps"
 echo "d_late_ps = $&d_late_ps"
+echo "latch_window_ps = $&window_ps"
+echo "latch_hold_ps = $&latch_hold_ps"
 echo "setup_margin_ps = $&setup_margin"
 echo "hold_margin_ps = $&hold_margin"
 echo "d_setup_margin_ps = $&d_setup_margin"

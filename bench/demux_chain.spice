@@ -109,6 +109,10 @@ xws1 start_1 0 cparasitic c=12f
 xws4 start_4 0 cparasitic c=12f
 xwsd start_done 0 cparasitic c=12f
 
+* The demux's dynamic nodes and the nodes between its clocked keeper devices have no DC path, so
+* the operating point needs a shunt. 10 Gohm on every node draws 0.12 nA at vdd.
+.options rshunt=1e10
+
 .control
 set num_threads=1
 tran 1p 17n 0 20p

@@ -63,6 +63,9 @@ xlw3 word3 0 cparasitic c=10f
 * Every operating point starts from q = 0, the previous decision of a rising input ramp.
 .ic v(q)=0 v(qb)={vdd}
 .option noinit
+* The demux load's dynamic nodes have no DC path, so the operating point needs a shunt. 10 Gohm
+* on every node draws 0.12 nA at vdd.
+.options rshunt=1e10
 
 .control
 set num_threads=1

@@ -9,14 +9,15 @@ demultiplexer. The logic counts transitions over 7 phases by 7 bits, picks the d
 decodes NRZI, removes the stuffed zeros and packs words.
 
 Every figure below names the run that made it. None comes from a layout yet: the sampler is not
-drawn, so every transistor figure is from the schematic.
+drawn, so every transistor figure is from the schematic, and the model's figures are from the
+real-number model characterised on the schematic.
 
 Blocks
 ------
 
 .. list-table::
    :header-rows: 1
-   :widths: 12 50 38
+   :widths: 12 40 48
 
    * - Block
      - Ports
@@ -27,45 +28,116 @@ Blocks
    * - ctle
      - inp inn outp outn boost0 boost1 boost2 pd ibias vdd vss
      - NMOS pair with rppd loads of 270 ohm, split 1 mA tails, Rs 600 ohm and a switched Cs
-       bank, 100 uA reference into ibias, pd turns both tails off
+       bank of 0.13, 0.27 and 0.54 pF across, 100 uA reference into ibias, pd turns both tails
+       off (ctle #1 during calibration)
    * - sampler
      - inp inn clk trim0 ... trim5 q qb ck ckb vdd vss
-     - StrongARM latch, NAND SR latch, sign-magnitude trim (trim5 is the sign) and the phase's
-       clock buffer, which also drives the demultiplexer
+     - StrongARM latch of 63 transistors, SR latch in which each StrongARM output drives both q
+       and qb (the opposite side through an inverter) with weak keepers, binary MOS varactor
+       trim on dp (positive codes) and dn (negative codes, trim5 the sign), and the phase's clock
+       buffer, which also drives the demultiplexer
    * - demux
      - d ck ckb master start_in start_out preset0 preset1 q0 q1 q2 q3 ck4 vdd vss
-     - 4-bit shift register, Johnson counter and word register on ck, q0 the oldest bit,
-       ck4 at 250 MHz rising with the word, start chain 0, 3, 6, 2, 5, 1, 4
+     - 150 transistors: 4-bit shift register of dynamic flip-flops, binary counter with
+       clocked master keepers, four word latches open while ck is high in count 0 (the word holds
+       the bit taken at the load edge and the three before it, q0 the oldest), ck4 at 250 MHz
+       rising with the word, start chain 0, 3, 6, 2, 5, 1, 4
 
 Logic
 -----
 
+``cutos_logic`` holds the whole logic on phase 0's ck4: the data path ``cutos_rx``, the
+calibration ``offset_cal``, the wake sequencer ``wake_seq`` and the register block ``regs``.
+
 .. list-table::
    :header-rows: 1
-   :widths: 20 80
+   :widths: 24 76
 
-   * - Port of cutos_rx
+   * - Port of cutos_logic
      - Function
    * - ck4, rst_n
      - phase 0's ck4 at 250 MHz, asynchronous reset with synchronous release
    * - demux_q[27:0]
-     - bit 4k + u is phase k's q[u]
-   * - cal_fail[6:0]
-     - a set bit masks that phase from the vote and the pick
-   * - idle_enable
-     - allows idle entry at the sixth UI with no transition
+     - bit 4k + u is phase k's q[u], q0 the oldest
+   * - reg_addr[3:0], reg_wdata[7:0], reg_wr, reg_rdata[7:0]
+     - register port on the word clock; a read shows one word clock after the address
+   * - start
+     - to demux 0 start_in, raised after reset by the wake sequencer
+   * - ctle_pd
+     - powers ctle #1 down during calibration
+   * - boost[2:0], trim[41:0]
+     - CTLE boost code; phase k's trim code at [6k+5:6k], bit 6k+5 the sign
    * - word[7:0], word_valid, word_bits[3:0]
      - first word of the clock, LSB first; word_bits below 8 marks the short word at idle entry
    * - word2[7:0], word2_valid
      - second word, in a clock where the packer holds 16 bits or more
    * - word_clock
      - the 125 MHz word clock divided from ck4
-   * - pick[2:0], idle
-     - data phase and line state
-   * - wraps_forward, wraps_backward
-     - pick moves across the 6/0 boundary, 16-bit saturating
-   * - stuff_errors, prbs_locked, prbs_bits, prbs_errors
-     - stuffing errors and the PRBS7 checker
+   * - state[2:0], cal_done, cal_fail[6:0], idle, pick[2:0]
+     - wake sequencer state, calibration result (a set cal_fail bit masks that phase from the vote
+       and the pick), line state and data phase
+   * - wraps_forward, wraps_backward, stuff_errors, prbs_locked, prbs_bits, prbs_errors
+     - 16-bit and 32-bit saturating counts and the PRBS7 checker, from zero at the first acquire
+       after calibration
+
+Wake sequencer
+~~~~~~~~~~~~~~
+
+States: 0 reset, 1 start (4 word clocks after start is raised), 2 calibration (ctle #1 powered
+down, all seven samplers searched at once, time-out after 512 word clocks), 3 settle (16 word
+clocks for ctle #1), 4 acquire (16 word clocks, or until the line goes idle), 5 track, 6 idle.
+Outside acquire and track the data path is held in idle: no word, no count and no wrap. A wake
+from idle keeps the trim codes.
+
+Calibration
+~~~~~~~~~~~
+
+Successive approximation on each sampler's trim code, all seven at once, from the sign bit down.
+Each step waits 6 ck4 cycles for the trim and the demultiplexer to settle and then takes a majority
+of 32 decisions; a tie of 16 counts as 0. The search runs on an offset-binary result of 0 to 63
+(code = result - 32); a phase whose result ends at 0 or 63, where the decision never flipped, sets
+its cal_fail bit.
+
+Registers
+~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 18 14 58
+
+   * - Address
+     - Name
+     - Reset
+     - Bits
+   * - 0
+     - control
+     - 0x07
+     - 0 run, 1 cal_enable, 2 idle_enable, 3 trim_override, 4 recalibrate (write only, one word
+       clock)
+   * - 1
+     - boost
+     - 6
+     - 2:0 CTLE boost code
+   * - 2
+     - status
+     - 0
+     - 2:0 state, 3 cal_done, 4 cal_timeout, 5 prbs_locked, 6 idle (read only)
+   * - 3
+     - cal_fail
+     - 0
+     - 6:0 one bit a phase (read only)
+   * - 4 to 10
+     - trim 0 to 6
+     - 0
+     - 5:0 the code at the sampler; a write sets the override code, used while trim_override is set
+   * - 11
+     - count_select
+     - 0
+     - 2:0 selects prbs_bits, prbs_errors, stuff_errors, wraps_forward or wraps_backward
+   * - 12 to 15
+     - count bytes 0 to 3
+     - 0
+     - the selected count, LSB first; reading byte 0 takes a snapshot of bytes 1 to 3 (read only)
 
 Results
 -------

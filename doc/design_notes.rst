@@ -1,8 +1,8 @@
 Design notes
 ============
 
-Each entry is a design failure met while the first lane was built, with its cause and the fix.
-Figures are from the schematic benches named in each entry.
+Each entry is a design failure met while the lane was built, with its cause and the fix. Figures are
+from the schematic benches or the model runs named in each entry.
 
 Channel
 -------
@@ -34,6 +34,12 @@ CTLE
   a stage at tt.
 - ``.meas`` inside a control block prints ``name = value`` lines that signoff reads as figures, so
   the ctle bench computes crossings with vector arithmetic instead.
+- The crossed corners put the peaking of code 7 at 9.24 dB at ss and -40 C and at 9.66 dB with fast
+  transistors and worst-case passives (limit 9 dB a stage), with 0.23, 0.46 and 0.92 pF across in the
+  boost bank. The bank is now 0.13, 0.27 and 0.54 pF across, which gives 8.79 dB at the worst
+  crossing (ctle bench on the schematic, ``bench/crossed.toml``). The model budget then gives a
+  230 mV eye at code 6 at tt, against 245 mV before. ``model/budget.py`` takes the lowest code within
+  1 % of the best eye, because code 7 gained 0.2 mV for more crossing jitter.
 
 Demultiplexer
 -------------
@@ -50,6 +56,26 @@ Demultiplexer
 - The operating point brings the chain's start up high at power-up at every corner. The chain
   clears when phase 0's synchroniser samples start low and then restarts cleanly, and the
   ``demux_chain`` bench takes the last rise of start.
+- The static demultiplexer of 254 transistors, seven times over, was most of the lane's devices;
+  the first transistor lane cost 12.4, 8.9 and 13.3 CPU s a UI at tt, ss and ff, and the CI run
+  that held it took 71 minutes wall and 316 CPU minutes. The demultiplexer is now 150
+  transistors: dynamic flip-flops of 8 transistors in the shift register, a binary counter with
+  clocked master keepers, and latches of 6 transistors for the word. With it and the sampler of 63
+  transistors the lane costs 4.49, 2.62 and 5.83 CPU s a UI at tt, ss and ff (bench ``lane``,
+  schematic, two runs of 160 UI a corner).
+- The counter and the start chain of dynamic flip-flops have no stable DC state, and the lane's
+  operating point failed on their floating nodes. Weak keepers (0.15 um wide, 0.5 to 1 um long) on
+  the counter's and the start chain's storage nodes make them bistable.
+- The first dynamic version took the word from the register as it stood before the load edge, with
+  the oldest bit in a master latch of its own. That master opens when ck falls, about 70 ps after
+  it, while the load window closed 170 ps after ck fell, so q0 took the next bit and moved 53 ps
+  after the window closed (``demux`` bench at tt: word setup margin -53 ps, -51 to -112 ps at the
+  three corners). The word latches now read the four register bits held after the load edge, which
+  have settled before the window opens and hold until the next rising edge, and the master and the
+  second kind of latch are gone. Word setup margin 299, 237 and 350 ps and latch hold 388, 338 and
+  431 ps at tt, ss and ff (``demux`` bench, schematic). The word now holds the bit taken at the load
+  edge, one UI later than before; the model's demultiplexer and the characterisation's word reader
+  follow it.
 
 Logic
 -----
@@ -63,6 +89,27 @@ Logic
   with no X in it. The expressions are written out and each output is tested alone.
 - ``read_slang`` turns an incomplete ``always_comb`` into a logic loop, not a latch cell, so the
   synthesis check uses ``check -assert``.
+- The first offset_cal ran on the rising edge of ck4 and fed word-clock flip-flops. Icarus lets a
+  word-clock flip-flop see a ck4 flip-flop's new value on the shared edge, where silicon sees the old
+  one. The search now runs on the word clock from the captured samples.
+- Acquire first ended on the destuffer's idle flag, which the hold keeps high until the first decoded
+  0, so every calibration gave an acquire of one word clock and a false visit to idle. Only a rising
+  idle now ends acquire early.
+- With the hold taken from the registered state, a word or a count showed in two word clocks of
+  calibration. The hold is now decoded from the next state.
+- The logic bench saw 4 backward wraps beside 127 forward ones at +6000 ppm, with no bit error. Edges
+  that straddle two positions split their count between them, and at the 6/0 boundary the pick
+  wrapped forward and straight back. A move across the boundary now needs two more edges at the new
+  peak than at the old one, and a crossing out of an empty window (the pick finding a new burst) is
+  not counted. The bench then counted 124 forward and no backward wraps, and the model stayed
+  error-free at ±6000 and ±10000 ppm (10\ :sup:`6` bits each at tt).
+- When the demultiplexer's word moved one UI later (see Demultiplexer), the logic bench's +6000 ppm
+  case counted one backward wrap at the first burst after idle (``logic`` bench: 1 failure). The
+  first window of the burst held too few edges to move the pick across the boundary, so the move
+  came one window later, out of a window that was no longer empty, and was counted. A crossing is
+  now counted only after three windows in a row that held edges; the bench then counted 124
+  forward and no backward wraps at +6000 ppm and the planted fault ``vote_drops_last_ui`` was still
+  caught.
 
 Lane
 ----
@@ -83,3 +130,175 @@ Lane
 - At ss and ff the first ck4 edges after power-up caught some demultiplexer outputs at mid-rail,
   because slave counters run before the start chain has passed, and the word reader stopped the
   bench. Outputs are now held to logic levels only from 12 UI after start is raised.
+- With the dynamic demultiplexers the lane's operating point failed (every node NaN, "timestep too
+  small"), because their storage nodes have no DC path. A 10 Gohm shunt on every node
+  (``rshunt=1e10``) lets it converge and draws 0.12 nA a node.
+- The first lane run on the model's TX delay compared 270 bits at tt without error but saw no
+  wrap. The model put its wrap at UI 81, so at the pick's first acquisition (about UI 15) the data
+  phase sat 0.07 UI before the 6/0 boundary, and the transistors, whose path is 35 ps longer than
+  the model's, acquired on the other side of it. The two runs now put the model's wrap at UI 95 and UI
+  125 (each within 18 UI), so that one of them keeps clear of the boundary at acquisition and
+  still wraps inside the checked bits whichever way the model errs by a few tens of ps.
+
+Sampler
+-------
+
+- A current trim of long devices (L of 1.2 to 1.5 um) on dp and dn, as first planned, moved the trip
+  by about 1.5 mV for 31 units at tt, and at L = 1.2 um the wrong way, because the channel
+  capacitance of the devices outweighed their current. Versions with a shared steering node left a
+  46 mV gap of the wrong sign between codes -0 and +0.
+- Varactors on lp and ln gave a step that followed the CTLE common mode by about 80 % between 0.84
+  and 1.02 V, and a ratio of 1.7 between ff and ss. The same capacitance on dp and dn moves about
+  25 %, so the binary varactor bank sits on dp (positive codes) and dn (negative codes). A shared
+  bank with sign switches left a ±75 mV gap at code 0.
+- The 120-transistor sampler spent most of its devices on the trim decode. One NMOS pass from its
+  side's rail and one PMOS pull-up a control node bring it to 63 transistors.
+- A 0.3 um dp and dn reset left the last decision on those nodes, which moved the threshold by
+  -8 mV at tt and -19 mV at ss, and made 5 mV decisions look 60 ps faster than they were. A full
+  2.4 um PMOS reset leaves about 1 mV of trim range to the previous decision at ss.
+- Clock buffers of four and six devices left 36 to 60 ps between ck and ckb, a race in the
+  demultiplexer's flip-flops. The ckb branch now passes an always-on transmission gate where the
+  ck branch has an inverter (skew 6 to 8 ps).
+- In the sampler bench ``>`` and ``<`` inside ``let`` and ``while`` are file redirections in
+  ngspice's control language, so every decision read as 1. The decks use ``gt`` and ``lt``.
+
+Offset bench
+------------
+
+- The sampler's threshold rises by 1 to 4 mV after a decision of 1, so inside that band a constant
+  input gives alternating decisions, which offset_cal's majority of 32 counts as a tie of 16, a 0.
+  The bench keeps a bit only on two decisions of 1 in a row, which gives the same result on the
+  silent transistors.
+- The first decision after an operating point differs from one at 1 GHz by up to 3 mV at ff, which
+  put the search one code off. The search runs at 1 GHz from a single operating point.
+- At 20 ps time steps with the default ``trtol`` the trip came out 4.5 mV away from a 5 ps
+  reference. ``trtol=2`` keeps it within one ramp step.
+- The dynamic nodes of the new demultiplexer pushed every operating point into source stepping
+  (4.3 s each). ``rshunt=1e8`` brings it to 0.7 s and leaves the trip bracket unchanged. ``reset``
+  drops the options, so they are set again after it.
+- The first complete bench cost 45 to 50 CPU s a run, two thirds of it in the demultiplexer load,
+  against 30 s a run in the budget. It now costs 27 to 30 s a run.
+
+Model
+-----
+
+- Verilator starts every variable at 0 with no event, so the logic's asynchronous resets never ran
+  until the model was built with ``--x-initial-edge``. That option fires every edge trigger once at
+  time 0, so the samplers and demultiplexers act only with their clock high.
+- Verilator 5.046 passed wrong values into a constructor when a parameter lookup was written as the
+  argument, and a wrong array when a queue pop was. The CTLE came out with a DC gain of 26.7 and then
+  with NaN outputs. Every such argument is read into a variable first.
+- The samplers read ``$realtime`` inside an expression, which Verilator rounded to whole
+  nanoseconds, so all seven phases sampled the same instant and the pick did not move with the TX
+  delay. The lane bench's search for a TX delay found it: 14 delays across a UI all gave the same
+  pick. The time is now read into a variable first, and ``tests/test_model.py`` checks that a UI of
+  TX delay moves the pick once round the seven phases. The model's earlier figures were made again.
+- A run first cost 124 us a UI, 60 % of it in indexing dynamic arrays. Fixed-size arrays, one
+  process for the seven clock phases and a single translation unit brought it to about 20 us a UI.
+
+Characterisation
+----------------
+
+- Trim trials started from an operating point gave ±89 mV at codes ±31, against +68 and -71 mV
+  after a running clock. Every trial now runs a preset cycle first.
+- The CTLE deck cost 63 s, mostly gmin stepping with seven samplers on ctle #2. A separate DC deck,
+  coarser AC and noise at two codes bring it to 13 to 15 s.
+- In the chain ctle #2 compresses by 1.5 % only, so its limit was not set. A copy of ctle #2 is
+  driven over ctle #1's whole output swing, and a stage that stays linear over every input it can
+  get is given the smallest limit its DC transfer allows (2 % short of the line at the sweep's end).
+- Decision times at 0.31 mV above the trip failed with the landed sampler, because the trip moves by
+  a few tenths of a mV with the time step. The levels are now 5, 2.5 and 1.25 mV.
+
+Crossed corners
+---------------
+
+Each block's shortest bench ran once outside CI at the crossings of the specification's ranges
+(``make crossed``, ``bench/crossed.toml``, schematic): ss_cold (ss, 1.14 V, -40 C, wcs passives),
+ff_hot_low (ff, 1.14 V, 125 C, bcs), ss_bcs (ss, 1.14 V, 125 C, bcs passives) and ff_wcs (ff,
+1.26 V, -40 C, wcs passives), and the pad and ctle benches at line common modes of 0.8 and 1.0 V
+at those four and at tt, ss and ff. The locked corners stay as they are. The table gives the worst
+figure of each row over the crossings and where it fell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 22 28
+
+   * - Row (bench)
+     - Limit
+     - Worst crossing
+     - Outcome
+   * - return_loss (pad)
+     - -10 dB or better
+     - -25.4 dB, ff_wcs; -24.4 dB at ss with 1.0 V
+     - met
+   * - ctle_peaking_high (ctle)
+     - 9 dB or less
+     - 8.79 dB, ff_wcs; 8.88 dB there with 1.0 V
+     - met after the bank cut (9.66 dB before)
+   * - ctle_peaking_low (ctle)
+     - 3 dB or more
+     - 4.00 dB, ss_bcs; 3.94 dB there with 0.8 V
+     - met
+   * - ctle_output_pole (ctle)
+     - 2 GHz or more
+     - 2.06 GHz, ff_wcs; 2.01 GHz there with 1.0 V
+     - met
+   * - ctle_calibration_common_mode (ctle)
+     - ±50 mV
+     - -47.4 mV, ff_wcs; -50.3 mV there with 1.0 V
+     - missed by 0.3 mV with 1.0 V, listed in ``signoff/pending``
+   * - sampler_decision (sampler)
+     - 300 ps or less
+     - 341.3 ps, ss_cold
+     - missed, listed in ``signoff/pending``
+   * - sampler_trim_step (sampler)
+     - 3 mV or less
+     - 2.79 mV, ff_hot_low
+     - met
+   * - sampler_trim_range (sampler)
+     - 45 mV or more
+     - 37.3 mV, ss_cold
+     - missed, listed in ``signoff/pending``
+   * - sampler_trim_monotonic (sampler)
+     - 0
+     - 0
+     - met
+   * - demux_pattern, demux_word_setup, demux_word_hold (demux)
+     - 0 errors, positive margins
+     - 0; 192 ps, ss_cold; 56 ps, ff_wcs
+     - met after the fixes below
+   * - demux_data_setup, demux_data_hold (demux)
+     - positive
+     - 605 ps, ss_cold; 104 ps, ff_wcs
+     - met
+   * - demux_start_chain (demux_chain)
+     - 0
+     - 0
+     - met after the fixes below
+
+- The first run of the 150-transistor demultiplexer at ss_cold found a counter that never left
+  count 0 (c1 never rose, so ck4 stood still and no word loaded) and, once that was mended, all six
+  slaves a UI late and 14 pattern errors. The x master's write path of three gates in series could
+  not override its always-on keeper; its node stalled at 0.5 to 0.7 V. The counter's master
+  keepers are now clocked off while the master is open. The start synchroniser's master had the
+  same fight with its keeper through the count 3 gates; it now holds its own output through a
+  select in counts 0 to 2 and has no keeper. A word latch took 650 ps to flip against its keeper;
+  the keepers are now 2 um long (word setup margin 192 ps at ss_cold, pattern 0).
+- The clocked keepers leave a node between two devices that are both off, which has no DC path,
+  so the demux bench's operating point failed at ss_cold; the demux, demux_chain and sampler
+  decks now set a 10 Gohm shunt on every node, as the lane does.
+- Not mended: the sampler at ss_cold (decision 341.3 ps against the project's 300 ps, and trim
+  range 37.3 mV against 45 mV) and ctle #2's common-mode shift at ff_wcs with the line at 1.0 V
+  (-50.3 mV against ±50 mV). Both stay in ``signoff/pending`` with their figures. The drawn
+  sampler's locked row allows 350 ps at tt, ss and ff.
+
+Planted faults
+--------------
+
+- The CTLE fault (load resistors at half their length, half the gain of each stage) first put the
+  model's wake at 29 word clocks at tt. Once the demultiplexer's word moved one UI later and the
+  model's offsets were drawn from 10 mV, the same fault gave a wake of 12 word clocks and 0 errors
+  with an eye at ctle #2 of 61.8 mV (bench ``model`` at tt on the patched copy), so
+  ``wake_from_idle`` no longer caught it: the model's noise is well below any eye the fault leaves.
+  The model's eye at ctle #2 is now a row of its own, ``model_eye``, which holds the
+  specification's 80 mV at every corner, and the fault fails it at tt (61.8 mV).

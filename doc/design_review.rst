@@ -4,9 +4,12 @@ Design review
 The plan was reviewed before design work by reviewers who had only the requirements and the plan.
 Each finding below names the failing case, how bad it is, what was changed and which test or run
 covers it. Findings R1 to R9 come from the first review. S1 to S3 come from a second reading of the
-plan and the specification, and were taken on while the first lane was built.
+plan and the specification, and were taken on while the first lane was built. R10 to R13 come from
+the review of the changes after the first lane. C1 to C8 are changes to the plan made while the
+logic, the model and the corners were built, each with the run that shows it.
 
-A covering test that is not built yet is marked so, and its part stands in ``signoff/pending``.
+Every covering bench named here runs in CI at tt, ss and ff unless the row says otherwise. A
+covering test that is not built yet is marked so, and its part stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -26,8 +29,9 @@ A covering test that is not built yet is marked so, and its part stands in ``sig
        while start is low.
      - Bench ``demux_chain`` (seven demultiplexers from their DC state) at tt, ss and ff, row
        ``demux_start_chain``. The lane starts every block from its DC state and raises start at
-       6.37 ns. The logic bench and Icarus reset test with the model demultiplexer are not built
-       yet.
+       6.37 ns. The logic bench (``tb/logic_bench.py``) powers up the model with the slave
+       counters held, and the Icarus reset test counts unknown outputs after reset (rows
+       ``logic_failures`` and ``logic_unknown_outputs``).
    * - R2
      - Counter and shift register both move on ck, and q is loaded through ck4, one buffer delay
        later. The margin is a buffer delay less setup, of either sign.
@@ -43,14 +47,15 @@ A covering test that is not built yet is marked so, and its part stands in ``sig
      - The picker keeps the last UI of the previous pair and emits its phase-6 sample. A forward
        wrap drops the phase-0 sample of the first UI.
      - RTL testbench ``tb/rx_tb.sv`` at +6000 and -6000 ppm, with wraps counted in both directions
-       and the payload compared in order. The model rows at ±6000 ppm are not built yet.
+       and the payload compared in order. Bench ``model``: 10\ :sup:`6` bits and more at +6000 and
+       -6000 ppm through the real RTL, rows ``errors_plus_6000ppm`` and ``errors_minus_6000ppm``.
    * - R4
      - 350 UI at 1000 ppm drift 0.35 UI, so in most start phases the transistor lane never wraps
        and the drop and keep paths never run on transistors.
      - medium
-     - A 16 UI probe run of the lane measures the path delay and the sampling clock at the
-       corner, and the TX delay is set so that the 6 to 0 wrap falls at UI 160, the middle of the
-       checked bits. The bench counts the wraps after the first lock.
+     - The lane takes its TX delay from the model's pick at the corner (change C4): each of its two
+       runs puts the model's wrap at its own UI inside the checked bits. The bench counts the wraps
+       after the first lock.
      - Row ``lane_phase_wraps`` at every corner.
    * - R5
      - No bench printed energy per bit, and the ±10000 ppm stretch runs were missing.
@@ -58,36 +63,40 @@ A covering test that is not built yet is marked so, and its part stands in ``sig
      - The lane deck feeds the CTLEs (with the bias reference), the samplers with their clock
        buffers and the demultiplexers from separate sources and prints energy per bit over the
        checked bits.
-     - Row ``energy_typical``. The stretch rows wait for the model bench, not built yet.
+     - Row ``energy_typical``. Bench ``model`` prints the stretch rows ``errors_plus_10000ppm`` and
+       ``errors_minus_10000ppm``.
    * - R6
      - ngspice devices are silent in transient, so a majority of 32 decisions repeats one decision.
        Whether a mismatch draw survives ``alterparam`` and ``reset`` must be shown.
      - medium
      - The offset bench finds trip points with a slow ramp and checks one trip point twice across a
        reset before it reports. Noise enters the model only.
-     - Offset bench and row ``sampler_offset_trimmed``, not built yet.
+     - Bench ``offset``: each sample's trip point is found twice across ``alterparam`` and
+       ``reset`` and the run fails if it moved; row ``sampler_offset_trimmed``.
    * - R7
      - ctle #1 is powered down during calibration, so its offset reaches every sampler untouched.
        Small devices give about 17 mV of threshold error.
      - high
      - ctle #1 is sized for 2 mV rms or less at the sampler input (input devices of 15 µm\ :sup:`2`
        or more, large tails). The offset bench prints the error with ctle #1 on.
-     - Offset bench at tt, ss and ff with 20 samples, not built yet.
+     - Bench ``offset`` at tt, ss and ff with 20 samples prints ``residual_mv`` with ctle #1 on,
+       row ``sampler_offset_trimmed``.
    * - R8
      - Held UIs before idle decode as 1s and pack a false word, and idle fired during calibration.
      - medium
      - Idle enters at the sixth held UI, in acquire and track only. Decoded bits pass a 5-bit delay,
        so held UIs are dropped. In idle the pick is frozen and word_valid, the stuffing-error
        count and the checker stop.
-     - ``tb/rx_tb.sv`` bursts with idle gaps and wake. The wake sequencer and the model row
-       ``wake_from_idle`` are not built yet.
+     - ``tb/rx_tb.sv`` bursts with idle gaps and wake; the logic bench's burst case; bench
+       ``model``, row ``wake_from_idle``.
    * - R9
      - A sampler whose calibration failed still votes and can be picked.
      - medium
      - A phase with cal_fail set is masked. The vote copies the previous phase's sample into it and
        the pick never lands on it.
      - ``tb/rx_tb.sv`` with one phase masked and its sampler stuck, at +6000 and -6000 ppm. The
-       row ``logic_calibration_failure_case`` waits for the logic bench around the model.
+       logic bench puts one sampler beyond the trim range, checks that it is flagged and masked
+       and that the link stays error-free, row ``logic_calibration_failure_case``.
    * - S1
      - A missed 1 UI pulse after a 5 UI run gives six held UIs, idle is entered, the two wrong bits
        are dropped in the 5-bit delay and the self-synchronising checker locks again with no error
@@ -96,8 +105,8 @@ A covering test that is not built yet is marked so, and its part stands in ``sig
      - The lane bench compares the delivered payload with the sent one in order, from the first
        lock to the end with no realignment, and counts every short word (an idle entry inside a
        burst) as an error.
-     - Bench ``lane`` and ``tests/test_measure.py``. The model bench must do the same and is not
-       built yet.
+     - Bench ``lane`` and ``tests/test_measure.py``; bench ``model`` compares the same way
+       (``model/run.py`` and ``tests/test_model.py``).
    * - S2
      - A fast transmitter with a payload that needs no stuffing delivers 8.008 bits a word clock at
        +1000 ppm, and after about 1000 word clocks two words fall in one clock and one is lost.
@@ -111,3 +120,100 @@ A covering test that is not built yet is marked so, and its part stands in ``sig
      - On idle entry the packer's remaining bits leave as a short word with its bit count
        (word_bits) before the packer is cleared.
      - ``tb/rx_tb.sv`` with burst lengths giving each of the eight remainders.
+   * - R10
+     - The landed trim unit was about 20 mV a step (trip points at 2.5, 23, 47, 79, 135 and 243 mV
+       for codes 0, 1, 2, 4, 8 and 16), so the SAR left up to one step and the sampler bench's
+       search could not bracket the range.
+     - high
+     - The trim became binary MOS varactors on dp (positive codes) and dn (negative codes), with
+       the SR latch in which each StrongARM output drives both q and qb, the opposite side through
+       an inverter, with weak keepers (63 transistors with the clock buffer).
+     - Bench ``sampler`` at tt, ss and ff brackets the trip point at every code and the 5 mV
+       decision with the demultiplexer as load: rows ``sampler_decision``, ``sampler_trim_step``,
+       ``sampler_trim_range`` and ``sampler_trim_monotonic``. Bench ``offset``, row
+       ``sampler_offset_trimmed``.
+   * - R11
+     - A trip-point ramp at every code of 20 samples at three corners would cost 210 to 320 CPU
+       minutes.
+     - high
+     - The offset bench runs offset_cal's search as clocked decisions with ctle #1 powered down,
+       two decisions a step (change C6), and ramps only the final code, once before and once after
+       a reset.
+     - Bench ``offset``; its 60 runs cost 27.7 CPU minutes when first run in full.
+   * - R12
+     - The demultiplexer of 254 transistors made most of the lane's devices, and the lane cost 12.4
+       CPU s a UI.
+     - medium
+     - The demultiplexer is 150 transistors of dynamic flip-flops, a binary counter and word
+       latches (change C8). The lane takes its TX delay from the model and runs two runs of 160 UI
+       in parallel at PRBS offsets 0x5A and 0x27.
+     - Bench ``lane`` prints ``cpu_s_per_ui``; ``.ci/run`` prints its wall time and CPU minutes.
+       Benches ``demux`` and ``demux_chain`` at tt, ss and ff.
+   * - R13
+     - The destuffer woke during calibration, when the search flips the samplers, and held UIs
+       decoded as 1s, with stuffing errors, false words and wraps after every power-up.
+     - medium
+     - Outside acquire and track, wake_seq holds the data path in idle, so no word, count or wrap
+       is made, and the counts start from zero at the first acquire after calibration.
+     - Logic bench case: power-up and calibration on a perfect line, then zero stuffing errors,
+       zero words and zero wraps before the first burst; row ``logic_failures``.
+   * - C1
+     - The review left open the kickback between seven samplers that search at once.
+     - low
+     - None needed: seven samplers on one ctle #2 in a run of the offset deck at tt (outside CI)
+       moved the residual by about 1.2 mV, against 5.8 mV for the worst sample with one sampler.
+     - The run is recorded in the design notes (offset bench). No CI bench holds seven samplers
+       under mismatch.
+   * - C2
+     - The review left open ctle #1's headroom at line common modes of 0.8 and 1.0 V.
+     - medium
+     - The pad and ctle decks take the line common mode as a parameter (``linecm``).
+     - ``make crossed`` outside CI; its results and the one row missed are in the crossed-corner
+       table of the design notes and in ``signoff/pending``.
+   * - C3
+     - Crossed corners put the peaking of code 7 at 9.66 dB a stage (limit 9 dB).
+     - medium
+     - The boost bank became 0.13, 0.27 and 0.54 pF across; code 6 is the default.
+     - Bench ``ctle`` at tt, ss and ff, rows ``ctle_peaking_low`` and ``ctle_peaking_high``;
+       ``make crossed``.
+   * - C4
+     - A TX delay from a transistor probe cost a run of its own, and a single wrap aim left the
+       first run of the model's TX delay with no wrap in the checked bits.
+     - medium
+     - The lane takes its trim codes from the logic's calibration on the model at the corner and
+       its TX delays from the model's pick, with the model's wrap put at UI 95 in one run and UI
+       125 in the other.
+     - Bench ``lane``, row ``lane_phase_wraps`` at tt, ss and ff; row ``model_agreement``.
+   * - C5
+     - The pick wrapped forward and straight back at the 6/0 boundary when edges straddled two
+       positions (4 backward wraps beside 127 forward ones at +6000 ppm).
+     - medium
+     - A move across the boundary needs two more edges at the new peak than at the old one, and
+       a crossing is counted as a wrap only after three windows in a row that held edges, so the
+       pick's move onto a new burst is not counted.
+     - Logic bench at ±6000 ppm; bench ``model`` at ±6000 and ±10000 ppm; the planted fault
+       ``vote_drops_last_ui`` is caught by row ``logic_failures``.
+   * - C6
+     - A silent sampler with 1 to 4 mV of hysteresis gives alternating decisions inside that band,
+       which a majority of 32 counts as a tie, a 0.
+     - low
+     - The offset bench keeps a bit only on two decisions of 1 in a row; offset_cal keeps the
+       majority of 32 with a tie counted as 0.
+     - Bench ``offset``, and the logic bench's calibration cases.
+   * - C7
+     - Dynamic nodes of the demultiplexer have no DC path, and the lane's operating point failed.
+     - low
+     - Every deck that holds a demultiplexer sets a shunt on every node: 10 Gohm (0.12 nA at vdd)
+       in the lane, demux, demux_chain, sampler and characterisation decks, 100 Mohm in the offset
+       bench, whose trip bracket it leaves unchanged.
+     - Benches ``lane``, ``demux``, ``demux_chain``, ``sampler`` and ``offset`` reach their
+       operating points at tt, ss and ff and at the crossed corners.
+   * - C8
+     - The first dynamic demultiplexer loaded the word from a master latch that opened 100 ps
+       before the word window closed (word setup -53 ps at tt), its counter could not be written
+       at ss and -40 C, and its start synchroniser's keeper left the slaves a UI late there.
+     - high
+     - The word latches read the register as it stands after the load edge; the counter's master
+       keepers are clocked off while the master is open; the start synchroniser holds its own
+       output through a select instead of a keeper; the word latch keepers are 2 um long.
+     - Benches ``demux`` and ``demux_chain`` at tt, ss and ff and at the four crossed corners.

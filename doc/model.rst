@@ -99,7 +99,8 @@ Demultiplexer and clocks
 ------------------------
 
 The demultiplexer shifts q in on every rising ck, loads the word on the edge that leaves count 3
-(q0 the oldest UI) and raises ck4 on that same edge. ck4 follows ``ck_to_ck4_s`` after the edge and
+and raises ck4 on that same edge. The word holds the bit taken at that edge and the three before
+it, q0 the oldest UI, as the transistor demultiplexer's word latches do. ck4 follows ``ck_to_ck4_s`` after the edge and
 the word ``ck_to_q_s``. Phase 0 is the master. Its counter runs from power-up, it retimes start and
 passes it on when its count is 0. The other six hold their counters at their preset until start
 reaches them, so a logic that never raised start would leave six words frozen. Start goes 0, 3, 6,
@@ -152,6 +153,11 @@ Wake is counted for each burst after idle, with the codes kept, from its first t
 transmitter to the rising word clock that presents its first error-free word. The figure is the
 worst burst, so it includes the flight time through the channel (about 0.3 word clock).
 
+``simulate`` also takes ``register_writes`` and ``register_reads`` (word clock and address), and
+the model's event log gives every register read, the wake sequencer's state changes and the
+words with their word clock. The logic bench (``tb/logic_bench.py``) drives its cases through
+these, on the fixed parameter set below, and checks the logic's answers from the log.
+
 ``lane_support(params, folder, levels, ppm, tx_delay_s)`` runs the transistor lane's line from
 power-up and returns the trims the logic found, cal_fail, the pick at every word clock with its
 time, and ctle #2's output on its grid. The transistor lane has no mismatch, noise source or
@@ -192,8 +198,9 @@ Results with the fixed parameter set
 
 ``tests/cases/model_params_tt.json`` holds a fixed set made once (CTLE fitted to the ctle bench at
 tt on the schematic, the channel from ``channel/ladder.py``, nominal sampler, demultiplexer and
-clock values). ``python3 model/run.py tests/cases/model_params_tt.json build/model/bench6`` gave,
-from the model with the RTL as it stood:
+clock values, and the offset sigmas stated in ``bench/characterise.py``). The logic bench runs on
+it. ``python3 model/run.py tests/cases/model_params_tt.json build/model/bench6`` gave, from the
+model with the RTL as it stands:
 
 .. list-table::
    :header-rows: 1
@@ -217,19 +224,22 @@ from the model with the RTL as it stood:
    * - Inner eye at ctle #2, boost 6
      - 238 mV
      -
-   * - Wraps at ±6000 ppm and ±10000 ppm, each way
-     - 6195 and 10325
+   * - Wraps with and against the drift at +6000, -6000, +10000 and -10000 ppm
+     - 6198 and 3, 6249 and 54, 10325 and 0, 10330 and 5
      -
    * - Bits checked by the logic's own PRBS7 checker in each long run, errors
-     - 1,000,981 to 1,000,985, 0
+     - 1,000,979 to 1,000,983, 0
      -
+
+The wraps against the drift in the long runs were not examined one by one; with 0 errors in
+each run, the data path delivered every bit in order through them.
 
 These are estimates from the model with 0.8 mV rms of sampler noise and 0.01 UI rms of random
 jitter. A run of 10^6 bits proves no rate much below 10^-6. The bench at each corner prints its
 own figures from its own characterisation. On the ``params.json`` that ``bench/characterise.py``
-wrote at tt and at ss on the schematic (in ``build/characterise``), the same command gave 0 errors
-in all five runs at both corners, 1,001,000 bits in each long run, a wake of 12 word clocks and an
-eye of 225 mV at tt and 211 mV at ss.
+wrote at tt, ss and ff on the schematic (bench ``model``, ``signoff sim signoff/cutos.toml model
+--corner tt,ss,ff``), the bench gave 0 errors in all five runs at every corner, 1,001,000 bits in
+each long run, a wake of 12 word clocks and an eye of 225, 211 and 209 mV.
 
 Cost
 ----

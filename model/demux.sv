@@ -13,7 +13,7 @@ module demux (
   timeunit 1ns;
   timeprecision 1fs;
 
-  logic [3:0] shift;               // shift[0] the newest
+  logic [2:0] shift;               // shift[0] the newest
   logic [1:0] count;
   logic       started;
   logic       synced;
@@ -39,7 +39,7 @@ module demux (
   // COUNT, SHIFT AND LOAD
   // A slave counter shows its preset while start has not reached it, and counts from the
   // UI after the edge that takes start. The word loads on the edge that leaves count 3, the
-  // same edge on which ck4 rises. The master passes start on only at that edge.
+  // same edge on which ck4 rises, and holds the bit taken at that edge and the three before it. The master passes start on only at that edge.
   // start_out follows its edge with no delay, since the parameter file gives the word's clock to
   // q, which at ss is longer than the 3/7 UI of a hop, and the start flip-flops are faster. The
   // hop's own timing is the demux_chain bench's. ck4 is scheduled only when it changes, because
@@ -50,14 +50,14 @@ module demux (
     synced_next = (count == 2'd3) ? started : synced;
 
     if (count == 2'd3)
-      q <= #(ck_to_q_ns) {shift[0], shift[1], shift[2], shift[3]};
+      q <= #(ck_to_q_ns) {d, shift[0], shift[1], shift[2]};
     if ((count_next < 2'd2) != ck4_next) begin
       ck4_next = count_next < 2'd2;
       ck4 <= #(ck_to_ck4_ns) ck4_next;
     end
     start_out <= master ? synced_next : start_in;
 
-    shift   <= {shift[2:0], d};
+    shift   <= {shift[1:0], d};
     started <= start_in;
     synced  <= synced_next;
     count   <= count_next;

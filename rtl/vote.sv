@@ -37,7 +37,7 @@ module vote (
   logic [2:0]      pick_next;
   logic            cross_forward;
   logic            cross_backward;
-  logic            window_active_q;   // the window before this one held an edge
+  logic [1:0]      active_age_q;      // windows in a row that held an edge, up to 3
   logic            counted_q;
   logic [55:0]     picked_samples;
   logic [6:0]      picked_history;
@@ -159,7 +159,7 @@ module vote (
       pick             <= 3'd3;
       cross_forward_q  <= 1'b0;
       cross_backward_q <= 1'b0;
-      window_active_q  <= 1'b0;
+      active_age_q     <= '0;
       counted_q        <= 1'b0;
       picked_samples   <= '0;
       picked_history   <= '0;
@@ -168,8 +168,8 @@ module vote (
       pick             <= pick_next;
       cross_forward_q  <= cross_forward;
       cross_backward_q <= cross_backward;
-      window_active_q  <= |count_q;
-      counted_q        <= window_active_q;
+      active_age_q     <= !(|count_q) ? 2'd0 : (active_age_q == 2'd3) ? 2'd3 : active_age_q + 2'd1;
+      counted_q        <= active_age_q == 2'd3;
       picked_samples   <= masked_q;
       picked_history   <= history_q;
     end
@@ -178,8 +178,9 @@ module vote (
   // A forward crossing drops the first UI, whose sample repeats the last bit
   // of the previous pair. A backward crossing first emits the sample of the
   // previous pair's last UI, a bit that would otherwise be skipped. A crossing
-  // out of an empty window is the pick finding a new burst, not a drift, so it
-  // is not counted as a wrap.
+  // within the first three windows after an empty one is the pick finding a new
+  // burst, not a drift, so it is not counted as a wrap: the first window of a
+  // burst may hold too few edges to move the pick across the boundary.
   always_comb
     for (int ui = 0; ui < 8; ui++)
       column[ui] = picked_samples[7 * ui + int'(pick)];

@@ -144,8 +144,10 @@ def ramp_wave(time, events, start, ramp=20e-12):
 
 
 def demux_waves(setup_rise=40e-12, setup_fall=20e-12, buffer=100e-12, driver=30e-12, ck_to_q=200e-12,
-                ck_to_ck4=250e-12, first_load=3, order=(0, 1, 2, 3), charges=(20e-15, 4e-15)):
-    """Waveforms of a demux that captures d by its setup times, in the deck's plan."""
+                ck_to_ck4=250e-12, first_load=3, order=(0, 1, 2, 3), charges=(20e-15, 4e-15), oldest=3):
+    """Waveforms of a demux that captures d by its setup times, in the deck's plan.
+
+    Its word holds the bits of the load edge and the oldest - 1 edges before it, q0 the oldest."""
     plan = ch.demux_plan()
     time = np.arange(0, ch.demux_stop(), 1e-12)
     sources = np.array([ch.source_edge(k) for k in range(1, ch.DEMUX_EDGES + 1)])
@@ -178,7 +180,7 @@ def demux_waves(setup_rise=40e-12, setup_fall=20e-12, buffer=100e-12, driver=30e
     q_events = [[] for _ in range(4)]
     for load in loads:
         for bit in range(4):
-            source = load - 4 + order[bit]
+            source = load - oldest + order[bit]
             value = captured[source] if source >= 0 else 0
             q_events[bit].append((ck[load] + ck_to_q - 10e-12, value))
     for bit in range(4):
@@ -238,6 +240,12 @@ def test_demux_timing_at_every_load_phase(first_load):
 def test_demux_reversed_word_order_fails():
     data, plan = demux_waves(order=(3, 2, 1, 0))
     with pytest.raises(ch.CharacteriseError):
+        ch.demux_timing(data, VDD, plan)
+
+
+def test_demux_word_one_ui_early_fails():
+    data, plan = demux_waves(oldest=4)
+    with pytest.raises(ch.CharacteriseError, match="word order or"):
         ch.demux_timing(data, VDD, plan)
 
 

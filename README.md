@@ -17,45 +17,76 @@ Nothing has to lock, so the lane wakes within a few words and keeps its trim cod
 ```
 
 The analog blocks are hand-written SPICE subcircuits in `blocks/` on the kit's devices. The logic
-in `rtl/` is synthesisable SystemVerilog. The channel ladder in `channel/` and the bench transmitter
-in `model/tx.py` belong to the testbench.
+in `rtl/` is synthesisable SystemVerilog: the data path, the offset calibration, the wake sequencer
+and a register block under one top, `cutos_logic`. `model/` holds a real-number SystemVerilog
+model of the channel and every block, which Verilator runs with the real logic. The channel ladder
+in `channel/` and the bench transmitter in `bench/tx.py` belong to the testbench.
 
 ## Results
 
-All transistor figures are from the schematic (no block is drawn yet). They come from the
-`signoff run` that `.ci/run` made in a clean clone at commit c82a253, from the
-benches named in the last column; `signoff sim signoff/cutos.toml BENCH --corner C` repeats one.
+Transistor figures are from the schematic (no block is drawn yet); model figures are from the
+real-number model, characterised on the schematic by the same bench at that corner. Each figure
+comes from the `signoff sim` run named in its last column, made on this commit's sources:
+`signoff sim signoff/cutos.toml BENCH --corner tt,ss,ff` repeats one. `.ci/run` makes every one of
+them again.
 
 | Figure | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|
 | PRBS7 bit errors through channel and lane | 0 | 0 | 0 | 0 | bench `lane`, schematic |
-| Bits compared, in order from the first lock | 287 | 287 | 287 | 254 or more | bench `lane`, schematic |
+| Bits compared, in order from the first lock | 277 | 277 | 277 | 254 or more | bench `lane`, schematic |
 | Clock offset | 1000 ppm | 1000 ppm | 1000 ppm | 1000 ppm or more | bench `lane` |
-| Pick wraps inside the checked bits | 3 | 7 | 1 | 1 or more | bench `lane`, schematic |
-| Inner eye at ctle #2, seven samplers firing | 241 mV | 237 mV | 228 mV | 80 mV at ss | bench `lane`, schematic |
-| Energy per bit, termination to demultiplexer outputs | 8.15 pJ | 7.39 pJ | 9.08 pJ | 28 pJ at tt | bench `lane`, schematic |
-| Return loss at the pad, worst to 500 MHz | -31.3 dB | -24.4 dB | -25.3 dB | -10 dB or better | bench `pad`, schematic |
-| CTLE peaking at 500 MHz, codes 0 to 7 | 5.0 to 8.4 dB | 5.6 to 8.2 dB | 4.2 to 8.1 dB | 3 to 9 dB | bench `ctle`, schematic |
-| CTLE output pole, worst | 2.45 GHz | 2.32 GHz | 2.63 GHz | 2 GHz or more | bench `ctle`, schematic |
-| Word load setup and hold margin in the demultiplexer | 588, 124 ps | 394, 180 ps | 720, 89 ps | positive | bench `demux`, schematic |
+| Pick wraps inside the checked bits | 1 | 1 | 1 | 1 or more | bench `lane`, schematic |
+| Inner eye at ctle #2, seven samplers firing | 226.9 mV | 225.9 mV | 199.9 mV | 80 mV at ss | bench `lane`, schematic |
+| Model's eye at ctle #2 on the same pattern | 225.1 mV | 211.1 mV | 212.2 mV | | bench `lane`, model |
+| Eye difference, model against transistors | 0.8 % | 6.6 % | 6.2 % | 20 % or less | bench `lane` |
+| Energy per bit, termination to demultiplexer outputs | 7.79 pJ | 7.08 pJ | 8.66 pJ | 28 pJ at tt | bench `lane`, schematic |
+| Lane simulation cost | 4.49 CPU s a UI | 2.62 CPU s a UI | 5.83 CPU s a UI | 8 CPU s a UI (aim) | bench `lane` |
+| Trim codes found by the logic on the model's die, phases 0 to 6 | -2 -4 -1 7 -5 -2 3 | -2 -6 -2 8 -6 -3 3 | -1 -3 -1 6 -4 -2 3 | | bench `model`, model |
+| Inner eye at ctle #2 in the model, wake run | 224.8 mV | 211.1 mV | 209.2 mV | 80 mV (project) | bench `model`, model |
+| Wake from idle with kept codes, worst of 11 bursts | 12 word clocks | 12 | 12 | 16 or less | bench `model`, model |
+| Errors in 1,001,000 bits at +6000 and -6000 ppm, 0.01 UI rms jitter | 0, 0 | 0, 0 | 0, 0 | 0 in 10^6 or more | bench `model`, model |
+| Errors at +10000 and -10000 ppm (stretch) | 0, 0 | 0, 0 | 0, 0 | | bench `model`, model |
+| Worst sampler offset after trim, 20 mismatch samples | 5.80 mV | 4.10 mV | 7.63 mV | 10 mV or less | bench `offset`, schematic |
+| Sampler decision for 5 mV, demultiplexer load | 196.9 ps | 282.1 ps | 139.0 ps | 300 ps (project) | bench `sampler`, schematic |
+| Sampler trim step, largest | 2.24 mV | 1.86 mV | 2.74 mV | 3 mV (project) | bench `sampler`, schematic |
+| Sampler trim range, smaller side | 57.6 mV | 47.8 mV | 69.9 mV | 45 mV (project) | bench `sampler`, schematic |
+| Sampler input capacitance, evaluate and reset mean | 13.1 fF | 12.5 fF | 13.7 fF | | bench `sampler`, schematic |
+| Sampler power with its clock buffer, 1 GHz | 317 uW | 283 uW | 360 uW | | bench `sampler`, schematic |
+| Return loss at the pad, worst to 500 MHz | -31.6 dB | -24.4 dB | -25.4 dB | -10 dB or better | bench `pad`, schematic |
+| CTLE peaking at 500 MHz, codes 0 to 7 | 5.0 to 7.6 dB | 5.6 to 7.7 dB | 4.2 to 7.0 dB | 3 to 9 dB | bench `ctle`, schematic |
+| CTLE output pole, worst | 2.50 GHz | 2.35 GHz | 2.69 GHz | 2 GHz or more | bench `ctle`, schematic |
+| Word load setup and hold margin in the demultiplexer | 303, 78 ps | 226, 113 ps | 353, 59 ps | positive | bench `demux`, schematic |
 | Demultiplexers out of step after start | 0 | 0 | 0 | 0 | bench `demux_chain`, schematic |
-| Lane simulation cost | 12.4 CPU s a UI | 8.9 CPU s a UI | 13.3 CPU s a UI | | bench `lane` |
+| Logic bench failures, unknown outputs after reset | 0, 0 | | | 0, 0 | bench `logic`, RTL in the model |
+
+The lane runs with the trim codes that the logic's calibration found on the model at the same
+corner, with the schematic's trip points and no mismatch, as the transistor lane has none: 0 at
+every phase at tt and ss, and 1 1 0 0 1 1 1 at ff. Its TX delays put the model's wrap inside the
+checked bits of each of its two runs of 160 UI (PRBS offsets 0x5A and 0x27). The eye plot of the
+typical run is `doc/eye_tt.png` (`bench/plot_eye.py`, `make eye`).
 
 The boost code is 6, picked by `model/budget.py` from the channel's S21 and the ctle bench's AC
-response at tt. That linear estimate (model) gives a 245 mV eye and 0.26 UI of timing margin on
-each side at 10^-12. The RTL testbench `tb/rx_tb.sv` passes its 13 cases, from 0 to ±6000 ppm with
-0.01 UI rms jitter on the line edges, with the payload compared in order.
+response at tt (the lowest code within 1 % of the best eye). The model at tt opens 0.81 UI at
+10^-12 with 0.66 mV rms of sampler noise and 0.01 UI rms of random jitter
+(`doc/bathtub_tt.png`, `model/plot_bathtub.py` on the bench's tt characterisation), and its
+calibration trace is `doc/training_tt.png` (`model/plot_training.py`). The model draws each
+sampler's offset from a stated 10 mV rms with a fixed seed, no smaller than bench `offset`
+measured on the schematic: final codes of sigma 4.75, 5.6 and 4.41 codes at tt, ss and ff, about
+8.8, 8.6 and 9.9 mV at the sampler bench's mean trim step.
 
-A short run proves no low error rate: the lane compares 287 bits, and ngspice's devices are
-silent in transient. No noise or random jitter is in the transistor lane.
+A short run proves no low error rate: the transistor lane compares 277 bits a corner, and
+ngspice's devices are silent in transient. No noise or random jitter is in the transistor lane;
+the model carries them, with 10^6 bits and more a run.
 
-Open rows and parts are listed in `signoff/pending`. Among them: the model, the offset bench,
-calibration, the wake sequencer, the registers, the OpenROAD flow, the drawn sampler and the four
-planted faults are not built yet, and the sampler's own bench does not run yet.
+Crossed corners (slow and cold, fast and hot at low supply, passives against transistors, and the
+line common mode at 0.8 and 1.0 V) were run outside CI with `make crossed`; the table is in
+`doc/design_notes.rst`. The sampler at slow and cold and the ctle's calibration common mode at one
+crossing miss the project's own rows and are listed in `signoff/pending`, with the drawn sampler,
+the logic's OpenROAD flow and the layout fault, which are not built yet.
 
 ## Commands
 
-Run the lane at the typical corner (about 70 minutes on one core, 310 UI at 12 CPU s a UI):
+Run the lane at the typical corner (about 12 minutes on two cores):
 
 ```
 make lane
@@ -67,11 +98,9 @@ Run the tests as CI does, then sign off every configuration:
 .ci/run
 ```
 
-`make test` runs the unit tests, the RTL lint and the RTL testbench alone. The whole CI run is
-bound by the lane, which takes about 75 minutes a corner with the corners in parallel (75 minutes
-for the whole of `.ci/run` on 8 cores). That is far
-beyond the 30 minutes that CI aims at, because the plan's estimate of 1 CPU s a UI proved 12 times
-too low (see the design notes).
+`make test` runs the unit tests, the RTL lint, the RTL testbenches and the reset test. `make crossed`
+runs the crossed corners. `.ci/run` prints its wall time and CPU minutes at its end; it aims at 30
+minutes on 8 cores and 200 CPU minutes.
 
 ## Sign-off
 
@@ -89,12 +118,13 @@ locked file that is never edited. `signoff/cutos.toml` includes it and adds the 
 | Folder | Contents |
 |---|---|
 | `blocks/` | term, ctle, sampler, demux and the lane that instantiates them |
-| `bench/` | ngspice testbenches of the blocks |
+| `bench/` | ngspice decks of the blocks, the lane bench's driver (`lane.py`), transmitter, raw-file reader and measurements, the block characterisation for the model, and the crossed corners |
 | `channel/` | RLGC ladder generator and the generated channel deck |
-| `model/` | bench transmitter, lane bench, measurements and the link budget |
-| `rtl/`, `tb/` | receive data path and its testbenches |
-| `tests/` | unit tests of the measurements, channel and transmitter |
-| `doc/` | datasheet, design notes, design review and plots |
+| `model/` | real-number SystemVerilog model, its driver (`run.py`), the link budget and the plots of calibration and bathtub |
+| `rtl/`, `tb/` | the logic, its testbenches, the reset test and the logic bench around the model |
+| `tests/` | unit tests; `cases/` the fixed model parameter set; `faults/` the planted faults |
+| `doc/` | datasheet, design notes, design review, model description and plots |
+| `signoff/` | the project's configuration, the locked limits and the list of open items |
 
 ## Tools
 
