@@ -62,7 +62,8 @@ Demultiplexer
   transistors: dynamic flip-flops of 8 transistors in the shift register, a binary counter with
   clocked master keepers, and latches of 6 transistors for the word. With it and the sampler of 63
   transistors the lane costs 4.49, 2.62 and 5.83 CPU s a UI at tt, ss and ff (bench ``lane``,
-  schematic, two runs of 160 UI a corner).
+  schematic, two runs of 160 UI a corner), and ``.ci/run`` in a clean clone took 20 minutes 53 s
+  wall and 100.5 CPU minutes.
 - The counter and the start chain of dynamic flip-flops have no stable DC state, and the lane's
   operating point failed on their floating nodes. Weak keepers (0.15 um wide, 0.5 to 1 um long) on
   the counter's and the start chain's storage nodes make them bistable.

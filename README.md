@@ -57,7 +57,7 @@ them again.
 | CTLE output pole, worst | 2.50 GHz | 2.35 GHz | 2.69 GHz | 2 GHz or more | bench `ctle`, schematic |
 | Word load setup and hold margin in the demultiplexer | 303, 78 ps | 226, 113 ps | 353, 59 ps | positive | bench `demux`, schematic |
 | Demultiplexers out of step after start | 0 | 0 | 0 | 0 | bench `demux_chain`, schematic |
-| Logic bench failures, unknown outputs after reset | 0, 0 | | | 0, 0 | bench `logic`, RTL in the model |
+| Logic bench failures, unknown outputs after reset (no process corner) | 0, 0 | not run | not run | 0, 0 | bench `logic`, RTL in the model |
 
 The lane runs with the trim codes that the logic's calibration found on the model at the same
 corner, with the schematic's trip points and no mismatch, as the transistor lane has none: 0 at
@@ -100,7 +100,9 @@ Run the tests as CI does, then sign off every configuration:
 
 `make test` runs the unit tests, the RTL lint, the RTL testbenches and the reset test. `make crossed`
 runs the crossed corners. `.ci/run` prints its wall time and CPU minutes at its end; it aims at 30
-minutes on 8 cores and 200 CPU minutes.
+minutes on 8 cores and 200 CPU minutes. In a clean clone of commit abe2dc1 with an empty HOME it
+took 20 minutes 53 s wall and 100.5 CPU minutes on this machine's 8 cores and ended SIGNOFF OPEN,
+with only the six rows of the logic's flow failing, all of them in `signoff/pending`.
 
 ## Sign-off
 
