@@ -64,7 +64,7 @@ xwstart start_out 0 cparasitic c=12f
 
 * FLIP-FLOP CHARACTERISATION
 * Four more flip-flops of the demux on the same ck and ckb, so that setup and hold are taken with the real clock edges.
-* Its master is the one that takes d and every bit of the word at the load edge.
+* They are the demux's own flip-flop, the one that takes d and every bit of the shift register.
 * Each is held at its old value until edge 2, then sees a setup step (ts before the edge) or a hold pulse (th after it).
 vsr sr_src 0 PULSE({vdd} 0 {2.2n - ts} 62.5p 62.5p 10n 20n)
 vsf sf_src 0 PULSE(0 {vdd} {2.2n - ts} 62.5p 62.5p 10n 20n)

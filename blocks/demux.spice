@@ -64,22 +64,22 @@ xkmyn cy_a ck kmyn vss sg13_lv_nmos w=0.15u l=0.13u $ keeper clock gate, as for 
 xkmyn2 kmyn cmy vss vss sg13_lv_nmos w=0.15u l=0.13u $ keeper, minimum, no write fights it
 xkmyp cy_a ckb kmyp vdd sg13_lv_pmos w=0.15u l=0.13u $ keeper clock gate, as for x
 xkmyp2 kmyp cmy vdd vdd sg13_lv_pmos w=0.15u l=0.13u $ keeper, minimum, no write fights it
-xc0bn c0b c0 vss vss sg13_lv_nmos w=0.6u l=0.13u $ toggle, writes the y master through its keeper
-xc0bp c0b c0 vdd vdd sg13_lv_pmos w=1.2u l=0.13u $ toggle, writes the y master through its keeper
-xxan c0 csx xr vss sg13_lv_nmos w=0.6u l=0.13u $ xor gate, writes the x master through its keeper
-xxap c0 c1 xr vdd sg13_lv_pmos w=0.6u l=0.13u $ xor gate, writes the x master through its keeper
-xxbn c0b c1 xr vss sg13_lv_nmos w=0.6u l=0.13u $ xor gate, writes the x master through its keeper
-xxbp c0b csx xr vdd sg13_lv_pmos w=0.6u l=0.13u $ xor gate, writes the x master through its keeper
+xc0bn c0b c0 vss vss sg13_lv_nmos w=0.6u l=0.13u $ toggle, drives the y master through one count gate within half a UI
+xc0bp c0b c0 vdd vdd sg13_lv_pmos w=1.2u l=0.13u $ toggle, drives the y master through one count gate within half a UI
+xxan c0 csx xr vss sg13_lv_nmos w=0.6u l=0.13u $ xor gate, first of three gates in series into the x master, which has half a UI
+xxap c0 c1 xr vdd sg13_lv_pmos w=0.6u l=0.13u $ xor gate, first of three gates in series into the x master, which has half a UI
+xxbn c0b c1 xr vss sg13_lv_nmos w=0.6u l=0.13u $ xor gate, first of three gates in series into the x master, which has half a UI
+xxbp c0b csx xr vdd sg13_lv_pmos w=0.6u l=0.13u $ xor gate, first of three gates in series into the x master, which has half a UI
 
 * HOLD AND PRESET
 xhxpn preset1 hold xin vss sg13_lv_nmos w=0.3u l=0.13u $ preset gate, static
 xhxpp preset1 holdb xin vdd sg13_lv_pmos w=0.3u l=0.13u $ preset gate, static
-xhxcn xr holdb xin vss sg13_lv_nmos w=0.6u l=0.13u $ count gate, writes the x master through its keeper
-xhxcp xr hold xin vdd sg13_lv_pmos w=0.6u l=0.13u $ count gate, writes the x master through its keeper
+xhxcn xr holdb xin vss sg13_lv_nmos w=0.6u l=0.13u $ count gate, in series with the xor into the x master
+xhxcp xr hold xin vdd sg13_lv_pmos w=0.6u l=0.13u $ count gate, in series with the xor into the x master
 xhypn preset0 hold yin vss sg13_lv_nmos w=0.3u l=0.13u $ preset gate, static
 xhypp preset0 holdb yin vdd sg13_lv_pmos w=0.3u l=0.13u $ preset gate, static
-xhycn c0b holdb yin vss sg13_lv_nmos w=0.6u l=0.13u $ count gate, writes the y master through its keeper
-xhycp c0b hold yin vdd sg13_lv_pmos w=0.6u l=0.13u $ count gate, writes the y master through its keeper
+xhycn c0b holdb yin vss sg13_lv_nmos w=0.6u l=0.13u $ count gate, in series with the toggle into the y master
+xhycp c0b hold yin vdd sg13_lv_pmos w=0.6u l=0.13u $ count gate, in series with the toggle into the y master
 xhn1 hold master vss vss sg13_lv_nmos w=0.15u l=0.13u $ nor, static in a lane
 xhn2 hold started vss vss sg13_lv_nmos w=0.15u l=0.13u $ nor, one UI to settle
 xhp1 holdx master vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ series pull-up, one UI to settle

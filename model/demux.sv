@@ -39,7 +39,8 @@ module demux (
   // COUNT, SHIFT AND LOAD
   // A slave counter shows its preset while start has not reached it, and counts from the
   // UI after the edge that takes start. The word loads on the edge that leaves count 3, the
-  // same edge on which ck4 rises, and holds the bit taken at that edge and the three before it. The master passes start on only at that edge.
+  // same edge on which ck4 rises, and holds the bit taken at that edge and the three before
+  // it. The master passes start on only at that edge.
   // start_out follows its edge with no delay, since the parameter file gives the word's clock to
   // q, which at ss is longer than the 3/7 UI of a hop, and the start flip-flops are faster. The
   // hop's own timing is the demux_chain bench's. ck4 is scheduled only when it changes, because

@@ -147,7 +147,7 @@ def demux_waves(setup_rise=40e-12, setup_fall=20e-12, buffer=100e-12, driver=30e
                 ck_to_ck4=250e-12, first_load=3, order=(0, 1, 2, 3), charges=(20e-15, 4e-15), oldest=3):
     """Waveforms of a demux that captures d by its setup times, in the deck's plan.
 
-    Its word holds the bits of the load edge and the oldest - 1 edges before it, q0 the oldest."""
+    Its word holds the bits from the edge oldest edges before the load edge on, q0 the oldest."""
     plan = ch.demux_plan()
     time = np.arange(0, ch.demux_stop(), 1e-12)
     sources = np.array([ch.source_edge(k) for k in range(1, ch.DEMUX_EDGES + 1)])
