@@ -2,10 +2,10 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG = signoff/cutos.toml
 
-.PHONY: build test lane eye signoff channel budget clean crossed
+.PHONY: build test lane eye signoff channel budget clean crossed layout layout-plot
 
 # BUILD
-build: channel-check rtl-build
+build: channel-check rtl-build layout
 
 channel:
 	$(PYTHON) channel/ladder.py --plot doc/channel_loss.png
@@ -48,3 +48,22 @@ CROSSED_CORNERS = ss_cold,ff_hot_low,ss_bcs,ff_wcs
 crossed:
 	$(SIGNOFF) sim $(CROSSED) pad ctle sampler demux demux_chain --corner $(CROSSED_CORNERS) --out build/crossed/blocks
 	$(SIGNOFF) sim $(CROSSED) pad ctle --corner tt,ss,ff,$(CROSSED_CORNERS) --at linecm=0.8,1.0 --out build/crossed/linecm
+
+# LAYOUT
+# The drawn sampler: Magic runs layout/sampler.tcl in an empty folder and writes the GDS, which
+# signoff checks, extracts and simulates (signoff/sampler.toml and the sampler cell of
+# signoff/cutos.toml). layout-plot renders the committed doc/layout_sampler.png from it.
+MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT_GDS = build/layout/sampler.gds
+
+layout: $(LAYOUT_GDS)
+
+$(LAYOUT_GDS): layout/sampler.tcl
+	@command -v magic >/dev/null || { echo "layout: magic is not installed"; exit 1; }
+	rm -rf build/layout/magic $(LAYOUT_GDS)
+	mkdir -p build/layout/magic
+	cd build/layout/magic && SAMPLER_GDS=../sampler.gds magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/sampler.tcl </dev/null > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
+	@if grep -q "^Error" build/layout/magic/magic.log || [ ! -s $(LAYOUT_GDS) ]; then tail -20 build/layout/magic/magic.log; echo "layout: Magic did not write $(LAYOUT_GDS)"; rm -f $(LAYOUT_GDS); exit 1; fi
+
+layout-plot: $(LAYOUT_GDS)
+	$(PYTHON_EXE) layout/plot_layout.py $(LAYOUT_GDS) doc/layout_sampler.png

@@ -69,15 +69,16 @@ SWEEP_OFFSETS = tuple(offset for pair in zip(RISE_OFFSETS, FALL_OFFSETS + (None,
 DEMUX_EDGES = SWEEP_FIRST + len(SWEEP_OFFSETS) + 3
 
 # STATED CONSTANTS
-# Stated sigmas of the model's offset draws, no smaller than the offset bench measured on the
-# schematic (20 mismatch samples a corner, signoff sim signoff/cutos.toml offset --corner
-# tt,ss,ff): final codes of sigma 4.75, 5.6 and 4.41 codes at tt, ss and ff, about 8.8, 8.6 and
-# 9.9 mV of sampler and ctle #2 offset at the sampler bench's mean trim step, and ctle #1's offset
-# at the sampler input of sigma 0.91, 0.80 and 0.98 mV.
+# Stated sigmas of the model's offset draws, no smaller than the offset bench measured with the
+# extracted sampler (20 mismatch samples a corner, signoff sim signoff/cutos.toml offset --corner
+# tt,ss,ff): final codes of sigma 3.07, 3.33 and 2.67 codes at tt, ss and ff, about 6.0, 5.5 and
+# 6.3 mV of sampler and ctle #2 offset at the sampler bench's mean trim step, and ctle #1's offset
+# at the sampler input of sigma 0.91, 0.80 and 0.98 mV. (On the schematic the sampler's figures
+# were 8.8, 8.6 and 9.9 mV, which set the 10 mV.)
 OFFSET_SIGMA = 0.010
 CTLE1_OFFSET_SIGMA = 0.002
 OFFSET_SIGMA_SOURCE = ("stated 10 mV for the sampler and ctle #2 and 2 mV for ctle #1, no smaller than the "
-                       "offset bench's 8.6 to 9.9 mV and 0.80 to 0.98 mV at tt, ss and ff on the schematic")
+                       "offset bench's 5.5 to 6.3 mV (extracted sampler) and 0.80 to 0.98 mV at tt, ss and ff")
 RANDOM_JITTER_UI = 0.01        # model runs at 0.01 UI rms on the clock phases
 
 
@@ -116,6 +117,22 @@ def check_log(text, name):
             continue
         if LOG_FAULTS.search(line):
             raise CharacteriseError(f"ngspice reports a fault in {name}: {line.strip()}")
+
+
+def cell_origin(netlist, cell):
+    """'extracted layout' where signoff's netlist gives the cell from its layout, else 'schematic'.
+
+    signoff heads each cell of the netlist with a comment line: '* NAME' for a schematic and
+    '* NAME, extracted by ...' for a layout."""
+    try:
+        lines = Path(netlist).read_text().splitlines()
+    except OSError as error:
+        raise CharacteriseError(f"cannot read the netlist {netlist}: {error}") from error
+    for line in lines:
+        words = line.lstrip("* ").split(",")
+        if line.startswith("*") and words[0].strip() == cell:
+            return "extracted layout" if len(words) > 1 and "extracted" in words[1] else "schematic"
+    raise CharacteriseError(f"the netlist {netlist} holds no cell {cell}")
 
 
 def run_deck(folder, name, text, cpu):
@@ -666,6 +683,8 @@ def run(env):
 
     place = folder.resolve().relative_to(ROOT) if folder.resolve().is_relative_to(ROOT) else folder
     deck = lambda name: f"{name}.sp at {corner} in {place}"
+    origins = {cell: cell_origin(env["netlist"], cell) for cell in ("ctle", "sampler", "demux")}
+    made = ", ".join(f"{cell} {origin}" for cell, origin in origins.items())
     params = {
         "version": 1,
         "corner": corner,
@@ -679,7 +698,7 @@ def run(env):
             "boost_codes": ctle["codes"],
             "source": deck("char_ctle") + ", AC of both stages at every code with the term at the pads and "
                       "seven samplers in reset on ctle #2, and " + deck("char_ctle_dc")
-                      + ", DC transfer of ctle #1 from the pads and of a copy of ctle #2 from its inputs, schematic",
+                      + ", DC transfer of ctle #1 from the pads and of a copy of ctle #2 from its inputs; " + made,
         },
         "sampler": {
             "sample_delay_s": sampler["sample_delay"],
@@ -695,12 +714,12 @@ def run(env):
             "ctle1_offset_sigma_v": CTLE1_OFFSET_SIGMA,
             "source": deck("char_sampler") + " with the demux as its measured input charge, noise of ctle #2 "
                       "from " + deck("char_ctle") + " and of the input pair from " + deck("char_ctle_dc")
-                      + ", decision limit from " + deck("char_demux") + ", schematic",
+                      + ", decision limit from " + deck("char_demux") + "; " + made,
         },
         "demux": {
             "ck_to_q_s": demux["ck_to_q"],
             "ck_to_ck4_s": demux["ck_to_ck4"],
-            "source": deck("char_demux") + ", phase 0 clocked by a sampler's buffer, schematic",
+            "source": deck("char_demux") + ", phase 0 clocked by a sampler's buffer; " + made,
         },
         "clocks": {"rj_rms_ui": RANDOM_JITTER_UI, "edge_s": EDGE},
         "extra": {

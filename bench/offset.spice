@@ -45,8 +45,8 @@ xctle1 pad_p pad_n mid_p mid_n boost0 boost1 boost2 pd ibias1 vdd 0 ctle
 xctle2 mid_p mid_n eye_p eye_n boost0 boost1 boost2 0 ibias2 vdd 0 ctle
 xceye_p eye_p 0 cparasitic c=20f   ; ctle #2 fanned out to seven samplers
 xceye_n eye_n 0 cparasitic c=20f
-xcothers_p eye_p 0 cparasitic c=55f   ; six sampler inputs of 9.15 fF, sampler bench at tt on the schematic
-xcothers_n eye_n 0 cparasitic c=55f
+xcothers_p eye_p 0 cparasitic c=96f   ; six drawn sampler inputs of 16 fF (sampler bench, extracted, 15.8 fF at ff)
+xcothers_n eye_n 0 cparasitic c=96f
 
 * SAMPLER AND DEMULTIPLEXER
 xsampler eye_p eye_n clk trim0 trim1 trim2 trim3 trim4 trim5 q qb ck ckb vdd 0 sampler

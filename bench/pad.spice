@@ -27,9 +27,10 @@ xctle1 pad_p pad_n outp1 outn1 boost0 boost1 boost2 0 ibias1 vdd 0 ctle
 xctle2 outp1 outn1 outp2 outn2 boost0 boost1 boost2 0 ibias2 vdd 0 ctle
 
 * SAMPLER LOAD
-* Seven sampler inputs at 12 fF a side stand in for the samplers until they are drawn.
-xsamplerp outp2 0 cparasitic c=84f
-xsamplern outn2 0 cparasitic c=84f
+* Seven sampler inputs at 16 fF a side: the drawn sampler's input capacitance, 15.8 fF at ff in
+* its own bench on the extracted layout (signoff/sampler.toml), the largest of the three corners.
+xsamplerp outp2 0 cparasitic c=112f
+xsamplern outn2 0 cparasitic c=112f
 
 .control
 op

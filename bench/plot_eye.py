@@ -49,7 +49,7 @@ def main(argv=None):
     axes.set_xlim(-0.5, 1.5)
     axes.set_xlabel("time (UI)")
     axes.set_ylabel("ctle #2 output (mV differential)")
-    axes.set_title(f"Transistor lane (schematic) at {args.corner}: inner eye {1e3 * height:.0f} mV "
+    axes.set_title(f"Transistor lane (extracted sampler) at {args.corner}: inner eye {1e3 * height:.0f} mV "
                    f"over {keep_levels.size} UI", fontsize=9)
     axes.grid(True, linewidth=0.3)
     figure.tight_layout()

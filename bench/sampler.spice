@@ -53,7 +53,9 @@ xdut inp inn clk trim0 trim1 trim2 trim3 trim4 trim5 q qb ck ckb vdd 0 sampler
 
 * DEMULTIPLEXER LOAD
 * Phase 0's demultiplexer: master, never held, on its own supply. Its word outputs carry the lane's
-* 10 fF each.
+* 10 fF each. Where the demultiplexer is a cell of the configuration, signoff supplies it and drops
+* this copy; signoff/sampler.toml, which judges the drawn sampler alone, takes it from here.
+.include $ROOT/blocks/demux.spice
 xdemux q ck ckb vdd_demux 0 start_out 0 0 word0 word1 word2 word3 ck4 vdd_demux 0 demux
 xlw0 word0 0 cparasitic c=10f
 xlw1 word1 0 cparasitic c=10f
@@ -76,6 +78,8 @@ set num_threads=1
 * that dp and dn carry what a previous cycle left on them, and give the range, offset and hysteresis.
 * Entries with ends = 1 try both ends of the whole window first, and a half window of 0 searches all
 * of it. The others search around a line through the nearest codes already found on their side.
+* The whole window, ±150 mV, brackets codes ±31 of the drawn sampler and of its schematic, whose
+* varactors, sized for the drawn dp, reach ±116 mV at ff.
 compose words values 0 32 31 63 15 47 16 48 7 39 8 40 1 33 0 0 31 63
 compose modes values 0 0 0 0 0 0 0 0 0 0 0 0 0 0 1 2 1 1
 compose ends values 0 0 1 1 0 0 0 0 0 0 0 0 0 0 0 0 0 0
@@ -89,7 +93,7 @@ let trips = vector(entries)
 let byslot = vector(64)
 let measured = vector(64)*0
 let vsup = @vvdd[dc]
-let window = 0.09
+let window = 0.15
 let resolution = 6.25e-5
 let search_errors = 0
 let widened = 0

@@ -14,9 +14,11 @@ xmc3n ckb clkd vss vss sg13_lv_nmos w=5u l=0.13u ng=5 ; demux load only, sized f
 xmc3p ckb clkd vdd vdd sg13_lv_pmos w=10u l=0.13u ng=10 ; twice the nmos
 
 * STRONGARM
-xmtail tail ck vss vss sg13_lv_nmos w=10u l=0.13u ng=10 ; as wide as one input device
-xmin1 dp inp tail vss sg13_lv_nmos w=10u l=0.13u ng=10 ; 13 fF input, 280 ps for 5 mV at ss
-xmin2 dn inn tail vss sg13_lv_nmos w=10u l=0.13u ng=10 ; matches xmin1
+xmtail tail ck vss vss sg13_lv_nmos w=14u l=0.13u ng=14 ; wider than an input device: current for the drawn wiring at ss
+xmin1 dp inp tail vss sg13_lv_nmos w=10u l=0.13u ng=8 ; 15 fF input drawn; eight fingers for units of two
+xmin2 dn inn tail vss sg13_lv_nmos w=10u l=0.13u ng=8 ; matches xmin1
+xmdm1 vss vss tail vss sg13_lv_nmos w=1.25u l=0.13u ; dummy finger at one end of the drawn pair, off
+xmdm2 vss vss tail vss sg13_lv_nmos w=1.25u l=0.13u ; dummy finger at the other end
 xmln1 lp ln dp vss sg13_lv_nmos w=2u l=0.13u ng=2 ; wider only adds its own load
 xmln2 ln lp dn vss sg13_lv_nmos w=2u l=0.13u ng=2 ; matches xmln1
 xmlp1 lp ln vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2 ; 3u was 15 ps slower at ss
@@ -38,38 +40,42 @@ xmrd2 dn ck vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=3 ; matches xmrd1
 * Capacitance on dp and dn moves the threshold against the ctle common mode far less than the
 * same on lp and ln (25 % against 80 % over 0.84 to 1.02 V), and current steering did not follow
 * its code at all because the channel capacitance of its devices outweighed their current.
+* Each bit is one finger a half (one for bit 0), not units of 0.15 um: the drawn units' contacts
+* put 6 fF of fixed wiring on dp and took half the range (see the design notes). The widths are
+* set on the drawn sampler, whose dp carries 9.7 fF of wiring: range 47.5 mV at ss, step at most
+* 2.7 mV at ff. On the schematic alone the same widths give larger steps.
 xmsn trimb5 trim5 vss vss sg13_lv_nmos w=5u l=0.13u ng=5 ; rail of the dn side, 2u lost 4 % of the negative range
 xmsp trimb5 trim5 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2 ; static
 xmdp0 cp0 trim0 trim5 vss sg13_lv_nmos w=0.15u l=0.13u ; charges one unit
 xmdp1 cp1 trim1 trim5 vss sg13_lv_nmos w=0.15u l=0.13u ; charges two units
 xmdp2 cp2 trim2 trim5 vss sg13_lv_nmos w=0.3u l=0.13u ; scaled with its bit
 xmdp3 cp3 trim3 trim5 vss sg13_lv_nmos w=0.6u l=0.13u ; scaled with its bit
-xmdp4 cp4 trim4 trim5 vss sg13_lv_nmos w=1.2u l=0.13u ; scaled with its bit, 6 ps with its varactor
+xmdp4 cp4 trim4 trim5 vss sg13_lv_nmos w=1.2u l=0.13u ng=2 ; scaled with its bit, two fingers to fit the clock rows
 xmup0 cp0 trim0 vdd vdd sg13_lv_pmos w=0.15u l=0.13u ; static
 xmup1 cp1 trim1 vdd vdd sg13_lv_pmos w=0.15u l=0.13u ; static
 xmup2 cp2 trim2 vdd vdd sg13_lv_pmos w=0.15u l=0.13u ; static
 xmup3 cp3 trim3 vdd vdd sg13_lv_pmos w=0.15u l=0.13u ; static
 xmup4 cp4 trim4 vdd vdd sg13_lv_pmos w=0.15u l=0.13u ; static
-xmvp0 cp0 dp cp0 vss sg13_lv_nmos w=0.15u l=0.2u ; unit, 1.9 mV at ss and 2.9 mV at ff
-xmvp1 cp1 dp cp1 vss sg13_lv_nmos w=0.3u l=0.2u ng=2 ; two units
-xmvp2 cp2 dp cp2 vss sg13_lv_nmos w=0.6u l=0.2u ng=4 ; four units
-xmvp3 cp3 dp cp3 vss sg13_lv_nmos w=1.2u l=0.2u ng=8 ; eight units
-xmvp4 cp4 dp cp4 vss sg13_lv_nmos w=2.4u l=0.2u ng=16 ; sixteen units
+xmvp0 cp0 dp cp0 vss sg13_lv_nmos w=0.29u l=0.2u ; one unit, step 2.7 mV at ff drawn
+xmvp1 cp1 dp cp1 vss sg13_lv_nmos w=0.7u l=0.2u ng=2 ; two units, a finger each half of the bank
+xmvp2 cp2 dp cp2 vss sg13_lv_nmos w=1.4u l=0.2u ng=2 ; four units
+xmvp3 cp3 dp cp3 vss sg13_lv_nmos w=2.68u l=0.2u ng=2 ; eight units less 4 %, so 7 to 8 steps no more than 0 to 1
+xmvp4 cp4 dp cp4 vss sg13_lv_nmos w=5.24u l=0.2u ng=2 ; sixteen units less 6 %, likewise for 15 to 16
 xmdn0 cn0 trim0 trimb5 vss sg13_lv_nmos w=0.15u l=0.13u ; matches xmdp0
 xmdn1 cn1 trim1 trimb5 vss sg13_lv_nmos w=0.15u l=0.13u ; matches xmdp1
 xmdn2 cn2 trim2 trimb5 vss sg13_lv_nmos w=0.3u l=0.13u ; matches xmdp2
 xmdn3 cn3 trim3 trimb5 vss sg13_lv_nmos w=0.6u l=0.13u ; matches xmdp3
-xmdn4 cn4 trim4 trimb5 vss sg13_lv_nmos w=1.2u l=0.13u ; matches xmdp4
+xmdn4 cn4 trim4 trimb5 vss sg13_lv_nmos w=1.2u l=0.13u ng=2 ; matches xmdp4
 xmun0 cn0 trim0 vdd vdd sg13_lv_pmos w=0.15u l=0.13u ; static
 xmun1 cn1 trim1 vdd vdd sg13_lv_pmos w=0.15u l=0.13u ; static
 xmun2 cn2 trim2 vdd vdd sg13_lv_pmos w=0.15u l=0.13u ; static
 xmun3 cn3 trim3 vdd vdd sg13_lv_pmos w=0.15u l=0.13u ; static
 xmun4 cn4 trim4 vdd vdd sg13_lv_pmos w=0.15u l=0.13u ; static
-xmvn0 cn0 dn cn0 vss sg13_lv_nmos w=0.15u l=0.2u ; matches xmvp0
-xmvn1 cn1 dn cn1 vss sg13_lv_nmos w=0.3u l=0.2u ng=2 ; matches xmvp1
-xmvn2 cn2 dn cn2 vss sg13_lv_nmos w=0.6u l=0.2u ng=4 ; matches xmvp2
-xmvn3 cn3 dn cn3 vss sg13_lv_nmos w=1.2u l=0.2u ng=8 ; matches xmvp3
-xmvn4 cn4 dn cn4 vss sg13_lv_nmos w=2.4u l=0.2u ng=16 ; matches xmvp4
+xmvn0 cn0 dn cn0 vss sg13_lv_nmos w=0.29u l=0.2u ; matches xmvp0
+xmvn1 cn1 dn cn1 vss sg13_lv_nmos w=0.7u l=0.2u ng=2 ; matches xmvp1
+xmvn2 cn2 dn cn2 vss sg13_lv_nmos w=1.4u l=0.2u ng=2 ; matches xmvp2
+xmvn3 cn3 dn cn3 vss sg13_lv_nmos w=2.68u l=0.2u ng=2 ; matches xmvp3
+xmvn4 cn4 dn cn4 vss sg13_lv_nmos w=5.24u l=0.2u ng=2 ; matches xmvp4
 
 * SR LATCH
 * lp low pulls q up and, through its inverter, qb down, so both outputs move at once. The weak
@@ -87,19 +93,4 @@ xmkqp q qb vdd vdd sg13_lv_pmos w=0.15u l=0.13u ; keeper, minimum
 xmkbn qb q vss vss sg13_lv_nmos w=0.15u l=0.13u ; keeper, minimum
 xmkbp qb q vdd vdd sg13_lv_pmos w=0.15u l=0.13u ; keeper, minimum
 
-* WIRE LOADS
-xcw1 inp vss cparasitic c=1f
-xcw2 inn vss cparasitic c=1f
-xcw3 tail vss cparasitic c=1f
-xcw4 dp vss cparasitic c=1f
-xcw5 dn vss cparasitic c=1f
-xcw6 lp vss cparasitic c=1f
-xcw7 ln vss cparasitic c=1f
-xcw8 q vss cparasitic c=2f
-xcw9 qb vss cparasitic c=2f
-xcw10 clk vss cparasitic c=1f
-xcw11 clkb vss cparasitic c=1f
-xcw12 clkd vss cparasitic c=1f
-xcw13 ck vss cparasitic c=5f
-xcw14 ckb vss cparasitic c=5f
 .ends sampler

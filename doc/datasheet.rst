@@ -8,9 +8,10 @@ samplers fire at full rate on bench clock phases 1/7 UI apart, and each feeds a 
 demultiplexer. The logic counts transitions over 7 phases by 7 bits, picks the data phase and
 decodes NRZI, removes the stuffed zeros and packs words.
 
-Every figure below names the run that made it. None comes from a layout yet: the sampler is not
-drawn, so every transistor figure is from the schematic, and the model's figures are from the
-real-number model characterised on the schematic.
+Every figure below names the run that made it and says whether it comes from the model, a
+schematic or an extracted layout. The sampler with its clock buffer is drawn and extracted, and
+the lane and the model's characterisation use its extracted netlist in all seven phases; the
+termination, the CTLEs and the demultiplexers are schematics.
 
 Blocks
 ------
@@ -32,16 +33,88 @@ Blocks
        off (ctle #1 during calibration)
    * - sampler
      - inp inn clk trim0 ... trim5 q qb ck ckb vdd vss
-     - StrongARM latch of 63 transistors, SR latch in which each StrongARM output drives both q
-       and qb (the opposite side through an inverter) with weak keepers, binary MOS varactor
-       trim on dp (positive codes) and dn (negative codes, trim5 the sign), and the phase's clock
-       buffer, which also drives the demultiplexer
+     - StrongARM latch of 65 transistors (two of them off dummies at the ends of the input pair),
+       SR latch in which each StrongARM output drives both q and qb (the opposite side through an
+       inverter) with weak keepers, binary MOS varactor trim on dp (positive codes) and dn
+       (negative codes, trim5 the sign), and the phase's clock buffer, which also drives the
+       demultiplexer. Drawn: see below
    * - demux
      - d ck ckb master start_in start_out preset0 preset1 q0 q1 q2 q3 ck4 vdd vss
      - 150 transistors: 4-bit shift register of dynamic flip-flops, binary counter with
        clocked master keepers, four word latches open while ck is high in count 0 (the word holds
        the bit taken at the load edge and the three before it, q0 the oldest), ck4 at 250 MHz
        rising with the word, start chain 0, 3, 6, 2, 5, 1, 4
+
+Drawn sampler
+-------------
+
+``layout/sampler.tcl`` draws the sampler with its clock buffer in Magic from the kit's own device
+generators (``make layout``); ``doc/layout_sampler.png`` shows it (``layout/plot_layout.py``,
+``make layout-plot``). The floorplan, bottom to top: the trim bus on metal2, the vdd rail, the
+clock buffer with each side's five trim switches beside it, the vss rail, the tail, the input pair
+(eight fingers a side in units of two, A B B A A B B A, an off dummy at each end, dp's and dn's
+bars crossed over at the centre), the latch nmos and pmos with the reset devices outside them,
+the vdd rail, the SR latch and the vss rail, with dp's varactors in one row left of the core and
+dn's right of it, each bit's two fingers mirrored about bit 0.
+
+``signoff run signoff/sampler.toml`` (SIGNOFF PASS): no violation in the kit's KLayout deck
+(density and antenna rules not run), LVS match of 65 devices and 15 ports, area 874.9 um2 (40.6
+by 21.6 um), 160.6 fF of wiring capacitance in the capacitance-only extraction, and the planted
+fault ``sampler_crossover_via_missing`` caught by LVS. The sampler bench loads it with a
+demultiplexer's schematic.
+
+.. list-table:: Sampler bench, schematic (``signoff sim signoff/cutos.toml sampler --corner tt,ss,ff --schematic``) against extracted layout (``signoff run signoff/sampler.toml``)
+   :header-rows: 1
+   :widths: 34 11 11 11 11 11 11
+
+   * - Figure
+     - tt sch.
+     - tt ext.
+     - ss sch.
+     - ss ext.
+     - ff sch.
+     - ff ext.
+   * - Decision for 5 mV, ck to q or qb
+     - 186.3 ps
+     - 227.0 ps
+     - 264.4 ps
+     - 328.5 ps
+     - 132.1 ps
+     - 159.7 ps
+   * - Input capacitance, evaluate and reset mean
+     - 12.3 fF
+     - 15.4 fF
+     - 11.6 fF
+     - 14.8 fF
+     - 12.9 fF
+     - 15.8 fF
+   * - Trim step, largest
+     - 3.81 mV
+     - 2.73 mV
+     - 3.33 mV
+     - 2.64 mV
+     - 4.54 mV
+     - 2.71 mV
+   * - Trim range, smaller side
+     - 98.9 mV
+     - 56.5 mV
+     - 85.4 mV
+     - 47.5 mV
+     - 116.3 mV
+     - 69.9 mV
+   * - Power with the clock buffer, 1 GHz
+     - 326 uW
+     - 379 uW
+     - 287 uW
+     - 338 uW
+     - 373 uW
+     - 427 uW
+
+The varactors are sized for the drawn sampler, whose dp and dn carry 9.7 fF of wiring; on the
+schematic alone the same widths give larger steps than the project's 3 mV. The plan budgets the
+decision at 300 ps on the schematic and 350 ps drawn; the locked row ``decision_time`` holds the
+drawn sampler to 350 ps, and the project's row ``sampler_decision`` (300 ps) stands out of reach
+in ``signoff/pending``.
 
 Logic
 -----

@@ -137,9 +137,13 @@ Lane
 - The first lane run on the model's TX delay compared 270 bits at tt without error but saw no
   wrap. The model put its wrap at UI 81, so at the pick's first acquisition (about UI 15) the data
   phase sat 0.07 UI before the 6/0 boundary, and the transistors, whose path is 35 ps longer than
-  the model's, acquired on the other side of it. The two runs now put the model's wrap at UI 95 and UI
-  125 (each within 18 UI), so that one of them keeps clear of the boundary at acquisition and
+  the model's, acquired on the other side of it. The two runs then put the model's wrap at UI 95 and
+  UI 125 (each within 18 UI), so that one of them keeps clear of the boundary at acquisition and
   still wraps inside the checked bits whichever way the model errs by a few tens of ps.
+- With the drawn sampler in all seven phases the transistors wrapped 20 to 30 UI before the
+  model's pick: at tt both runs wrapped at word clock 9 and 10, before the lock at 11, so the lane
+  counted no wrap (signoff sim signoff/cutos.toml lane --corner tt). The aims are now UI 115 and
+  UI 140.
 
 Sampler
 -------
@@ -162,6 +166,59 @@ Sampler
   ck branch has an inverter (skew 6 to 8 ps).
 - In the sampler bench ``>`` and ``<`` inside ``let`` and ``while`` are file redirections in
   ngspice's control language, so every decision read as 1. The decks use ``gt`` and ``lt``.
+
+Drawn sampler
+-------------
+
+The sampler with its clock buffer is drawn by ``layout/sampler.tcl``. Each entry names the run
+that showed it; "extracted" means signoff's capacitance-only extraction of the drawn sampler
+(``signoff run signoff/sampler.toml`` or ``signoff sim signoff/sampler.toml sampler``).
+
+- DRC failures met in Magic's own rules before the kit's deck, each fixed in the script: metal1
+  landings of vias too close to the generator's gate contacts (0.16 to 0.175 um against 0.18),
+  metal2 and metal3 pieces between two vias below the minimum area (0.144 um2) until the middle
+  metal of every stack got a square of its own, metal3 risers 0.2 um apart, notches where a
+  landing stood proud of a gate bar of its own net, a diffusion 0.09 um from its neighbour, and
+  the n-well missing around the vdd rails' taps. The kit's KLayout deck has found nothing since
+  the first clean run in Magic; its density rules are not run on this block.
+- LVS failures met, each fixed: q shorted to qb where the two drains' metal3 risers of the SR
+  latch stood in one column; inp shorted to tail through a dummy's gate tie that reached the next
+  finger's gate contact; clkd shorted to clk where a via's metal2 square touched the transmission
+  gate's drain bar; the second inverter's pmos drains left off ck because the metal2 riser missed
+  the nmos bar; one of each latch output's two strips left unjoined; the dn bar stopping short of
+  its extension to the reset device. Each showed as an unmatched net in ``signoff extract``.
+- Magic gives a device whose source and drain are one net the whole diffusion area of that net,
+  and the kit's model computes its own area for every device given none, so such nodes carry
+  their junctions twice in the extracted netlist. The pair's end dummies (all terminals on tail)
+  put 4.8 um2 of extra junction on tail, and the first varactor bank's dummy (all terminals on dp)
+  6.8 um2 on dp. The pair's dummies now hold their gate and outer strip on vss, so they are off
+  devices between tail and vss and are in the schematic, and the bank has no dummy.
+- The first drawn sampler decided in 371 ps at ss with a trim range of 25 mV, two reversals and a
+  code 0 offset of 4 mV (extracted). dp and dn carried 17 fF of wiring each against the 1 fF
+  estimate, 6.5 fF of it to the 62 unit varactors' control nodes, and the trim range
+  with the junctions counted once was 39 mV. The varactors are now one finger a half of each bit
+  (one for bit 0), in a single mirrored row beside the core: dp fell to 9.7 fF.
+- With one finger a half, bits 3 and 4 moved the trip by more per unit than bits 0 to 2: at ff the
+  7 to 8 step was 2.95 mV and the 15 to 16 step 2.87 mV against a mean of 2.4 mV a unit, and
+  widening every bit by 3 % took the 15 to 16 step to 3.7 mV, over the 3 mV row. Bits 3 and 4 are
+  now 4 % and 6 % short of 8 and 16 units: every step is 2.71 mV or less at ff and the range at ss
+  is 47.5 mV (extracted, signoff sim signoff/sampler.toml sampler --corner tt,ss,ff).
+- dn's bar ran at the bottom of the pair, next to the tail's clock, and dp's at the top, next to
+  the input lines: ck coupled 0.77 fF into dn against 0.40 into dp, a code 0 offset of -4.1 mV at
+  ss, and the 5 mV decision test failed on the slow side. The two bars cross over at the centre of
+  the pair: offset +1.4 mV at ss and the ck coupling 0.46 and 0.50 fF.
+- The latch outputs carry 3.8 fF of wiring a side, 1.25 fF of it to the SR latch's inputs above
+  the vdd rail. Removing every wiring capacitance of lp, ln, lpb and lnb from the extracted
+  netlist gives 272 ps at ss against 328.5 ps with it, so they cost 56 ps; the outputs' first
+  coupling of 1.27 fF to each other cost 42 ps until they crossed on two metal levels (0.7 fF).
+  Sizing tries on the extracted netlist at ss did not help: SR input inverters of 0.15 and 0.3 um
+  350 ps, SR drivers of 1.5 um 329 ps, reset devices of 0.6 um 345 ps.
+- The decision at ss is 328.5 ps extracted and 264.3 ps on the schematic (signoff sim
+  signoff/cutos.toml sampler --corner ss --schematic). The plan's 300 ps holds for the schematic
+  and its 350 ps for the drawn sampler; the project's row ``sampler_decision`` judges the drawn
+  sampler against 300 ps and stands in ``signoff/pending`` as out of reach with these records.
+- The sampler bench's trim search window of ±90 mV did not bracket the schematic's codes ±31 once
+  the varactors were sized for the drawn sampler's heavier dp. The window is ±150 mV.
 
 Offset bench
 ------------
@@ -213,8 +270,10 @@ Characterisation
 Crossed corners
 ---------------
 
-Each block's shortest bench ran once outside CI at the crossings of the specification's ranges
-(``make crossed``, ``bench/crossed.toml``, schematic): ss_cold (ss, 1.14 V, -40 C, wcs passives),
+Each block's shortest bench ran outside CI at the crossings of the specification's ranges
+(``make crossed``, ``bench/crossed.toml``; the sampler extracted from its layout, the other blocks
+schematic; the pad, ctle and sampler benches were run again after the sampler was drawn, with the
+ctle loaded by seven drawn sampler inputs of 16 fF): ss_cold (ss, 1.14 V, -40 C, wcs passives),
 ff_hot_low (ff, 1.14 V, 125 C, bcs), ss_bcs (ss, 1.14 V, 125 C, bcs passives) and ff_wcs (ff,
 1.26 V, -40 C, wcs passives), and the pad and ctle benches at line common modes of 0.8 and 1.0 V
 at those four and at tt, ss and ff. The locked corners stay as they are. The table gives the worst
@@ -234,7 +293,7 @@ figure of each row over the crossings and where it fell.
      - met
    * - ctle_peaking_high (ctle)
      - 9 dB or less
-     - 8.79 dB, ff_wcs; 8.88 dB there with 1.0 V
+     - 8.78 dB, ff_wcs; 8.87 dB there with 1.0 V
      - met after the bank cut (9.66 dB before)
    * - ctle_peaking_low (ctle)
      - 3 dB or more
@@ -242,23 +301,24 @@ figure of each row over the crossings and where it fell.
      - met
    * - ctle_output_pole (ctle)
      - 2 GHz or more
-     - 2.06 GHz, ff_wcs; 2.01 GHz there with 1.0 V
-     - met
+     - 1.92 GHz, ff_wcs; 1.90 GHz there with 0.8 V
+     - missed since the drawn sampler's 16 fF inputs (2.06 GHz with 12 fF), listed in
+       ``signoff/pending``
    * - ctle_calibration_common_mode (ctle)
      - ±50 mV
      - -47.4 mV, ff_wcs; -50.3 mV there with 1.0 V
      - missed by 0.3 mV with 1.0 V, listed in ``signoff/pending``
    * - sampler_decision (sampler)
-     - 300 ps or less
-     - 341.3 ps, ss_cold
+     - 300 ps or less (project)
+     - 394.1 ps, ss_cold; 328.2 ps, ss_bcs (extracted)
      - missed, listed in ``signoff/pending``
    * - sampler_trim_step (sampler)
      - 3 mV or less
-     - 2.79 mV, ff_hot_low
+     - 2.83 mV, ss_bcs (extracted)
      - met
    * - sampler_trim_range (sampler)
      - 45 mV or more
-     - 37.3 mV, ss_cold
+     - 38.0 mV, ss_cold (extracted)
      - missed, listed in ``signoff/pending``
    * - sampler_trim_monotonic (sampler)
      - 0
@@ -288,10 +348,12 @@ figure of each row over the crossings and where it fell.
 - The clocked keepers leave a node between two devices that are both off, which has no DC path,
   so the demux bench's operating point failed at ss_cold; the demux, demux_chain and sampler
   decks now set a 10 Gohm shunt on every node, as the lane does.
-- Not mended: the sampler at ss_cold (decision 341.3 ps against the project's 300 ps, and trim
-  range 37.3 mV against 45 mV) and ctle #2's common-mode shift at ff_wcs with the line at 1.0 V
-  (-50.3 mV against ±50 mV). Both stay in ``signoff/pending`` with their figures. The drawn
-  sampler's locked row allows 350 ps at tt, ss and ff.
+- Not mended: the drawn sampler at ss_cold (decision 394.1 ps against the project's 300 ps and
+  the drawn budget's 350 ps, trim range 38.0 mV against 45 mV, and a code 0 offset of 6.1 mV),
+  ctle #2's common-mode shift at ff_wcs with the line at 1.0 V (-50.3 mV against ±50 mV), and the
+  ctle's output pole at ff_wcs (1.92 GHz, 1.90 GHz with the line at 0.8 V, against 2 GHz). They
+  stay in ``signoff/pending`` with their figures. The locked corners meet every row but the
+  project's 300 ps decision (see Drawn sampler).
 
 Planted faults
 --------------

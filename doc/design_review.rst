@@ -6,7 +6,8 @@ Each finding below names the failing case, how bad it is, what was changed and w
 covers it. Findings R1 to R9 come from the first review. S1 to S3 come from a second reading of the
 plan and the specification, and were taken on while the first lane was built. R10 to R13 come from
 the review of the changes after the first lane. C1 to C8 are changes to the plan made while the
-logic, the model and the corners were built, each with the run that shows it.
+logic, the model and the corners were built, each with the run that shows it. C9 to C13 are
+changes made while the sampler was drawn, extracted and put back into the lane.
 
 Every covering bench named here runs in CI at tt, ss and ff unless the row says otherwise. A
 covering test that is not built yet is marked so, and its part stands in ``signoff/pending``.
@@ -217,3 +218,45 @@ covering test that is not built yet is marked so, and its part stands in ``signo
        keepers are clocked off while the master is open; the start synchroniser holds its own
        output through a select instead of a keeper; the word latch keepers are 2 um long.
      - Benches ``demux`` and ``demux_chain`` at tt, ss and ff and at the four crossed corners.
+   * - C9
+     - The plan's offset trim of binary MOS varactors in units of 0.15 um: drawn, the 62 units'
+       contacts put 6.5 fF of fixed wiring on dp and dn, and the range fell from 51 to 25 mV at
+       ss with two reversals (extracted).
+     - high
+     - Each bit is one varactor finger a half (one for bit 0), l = 0.2 um, in one row mirrored about
+       bit 0 beside the core; bits 3 and 4 are 4 % and 6 % short of their units so that no step
+       exceeds the mean by much. The switches sit in the clock rows below the bank.
+     - Sampler bench rows ``sampler_trim_step``, ``sampler_trim_range`` and
+       ``sampler_trim_monotonic`` at tt, ss and ff on the extracted sampler; the planted fault
+       ``sampler_trim_bits_crossed``; offset bench row ``sampler_offset_trimmed``.
+   * - C10
+     - The drawn input pair needs matching and a symmetric load on dp and dn; a first layout with
+       dn's bar beside the tail's clock had a code 0 offset of -4.1 mV at ss.
+     - medium
+     - Eight fingers a side of 1.25 um in units of two (A B B A A B B A) with an off dummy finger
+       at each end (in the schematic, between tail and vss); dp's and dn's bars cross over at the
+       centre of the pair.
+     - LVS in ``signoff run signoff/sampler.toml``; sampler bench ``offset_mv`` at tt, ss and ff;
+       offset bench row ``sampler_offset_trimmed``; the planted fault
+       ``sampler_crossover_via_missing`` is caught by LVS.
+   * - C11
+     - The drawn sampler's wiring slows the decision: 328.5 ps at ss extracted, against 264 ps on the
+       schematic. The plan budgets 300 ps on the schematic and 350 ps drawn.
+     - medium
+     - The tail is 14 um (was 10). The locked row ``decision_time`` holds the drawn sampler to
+       350 ps. The project's row ``sampler_decision``, which signoff now judges on the drawn sampler,
+       keeps 300 ps and stands out of reach with three recorded attempts.
+     - ``signoff run signoff/sampler.toml`` (row ``decision_time`` at tt, ss and ff); row
+       ``sampler_decision`` printed as unmet in every CI run.
+   * - C12
+     - The pad, ctle and offset benches stood the seven sampler inputs in by 12 fF (9.15 fF in the
+       offset bench); the drawn sampler's input is 15.8 fF at ff.
+     - low
+     - They take 16 fF a sampler input, the drawn sampler's largest over the corners.
+     - Rows ``return_loss``, ``ctle_output_pole`` (2.26 GHz at ss) and ``sampler_offset_trimmed``.
+   * - C13
+     - With the drawn sampler the transistors wrap 20 to 30 UI before the model's pick, so a wrap
+       aimed at UI 95 fell before the lock and the lane counted none at tt.
+     - medium
+     - The lane's two runs aim the model's wrap at UI 115 and UI 140.
+     - Bench ``lane``, row ``lane_phase_wraps`` at tt, ss and ff.

@@ -406,3 +406,15 @@ def test_tables_read_back(tmp_path):
     with pytest.raises(ch.CharacteriseError):
         ch.read_dc(tmp_path / "missing.txt", ["vpad", "vmid"])
     assert ladder.read_table(path, ["vpad", "vmid"])[0][0] == -1
+
+
+def test_cell_origin_reads_signoff_heads(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* The cells of bench lane\n* sampler, extracted by Magic\n.subckt sampler a\n.ends\n"
+                       "* ctle\n.subckt ctle a\n.ends\n")
+    assert ch.cell_origin(netlist, "sampler") == "extracted layout"
+    assert ch.cell_origin(netlist, "ctle") == "schematic"
+    with pytest.raises(ch.CharacteriseError):
+        ch.cell_origin(netlist, "demux")
+    with pytest.raises(ch.CharacteriseError):
+        ch.cell_origin(tmp_path / "missing.spice", "ctle")

@@ -16,7 +16,10 @@ Nothing has to lock, so the lane wakes within a few words and keeps its trim cod
                                      +-- seven sampler inputs load ctle #2
 ```
 
-The analog blocks are hand-written SPICE subcircuits in `blocks/` on the kit's devices. The logic
+The analog blocks are hand-written SPICE subcircuits in `blocks/` on the kit's devices. The sampler
+with its clock buffer is also drawn in Magic by `layout/sampler.tcl` (`make layout`), checked and
+extracted by `signoff run signoff/sampler.toml`, and its extracted netlist stands in all seven
+phases of the lane and in every bench of `signoff/cutos.toml`. The logic
 in `rtl/` is synthesisable SystemVerilog: the data path, the offset calibration, the wake sequencer
 and a register block under one top, `cutos_logic`. `model/` holds a real-number SystemVerilog
 model of the channel and every block, which Verilator runs with the real logic. The channel ladder
@@ -24,55 +27,59 @@ in `channel/` and the bench transmitter in `bench/tx.py` belong to the testbench
 
 ## Results
 
-Transistor figures are from the schematic (no block is drawn yet); model figures are from the
-real-number model, characterised on the schematic by the same bench at that corner. Each figure
-comes from the `signoff sim` run named in its last column, made on this commit's sources:
+Transistor figures are from the extracted sampler (capacitance-only extraction of the drawn layout,
+in all seven phases of the lane) and the schematics of the other blocks; model figures are from the
+real-number model, characterised on those same netlists by the same bench at that corner. Each
+figure comes from the `signoff sim` run named in its last column, made on this commit's sources:
 `signoff sim signoff/cutos.toml BENCH --corner tt,ss,ff` repeats one. `.ci/run` makes every one of
 them again.
 
 | Figure | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|
-| PRBS7 bit errors through channel and lane | 0 | 0 | 0 | 0 | bench `lane`, schematic |
-| Bits compared, in order from the first lock | 277 | 277 | 277 | 254 or more | bench `lane`, schematic |
+| PRBS7 bit errors through channel and lane | 0 | 0 | 0 | 0 | bench `lane`, extracted sampler |
+| Bits compared, in order from the first lock | 277 | 277 | 277 | 254 or more | bench `lane`, extracted sampler |
 | Clock offset | 1000 ppm | 1000 ppm | 1000 ppm | 1000 ppm or more | bench `lane` |
-| Pick wraps inside the checked bits | 1 | 1 | 1 | 1 or more | bench `lane`, schematic |
-| Inner eye at ctle #2, seven samplers firing | 226.9 mV | 225.9 mV | 199.9 mV | 80 mV at ss | bench `lane`, schematic |
-| Model's eye at ctle #2 on the same pattern | 225.1 mV | 211.1 mV | 212.2 mV | | bench `lane`, model |
-| Eye difference, model against transistors | 0.8 % | 6.6 % | 6.2 % | 20 % or less | bench `lane` |
-| Energy per bit, termination to demultiplexer outputs | 7.79 pJ | 7.08 pJ | 8.66 pJ | 28 pJ at tt | bench `lane`, schematic |
-| Lane simulation cost | 4.49 CPU s a UI | 2.62 CPU s a UI | 5.83 CPU s a UI | 8 CPU s a UI (aim) | bench `lane` |
-| Trim codes found by the logic on the model's die, phases 0 to 6 | -2 -4 -1 7 -5 -2 3 | -2 -6 -2 8 -6 -3 3 | -1 -3 -1 6 -4 -2 3 | | bench `model`, model |
-| Inner eye at ctle #2 in the model, wake run | 224.8 mV | 211.1 mV | 209.2 mV | 80 mV (project) | bench `model`, model |
+| Pick wraps inside the checked bits | 2 | 1 | 1 | 1 or more | bench `lane`, extracted sampler |
+| Inner eye at ctle #2, seven samplers firing | 224.6 mV | 224.5 mV | 199.4 mV | 80 mV at ss | bench `lane`, extracted sampler |
+| Model's eye at ctle #2 on the same pattern | 225.6 mV | 211.3 mV | 213.0 mV | | bench `lane`, model |
+| Eye difference, model against transistors | 1.0 % | 5.9 % | 6.8 % | 20 % or less | bench `lane`, extracted sampler and model |
+| Energy per bit, termination to demultiplexer outputs | 8.22 pJ | 7.47 pJ | 9.13 pJ | 28 pJ at tt | bench `lane`, extracted sampler |
+| Lane simulation cost | 4.23 CPU s a UI | 3.32 CPU s a UI | 5.17 CPU s a UI | 8 CPU s a UI (aim) | bench `lane` |
+| Trim codes found by the logic on the model's die, phases 0 to 6 | -2 -4 -2 7 -5 -2 3 | -3 -6 -2 8 -6 -3 3 | -1 -4 -1 6 -4 -2 3 | | bench `model`, model |
+| Inner eye at ctle #2 in the model, wake run | 225.0 mV | 211.3 mV | 209.9 mV | 80 mV (project) | bench `model`, model |
 | Wake from idle with kept codes, worst of 11 bursts | 12 word clocks | 12 | 12 | 16 or less | bench `model`, model |
 | Errors in 1,001,000 bits at +6000 and -6000 ppm, 0.01 UI rms jitter | 0, 0 | 0, 0 | 0, 0 | 0 in 10^6 or more | bench `model`, model |
 | Errors at +10000 and -10000 ppm (stretch) | 0, 0 | 0, 0 | 0, 0 | | bench `model`, model |
-| Worst sampler offset after trim, 20 mismatch samples | 5.80 mV | 4.10 mV | 7.63 mV | 10 mV or less | bench `offset`, schematic |
-| Sampler decision for 5 mV, demultiplexer load | 196.9 ps | 282.1 ps | 139.0 ps | 300 ps (project) | bench `sampler`, schematic |
-| Sampler trim step, largest | 2.24 mV | 1.86 mV | 2.74 mV | 3 mV (project) | bench `sampler`, schematic |
-| Sampler trim range, smaller side | 57.6 mV | 47.8 mV | 69.9 mV | 45 mV (project) | bench `sampler`, schematic |
-| Sampler input capacitance, evaluate and reset mean | 13.1 fF | 12.5 fF | 13.7 fF | | bench `sampler`, schematic |
-| Sampler power with its clock buffer, 1 GHz | 317 uW | 283 uW | 360 uW | | bench `sampler`, schematic |
-| Return loss at the pad, worst to 500 MHz | -31.6 dB | -24.4 dB | -25.4 dB | -10 dB or better | bench `pad`, schematic |
-| CTLE peaking at 500 MHz, codes 0 to 7 | 5.0 to 7.6 dB | 5.6 to 7.7 dB | 4.2 to 7.0 dB | 3 to 9 dB | bench `ctle`, schematic |
-| CTLE output pole, worst | 2.50 GHz | 2.35 GHz | 2.69 GHz | 2 GHz or more | bench `ctle`, schematic |
+| Worst sampler offset after trim, 20 mismatch samples | 4.94 mV | 3.78 mV | 5.91 mV | 10 mV or less | bench `offset`, extracted sampler |
+| Sampler decision for 5 mV, demultiplexer load | 227.0 ps | 328.5 ps | 159.7 ps | 350 ps drawn (locked); 300 ps (project, out of reach) | bench `sampler`, extracted sampler |
+| Sampler decision for 5 mV on the schematic | 186.3 ps | 264.4 ps | 132.1 ps | 300 ps on the schematic (plan) | bench `sampler --schematic`, schematic |
+| Sampler trim step, largest | 2.73 mV | 2.64 mV | 2.71 mV | 3 mV (project) | bench `sampler`, extracted sampler |
+| Sampler trim range, smaller side | 56.5 mV | 47.5 mV | 69.9 mV | 45 mV (project) | bench `sampler`, extracted sampler |
+| Sampler input capacitance, evaluate and reset mean | 15.4 fF | 14.8 fF | 15.8 fF | | bench `sampler`, extracted sampler |
+| Sampler power with its clock buffer, 1 GHz | 379 uW | 338 uW | 427 uW | | bench `sampler`, extracted sampler |
+| Sampler area and wiring capacitance | 874.9 um2, 160.6 fF | | | | `signoff run signoff/sampler.toml`, extracted |
+| Return loss at the pad, worst to 500 MHz | -31.6 dB | -24.4 dB | -25.4 dB | -10 dB or better | bench `pad`, schematic, 16 fF a sampler input |
+| CTLE peaking at 500 MHz, codes 0 to 7 | 5.0 to 7.6 dB | 5.6 to 7.7 dB | 4.2 to 7.0 dB | 3 to 9 dB | bench `ctle`, schematic, 16 fF a sampler input |
+| CTLE output pole, worst | 2.50 GHz | 2.26 GHz | 2.69 GHz | 2 GHz or more | bench `ctle`, schematic, 16 fF a sampler input |
 | Word load setup and hold margin in the demultiplexer | 303, 78 ps | 226, 113 ps | 353, 59 ps | positive | bench `demux`, schematic |
 | Demultiplexers out of step after start | 0 | 0 | 0 | 0 | bench `demux_chain`, schematic |
 | Logic bench failures, unknown outputs after reset (no process corner) | 0, 0 | not run | not run | 0, 0 | bench `logic`, RTL in the model |
 
 The lane runs with the trim codes that the logic's calibration found on the model at the same
-corner, with the schematic's trip points and no mismatch, as the transistor lane has none: 0 at
-every phase at tt and ss, and 1 1 0 0 1 1 1 at ff. Its TX delays put the model's wrap inside the
-checked bits of each of its two runs of 160 UI (PRBS offsets 0x5A and 0x27). The eye plot of the
-typical run is `doc/eye_tt.png` (`bench/plot_eye.py`, `make eye`).
+corner, with the extracted sampler's trip points and no mismatch, as the transistor lane has none:
+0 at every phase at tt, ss and ff. Its TX delays put the model's wrap inside the checked bits of
+each of its two runs of 160 UI (PRBS offsets 0x5A and 0x27), aimed at UI 115 and UI 140. The eye
+plot of the typical run is `doc/eye_tt.png` (`bench/plot_eye.py`, `make eye`), and the drawn
+sampler is `doc/layout_sampler.png` (`layout/plot_layout.py`, `make layout-plot`).
 
 The boost code is 6, picked by `model/budget.py` from the channel's S21 and the ctle bench's AC
-response at tt (the lowest code within 1 % of the best eye). The model at tt opens 0.81 UI at
-10^-12 with 0.66 mV rms of sampler noise and 0.01 UI rms of random jitter
-(`doc/bathtub_tt.png`, `model/plot_bathtub.py` on the bench's tt characterisation), and its
+response at tt (the lowest code within 1 % of the best eye). The model at tt opens 0.82 UI at
+10^-12 with 0.62 mV rms of sampler noise and 0.01 UI rms of random jitter
+(`doc/bathtub_tt.png`, `model/plot_bathtub.py` on bench `model`'s tt characterisation), and its
 calibration trace is `doc/training_tt.png` (`model/plot_training.py`). The model draws each
 sampler's offset from a stated 10 mV rms with a fixed seed, no smaller than bench `offset`
-measured on the schematic: final codes of sigma 4.75, 5.6 and 4.41 codes at tt, ss and ff, about
-8.8, 8.6 and 9.9 mV at the sampler bench's mean trim step.
+measured on the extracted sampler: final codes of sigma 3.07, 3.33 and 2.67 codes at tt, ss and
+ff, about 6.0, 5.5 and 6.3 mV at the sampler bench's mean trim step.
 
 A short run proves no low error rate: the transistor lane compares 277 bits a corner, and
 ngspice's devices are silent in transient. No noise or random jitter is in the transistor lane;
@@ -80,9 +87,9 @@ the model carries them, with 10^6 bits and more a run.
 
 Crossed corners (slow and cold, fast and hot at low supply, passives against transistors, and the
 line common mode at 0.8 and 1.0 V) were run outside CI with `make crossed`; the table is in
-`doc/design_notes.rst`. The sampler at slow and cold and the ctle's calibration common mode at one
-crossing miss the project's own rows and are listed in `signoff/pending`, with the drawn sampler,
-the logic's OpenROAD flow and the layout fault, which are not built yet.
+`doc/design_notes.rst`. The misses of the project's own rows there, the sampler's decision at the
+slow corner against the project's 300 ps (out of reach, with three recorded attempts), and the
+logic's OpenROAD flow, which is not built yet, are listed in `signoff/pending`.
 
 ## Commands
 
@@ -112,14 +119,19 @@ The project is signed off by `signoff`, a tool installed on the build machine an
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in
 `signoff/pending`, which CI prints with the reason for each row.
 
-The locked rows of the specification are in `signoff/cutos.limits.toml`, a byte-equal copy of the
-locked file that is never edited. `signoff/cutos.toml` includes it and adds the cells and benches.
+The locked rows of the specification are in `signoff/cutos.limits.toml` and
+`signoff/sampler.limits.toml`, byte-equal copies of the locked files that are never edited.
+`signoff/cutos.toml` includes the first and adds the cells and benches of the lane; every bench
+there simulates the sampler from its extracted layout. `signoff/sampler.toml` includes the second
+and signs off the drawn sampler alone: DRC in the kit's deck, LVS, extraction, the sampler bench at
+tt, ss and ff, and the planted layout fault.
 
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
 | `blocks/` | term, ctle, sampler, demux and the lane that instantiates them |
+| `layout/` | the sampler's Magic script and the script that plots its layout |
 | `bench/` | ngspice decks of the blocks, the lane bench's driver (`lane.py`), transmitter, raw-file reader and measurements, the block characterisation for the model, and the crossed corners |
 | `channel/` | RLGC ladder generator and the generated channel deck |
 | `model/` | real-number SystemVerilog model, its driver (`run.py`), the link budget and the plots of calibration and bathtub |
@@ -130,6 +142,7 @@ locked file that is never edited. `signoff/cutos.toml` includes it and adds the 
 
 ## Tools
 
-ngspice 45, Icarus Verilog 13, Verilator 5, Yosys and `signoff` must be on the path, with the
-IHP SG13G2 PDK under `$PDK_ROOT`. Python 3.11 needs the packages in `requirements.txt`, which
+ngspice 45, Icarus Verilog 13, Verilator 5, Yosys, Magic, Netgen, KLayout and `signoff` must be on
+the path, with the IHP SG13G2 PDK under `$PDK_ROOT`. The layout plot needs the klayout Python
+module (`$PYTHON_EXE`). Python 3.11 needs the packages in `requirements.txt`, which
 `.ci/run` installs.
