@@ -365,3 +365,12 @@ Planted faults
   ``wake_from_idle`` no longer caught it: the model's noise is well below any eye the fault leaves.
   The model's eye at ctle #2 is now a row of its own, ``model_eye``, which holds the
   specification's 80 mV at every corner, and the fault fails it at tt (61.8 mV).
+- The trim fault (the dp side's bit 3 and bit 4 switch gates crossed) patched only the schematic.
+  With the drawn sampler signoff simulates the extraction, which must match the schematic, so the
+  patch no longer reached the simulation and its context no longer applied (``.ci/run`` on commit
+  eca0317: "patch exited with 1"). It now crosses the two bus lines in ``layout/sampler.tcl`` as
+  well and rebuilds the layout; the sampler bench sees one reversal at tt, ss and ff
+  (``signoff run signoff/cutos.toml --only faults``).
+- The layout fault (``sampler_crossover_via_missing``) leaves out the via that takes dp from its
+  top bar to its bottom bar at the crossover; LVS in ``signoff run signoff/sampler.toml`` finds
+  the input pair's right-half dp strips on a net of their own.
