@@ -119,8 +119,8 @@ def check_log(text, name):
             raise CharacteriseError(f"ngspice reports a fault in {name}: {line.strip()}")
 
 
-def cell_origin(netlist, cell):
-    """'extracted layout' where signoff's netlist gives the cell from its layout, else 'schematic'.
+def cell_origins(netlist, cells):
+    """Each cell's origin in signoff's netlist: 'extracted layout' or 'schematic'.
 
     signoff heads each cell of the netlist with a comment line: '* NAME' for a schematic and
     '* NAME, extracted by ...' for a layout."""
@@ -128,11 +128,16 @@ def cell_origin(netlist, cell):
         lines = Path(netlist).read_text().splitlines()
     except OSError as error:
         raise CharacteriseError(f"cannot read the netlist {netlist}: {error}") from error
+    origins = {}
     for line in lines:
         words = line.lstrip("* ").split(",")
-        if line.startswith("*") and words[0].strip() == cell:
-            return "extracted layout" if len(words) > 1 and "extracted" in words[1] else "schematic"
-    raise CharacteriseError(f"the netlist {netlist} holds no cell {cell}")
+        name = words[0].strip()
+        if line.startswith("*") and name in cells and name not in origins:
+            origins[name] = "extracted layout" if len(words) > 1 and "extracted" in words[1] else "schematic"
+    missing = [cell for cell in cells if cell not in origins]
+    if missing:
+        raise CharacteriseError(f"the netlist {netlist} holds no cell " + ", ".join(missing))
+    return origins
 
 
 def run_deck(folder, name, text, cpu):
@@ -683,8 +688,9 @@ def run(env):
 
     place = folder.resolve().relative_to(ROOT) if folder.resolve().is_relative_to(ROOT) else folder
     deck = lambda name: f"{name}.sp at {corner} in {place}"
-    origins = {cell: cell_origin(env["netlist"], cell) for cell in ("ctle", "sampler", "demux")}
-    made = ", ".join(f"{cell} {origin}" for cell, origin in origins.items())
+    cells = ("ctle", "sampler", "demux")
+    origins = cell_origins(env["netlist"], cells)
+    made = ", ".join(f"{cell} {origins[cell]}" for cell in cells)
     params = {
         "version": 1,
         "corner": corner,

@@ -46,7 +46,7 @@ proc v2 {x y {d2 h} {d3 v}} { pad metal2 $x $y $d2 0.2; pad metal3 $x $y $d3 0.2
 proc sq {layer x y} { rect $layer [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+0.2}] [expr {$y+0.2}] }
 proc v12 {x y {d1 v} {d3 v} {m1 0.26}} { v1 $x $y $d1 h $m1; v2 $x $y h $d3; sq metal2 $x $y }
 # the same with a narrow upright landing on metal2, for tight columns
-proc v12c {x y} { v1 $x $y v v; v2 $x $y v v; vw metal2 $x [expr {$y - 0.36}] [expr {$y + 0.36}] }
+proc v12c {x y {d1 v} {m1 0.26}} { v1 $x $y $d1 v $m1; v2 $x $y v v; vw metal2 $x [expr {$y - 0.36}] [expr {$y + 0.36}] }
 proc v12n {x y {m1 0.21}} { v1 $x $y h v $m1; v2 $x $y v v; vw metal2 $x [expr {$y - 0.62}] [expr {$y + 0.1}] }
 proc v123 {x y {m1 0.21}} { v12 $x $y h v $m1; v3 $x $y v h; sq metal3 $x $y }
 proc v3 {x y {d3 v} {d4 h}} { pad metal3 $x $y $d3 0.2; pad metal4 $x $y $d4 0.2; rect via3 [expr {$x-0.1}] [expr {$y-0.1}] [expr {$x+0.1}] [expr {$y+0.1}] }
@@ -90,6 +90,9 @@ proc fet {name type w l nf x y {gate top} {flip 0} {conn 1}} {
     set GX1($name) [g [expr {$x + max(abs([lindex $pb 0]), abs([lindex $pb 2]))}]]
 }
 proc sx {name i} { global X; return [lindex $X($name) $i] }
+# Height of a gate contact's centre over (or under) the centre of the device's source and drain
+# contacts: w/2 + 0.22 um, or 0.37 um where a narrow device's contacts widen its diffusion.
+proc gateoff {w} { return [expr {$w < 0.3 ? 0.37 : $w / 2.0 + 0.22}] }
 proc gy {name} { global GY0 GY1; return [expr {($GY0($name) + $GY1($name)) / 2.0}] }
 proc cyc {name} { global CY0 CY1; return [expr {($CY0($name) + $CY1($name)) / 2.0}] }
 # Strips with a given parity: "d" the drains (even), "s" the sources (odd).
@@ -295,11 +298,9 @@ set yqb 16.42
 proc srfet {name type w x flip} {
     global ypg yng
     if {$type eq "sg13_lv_pmos"} {
-        set off [expr {$w < 0.3 ? 0.37 : $w / 2.0 + 0.22}]
-        fet $name $type $w 0.13 1 $x [expr {$ypg - $off}] top $flip
+        fet $name $type $w 0.13 1 $x [expr {$ypg - [gateoff $w]}] top $flip
     } else {
-        set off [expr {$w < 0.3 ? 0.37 : $w / 2.0 + 0.22}]
-        fet $name $type $w 0.13 1 $x [expr {$yng + $off}] bot $flip
+        fet $name $type $w 0.13 1 $x [expr {$yng + [gateoff $w]}] bot $flip
     }
 }
 # Every device's drain (strip 0) faces the axis.
@@ -454,8 +455,7 @@ foreach s {-1 1} side {p n} {
     set drops [dict create]
     foreach {h b w xa} $bank {
         set name xmv$side$h
-        set off [expr {$w < 0.3 ? 0.37 : $w / 2.0 + 0.22}]
-        fet $name sg13_lv_nmos $w 0.2 1 [expr {$s * $xa}] [expr {$ygv - $off}] top [expr {$s > 0}]
+        fet $name sg13_lv_nmos $w 0.2 1 [expr {$s * $xa}] [expr {$ygv - [gateoff $w]}] top [expr {$s > 0}]
         set xs [lsort -real $X($name)]
         tie $name $xs $ybv
         rect metal1 [expr {[lindex $xs 0] - 0.13}] [expr {$ybv - 0.08}] [expr {[lindex $xs end] + 0.13}] [expr {$ybv + 0.08}]
@@ -495,9 +495,8 @@ foreach s {-1 1} side {p n} {
         set xc [expr {$s * [dict get $swx $k]}]
         set w [lindex $wsw $k]
         set nf [expr {$k == 4 ? 2 : 1}]
-        set offn [expr {$w < 0.3 ? 0.37 : $w / 2.0 + 0.22}]
-        fet xmd$side$k sg13_lv_nmos $w 0.13 $nf $xc [expr {2.78 + $offn}] bot [expr {$s > 0}]
-        fet xmu$side$k sg13_lv_pmos 0.15 0.13 1 $xc [expr {1.97 - 0.37}] top [expr {$s > 0}]
+        fet xmd$side$k sg13_lv_nmos $w 0.13 $nf $xc [expr {2.78 + [gateoff $w]}] bot [expr {$s > 0}]
+        fet xmu$side$k sg13_lv_pmos 0.15 0.13 1 $xc [expr {1.97 - [gateoff 0.15]}] top [expr {$s > 0}]
         tie xmu$side$k [list [sx xmu$side$k 1]] $yR0
         set xdn [sx xmd$side$k 0]
         set xdp [sx xmu$side$k 0]
@@ -520,13 +519,10 @@ foreach s {-1 1} side {p n} {
             if {abs($xb0 - $xdn) > 0.01} { error "b0's drop at $xb0 misses its switch drain at $xdn" }
         }
         # gate: joined through the gap, a stub to the source side, down to the bus
-        set xg $xc
-        vw metal1 $xg $GY0(xmu$side$k) $GY1(xmd$side$k) 0.16
+        vw metal1 $xc $GY0(xmu$side$k) $GY1(xmd$side$k) 0.16
         set xr [expr {$xc - $s * 0.45}]
-        rect metal1 [expr {min($xg, $xr) - 0.1}] [expr {$ygap - 0.105}] [expr {max($xg, $xr) + 0.1}] [expr {$ygap + 0.105}]
-        v1 $xr $ygap h v 0.21
-        v2 $xr $ygap v v
-        vw metal2 $xr [expr {$ygap - 0.36}] [expr {$ygap + 0.36}]
+        rect metal1 [expr {min($xc, $xr) - 0.1}] [expr {$ygap - 0.105}] [expr {max($xc, $xr) + 0.1}] [expr {$ygap + 0.105}]
+        v12c $xr $ygap h 0.21
         set yk [expr {-0.75 - 0.41 * $k}]
         vw metal3 $xr $yk $ygap
         v2 $xr $yk h v
@@ -561,9 +557,7 @@ vw metal2 [expr {$xi - 0.3}] $ypc 4.05
 vw metal1 $xi $GY0(xmsp) $GY1(xmsn) 0.26
 # input from the bus
 rect metal1 16.3 [expr {$ygap - 0.105}] $xi [expr {$ygap + 0.105}]
-v1 16.4 $ygap h v 0.21
-v2 16.4 $ygap v v
-vw metal2 16.4 [expr {$ygap - 0.36}] [expr {$ygap + 0.36}]
+v12c 16.4 $ygap h 0.21
 vw metal3 16.4 [expr {-0.75 - 2.05}] $ygap
 v2 16.4 [expr {-0.75 - 2.05}] h v
 # output to the dn side's sign line

@@ -408,13 +408,14 @@ def test_tables_read_back(tmp_path):
     assert ladder.read_table(path, ["vpad", "vmid"])[0][0] == -1
 
 
-def test_cell_origin_reads_signoff_heads(tmp_path):
+def test_cell_origins_read_signoff_heads(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text("* The cells of bench lane\n* sampler, extracted by Magic\n.subckt sampler a\n.ends\n"
                        "* ctle\n.subckt ctle a\n.ends\n")
-    assert ch.cell_origin(netlist, "sampler") == "extracted layout"
-    assert ch.cell_origin(netlist, "ctle") == "schematic"
+    origins = ch.cell_origins(netlist, ("sampler", "ctle"))
+    assert origins["sampler"] == "extracted layout"
+    assert origins["ctle"] == "schematic"
     with pytest.raises(ch.CharacteriseError):
-        ch.cell_origin(netlist, "demux")
+        ch.cell_origins(netlist, ("ctle", "demux"))
     with pytest.raises(ch.CharacteriseError):
-        ch.cell_origin(tmp_path / "missing.spice", "ctle")
+        ch.cell_origins(tmp_path / "missing.spice", ("ctle",))
