@@ -108,8 +108,8 @@ Run the tests as CI does, then sign off every configuration:
 `make test` runs the unit tests, the RTL lint, the RTL testbenches and the reset test. `make layout`
 draws the sampler into `build/layout/sampler.gds` (part of `make build`). `make crossed`
 runs the crossed corners. `.ci/run` prints its wall time and CPU minutes at its end; it aims at 30
-minutes on 8 cores and 200 CPU minutes. In a clean clone of commit fdc6db0 with an empty HOME it
-took 18 minutes 29 s wall and 90.3 CPU minutes on this machine's 8 cores. `signoff/cutos.toml` ended
+minutes on 8 cores and 200 CPU minutes. In a clean clone of commit 4bd7723 with an empty HOME it
+took 18 minutes 2 s wall and 89.0 CPU minutes on this machine's 8 cores. `signoff/cutos.toml` ended
 SIGNOFF OPEN, with only the six rows of the logic's flow and the out-of-reach decision row failing,
 all of them in `signoff/pending`, and its three planted faults caught; `signoff/sampler.toml` ended
 SIGNOFF PASS with its layout fault caught.
