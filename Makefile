@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG = signoff/cutos.toml
 
-.PHONY: build test lane eye signoff channel budget clean crossed layout layout-plot
+.PHONY: build test lane eye signoff channel budget clean crossed layout layout-plot flow
 
 # BUILD
 build: channel-check rtl-build layout
@@ -67,3 +67,11 @@ $(LAYOUT_GDS): layout/sampler.tcl
 
 layout-plot: $(LAYOUT_GDS)
 	$(PYTHON_EXE) layout/plot_layout.py $(LAYOUT_GDS) doc/layout_sampler.png
+
+# LOGIC FLOW
+# The logic through the kit's stock OpenROAD flow (flow/config.mk, flow/constraint.sdc), then
+# timed at the slow and fast corners one at a time; prints the figures of bench flow.
+flow:
+	rm -rf build/flow/work
+	sh flow/run.sh build/flow/work
+	$(PYTHON) bench/flow.py --read build/flow/work

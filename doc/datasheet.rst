@@ -13,6 +13,33 @@ schematic or an extracted layout. The sampler with its clock buffer is drawn and
 the lane and the model's characterisation use its extracted netlist in all seven phases; the
 termination, the CTLEs and the demultiplexers are schematics.
 
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Condition
+     - Range
+   * - Supply
+     - 1.2 V ±5 % (1.14 to 1.26 V)
+   * - Junction temperature
+     - -40 to 125 °C
+   * - Corners signed off
+     - tt (1.2 V, 25 °C), ss (1.14 V, 125 °C, worst-case passives), ff (1.26 V, -40 °C,
+       best-case passives)
+   * - Line rate
+     - 1 GBd NRZ, NRZI coded, a zero stuffed after four ones (no run longer than 5 UI)
+   * - Line
+     - DC coupled, 50 ohm a leg; the bench transmitter is a 50 ohm driver of 800 mVppd with 50 ps
+       edges into a board trace of 14 dB loss at 500 MHz with 200 fF at each end
+   * - Clock phases
+     - seven phases of 1 GHz, 1/7 UI apart, at a frequency offset from the data (1000 ppm on
+       transistors, ±6000 ppm in the model)
+   * - Logic clocks
+     - ck4 of phase 0 at 250 MHz, the word clock at 125 MHz divided from it
+
 Blocks
 ------
 
@@ -152,6 +179,66 @@ calibration ``offset_cal``, the wake sequencer ``wake_seq`` and the register blo
    * - wraps_forward, wraps_backward, stuff_errors, prbs_locked, prbs_bits, prbs_errors
      - 16-bit and 32-bit saturating counts and the PRBS7 checker, from zero at the first acquire
        after calibration
+
+Interface timing
+~~~~~~~~~~~~~~~~
+
+The constraints are in ``flow/constraint.sdc``. Times are at the logic's ports.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Ports
+     - Timing
+   * - demux_q[27:0]
+     - change 0 to 1.2 ns after ck4 rises, taken on ck4's falling edge
+   * - word, word_valid, word_bits, word2, word2_valid, reg_rdata, status and counts
+     - sent on the rising word clock, read by the host on the next rising edge of port
+       ``word_clock``; 1.0 ns of wire and setup at the host, held 0.1 ns past that edge
+   * - reg_addr, reg_wdata, reg_wr
+     - driven by the host from the rising edge of port ``word_clock``, settled 0.2 to 2.0 ns after it
+   * - trim, boost, ctle_pd, start
+     - settle within 4 ns of the launching register's clock; start is retimed in demux 0
+   * - rst_n
+     - asserted asynchronously, released through a two-stage synchroniser on ck4
+
+Logic layout
+~~~~~~~~~~~~
+
+Bench ``flow`` (``signoff sim signoff/cutos.toml flow``, or ``make flow``) takes ``cutos_logic``
+through the kit's stock OpenROAD flow with ``flow/run.sh`` and then times the routed layout at each
+corner in a session of its own, on the flow's extracted parasitics, with a 5 % derate early and late
+on cells and nets. The figures are from its run on this commit's sources.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Figure
+     - slow (1.08 V, 125 °C)
+     - fast (1.32 V, -40 °C)
+   * - Worst setup slack
+     - 0.578 ns
+     - 0.819 ns
+   * - Worst hold slack
+     - 0.018 ns
+     - 0.053 ns
+   * - Standard cells (fill, decap and tap apart), area
+     - 6685, 110582 um2
+     -
+   * - Die
+     - 503.8 by 503.8 um
+     -
+   * - Detailed-routing DRC and antenna violations
+     - 0
+     -
+   * - Flow cost on 4 threads
+     - 316 s wall, 861 CPU s
+     -
+
+The flow's own report has no slew, capacitance or fanout violation. The parasitics come from the
+flow's single OpenRCX rule set at both corners.
 
 Wake sequencer
 ~~~~~~~~~~~~~~

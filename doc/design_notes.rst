@@ -112,6 +112,36 @@ Logic
   forward and no backward wraps at +6000 ppm and the planted fault ``vote_drops_last_ui`` was still
   caught.
 
+Logic flow
+----------
+
+The logic goes through the kit's stock OpenROAD flow with ``flow/run.sh`` (``flow/config.mk``,
+``flow/constraint.sdc``); bench ``flow`` runs it and reads the timing back at the slow and the fast
+corner, each in a session with only that corner's library, on the flow's own extracted parasitics.
+
+- With the generated word clock on the divider's output, the tree builder skipped the word clock:
+  its net also drove the port buffer of ``word_clock``, a buffer of the tree builder's own list
+  (CTS-0105). Nothing buffered the 800 clock pins and setup missed by 17.9 ns. The tree's buffers
+  are now buf_8 and buf_16 only.
+- A divider with its clock taken from an inverter after the register (the register holding the
+  complement) crashed the tree builder, which clones clock inverters before it starts. Synthesis
+  also folded that inverter into the register when the complement reset to 1. The divider's output
+  now passes an AND gate with the synchronised reset (``cutos_rx``), which changes no cycle, and the
+  generated clock sits on the gate's output.
+- OpenSTA then traced the word clock's latency through the gate's reset input, 3.4 ns through the
+  reset buffers and hold delays, and the flow chased removal misses of 3.4 ns. The reset input of
+  the gate is disabled for timing.
+- The release of the synchronised reset had a removal check against a word-clock edge on the same
+  ck4 edge. That edge never comes, as the word clock is held low in reset and first rises one ck4
+  period after the release, but the flow repaired it with delay cells on the reset tree until the
+  recovery check failed at the slow corner. The removal check against the word clock is a false
+  path; the recovery check and the divider's own removal check stand.
+- The trim, boost, ctle_pd and start outputs were bounded at 4 ns from the word clock's ideal edge,
+  of which the tree took 2.6 ns at the slow corner (-0.06 ns). They settle over a calibration step of
+  6 ck4 cycles, and the bound now counts from the launching register's clock pin.
+- With 100 um between the tree's buffers, ck4's root drove 16 branches against the
+  library's fanout limit of 8. At 50 um the tree has a buffer at every level.
+
 Lane
 ----
 

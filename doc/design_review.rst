@@ -7,7 +7,8 @@ covers it. Findings R1 to R9 come from the first review. S1 to S3 come from a se
 plan and the specification, and were taken on while the first lane was built. R10 to R13 come from
 the review of the changes after the first lane. C1 to C8 are changes to the plan made while the
 logic, the model and the corners were built, each with the run that shows it. C9 to C13 are
-changes made while the sampler was drawn, extracted and put back into the lane.
+changes made while the sampler was drawn, extracted and put back into the lane. C14 and C15 came
+with the logic's flow.
 
 Every covering bench named here runs in CI at tt, ss and ff unless the row says otherwise. A
 covering test that is not built yet is marked so, and its part stands in ``signoff/pending``.
@@ -260,3 +261,27 @@ covering test that is not built yet is marked so, and its part stands in ``signo
      - medium
      - The lane's two runs aim the model's wrap at UI 115 and UI 140.
      - Bench ``lane``, row ``lane_phase_wraps`` at tt, ss and ff.
+   * - C14
+     - The word clock came straight from the divide-by-2 register. The stock flow's tree builder
+       cannot start a generated clock there, skipped the net because it also drove the port buffer
+       of ``word_clock``, and left 800 clock pins unbuffered (setup -17.9 ns at the slow corner).
+     - high
+     - The divider's output passes an AND gate with the synchronised reset before it clocks
+       anything (no cycle changes, as the register is held at 0 in reset), the generated clock sits
+       on the gate's output with the gate's reset input disabled for timing, and the tree is built
+       of buf_8 and buf_16.
+     - Bench ``flow``, rows ``setup_slack_slow``, ``hold_slack_slow``, ``setup_slack_fast``,
+       ``hold_slack_fast``, ``flow_derate`` and ``route_violations`` (one run, no process corner);
+       the RTL testbenches, the reset test and bench ``logic`` give the same figures as before the
+       gate.
+   * - C15
+     - The plan gives the words' and the register port's timing against nothing, and the trim,
+       boost, ctle_pd and start outputs feed analog circuits with no clock of their own.
+     - medium
+     - The host takes words, flags, status and register reads on the rising edge of the word clock
+       as it leaves port ``word_clock``, one word clock after they were sent (1.0 ns of wire and
+       setup, 0.1 ns of hold), and drives the register port from that edge (0.2 to 2.0 ns). The
+       analog controls settle within 4 ns of the launching register's clock and have no hold
+       check. The reset release has no removal check against the word clock, whose first edge
+       comes one ck4 period after it. All in ``flow/constraint.sdc`` and the datasheet.
+     - Bench ``flow`` (the six rows above).

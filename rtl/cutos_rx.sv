@@ -25,6 +25,7 @@ module cutos_rx (
 
   logic [1:0]  reset_sync;
   logic        core_rst_n;
+  logic        word_clock_q;
   logic [6:0]  history;
   logic [8:0]  line_bits;
   logic [3:0]  line_count;
@@ -47,11 +48,17 @@ module cutos_rx (
   assign core_rst_n = reset_sync[1];
 
   // WORD CLOCK
+  // The divider's output passes a gate before it clocks anything: the stock
+  // flow's tree builder cannot start a generated clock at a register's own
+  // output, and it moves inverters. Gating with the reset changes nothing, as
+  // the register is held at 0 while core_rst_n is low, and synthesis keeps it.
   always_ff @(posedge ck4 or negedge core_rst_n)
     if (!core_rst_n)
-      word_clock <= 1'b0;
+      word_clock_q <= 1'b0;
     else
-      word_clock <= ~word_clock;
+      word_clock_q <= ~word_clock_q;
+
+  assign word_clock = word_clock_q & core_rst_n;
 
   // DATA PATH
   capture u_capture (
