@@ -1,20 +1,4 @@
 #!/usr/bin/env python3
-"""Bench flow: the lane logic through the kit's stock OpenROAD flow, read back from its reports.
-
-Runs flow/run.sh in a folder of its own (the stock flow, then the routed layout timed at the
-slow and the fast corner, each in a session with only that corner's library) and prints, from
-the reports of that run:
-
-  setup_slack_slow_ns, hold_slack_slow_ns, setup_slack_fast_ns, hold_slack_fast_ns
-  derate_pct         the smallest of the early and late derates on cells and on nets
-  route_violations   detailed routing's DRC violations plus antenna pin violations
-  cells, cell_area_um2, die_side_um, flow_wall_s, flow_cpu_s
-
-A report that is missing, or a line in it that is not understood, stops the bench (exit 1).
-
-  python3 bench/flow.py              run in $SIGNOFF_DIR (as signoff's bench)
-  python3 bench/flow.py --read WORK  read a finished flow/run.sh folder
-"""
 import argparse
 import math
 import os
@@ -178,8 +162,8 @@ def run_flow(work):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--read", metavar="WORK", help="read a finished flow/run.sh folder")
+    parser = argparse.ArgumentParser(description="Bench flow: the logic through the stock OpenROAD flow, read back.")
+    parser.add_argument("--read", metavar="WORK", help="read a finished flow/run.sh folder instead of running it in $SIGNOFF_DIR")
     args = parser.parse_args(argv)
     try:
         if args.read:

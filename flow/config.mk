@@ -1,5 +1,3 @@
-# Cutos lane logic through the kit's stock OpenROAD flow (ihp-sg13g2).
-# Read by the flow's Makefile as DESIGN_CONFIG; flow/run.sh gives the work folder.
 FLOW_PROJECT := $(realpath $(dir $(lastword $(MAKEFILE_LIST)))/..)
 
 export DESIGN_NAME     = cutos_logic

@@ -1,5 +1,3 @@
-# Timing of the Cutos lane logic (cutos_logic), for the kit's stock flow and for the timing
-# that flow/run.sh reads back at each corner alone. Times in ns, loads in pF.
 current_design cutos_logic
 
 # CLOCKS
@@ -22,8 +20,8 @@ foreach pin [get_pins -of_objects [get_cells -of_objects $word_clock_root] -filt
   }
 }
 
-# ck4 comes from a transistor divider of a 1 GHz phase with 0.01 UI rms jitter; the margins
-# below are for the tree's variation between corners of one die.
+# ck4 comes from a transistor divider of a 1 GHz phase with 0.01 UI (10 ps) rms jitter. The
+# uncertainty covers that and the trees' variation across the die.
 set_clock_uncertainty -setup 0.10 [all_clocks]
 set_clock_uncertainty -hold  0.05 [all_clocks]
 

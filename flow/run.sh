@@ -1,9 +1,5 @@
 #!/bin/sh
-# Takes the lane logic (cutos_logic) through the kit's stock OpenROAD flow, then times the
-# routed layout at the slow and the fast corner, each in a session of its own, and checks
-# its antennas.
-#   flow/run.sh WORK     WORK gets the flow's objects, logs, reports and results, and timing/
-# FLOW_CORES (default 4) threads for the flow's placement and routing.
+# usage: flow/run.sh WORK   (FLOW_CORES threads, default 4)
 set -eu
 work=${1:?usage: flow/run.sh WORK}
 root=$(cd "$(dirname "$0")/.." && pwd)
@@ -14,10 +10,13 @@ done
 mkdir -p "$work"
 work=$(cd "$work" && pwd)
 
+# STOCK FLOW
 make -C "$FLOW_HOME" WORK_HOME="$work" DESIGN_CONFIG="$root/flow/config.mk" \
      NUM_CORES="${FLOW_CORES:-4}" > "$work/flow.log" 2>&1 ||
   { tail -n 30 "$work/flow.log" >&2; echo "flow: the stock flow failed ($work/flow.log)" >&2; exit 1; }
 
+# TIMING
+# One session a corner: with both libraries loaded, a generated clock's latency mixes them.
 mkdir -p "$work/timing"
 for corner in slow fast; do
   FLOW_WORK="$work" FLOW_CORNER="$corner" \

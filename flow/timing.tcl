@@ -1,7 +1,3 @@
-# Timing of the routed logic at one corner, with only that corner's library loaded (a
-# generated clock's latency would mix corners in one session), on the flow's own extracted
-# parasitics and its last constraints. Also counts the cells and checks antennas.
-# Environment: FLOW_WORK (flow/run.sh's work folder), FLOW_CORNER (slow or fast).
 set work   $::env(FLOW_WORK)
 set corner $::env(FLOW_CORNER)
 set platform $::env(FLOW_HOME)/platforms/ihp-sg13g2
@@ -12,6 +8,7 @@ set lib [dict get {
   fast sg13g2_stdcell_fast_1p32V_m40C.lib
 } $corner]
 
+# ROUTED DESIGN
 read_lef $platform/lef/sg13g2_tech.lef
 read_lef $platform/lef/sg13g2_stdcell.lef
 read_liberty $platform/lib/$lib
@@ -23,6 +20,7 @@ set_propagated_clock [all_clocks]
 # The constraints as held, derates included.
 write_sdc -no_timestamp $out/$corner.sdc
 
+# SLACK
 set f [open $out/$corner.txt w]
 puts $f "corner $corner $lib"
 # worst_slack_cmd answers in seconds.
@@ -33,8 +31,9 @@ check_setup -verbose > $out/${corner}_check_setup.rpt
 report_checks -path_delay max -group_path_count 3 -format full_clock_expanded -digits 3 > $out/${corner}_setup.rpt
 report_checks -path_delay min -group_path_count 3 -format full_clock_expanded -digits 3 > $out/${corner}_hold.rpt
 
+# CELLS AND ANTENNAS
 if {$corner eq "slow"} {
-  # Cells that do logic or drive (fill, decap and tap cells apart), and their area.
+  # Fill, decap, tap and antenna cells apart
   set count 0
   set area 0.0
   foreach inst [[ord::get_db_block] getInsts] {
