@@ -38,6 +38,7 @@ clean:
 	rm -rf build
 
 include rtl.mk
+include sweeps.mk
 
 # CROSSED CORNERS
 # Run by hand, outside CI: each block's shortest bench at the crossings of the specification's

@@ -80,10 +80,12 @@ set num_threads=1
 * of it. The others search around a line through the nearest codes already found on their side.
 * The whole window, ±150 mV, brackets codes ±31 of the drawn sampler and of its schematic, whose
 * varactors, sized for the drawn dp, reach ±116 mV at ff.
-compose words values 0 32 31 63 15 47 16 48 7 39 8 40 1 33 0 0 31 63
-compose modes values 0 0 0 0 0 0 0 0 0 0 0 0 0 0 1 2 1 1
-compose ends values 0 0 1 1 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-compose halves values 16m 4m 0 8m 4m 4m 2m 2m 3m 3m 2m 2m 2m 2m 2m 8m 4m 4m
+* Codes 2, 3 and 4 come last, so that every carry (into bits 0 to 4) has a step at its lowest
+* code: the trip moves less per unit as the code grows, so that step is the carry's largest.
+compose words values 0 32 31 63 15 47 16 48 7 39 8 40 1 33 0 0 31 63 2 34 3 35 4 36
+compose modes values 0 0 0 0 0 0 0 0 0 0 0 0 0 0 1 2 1 1 0 0 0 0 0 0
+compose ends values 0 0 1 1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
+compose halves values 16m 4m 0 8m 4m 4m 2m 2m 3m 3m 2m 2m 2m 2m 2m 8m 4m 4m 2m 2m 2m 2m 2m 2m
 
 * SEARCH STATE
 * Everything that outlives one analysis is made here, before the first one, so that destroy all
@@ -344,7 +346,7 @@ while k < entries
     if k = 3
       let predicted = trips[1] - trips[2] + trips[0]
     end
-    if k > 3 and k < 14
+    if (k > 3 and k < 14) or k > 17
       let below = slot - 1
       while measured[below] = 0
         let below = below - 1

@@ -55,9 +55,10 @@ Blocks
      - 2 x 50 ohm rppd to a centre tap, 2 pF or more of cap_cmim to vss
    * - ctle
      - inp inn outp outn boost0 boost1 boost2 pd ibias vdd vss
-     - NMOS pair with rppd loads of 270 ohm, split 1 mA tails, Rs 600 ohm and a switched Cs
-       bank of 0.13, 0.27 and 0.54 pF across, 100 uA reference into ibias, pd turns both tails
-       off (ctle #1 during calibration)
+     - NMOS pair with rppd loads of 270 ohm, split 1 mA tails over 7 ohm resistors, Rs 600 ohm
+       (20 kohm across it) and a switched Cs bank of 0.13, 0.27 and 0.54 pF across, 10 fF
+       neutralisation from each output to the opposite gate, 100 uA reference into ibias, pd
+       turns both tails off (ctle #1 during calibration)
    * - sampler
      - inp inn clk trim0 ... trim5 q qb ck ckb vdd vss
      - StrongARM latch of 65 transistors (two of them off dummies at the ends of the input pair),
@@ -299,7 +300,30 @@ Registers
      - 0
      - the selected count, LSB first; reading byte 0 takes a snapshot of bytes 1 to 3 (read only)
 
-Results
--------
+Plots
+-----
 
-The measured figures and the runs that made them are in the table of results in the README.
+.. figure:: channel_loss.png
+
+   Channel loss of the board trace with its pad and ESD capacitance (``channel/ladder.py``,
+   ``make channel``).
+
+.. figure:: eye_ss.png
+
+   Eye at ctle #2 at the ss corner, seven extracted samplers firing (bench ``lane`` at ss,
+   ``bench/plot_eye.py``).
+
+.. figure:: bathtub_tt.png
+
+   Bathtub at ctle #2 in the model at tt with the sampler noise and random jitter it assumes
+   (``model/plot_bathtub.py`` on bench ``model``'s tt characterisation). The ss and ff bathtubs
+   are ``bathtub_ss.png`` and ``bathtub_ff.png`` (``make bathtub-plots``).
+
+.. figure:: training_tt.png
+
+   Offset calibration in the model at tt, each phase's trim code over the search
+   (``model/plot_training.py``).
+
+.. figure:: layout_sampler.png
+
+   The drawn sampler with its clock buffer (``layout/plot_layout.py``, ``make layout-plot``).

@@ -319,25 +319,24 @@ figure of each row over the crossings and where it fell.
      - Outcome
    * - return_loss (pad)
      - -10 dB or better
-     - -25.4 dB, ff_wcs; -24.4 dB at ss with 1.0 V
+     - -24.4 dB at ss with 1.0 V
      - met
    * - ctle_peaking_high (ctle)
      - 9 dB or less
-     - 8.78 dB, ff_wcs; 8.87 dB there with 1.0 V
+     - 8.74 dB, ff_wcs; 8.81 dB there with 1.0 V
      - met after the bank cut (9.66 dB before)
    * - ctle_peaking_low (ctle)
      - 3 dB or more
-     - 4.00 dB, ss_bcs; 3.94 dB there with 0.8 V
+     - 3.89 dB, ss_bcs with 0.8 V
      - met
    * - ctle_output_pole (ctle)
      - 2 GHz or more
-     - 1.92 GHz, ff_wcs; 1.90 GHz there with 0.8 V
-     - missed since the drawn sampler's 16 fF inputs (2.06 GHz with 12 fF), listed in
-       ``signoff/pending``
+     - 2.18 GHz, ff_wcs; 2.16 GHz there with 0.8 V
+     - met after neutralisation (1.92 and 1.90 GHz before)
    * - ctle_calibration_common_mode (ctle)
      - ±50 mV
-     - -47.4 mV, ff_wcs; -50.3 mV there with 1.0 V
-     - missed by 0.3 mV with 1.0 V, listed in ``signoff/pending``
+     - -40.4 mV, ff_wcs; -42.6 mV there with 1.0 V
+     - met after the tail resistors (-50.3 mV with 1.0 V before)
    * - sampler_decision (sampler)
      - 300 ps or less (project)
      - 394.1 ps, ss_cold; 328.2 ps, ss_bcs (extracted)
@@ -378,11 +377,22 @@ figure of each row over the crossings and where it fell.
 - The clocked keepers leave a node between two devices that are both off, which has no DC path,
   so the demux bench's operating point failed at ss_cold; the demux, demux_chain and sampler
   decks now set a 10 Gohm shunt on every node, as the lane does.
+- With seven drawn sampler inputs of 16 fF on ctle #2, its output pole fell to 1.92 GHz at
+  ff_wcs. At fast and cold, ctle #2's gate-drain overlap (22 fF) fed its output back through ctle
+  #1's 294 ohm output and its own gm, which split the two stages' poles. Cross-coupled 10 fF MIM
+  capacitors from each output to the opposite gate cancel half of that overlap (2.18 GHz). The
+  transfer from ctle #1's input to ctle #2's output moves by 0.1 dB or less up to 2 GHz.
+- At the same crossing with the line at 1.0 V, powering ctle #1 down moved ctle #2's output
+  common mode by -50.3 mV: its tails run in weak inversion there and its current rose by 0.32 mA
+  when its sources rose by 0.25 V. A 7 ohm rsil resistor under each tail (72 ohm under the
+  reference diode) raises their output resistance by about 15 % (-42.6 mV). A 20 kohm resistor
+  across the sources takes back the degeneration that the stiffer tails add, so code 7 stays at
+  8.81 dB. The worst offset residual moved by about 0.4 mV at each corner (5.30, 4.17 and 6.31 mV
+  at tt, ss and ff). Both changes are recorded in the ctle's crossed-corner record
+  (``doc/records/ctle_crossed_1.rst``).
 - Not mended: the drawn sampler at ss_cold (decision 394.1 ps against the project's 300 ps and
-  the drawn budget's 350 ps, trim range 38.0 mV against 45 mV, and a code 0 offset of 6.1 mV),
-  ctle #2's common-mode shift at ff_wcs with the line at 1.0 V (-50.3 mV against ±50 mV), and the
-  ctle's output pole at ff_wcs (1.92 GHz, 1.90 GHz with the line at 0.8 V, against 2 GHz). They
-  stay in ``signoff/pending`` with their figures. The locked corners meet every row but the
+  the drawn budget's 350 ps, trim range 38.0 mV against 45 mV, and a code 0 offset of 6.1 mV).
+  It stays in ``signoff/pending`` with its figures. The locked corners meet every row but the
   project's 300 ps decision (see Drawn sampler).
 
 Planted faults

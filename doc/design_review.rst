@@ -8,7 +8,7 @@ plan and the specification, and were taken on while the first lane was built. R1
 the review of the changes after the first lane. C1 to C8 are changes to the plan made while the
 logic, the model and the corners were built, each with the run that shows it. C9 to C13 are
 changes made while the sampler was drawn, extracted and put back into the lane. C14 and C15 came
-with the logic's flow.
+with the logic's flow, and C16 closed the ctle's misses at a crossed corner.
 
 Every covering bench named here runs in CI at tt, ss and ff unless the row says otherwise. A
 covering test that is not built yet is marked so, and its part stands in ``signoff/pending``.
@@ -254,7 +254,7 @@ covering test that is not built yet is marked so, and its part stands in ``signo
        offset bench); the drawn sampler's input is 15.8 fF at ff.
      - low
      - They take 16 fF a sampler input, the drawn sampler's largest over the corners.
-     - Rows ``return_loss``, ``ctle_output_pole`` (2.26 GHz at ss) and ``sampler_offset_trimmed``.
+     - Rows ``return_loss``, ``ctle_output_pole`` (2.43 GHz at ss) and ``sampler_offset_trimmed``.
    * - C13
      - With the drawn sampler the transistors wrap 20 to 30 UI before the model's pick, so a wrap
        aimed at UI 95 fell before the lock and the lane counted none at tt.
@@ -285,3 +285,14 @@ covering test that is not built yet is marked so, and its part stands in ``signo
        check. The reset release has no removal check against the word clock, whose first edge
        comes one ck4 period after it. All in ``flow/constraint.sdc`` and the datasheet.
      - Bench ``flow`` (the six rows above).
+   * - C16
+     - At fast transistors, worst-case passives and -40 C (outside the locked corners), ctle #2's
+       output pole fell to 1.92 GHz with the drawn sampler's load, and its output common mode
+       moved by -50.3 mV when ctle #1 powered down with the line at 1.0 V.
+     - low
+     - Cross-coupled 10 fF neutralisation capacitors from each output to the opposite gate, a 7 ohm
+       resistor under each tail (72 ohm under the reference diode) and a 20 kohm resistor across
+       the sources (2.18 GHz and -42.6 mV there).
+     - ``make crossed`` (outside CI); rows ``ctle_output_pole``, ``ctle_calibration_common_mode``,
+       ``ctle_peaking_low``, ``ctle_peaking_high``, ``return_loss`` and ``sampler_offset_trimmed``
+       at tt, ss and ff in CI.

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import argparse
 import io
+import json
 import math
 import sys
 from pathlib import Path
@@ -66,6 +67,7 @@ def main(argv=None):
     parser.add_argument("params", help="params.json of a characterisation")
     parser.add_argument("output", help="PNG to write")
     parser.add_argument("--folder", default=str(ROOT / "build" / "model" / "plot"), help="build and run folder")
+    parser.add_argument("--summary", help="JSON file for the opening and the noise and jitter it assumed")
     args = parser.parse_args(argv)
 
     params = run.load_params(args.params)
@@ -105,6 +107,10 @@ def main(argv=None):
     figure.savefig(buffer, format="png")
     Image.open(buffer).convert("RGB").quantize(colors=16).save(args.output, optimize=True)
     print(f"opening_ui_1e12 = {width:.3f}")
+    if args.summary:
+        summary = {"corner": params.get("corner"), "params": str(Path(args.params).resolve()), "ui": len(pattern),
+                   "noise_rms_v": noise, "rj_rms_ui": jitter, "opening_ui_1e12": round(width, 3)}
+        Path(args.summary).write_text(json.dumps(summary, indent=1) + "\n")
 
 
 if __name__ == "__main__":

@@ -65,6 +65,19 @@ them again.
 | Demultiplexers out of step after start | 0 | 0 | 0 | 0 | bench `demux_chain`, schematic |
 | Logic bench failures, unknown outputs after reset (no process corner) | 0, 0 | not run | not run | 0, 0 | bench `logic`, RTL in the model |
 
+The logic's routed layout is timed at the kit's slow (1.08 V, 125 °C) and fast (1.32 V, -40 °C)
+libraries with a 5 % derate, early and late, on cells and nets (bench `flow`, one run, no process
+corner; the stock OpenROAD flow with `flow/run.sh`, then one timing session a corner on the
+flow's extracted parasitics):
+
+| Figure | slow | fast | Limit | Source |
+|---|---|---|---|---|
+| Worst setup slack | 0.578 ns | 0.819 ns | 0 or more | bench `flow`, routed logic |
+| Worst hold slack | 0.018 ns | 0.053 ns | 0 or more | bench `flow`, routed logic |
+| Derate, early and late, cells and nets | 5 % | 5 % | 5 % or more | bench `flow` |
+| Detailed-routing DRC and antenna violations | 0 | | 0 | bench `flow`, routed logic |
+| Standard cells and their area | 6685, 110582 um2 | | | bench `flow`, routed logic |
+
 The lane runs with the trim codes that the logic's calibration found on the model at the same
 corner, with the extracted sampler's trip points and no mismatch, as the transistor lane has none:
 0 at every phase at tt, ss and ff. Its TX delays put the model's wrap inside the checked bits of
@@ -139,13 +152,15 @@ tt, ss and ff, and the planted layout fault.
 | `channel/` | RLGC ladder generator and the generated channel deck |
 | `model/` | real-number SystemVerilog model, its driver (`run.py`), the link budget and the plots of calibration and bathtub |
 | `rtl/`, `tb/` | the logic, its testbenches, the reset test and the logic bench around the model |
+| `flow/` | the logic's stock OpenROAD flow: `run.sh`, `config.mk`, `constraint.sdc` and the per-corner timing |
 | `tests/` | unit tests; `cases/` the fixed model parameter set; `faults/` the planted faults |
 | `doc/` | datasheet, design notes, design review, model description and plots |
 | `signoff/` | the project's configuration, the locked limits and the list of open items |
 
 ## Tools
 
-ngspice 45, Icarus Verilog 13, Verilator 5, Yosys, Magic, Netgen, KLayout and `signoff` must be on
-the path, with the IHP SG13G2 PDK under `$PDK_ROOT`. The layout plot needs the klayout Python
+ngspice 45, Icarus Verilog 13, Verilator 5, Yosys, OpenROAD, Magic, Netgen, KLayout and `signoff`
+must be on the path, with the IHP SG13G2 PDK under `$PDK_ROOT` and the OpenROAD flow scripts with
+their ihp-sg13g2 platform under `$FLOW_HOME`. The layout plot needs the klayout Python
 module (`$PYTHON_EXE`). Python 3.11 needs the packages in `requirements.txt`, which
 `.ci/run` installs.
