@@ -43,7 +43,8 @@ xmrd2 dn ck vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=3 ; matches xmrd1
 * Each bit is one finger a half (one for bit 0), not units of 0.15 um: the drawn units' contacts
 * put 6 fF of fixed wiring on dp and took half the range (see the design notes). The widths are
 * set on the drawn sampler, whose dp carries 9.7 fF of wiring: range 47.5 mV at ss, step at most
-* 2.7 mV at ff. On the schematic alone the same widths give larger steps.
+* 2.9 mV at ff. On the schematic alone the same widths give larger steps. A unit is 0.35u. The
+* trip moves furthest for the first unit on, so bits 0 and 1 are a little short of theirs.
 xmsn trimb5 trim5 vss vss sg13_lv_nmos w=5u l=0.13u ng=5 ; rail of the dn side, 2u lost 4 % of the negative range
 xmsp trimb5 trim5 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2 ; static
 xmdp0 cp0 trim0 trim5 vss sg13_lv_nmos w=0.15u l=0.13u ; charges one unit
@@ -56,8 +57,8 @@ xmup1 cp1 trim1 vdd vdd sg13_lv_pmos w=0.15u l=0.13u ; static
 xmup2 cp2 trim2 vdd vdd sg13_lv_pmos w=0.15u l=0.13u ; static
 xmup3 cp3 trim3 vdd vdd sg13_lv_pmos w=0.15u l=0.13u ; static
 xmup4 cp4 trim4 vdd vdd sg13_lv_pmos w=0.15u l=0.13u ; static
-xmvp0 cp0 dp cp0 vss sg13_lv_nmos w=0.29u l=0.2u ; one unit, step 2.7 mV at ff drawn
-xmvp1 cp1 dp cp1 vss sg13_lv_nmos w=0.7u l=0.2u ng=2 ; two units, a finger each half of the bank
+xmvp0 cp0 dp cp0 vss sg13_lv_nmos w=0.31u l=0.2u ; 0.9 unit, as a whole one stepped 3.1 mV at ff drawn
+xmvp1 cp1 dp cp1 vss sg13_lv_nmos w=0.68u l=0.2u ng=2 ; two units less 3 %, so 1 to 2 steps no more than 0 to 1
 xmvp2 cp2 dp cp2 vss sg13_lv_nmos w=1.4u l=0.2u ng=2 ; four units
 xmvp3 cp3 dp cp3 vss sg13_lv_nmos w=2.68u l=0.2u ng=2 ; eight units less 4 %, so 7 to 8 steps no more than 0 to 1
 xmvp4 cp4 dp cp4 vss sg13_lv_nmos w=5.24u l=0.2u ng=2 ; sixteen units less 6 %, likewise for 15 to 16
@@ -71,8 +72,8 @@ xmun1 cn1 trim1 vdd vdd sg13_lv_pmos w=0.15u l=0.13u ; static
 xmun2 cn2 trim2 vdd vdd sg13_lv_pmos w=0.15u l=0.13u ; static
 xmun3 cn3 trim3 vdd vdd sg13_lv_pmos w=0.15u l=0.13u ; static
 xmun4 cn4 trim4 vdd vdd sg13_lv_pmos w=0.15u l=0.13u ; static
-xmvn0 cn0 dn cn0 vss sg13_lv_nmos w=0.29u l=0.2u ; matches xmvp0
-xmvn1 cn1 dn cn1 vss sg13_lv_nmos w=0.7u l=0.2u ng=2 ; matches xmvp1
+xmvn0 cn0 dn cn0 vss sg13_lv_nmos w=0.31u l=0.2u ; matches xmvp0
+xmvn1 cn1 dn cn1 vss sg13_lv_nmos w=0.68u l=0.2u ng=2 ; matches xmvp1
 xmvn2 cn2 dn cn2 vss sg13_lv_nmos w=1.4u l=0.2u ng=2 ; matches xmvp2
 xmvn3 cn3 dn cn3 vss sg13_lv_nmos w=2.68u l=0.2u ng=2 ; matches xmvp3
 xmvn4 cn4 dn cn4 vss sg13_lv_nmos w=5.24u l=0.2u ng=2 ; matches xmvp4

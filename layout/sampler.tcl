@@ -443,8 +443,8 @@ set ybv 6.51
 set ytrack [dict create 4 4.77 3 5.18 2 5.59 1 6.0]
 # name bit width centre (outer to inner, distances from the axis)
 set bank {
-    a4 4 2.62 17.33  a3 3 1.34 16.11  a2 2 0.7 14.89  a1 1 0.35 13.64  z0 0 0.29 12.36
-    b1 1 0.35 11.08  b2 2 0.7 9.83   b3 3 1.34 8.61   b4 4 2.62 7.39
+    a4 4 2.62 17.33  a3 3 1.34 16.11  a2 2 0.7 14.89  a1 1 0.34 13.64  z0 0 0.31 12.36
+    b1 1 0.34 11.08  b2 2 0.7 9.83   b3 3 1.34 8.61   b4 4 2.62 7.39
 }
 # switch column centres (b0's is set under b0's drop below) and the switch nmos width a finger,
 # bits 0 to 4 (bit 4 has two fingers)
