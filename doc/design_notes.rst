@@ -231,8 +231,14 @@ that showed it; "extracted" means signoff's capacitance-only extraction of the d
 - With one finger a half, bits 3 and 4 moved the trip by more per unit than bits 0 to 2: at ff the
   7 to 8 step was 2.95 mV and the 15 to 16 step 2.87 mV against a mean of 2.4 mV a unit, and
   widening every bit by 3 % took the 15 to 16 step to 3.7 mV, over the 3 mV row. Bits 3 and 4 are
-  now 4 % and 6 % short of 8 and 16 units: every step is 2.71 mV or less at ff and the range at ss
-  is 47.5 mV (extracted, signoff sim signoff/sampler.toml sampler --corner tt,ss,ff).
+  now 4 % and 6 % short of 8 and 16 units, and the steps searched then (0 to 1, 7 to 8 and 15 to
+  16) were 2.71 mV or less at ff, with the range at ss 47.5 mV (extracted, signoff sim
+  signoff/sampler.toml sampler --corner tt,ss,ff).
+- That search missed the carries into bits 1 and 2. Searched on more codes at a crossed corner,
+  the step from 1 to 2 was 3.15 mV at ff, because bit 0 was 0.83 of a unit and the first unit on
+  moves the trip furthest. The sampler bench now measures a step at the lowest code of every carry
+  (codes 0 to 4, 7, 8, 15 and 16 a side), and bits 0 and 1 are 0.31 and 0.68 um: every step is
+  2.87 mV or less at ff (the bank's record, ``doc/records/sampler_bank_1.rst``).
 - dn's bar ran at the bottom of the pair, next to the tail's clock, and dp's at the top, next to
   the input lines: ck coupled 0.77 fF into dn against 0.40 into dp, a code 0 offset of -4.1 mV at
   ss, and the 5 mV decision test failed on the slow side. The two bars cross over at the centre of
