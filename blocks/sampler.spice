@@ -4,27 +4,27 @@
 * The ckb branch passes an always-on transmission gate where the ck branch has an inverter, so ck
 * and ckb cross within 10 ps at every corner. The demultiplexer's pass-gate flip-flops race through
 * while ck and ckb overlap.
-xmc1n clkb clk vss vss sg13_lv_nmos w=3u l=0.13u ng=3 ; fanout 3 into the ck driver
-xmc1p clkb clk vdd vdd sg13_lv_pmos w=6u l=0.13u ng=6 ; twice the nmos for equal edges
-xmc2n ck clkb vss vss sg13_lv_nmos w=6u l=0.13u ng=6 ; demux, tail and reset gates, 41 ps edges at tt
-xmc2p ck clkb vdd vdd sg13_lv_pmos w=12u l=0.13u ng=12 ; twice the nmos
-xmtgn clk vdd clkd vss sg13_lv_nmos w=1.5u l=0.13u ng=2 ; delay set to match the extra inverter
-xmtgp clk vss clkd vdd sg13_lv_pmos w=3u l=0.13u ng=3 ; twice the nmos
-xmc3n ckb clkd vss vss sg13_lv_nmos w=5u l=0.13u ng=5 ; demux load only, sized for the skew
-xmc3p ckb clkd vdd vdd sg13_lv_pmos w=10u l=0.13u ng=10 ; twice the nmos
+xmc1n clkb clk vss vss sg13_lv_nmos w=4.5u l=0.13u ng=3 ; fanout 3 into the ck driver
+xmc1p clkb clk vdd vdd sg13_lv_pmos w=9u l=0.13u ng=6 ; twice the nmos for equal edges
+xmc2n ck clkb vss vss sg13_lv_nmos w=9u l=0.13u ng=6 ; demux, tail and reset gates, 43 ps edges at tt
+xmc2p ck clkb vdd vdd sg13_lv_pmos w=18u l=0.13u ng=12 ; twice the nmos
+xmtgn clk vdd clkd vss sg13_lv_nmos w=2.25u l=0.13u ng=2 ; delay set to match the extra inverter
+xmtgp clk vss clkd vdd sg13_lv_pmos w=4.5u l=0.13u ng=3 ; twice the nmos
+xmc3n ckb clkd vss vss sg13_lv_nmos w=7.5u l=0.13u ng=5 ; demux load only, sized for the skew
+xmc3p ckb clkd vdd vdd sg13_lv_pmos w=15u l=0.13u ng=10 ; twice the nmos
 
 * STRONGARM
-xmtail tail ck vss vss sg13_lv_nmos w=14u l=0.13u ng=14 ; wider than an input device: current for the drawn wiring at ss
+xmtail tail ck vss vss sg13_lv_nmos w=21u l=0.13u ng=20 ; twice an input device, current for the drawn wiring at ss
 xmin1 dp inp tail vss sg13_lv_nmos w=10u l=0.13u ng=8 ; 15 fF input drawn; eight fingers for units of two
 xmin2 dn inn tail vss sg13_lv_nmos w=10u l=0.13u ng=8 ; matches xmin1
 xmdm1 vss vss tail vss sg13_lv_nmos w=1.25u l=0.13u ; dummy finger at one end of the drawn pair, off
 xmdm2 vss vss tail vss sg13_lv_nmos w=1.25u l=0.13u ; dummy finger at the other end
-xmln1 lp ln dp vss sg13_lv_nmos w=2u l=0.13u ng=2 ; wider only adds its own load
-xmln2 ln lp dn vss sg13_lv_nmos w=2u l=0.13u ng=2 ; matches xmln1
-xmlp1 lp ln vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2 ; 3u was 15 ps slower at ss
+xmln1 lp ln dp vss sg13_lv_nmos w=3u l=0.13u ng=2 ; drives the drawn lp wiring, 2u was 19 ps slower at ss
+xmln2 ln lp dn vss sg13_lv_nmos w=3u l=0.13u ng=2 ; matches xmln1
+xmlp1 lp ln vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2 ; 3u gained nothing at ss
 xmlp2 ln lp vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2 ; matches xmlp1
-xmrl1 lp ck vdd vdd sg13_lv_pmos w=0.8u l=0.13u ; 0.5u missed decisions at ss
-xmrl2 ln ck vdd vdd sg13_lv_pmos w=0.8u l=0.13u ; matches xmrl1
+xmrl1 lp ck vdd vdd sg13_lv_pmos w=1.2u l=0.13u ; 0.5u missed decisions at ss, 0.8u 17 ps slower
+xmrl2 ln ck vdd vdd sg13_lv_pmos w=1.2u l=0.13u ; matches xmrl1
 * A weaker dp and dn reset decides faster only because the residue of the last decision is left on
 * them. At 0.3u that residue moved the threshold by 19 mV at ss, and at 0.8u dp with all 31 trim
 * units on still kept enough of it to take 4 mV off the trim range at ss (1 mV at 2.4u).
@@ -81,14 +81,14 @@ xmvn4 cn4 dn cn4 vss sg13_lv_nmos w=5.24u l=0.2u ng=2 ; matches xmvp4
 * SR LATCH
 * lp low pulls q up and, through its inverter, qb down, so both outputs move at once. The weak
 * cross-coupled pair holds q and qb while lp and ln are reset high.
-xmsp1n lpb lp vss vss sg13_lv_nmos w=0.3u l=0.13u ; small load on lp
-xmsp1p lpb lp vdd vdd sg13_lv_pmos w=0.5u l=0.13u ; small load on lp
-xmsn1n lnb ln vss vss sg13_lv_nmos w=0.3u l=0.13u ; matches xmsp1n
-xmsn1p lnb ln vdd vdd sg13_lv_pmos w=0.5u l=0.13u ; matches xmsp1p
-xmqu q lp vdd vdd sg13_lv_pmos w=1u l=0.13u ; demux input and 2 fF of wire
-xmqd q lnb vss vss sg13_lv_nmos w=0.8u l=0.13u ; overrides the keeper
-xmbu qb ln vdd vdd sg13_lv_pmos w=1u l=0.13u ; matches xmqu
-xmbd qb lpb vss vss sg13_lv_nmos w=0.8u l=0.13u ; matches xmqd
+xmsp1n lpb lp vss vss sg13_lv_nmos w=0.45u l=0.13u ; small load on lp, drives the long lpb wire
+xmsp1p lpb lp vdd vdd sg13_lv_pmos w=0.75u l=0.13u ; small load on lp, drives the long lpb wire
+xmsn1n lnb ln vss vss sg13_lv_nmos w=0.45u l=0.13u ; matches xmsp1n
+xmsn1p lnb ln vdd vdd sg13_lv_pmos w=0.75u l=0.13u ; matches xmsp1p
+xmqu q lp vdd vdd sg13_lv_pmos w=1.5u l=0.13u ; demux input and 3 fF of wire
+xmqd q lnb vss vss sg13_lv_nmos w=1.2u l=0.13u ; overrides the keeper
+xmbu qb ln vdd vdd sg13_lv_pmos w=1.5u l=0.13u ; matches xmqu
+xmbd qb lpb vss vss sg13_lv_nmos w=1.2u l=0.13u ; matches xmqd
 xmkqn q qb vss vss sg13_lv_nmos w=0.15u l=0.13u ; keeper, minimum
 xmkqp q qb vdd vdd sg13_lv_pmos w=0.15u l=0.13u ; keeper, minimum
 xmkbn qb q vss vss sg13_lv_nmos w=0.15u l=0.13u ; keeper, minimum

@@ -129,22 +129,23 @@ proc nrail {x0 x1 y} {
 # RAILS
 # Heights of the four supply rails (centres). vdd rails carry well taps, vss rails substrate taps.
 set W 20.0 ;# half width of the rails
-set yR0 0.2
+set yR0 -0.75
 set yR1 4.5
+set ybus [expr {$yR0 - 1.05}] ;# trim0, the top line of the trim bus
 set yR2 13.3
-set yR3 18.4
+set yR3 19.15
 nrail -$W $W $yR0
-rect nwell [expr {-$W - 0.3}] -0.3 [expr {$W + 0.3}] 2.3
+rect nwell [expr {-$W - 0.3}] [expr {$yR0 - 0.5}] [expr {$W + 0.3}] 2.1
 prail -$W $W $yR1
 nrail -$W $W $yR2
-rect nwell [expr {-$W - 0.3}] 11.1 [expr {$W + 0.3}] 15.7
+rect nwell [expr {-$W - 0.3}] 11.1 [expr {$W + 0.3}] 15.85
 prail -$W $W $yR3
 
 # STRONGARM CORE
-# Tail: fourteen fingers, sources straight into the vss rail, drains on a metal2 bar.
-fet xmtail sg13_lv_nmos 1 0.13 14 0 5.5 top
+# Tail: twenty fingers, sources straight into the vss rail, drains on a metal2 bar.
+fet xmtail sg13_lv_nmos 1.05 0.13 20 0 5.525 top
 tie xmtail [strips xmtail s] $yR1
-bar xmtail [strips xmtail d] 5.5
+bar xmtail [strips xmtail d] 5.525
 
 # Input pair: eight fingers a side in units of two that share a tail strip, in the order
 # A B B A A B B A (A = xmin1, inp), one dummy finger at each end, off, between tail and vss.
@@ -183,7 +184,9 @@ v2 1.25 $ytop h v
 # everything outside the pair meets dp (left) and dn (right) on the top bars
 set ydp $ytop
 set ydn $ytop
-# gate contacts: join each unit's two, then a metal1 riser to its input line
+# gate contacts: join each unit's two, then a metal1 riser to its input line. The inner inn units
+# join the outer ones over the gates and have no riser, so that the latch nmos can reach down
+# over them.
 set yinp 8.7
 set yinn 9.15
 hw metal2 [expr {[sx xmin 2] - 0.15}] [expr {[sx xmin 16] + 0.15}] $yinp
@@ -191,23 +194,27 @@ hw metal2 [expr {[sx xmin 4] - 0.15}] [expr {[sx xmin 14] + 0.15}] $yinn
 foreach {f net} {1 inp 3 inn 5 inn 7 inp 9 inp 11 inn 13 inn 15 inp} {
     set x [sx xmin [expr {$f + 1}]]
     rect metal1 [expr {$x - 0.335}] $GY0(xmin) [expr {$x + 0.335}] $GY1(xmin)
+    if {$f == 5 || $f == 11} { continue }
     set yl [expr {$net eq "inp" ? $yinp : $yinn}]
     vw metal1 $x $GY0(xmin) [expr {$yl + 0.15}] 0.26
     v1 $x $yl v h
 }
-# dummies: gate tied to the end strip, which runs down to the vss rail
+foreach {a b} {4 6 12 14} { rect metal1 [sx xmin $a] $GY0(xmin) [sx xmin $b] $GY1(xmin) }
+# dummies: gate tied to the end strip, which drops on metal3 to the vss rail over the tail's gate
 foreach {f s} {0 0 17 18} {
     set xs [sx xmin $s]
-    vw metal1 $xs $yR1 $CY0(xmin) 0.26
+    v12c $xs $ybot
+    vw metal3 $xs $yR1 $ybot
+    v12 $xs $yR1 h v
     set xg [expr {([sx xmin $f] + [sx xmin [expr {$f + 1}]]) / 2.0}]
     vw metal1 $xs [expr {$CY1(xmin) - 0.1}] $GY1(xmin) 0.26
     rect metal1 [expr {min($xs, $xg) - 0.13}] $GY0(xmin) [expr {max($xs, $xg) + 0.13}] $GY1(xmin)
 }
 # tail bar to the pair's tail bar
 foreach x {-2.3 2.3} {
-    v2 $x 5.5 h v
+    v2 $x 5.525 h v
     v2 $x $ytail h v
-    vw metal3 $x 5.5 $ytail
+    vw metal3 $x 5.525 $ytail
 }
 
 # Latch nmos (xmln1 left, xmln2 right) and pmos (xmlp1, xmlp2) stacked as two inverters. Each has
@@ -215,8 +222,8 @@ foreach x {-2.3 2.3} {
 # and pmos outputs; the nmos outer strips are dp (or dn), the pmos outer strips vdd.
 # The two inverters sit 2.2 um apart, so that the cross-coupling wires are short.
 set xl 1.1
-fet xmln1 sg13_lv_nmos 1 0.13 2 -$xl 10.0 top
-fet xmln2 sg13_lv_nmos 1 0.13 2 $xl 10.0 top
+fet xmln1 sg13_lv_nmos 1.5 0.13 2 -$xl 9.75 top
+fet xmln2 sg13_lv_nmos 1.5 0.13 2 $xl 9.75 top
 fet xmlp1 sg13_lv_pmos 1 0.13 2 -$xl 12.3 bot
 fet xmlp2 sg13_lv_pmos 1 0.13 2 $xl 12.3 bot
 tie xmlp1 [strips xmlp1 d] $yR2
@@ -252,10 +259,12 @@ v3 -0.55 11.36 v h
 v3 $xl 11.36 v h
 hw metal4 -0.7 [expr {$xl + 0.15}] 11.36
 # Reset devices: xmrl beside the latch pmos (drain lp or ln), xmrd outside it (drain dp or dn).
-fet xmrl1 sg13_lv_pmos 0.8 0.13 1 -2.865 12.2 bot 1
-fet xmrl2 sg13_lv_pmos 0.8 0.13 1 2.865 12.2 bot 0
-fet xmrd1 sg13_lv_pmos 0.8 0.13 3 -4.485 12.2 bot 0
-fet xmrd2 sg13_lv_pmos 0.8 0.13 3 4.485 12.2 bot 1
+# Their gates sit 0.2 um under the latch pmos's, so that xmrl's 1.2 um clears the vdd rail's taps.
+set yrg 11.38
+fet xmrl1 sg13_lv_pmos 1.2 0.13 1 -2.865 [expr {$yrg + [gateoff 1.2]}] bot 1
+fet xmrl2 sg13_lv_pmos 1.2 0.13 1 2.865 [expr {$yrg + [gateoff 1.2]}] bot 0
+fet xmrd1 sg13_lv_pmos 0.8 0.13 3 -4.485 [expr {$yrg + [gateoff 0.8]}] bot 0
+fet xmrd2 sg13_lv_pmos 0.8 0.13 3 4.485 [expr {$yrg + [gateoff 0.8]}] bot 1
 foreach n {xmrl1 xmrl2 xmrd1 xmrd2} { tie $n [strips $n s] $yR2 }
 # xmrl drains to the latch outputs
 foreach n {xmrl1 xmrl2} p {xmlp1 xmlp2} s {-1 1} {
@@ -291,10 +300,10 @@ foreach s {-1 1} n {xmrd1 xmrd2} m {xmrl1 xmrl2} {
 # pmos row, gates up: xmsp1p xmqu xmkqp | xmkbp xmbu xmsn1p; nmos row, gates down:
 # xmsp1n xmbd xmkqn | xmkbn xmqd xmsn1n. lpb and lnb stay on their own side; q crosses from the
 # left pmos to the right nmos on metal2 at yq, qb from the right pmos to the left nmos at yqb.
-set ypg 15.2
-set yng 16.9
-set yq 15.61
-set yqb 16.42
+set ypg 15.55
+set yng 17.25
+set yq [expr {$ypg + 0.41}]
+set yqb [expr {$yng - 0.48}]
 proc srfet {name type w x flip} {
     global ypg yng
     if {$type eq "sg13_lv_pmos"} {
@@ -304,18 +313,18 @@ proc srfet {name type w x flip} {
     }
 }
 # Every device's drain (strip 0) faces the axis.
-srfet xmsp1p sg13_lv_pmos 0.5 -3.35 1
-srfet xmqu   sg13_lv_pmos 1   -2.0  1
+srfet xmsp1p sg13_lv_pmos 0.75 -3.35 1
+srfet xmqu   sg13_lv_pmos 1.5 -2.0  1
 srfet xmkqp  sg13_lv_pmos 0.15 -0.65 1
 srfet xmkbp  sg13_lv_pmos 0.15 0.65 0
-srfet xmbu   sg13_lv_pmos 1   2.0  0
-srfet xmsn1p sg13_lv_pmos 0.5 3.35 0
-srfet xmsp1n sg13_lv_nmos 0.3 -3.35 1
-srfet xmbd   sg13_lv_nmos 0.8 -2.0  1
+srfet xmbu   sg13_lv_pmos 1.5 2.0  0
+srfet xmsn1p sg13_lv_pmos 0.75 3.35 0
+srfet xmsp1n sg13_lv_nmos 0.45 -3.35 1
+srfet xmbd   sg13_lv_nmos 1.2 -2.0  1
 srfet xmkqn  sg13_lv_nmos 0.15 -0.65 1
 srfet xmkbn  sg13_lv_nmos 0.15 0.65 0
-srfet xmqd   sg13_lv_nmos 0.8 2.0  0
-srfet xmsn1n sg13_lv_nmos 0.3 3.35 0
+srfet xmqd   sg13_lv_nmos 1.2 2.0  0
+srfet xmsn1n sg13_lv_nmos 0.45 3.35 0
 foreach n {xmsp1p xmqu xmkqp xmkbp xmbu xmsn1p} { tie $n [list [sx $n 1]] $yR2 }
 foreach n {xmsp1n xmbd xmkqn xmkbn xmqd xmsn1n} { tie $n [list [sx $n 1]] $yR3 }
 # gates: the lpb and lnb inverters' gates joined through the gap; lp and ln land beside them
@@ -324,8 +333,8 @@ foreach s {-1 1} a {xmsp1p xmsn1p} b {xmsp1n xmsn1n} c {xmqu xmbu} r {xmrl1 xmrl
     vw metal1 $xg $GY0($a) $GY1($b) 0.16
     rect metal1 [expr {min($xg, $s*2.0) - 0.08}] $GY0($a) [expr {max($xg, $s*2.0) + 0.08}] $GY1($a)
     set xr [sx $r 0]
-    vw metal2 $xr 12.38 15.25
-    v1 $xr 15.25 h v 0.21
+    vw metal2 $xr 12.38 [expr {$ypg + 0.05}]
+    v1 $xr [expr {$ypg + 0.05}] h v 0.21
 }
 # keeper gates, joined through the gap
 foreach n {xmkqp xmkbp} m {xmkqn xmkbn} x {-0.65 0.65} { vw metal1 $x $GY0($n) $GY1($m) 0.16 }
@@ -345,10 +354,12 @@ foreach s {-1 1} a {xmsp1p xmsn1p} b {xmsp1n xmsn1n} d {xmbd xmqd} {
 }
 # drains on the near line by metal2, on the far line by metal3 over the near one
 # (the nmos drivers' drains go by metal3, clear of the lpb and lnb wires)
-foreach {n y0 line} [list xmqu [cyc xmqu] $yq  xmkqp 14.76 $yq  xmkbn [expr {$yng + 0.44}] $yqb  xmbd 0 $yqb \
-                          xmbu [cyc xmbu] $yqb xmkbp 14.76 $yqb xmkqn [expr {$yng + 0.44}] $yq  xmqd 0 $yq] {
+set ykp [expr {$ypg - 0.44}]
+set ykn [expr {$yng + 0.44}]
+foreach {n y0 line} [list xmqu [cyc xmqu] $yq  xmkqp $ykp $yq  xmkbn $ykn $yqb  xmbd 0 $yqb \
+                          xmbu [cyc xmbu] $yqb xmkbp $ykp $yqb xmkqn $ykn $yq  xmqd 0 $yq] {
     set x [sx $n 0]
-    set near [expr {($y0 < 15.8) == ($line == $yq) && $y0 != 0}]
+    set near [expr {($y0 < ($ypg + $yng) / 2.0) == ($line == $yq) && $y0 != 0}]
     if {$y0 == 0} { set y0 [cyc $n] }
     if {$near} {
         v1 $x $y0 v v
@@ -370,57 +381,68 @@ foreach {n y0 line} [list xmqu [cyc xmqu] $yq  xmkqp 14.76 $yq  xmkbn [expr {$yn
 # CLOCK BUFFER
 # Inverters as pmos over nmos columns with their gates joined through the gap: xmc1 (clk to
 # clkb), xmc2 (clkb to ck), the transmission gate xmtg (clk to clkd), xmc3 (clkd to ckb).
+# Their fingers are 1.5 um, taller than the trim switches beside them. Their gate lines (ycgp,
+# ycgn) sit 0.5 um under the switches', with the vdd rail and the trim bus lowered to suit. The
+# trimb5 inverter keeps the switches' lines (ypc, ync, ygap).
 set ypc 1.25
 set ync 3.5
 set ygap 2.37
-fet xmc1p sg13_lv_pmos 1 0.13 6 -7.72 $ypc top
-fet xmc1n sg13_lv_nmos 1 0.13 3 -7.72 $ync bot
-fet xmc2p sg13_lv_pmos 1 0.13 12 -2.23 $ypc top
-fet xmc2n sg13_lv_nmos 1 0.13 6 -2.23 $ync bot
-fet xmtgp sg13_lv_pmos 1 0.13 3 2.5 $ypc top
-fet xmtgn sg13_lv_nmos 0.75 0.13 2 2.5 $ync bot
-fet xmc3p sg13_lv_pmos 1 0.13 10 6.7 $ypc top
-fet xmc3n sg13_lv_nmos 1 0.13 5 6.7 $ync bot
+set ycgp 1.47
+set ycgn 2.28
+set ycgap 1.87
+set ycp [expr {$ycgp - [gateoff 1.5]}]
+set ycn [expr {$ycgn + [gateoff 1.5]}]
+fet xmc1p sg13_lv_pmos 1.5 0.13 6 -7.72 $ycp top
+fet xmc1n sg13_lv_nmos 1.5 0.13 3 -7.72 $ycn bot
+fet xmc2p sg13_lv_pmos 1.5 0.13 12 -2.23 $ycp top
+fet xmc2n sg13_lv_nmos 1.5 0.13 6 -2.23 $ycn bot
+fet xmtgp sg13_lv_pmos 1.5 0.13 3 2.5 $ycp top
+fet xmtgn sg13_lv_nmos 1.125 0.13 2 2.5 [expr {$ycgn + [gateoff 1.125]}] bot
+fet xmc3p sg13_lv_pmos 1.5 0.13 10 6.7 $ycp top
+fet xmc3n sg13_lv_nmos 1.5 0.13 5 6.7 $ycn bot
 foreach n {xmc1p xmc2p xmc3p} { tie $n [strips $n s] $yR0 }
 foreach n {xmc1n xmc2n xmc3n} { tie $n [strips $n s] $yR1 }
 # inverter gates joined through the gap, drains on metal2 bars joined by a metal2 riser
 foreach {p n xg xd} {xmc1p xmc1n -8.2 -7.465 xmc2p xmc2n -3.0 -1.21 xmc3p xmc3n 6.7 7.465} {
     vw metal1 $xg $GY0($p) $GY1($n) 0.16
-    bar $p [strips $p d] $ypc
-    bar $n [strips $n d] $ync
-    vw metal2 $xd $ypc $ync
+    bar $p [strips $p d] $ycp
+    bar $n [strips $n d] $ycn
+    vw metal2 $xd $ycp $ycn
 }
 # clkb to the second inverter's gate
-hw metal2 -7.565 -2.85 $ygap
-v1 -3.0 $ygap h h 0.21
+hw metal2 -7.565 -2.85 $ycgap
+v1 -3.0 $ycgap h h 0.21
 # ck: up from the nmos bar to a metal4 line, over to the two trunks
-v2 -1.2 $ync h v
+v2 -1.2 $ycn h v
 v3 -1.2 4.0 v h
-vw metal3 -1.2 $ync 4.0
+vw metal3 -1.2 $ycn 4.0
 hw metal4 [expr {-$xck - 0.15}] [expr {$xck + 0.15}] 4.0
 foreach s {-1 1} { v3 [expr {$s * $xck}] 4.0 v h; vw metal3 [expr {$s * $xck}] 4.0 5.0 }
-# transmission gate: clk on the outer strips (the pmos's drain bar at 1.0, the nmos's two drains
-# each on a riser), clkd on the pmos's source bar at 1.45 and the nmos's middle strip
-bar xmtgp [strips xmtgp d] 1.0
-hw metal2 2.6 3.16 1.0
-bar xmtgp [strips xmtgp s] 1.45
+# transmission gate: clk on the outer strips (the pmos's drain bar at ytgd, the nmos's two drains
+# each on a riser), clkd on the pmos's source bar at ytgs and the nmos's middle strip
+set ytgd [expr {$ycp - 0.25}]
+set ytgs [expr {$ycp + 0.25}]
+bar xmtgp [strips xmtgp d] $ytgd
+hw metal2 2.6 3.16 $ytgd
+bar xmtgp [strips xmtgp s] $ytgs
 foreach x [list [sx xmtgn 0] [sx xmtgn 2]] {
-    v12c $x $ync
-    v2 $x 1.0 h v
-    vw metal3 $x 1.0 $ync
+    v12c $x [cyc xmtgn]
+    v2 $x $ytgd h v
+    vw metal3 $x $ytgd [cyc xmtgn]
 }
-v12c [sx xmtgn 1] $ync
-v2 [sx xmtgn 1] 1.45 h v
-vw metal3 [sx xmtgn 1] 1.45 $ync
+v12c [sx xmtgn 1] [cyc xmtgn]
+v2 [sx xmtgn 1] $ytgs h v
+vw metal3 [sx xmtgn 1] $ytgs [cyc xmtgn]
 # clkd to the third inverter's gate on metal4
-v3 [sx xmtgn 1] $ygap v h
-hw metal4 2.35 6.85 $ygap
-v123 6.7 $ygap
+v3 [sx xmtgn 1] $ycgap v h
+hw metal4 2.35 6.85 $ycgap
+v123 6.7 $ycgap
 # clk from the first inverter's gate to the transmission gate, on metal3 under the vdd rail
-v12 -8.2 $ygap h v 0.21
-vw metal3 -8.2 -0.3 $ygap
-hw metal3 -8.3 [expr {[sx xmtgn 0] + 0.1}] -0.3
-vw metal3 [sx xmtgn 0] -0.3 1.0
+set yclk [expr {$yR0 - 0.5}]
+v12 -8.2 $ycgap h v 0.21
+vw metal3 -8.2 $yclk $ycgap
+hw metal3 -8.3 [expr {[sx xmtgn 0] + 0.1}] $yclk
+vw metal3 [sx xmtgn 0] $yclk $ytgd
 # transmission gate's own gates: the pmos to vss, the nmos to vdd
 rect metal1 3.2 $GY0(xmtgp) 3.75 $GY1(xmtgp)
 v12 3.6 [gy xmtgp] h v 0.21
@@ -523,7 +545,7 @@ foreach s {-1 1} side {p n} {
         set xr [expr {$xc - $s * 0.45}]
         rect metal1 [expr {min($xc, $xr) - 0.1}] [expr {$ygap - 0.105}] [expr {max($xc, $xr) + 0.1}] [expr {$ygap + 0.105}]
         v12c $xr $ygap h 0.21
-        set yk [expr {-0.75 - 0.41 * $k}]
+        set yk [expr {$ybus - 0.41 * $k}]
         vw metal3 $xr $yk $ygap
         v2 $xr $yk h v
         # source to the side's sign rail line
@@ -537,13 +559,13 @@ foreach s {-1 1} side {p n} {
     hw metal2 [expr {[lindex $xss 0] - 0.15}] [expr {[lindex $xss end] + 0.15}] 3.95
 }
 # trim bus below the vdd rail: trim0 at the top, trim5 at the bottom
-for {set k 0} {$k < 6} {incr k} { hw metal2 -19.0 19.0 [expr {-0.75 - 0.41 * $k}] }
+for {set k 0} {$k < 6} {incr k} { hw metal2 -19.0 19.0 [expr {$ybus - 0.41 * $k}] }
 # trim5: the dp side's sign line down to the bus at the left end
 set xt5 [expr {-[dict get $swx 1] - 0.75}]
 hw metal2 $xt5 [expr {-[dict get $swx 1] + 0.5}] 3.95
 v2 $xt5 3.95 h v
-vw metal3 $xt5 [expr {-0.75 - 2.05}] 3.95
-v2 $xt5 [expr {-0.75 - 2.05}] h v
+vw metal3 $xt5 [expr {$ybus - 2.05}] 3.95
+v2 $xt5 [expr {$ybus - 2.05}] h v
 
 # trimb5 inverter (xmsn, xmsp) in the clock rows at the right end, beside the dn side's switches
 set xi 18.0
@@ -558,8 +580,8 @@ vw metal1 $xi $GY0(xmsp) $GY1(xmsn) 0.26
 # input from the bus
 rect metal1 16.3 [expr {$ygap - 0.105}] $xi [expr {$ygap + 0.105}]
 v12c 16.4 $ygap h 0.21
-vw metal3 16.4 [expr {-0.75 - 2.05}] $ygap
-v2 16.4 [expr {-0.75 - 2.05}] h v
+vw metal3 16.4 [expr {$ybus - 2.05}] $ygap
+v2 16.4 [expr {$ybus - 2.05}] h v
 # output to the dn side's sign line
 hw metal2 [expr {[dict get $swx 1] - 0.5}] [expr {$xi - 0.2}] 3.95
 
@@ -579,17 +601,17 @@ foreach s {-1 1} {
 # PORTS
 portlabel inp metal2 -3.6 $yinp
 portlabel inn metal2 2.6 $yinn
-portlabel clk metal3 -5.0 -0.3
-portlabel trim0 metal2 -18.9 [expr {-0.75 - 0.41 * 0}]
-portlabel trim1 metal2 -18.9 [expr {-0.75 - 0.41 * 1}]
-portlabel trim2 metal2 -18.9 [expr {-0.75 - 0.41 * 2}]
-portlabel trim3 metal2 -18.9 [expr {-0.75 - 0.41 * 3}]
-portlabel trim4 metal2 -18.9 [expr {-0.75 - 0.41 * 4}]
-portlabel trim5 metal2 -18.9 [expr {-0.75 - 0.41 * 5}]
+portlabel clk metal3 -5.0 $yclk
+portlabel trim0 metal2 -18.9 [expr {$ybus - 0.41 * 0}]
+portlabel trim1 metal2 -18.9 [expr {$ybus - 0.41 * 1}]
+portlabel trim2 metal2 -18.9 [expr {$ybus - 0.41 * 2}]
+portlabel trim3 metal2 -18.9 [expr {$ybus - 0.41 * 3}]
+portlabel trim4 metal2 -18.9 [expr {$ybus - 0.41 * 4}]
+portlabel trim5 metal2 -18.9 [expr {$ybus - 0.41 * 5}]
 portlabel q metal2 0 $yq
 portlabel qb metal2 0 $yqb
 portlabel ck metal4 0 4.0
-portlabel ckb metal2 7.465 $ygap
+portlabel ckb metal2 7.465 $ycgap
 portlabel vdd metal1 0 $yR0
 portlabel vss metal1 0 $yR1
 
