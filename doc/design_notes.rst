@@ -249,10 +249,17 @@ that showed it; "extracted" means signoff's capacitance-only extraction of the d
   coupling of 1.27 fF to each other cost 42 ps until they crossed on two metal levels (0.7 fF).
   Sizing tries on the extracted netlist at ss did not help: SR input inverters of 0.15 and 0.3 um
   350 ps, SR drivers of 1.5 um 329 ps, reset devices of 0.6 um 345 ps.
-- The decision at ss is 328.5 ps extracted and 264.3 ps on the schematic (signoff sim
-  signoff/cutos.toml sampler --corner ss --schematic). The plan's 300 ps holds for the schematic
-  and its 350 ps for the drawn sampler; the project's row ``sampler_decision`` judges the drawn
-  sampler against 300 ps and stands in ``signoff/pending`` as out of reach with these records.
+- The decision at ss was 328.5 ps extracted and 264.3 ps on the schematic (signoff sim
+  signoff/cutos.toml sampler --corner ss --schematic), over the project's 300 ps for the drawn
+  sampler, and three attempts on single groups of devices failed (records sampler_decision_1 to
+  _3). Single groups gain little because the drawn wiring of lp, ln and the SR latch stays while
+  the device that drives it grows; together they gain more than their sum. At the crossed corner
+  ss_cold every group at 1.5 times its width was tried on the extraction first, and then drawn
+  (record sampler_decision_4): the tail at 21 um in twenty fingers, the whole clock buffer, the
+  latch nmos, the lp and ln reset and the SR latch. The decision at ss is 290.1 ps extracted
+  (247.9 ps on the schematic), with 22 % more power and 948 um2 in place of 875 um2. The latch
+  pmos at 1.5 times gained nothing and stay at 2 um, and the clock buffer was scaled whole because
+  the heavier tail gate otherwise moved ck's fall against ckb's rise by 5 ps.
 - The sampler bench's trim search window of ±90 mV did not bracket the schematic's codes ±31 once
   the varactors were sized for the drawn sampler's heavier dp. The window is ±150 mV.
 
@@ -345,16 +352,16 @@ figure of each row over the crossings and where it fell.
      - met after the tail resistors (-50.3 mV with 1.0 V before)
    * - sampler_decision (sampler)
      - 300 ps or less (project)
-     - 394.1 ps, ss_cold; 328.2 ps, ss_bcs (extracted)
-     - missed, listed in ``signoff/pending``
+     - 362.4 ps, ss_cold; 288.3 ps, ss_bcs (extracted)
+     - missed at ss_cold, out of reach (three records), listed in ``signoff/pending``
    * - sampler_trim_step (sampler)
      - 3 mV or less
-     - 2.83 mV, ss_bcs (extracted)
+     - 2.86 mV, ss_bcs (extracted)
      - met
    * - sampler_trim_range (sampler)
      - 45 mV or more
-     - 38.0 mV, ss_cold (extracted)
-     - missed, listed in ``signoff/pending``
+     - 37.9 mV, ss_cold (extracted)
+     - missed at ss_cold, out of reach (three records), listed in ``signoff/pending``
    * - sampler_trim_monotonic (sampler)
      - 0
      - 0
@@ -396,10 +403,15 @@ figure of each row over the crossings and where it fell.
   8.81 dB. The worst offset residual moved by about 0.4 mV at each corner (5.30, 4.17 and 6.31 mV
   at tt, ss and ff). Both changes are recorded in the ctle's crossed-corner record
   (``doc/records/ctle_crossed_1.rst``).
-- Not mended: the drawn sampler at ss_cold (decision 394.1 ps against the project's 300 ps and
-  the drawn budget's 350 ps, trim range 38.0 mV against 45 mV, and a code 0 offset of 6.1 mV).
-  It stays in ``signoff/pending`` with its figures. The locked corners meet every row but the
-  project's 300 ps decision (see Drawn sampler).
+- The drawn sampler at ss_cold decided in 394.1 ps and trimmed 38.0 mV. Three attempts at that
+  corner are recorded (records sampler_cold_1 to _3). At 1.14 V and -40 C the latch keeps only
+  80 mV above the sum of its nmos and pmos thresholds, so it regenerates slowly, and sizing alone
+  left 317 ps even on the schematic. The trim range follows the input pair's overdrive, which is
+  smallest there, and five magnitude bits with every step within 3 mV at ff give at most about
+  41 mV at ss_cold. The redrawn sampler (see Drawn sampler) decides in 362.4 ps there and trims
+  37.9 mV. Both misses stand in ``signoff/pending`` as out of reach for this latch and this trim
+  width. The 6.1 mV offset there was mostly the threshold's memory of the previous decision
+  (11.5 mV at ss_cold against 2.8 mV at ss). The locked corners meet every row.
 
 Planted faults
 --------------

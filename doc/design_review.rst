@@ -241,14 +241,15 @@ covering test that is not built yet is marked so, and its part stands in ``signo
        offset bench row ``sampler_offset_trimmed``; the planted fault
        ``sampler_crossover_via_missing`` is caught by LVS.
    * - C11
-     - The drawn sampler's wiring slows the decision: 328.5 ps at ss extracted, against 264 ps on the
-       schematic. The plan budgets 300 ps on the schematic and 350 ps drawn.
+     - The drawn sampler's wiring slowed the decision: 328.5 ps at ss extracted, against 264 ps on
+       the schematic. The plan budgets 300 ps on the schematic and 350 ps drawn.
      - medium
-     - The tail is 14 um (was 10). The locked row ``decision_time`` holds the drawn sampler to
-       350 ps. The project's row ``sampler_decision``, which signoff now judges on the drawn sampler,
-       keeps 300 ps and stands out of reach with three recorded attempts.
+     - The tail is 21 um in twenty fingers, and the clock buffer, the latch nmos, the lp and ln
+       reset and the SR latch are 1.5 times their first widths (22 % more power). The locked row
+       ``decision_time`` holds the drawn sampler to 350 ps, and the project's row
+       ``sampler_decision``, judged on the drawn sampler, to 300 ps (290.1 ps at ss).
      - ``signoff run signoff/sampler.toml`` (row ``decision_time`` at tt, ss and ff); row
-       ``sampler_decision`` printed as unmet in every CI run.
+       ``sampler_decision`` in ``signoff run signoff/cutos.toml`` at tt, ss and ff.
    * - C12
      - The pad, ctle and offset benches stood the seven sampler inputs in by 12 fF (9.15 fF in the
        offset bench); the drawn sampler's input is 15.8 fF at ff.
