@@ -24,12 +24,14 @@ test: rtl-test
 	$(PYTHON) -m pytest -q tests
 
 # SIMULATION
-lane:
-	$(SIGNOFF) sim $(CONFIG) lane --corner tt --out build/lane
+EYE_CORNER ?= tt
 
-# Eye plot from the last typical lane run (make lane).
+lane:
+	$(SIGNOFF) sim $(CONFIG) lane --corner $(EYE_CORNER) --out build/lane
+
+# Eye plot from the last lane run at that corner (make lane eye EYE_CORNER=ss).
 eye:
-	$(PYTHON) bench/plot_eye.py build/lane/spec/lane/tt/lane_5a.raw tt doc/eye_tt.png
+	$(PYTHON) bench/plot_eye.py build/lane/spec/lane/$(EYE_CORNER)/lane_5a.raw $(EYE_CORNER) doc/eye_$(EYE_CORNER).png
 
 signoff:
 	$(SIGNOFF) run $(CONFIG)

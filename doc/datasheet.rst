@@ -85,13 +85,13 @@ bars crossed over at the centre), the latch nmos and pmos with the reset devices
 the vdd rail, the SR latch and the vss rail, with dp's varactors in one row left of the core and
 dn's right of it, each bit's two fingers mirrored about bit 0.
 
-``signoff run signoff/sampler.toml`` (SIGNOFF PASS): no violation in the kit's KLayout deck
-(density and antenna rules not run), LVS match of 65 devices and 15 ports, area 874.9 um2 (40.6
-by 21.6 um), 160.6 fF of wiring capacitance in the capacitance-only extraction, and the planted
-fault ``sampler_crossover_via_missing`` caught by LVS. The sampler bench loads it with a
-demultiplexer's schematic.
+``signoff run --release signoff/sampler.toml`` (SIGNOFF PASS, 2026-12-20): no violation in the kit's
+KLayout deck (density and antenna rules not run), LVS match of 65 devices and 15 ports,
+area 948.0 um2, 169.3 fF of wiring capacitance in the capacitance-only extraction, and
+the planted fault ``sampler_crossover_via_missing`` caught by LVS. The sampler bench loads it with
+a demultiplexer's schematic.
 
-.. list-table:: Sampler bench, schematic (``signoff sim signoff/cutos.toml sampler --corner tt,ss,ff --schematic``) against extracted layout (``signoff run signoff/sampler.toml``)
+.. list-table:: Sampler bench, schematic (``signoff sim signoff/cutos.toml sampler --corner tt,ss,ff --schematic``) against extracted layout (``signoff run --release signoff/cutos.toml``), commit a3f1bdd
    :header-rows: 1
    :widths: 34 11 11 11 11 11 11
 
@@ -103,46 +103,45 @@ demultiplexer's schematic.
      - ff sch.
      - ff ext.
    * - Decision for 5 mV, ck to q or qb
-     - 186.3 ps
-     - 227.0 ps
-     - 264.4 ps
-     - 328.5 ps
-     - 132.1 ps
-     - 159.7 ps
+     - 175.0 ps
+     - 201.9 ps
+     - 247.9 ps
+     - 290.1 ps
+     - 123.6 ps
+     - 142.2 ps
    * - Input capacitance, evaluate and reset mean
-     - 12.3 fF
-     - 15.4 fF
+     - 12.4 fF
+     - 15.5 fF
      - 11.6 fF
-     - 14.8 fF
-     - 12.9 fF
-     - 15.8 fF
+     - 15.0 fF
+     - 13.0 fF
+     - 16.0 fF
    * - Trim step, largest
-     - 3.81 mV
-     - 2.73 mV
-     - 3.33 mV
-     - 2.64 mV
-     - 4.54 mV
-     - 2.71 mV
+     - 4.17 mV
+     - 2.72 mV
+     - 3.61 mV
+     - 2.66 mV
+     - 4.99 mV
+     - 2.84 mV
    * - Trim range, smaller side
-     - 98.9 mV
-     - 56.5 mV
-     - 85.4 mV
-     - 47.5 mV
-     - 116.3 mV
-     - 69.9 mV
+     - 97.9 mV
+     - 57.4 mV
+     - 84.5 mV
+     - 47.8 mV
+     - 119.6 mV
+     - 69.8 mV
    * - Power with the clock buffer, 1 GHz
-     - 326 uW
-     - 379 uW
-     - 287 uW
-     - 338 uW
-     - 373 uW
-     - 427 uW
+     - 407 uW
+     - 464 uW
+     - 358 uW
+     - 414 uW
+     - 469 uW
+     - 525 uW
 
-The varactors are sized for the drawn sampler, whose dp and dn carry 9.7 fF of wiring; on the
-schematic alone the same widths give larger steps than the project's 3 mV. The plan budgets the
-decision at 300 ps on the schematic and 350 ps drawn; the locked row ``decision_time`` holds the
-drawn sampler to 350 ps, and the project's row ``sampler_decision`` (300 ps) stands out of reach
-in ``signoff/pending``.
+The varactors are sized for the drawn sampler, whose dp and dn carry about 10 fF of wiring, so on
+the schematic alone the same widths give larger steps than the project's 3 mV. The plan budgets
+the decision at 300 ps on the schematic and 350 ps drawn. The locked row ``decision_time`` holds
+the drawn sampler to 350 ps, and the project's row ``sampler_decision`` holds it to 300 ps.
 
 Logic
 -----
@@ -210,7 +209,8 @@ Logic layout
 Bench ``flow`` (``signoff sim signoff/cutos.toml flow``, or ``make flow``) takes ``cutos_logic``
 through the kit's stock OpenROAD flow with ``flow/run.sh`` and then times the routed layout at each
 corner in a session of its own, on the flow's extracted parasitics, with a 5 % derate early and late
-on cells and nets. The figures are from its run on this commit's sources.
+on cells and nets. The figures are from its run in ``signoff run --release signoff/cutos.toml`` on
+commit a3f1bdd.
 
 .. list-table::
    :header-rows: 1
@@ -234,8 +234,8 @@ on cells and nets. The figures are from its run on this commit's sources.
    * - Detailed-routing DRC and antenna violations
      - 0
      -
-   * - Flow cost on 4 threads
-     - 316 s wall, 861 CPU s
+   * - Flow cost on 4 threads, in the sign-off run
+     - 585 s wall, 1260 CPU s
      -
 
 The flow's own report has no slew, capacitance or fanout violation. The parasitics come from the
@@ -300,6 +300,60 @@ Registers
      - 0
      - the selected count, LSB first; reading byte 0 takes a snapshot of bytes 1 to 3 (read only)
 
+Results over corners
+--------------------
+
+Every figure is from the run of the named bench in ``signoff run --release signoff/cutos.toml``
+on commit a3f1bdd (2026-12-20, SIGNOFF PASS). Transistor figures use the extracted sampler in all seven phases and the
+schematics of the other blocks; model figures come from the real-number model characterised on
+those netlists at the same corner.
+
+.. csv-table::
+   :header: "Figure", "tt", "ss", "ff", "Limit", "Source"
+   :widths: 34, 12, 12, 12, 14, 16
+
+   "PRBS7 bit errors through channel and lane, 1000 ppm", "0", "0", "0", "0", "lane, extracted"
+   "Bits compared, in order from the first lock", "277", "277", "277", "254 or more", "lane, extracted"
+   "Pick wraps inside the checked bits", "1", "1", "2", "1 or more", "lane, extracted"
+   "Inner eye at ctle #2, seven samplers firing", "226.4 mV", "226.5 mV", "202.3 mV", "80 mV at ss", "lane, extracted"
+   "Model's eye at ctle #2 on the same pattern", "226.7 mV", "212.1 mV", "213.2 mV", "", "lane, model"
+   "Eye difference, model against transistors", "0.6 %", "6.4 %", "5.4 %", "20 % or less", "lane"
+   "Energy per bit, termination to demultiplexer outputs", "8.77 pJ", "7.96 pJ", "9.75 pJ", "28 pJ at tt", "lane, extracted"
+   "Lane simulation cost", "5.75 CPU s a UI", "3.34 CPU s a UI", "6.76 CPU s a UI", "8 CPU s a UI (aim)", "lane"
+   "Trim codes in the transistor lane, phases 0 to 6", "0 0 0 0 0 0 0", "0 0 0 0 0 0 0", "0 0 0 0 0 0 0", "", "lane"
+   "Trim codes found by the logic on the model's die", "-2 -4 -2 7 -5 -2 3", "-3 -6 -2 8 -6 -3 3", "-1 -4 -1 6 -4 -2 3", "", "model"
+   "Inner eye at ctle #2 in the model, wake run", "226.1 mV", "212.1 mV", "210.7 mV", "80 mV", "model"
+   "Wake from idle with kept codes, worst of 11 bursts (word clocks)", "12", "12", "12", "16 or less", "model"
+   "Errors in 1,001,000 bits at +6000 and -6000 ppm", "0, 0", "0, 0", "0, 0", "0", "model"
+   "Errors at +10000 and -10000 ppm (stretch)", "0, 0", "0, 0", "0, 0", "0", "model"
+   "Worst sampler offset after trim, 20 mismatch samples", "6.82 mV", "4.01 mV", "6.95 mV", "10 mV or less", "offset, extracted"
+   "Final trim codes over the 20 samples, standard deviation", "2.97", "3.40", "2.71", "", "offset, extracted"
+   "Sampler decision for 5 mV, demultiplexer load", "201.9 ps", "290.1 ps", "142.2 ps", "350 ps (locked); 300 ps (project)", "sampler, extracted"
+   "Sampler trim step, largest", "2.72 mV", "2.66 mV", "2.84 mV", "3 mV (project)", "sampler, extracted"
+   "Sampler trim range, smaller side", "57.4 mV", "47.8 mV", "69.8 mV", "45 mV (project)", "sampler, extracted"
+   "Sampler offset at code 0 after a decision of 0", "-0.75 mV", "0.56 mV", "-1.75 mV", "", "sampler, extracted"
+   "Sampler input capacitance", "15.5 fF", "15.0 fF", "16.0 fF", "", "sampler, extracted"
+   "Sampler power with its clock buffer, 1 GHz", "464 uW", "414 uW", "525 uW", "", "sampler, extracted"
+   "Return loss at the pad, worst to 500 MHz", "-31.8 dB", "-24.5 dB", "-25.4 dB", "-10 dB or better", "pad, schematic"
+   "CTLE peaking at 500 MHz, codes 0 to 7", "4.9 to 7.5 dB", "5.5 to 7.6 dB", "4.2 to 6.9 dB", "3 to 9 dB", "ctle, schematic"
+   "CTLE output pole, worst stage and code", "2.63 GHz", "2.43 GHz", "2.83 GHz", "2 GHz or more", "ctle, schematic"
+   "Shift of ctle #2's output common mode, ctle #1 off", "-31.6 mV", "-34.8 mV", "-28.0 mV", "±50 mV", "ctle, schematic"
+   "Word load setup and hold margin in the demultiplexer", "303, 78 ps", "226, 113 ps", "353, 59 ps", "positive", "demux, schematic"
+   "Demultiplexers out of step after start", "0", "0", "0", "0", "demux_chain, schematic"
+
+The lane runs with the trim codes that the logic's calibration found on the model at the same
+corner, with the extracted sampler's trip points and no mismatch, as the transistor lane has none.
+Its TX delays put the model's wrap inside the checked bits of each of its two runs of 160 UI
+(PRBS offsets 0x5A and 0x27), aimed at UI 115 and UI 140. The boost code is 6, picked by
+``model/budget.py`` from the channel's S21 and the ctle bench's AC response at tt (the lowest code
+within 1 % of the best eye). The model draws each sampler's offset from a stated 10 mV rms with a
+fixed seed, no smaller than bench ``offset`` found on the extracted sampler: final codes with a
+standard deviation of 2.97, 3.40 and 2.71 codes at tt, ss and ff, about
+5.6, 5.5 and 6.2 mV at the sampler bench's mean step from code 0
+to 31. The model at tt, ss and ff opens 0.81, 0.79 and 0.84 UI at 10^-12 with the sampler noise and
+0.01 UI rms of random jitter of its characterisation (``make bathtub-corners``, recorded with the
+frequency-offset sweep in ``doc/sweeps.rst``).
+
 Plots
 -----
 
@@ -310,8 +364,9 @@ Plots
 
 .. figure:: eye_ss.png
 
-   Eye at ctle #2 at the ss corner, seven extracted samplers firing (bench ``lane`` at ss,
-   ``bench/plot_eye.py``).
+   Eye at ctle #2 at the ss corner, seven extracted samplers firing (bench ``lane`` at ss in the
+   release run of commit a3f1bdd, ``bench/plot_eye.py``; ``make lane eye EYE_CORNER=ss`` repeats
+   it). The typical corner's eye is ``eye_tt.png``.
 
 .. figure:: bathtub_tt.png
 
@@ -322,7 +377,7 @@ Plots
 .. figure:: training_tt.png
 
    Offset calibration in the model at tt, each phase's trim code over the search
-   (``model/plot_training.py``).
+   (``model/plot_training.py`` on bench ``model``'s tt characterisation in the same run).
 
 .. figure:: layout_sampler.png
 

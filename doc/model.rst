@@ -238,9 +238,9 @@ These are estimates from the model with 0.8 mV rms of sampler noise and 0.01 UI 
 jitter. A run of 10^6 bits proves no rate much below 10^-6. The bench at each corner prints its
 own figures from its own characterisation. On the ``params.json`` that ``bench/characterise.py``
 wrote at tt, ss and ff with the sampler extracted from its layout and the other blocks from their
-schematics (bench ``model``, ``signoff sim signoff/cutos.toml model --corner tt,ss,ff``), the bench
-gave 0 errors in all five runs at every corner, 1,001,000 bits in each long run, a wake of 12 word
-clocks and an eye of 225.0, 211.3 and 209.9 mV.
+schematics (bench ``model`` in ``signoff run --release signoff/cutos.toml`` on commit a3f1bdd), the
+bench gave 0 errors in all five runs at every corner, 1,001,000 bits in each long run, a wake of 12
+word clocks and an eye of 226.1, 212.1 and 210.7 mV.
 
 Cost
 ----

@@ -14,10 +14,10 @@ is from the real-number model with the real logic in ``rtl/``. Each corner's ``p
 from bench ``model`` at that corner (``signoff sim signoff/cutos.toml model --corner CORNER``), with
 the sampler extracted from its layout and the other blocks from their schematics. The targets copy
 it to ``build/sweeps/params_CORNER.json`` and characterise again when a block, the channel or the
-drawn sampler changes. The model adds the sampler noise of that characterisation (0.62, 0.64 and
-0.58 mV rms at tt, ss and ff) and 0.01 UI rms of white random jitter on every sampling instant, and
+drawn sampler changes. The model adds the sampler noise of that characterisation (0.61, 0.63 and
+0.57 mV rms at tt, ss and ff) and 0.01 UI rms of white random jitter on every sampling instant, and
 draws one die (seed 1). It carries no supply noise, deterministic jitter or duty-cycle error. The
-runs below were made on the blocks, the logic and the model of commit c2ef9e5.
+runs below were made on the blocks, the logic and the model of commit a3f1bdd.
 
 .. list-table::
    :header-rows: 1
@@ -78,7 +78,7 @@ them.
 
 The lane reached track after calibration in every run, and no run entered idle inside the burst.
 
-.. table:: Model at tt, ``make sweep-ppm``, 0.62 mV rms sampler noise, 0.01 UI rms jitter
+.. table:: Model at tt, ``make sweep-ppm``, 0.61 mV rms sampler noise, 0.01 UI rms jitter
 
    =======  =========  ========  =========  ==========  =============  =======  ==============================================
    Offset   Bits       Errors    Errors     Bits lost   Wraps forward  Wraps    Lock
@@ -88,82 +88,81 @@ The lane reached track after calibration in every run, and no run entered idle i
    +12,000  1,001,000  0         0          0 / 0       12,391 / 0     -0.7     kept
    +14,000  1,001,000  0         0          0 / 0       14,456 / 0     -0.6     kept
    +15,000  1,001,000  0         0          0 / 0       15,488 / 0     -0.1     kept
-   +16,000  1,001,000  479,423   0          0 / 7       16,514 / 0     6.4      kept
-   +17,000  1,001,000  501,773   0          0 / 21      17,531 / 0     22.0     kept
-   +17,500  1,001,000  496,050   0          0 / 39      18,030 / 0     39.2     kept
-   +18,000  1,001,000  504,115   0          0 / 45      18,541 / 0     44.5     kept
-   +20,000  1,001,000  502,553   1          0 / 70      20,581 / 0     69.6     kept
-   +24,000  1,001,000  500,789   61         0 / 239     24,525 / 0     255.7    2 relocks from bit 199,533, 6 bits garbled
+   +16,000  1,001,000  452,093   0          0 / 6       16,515 / 0     5.4      kept
+   +17,000  1,001,000  501,760   0          0 / 25      17,527 / 0     26.0     kept
+   +17,500  1,001,000  496,034   0          0 / 40      18,029 / 0     40.2     kept
+   +18,000  1,001,000  504,100   0          0 / 39      18,547 / 0     38.5     kept
+   +20,000  1,001,000  502,540   0          0 / 60      20,591 / 0     59.6     kept
+   +24,000  1,001,000  503,583   122        0 / 214     24,516 / 0     264.7    kept
    -10,000  1,001,000  0         0          0 / 0       0 / 10,325     0.3      kept
    -12,000  1,001,000  0         0          0 / 0       0 / 12,390     0.3      kept
    -14,000  1,001,000  0         0          0 / 0       0 / 14,455     0.4      kept
    -15,000  1,001,000  0         0          0 / 0       0 / 15,488     -0.1     kept
-   -16,000  1,001,000  0         0          0 / 0       0 / 16,520     0.4      kept
-   -17,000  1,001,000  2         2          0 / 0       0 / 17,551     2.0      kept
-   -17,500  1,001,000  7         7          0 / 0       0 / 18,062     7.2      kept
-   -18,000  1,000,999  150,937   16         1 / 0       0 / 18,568     17.5     kept
-   -20,000  1,000,955  503,683   99         45 / 0      0 / 20,506     144.6    kept
-   -24,000  1,000,596  500,301   167        439 / 0     0 / 24,217     563.7    159 relocks from bit 9,778, 1,805 bits garbled
+   -16,000  1,001,000  1         1          0 / 0       0 / 16,519     1.4      kept
+   -17,000  1,001,000  1         1          0 / 0       0 / 17,552     1.0      kept
+   -17,500  1,001,000  8         8          0 / 0       0 / 18,061     8.2      kept
+   -18,000  1,000,998  268,952   17         2 / 0       0 / 18,566     19.5     kept
+   -20,000  1,000,970  503,683   96         30 / 0      0 / 20,524     126.6    kept
+   -24,000  1,000,627  487,308   219        418 / 0     0 / 24,226     554.7    151 relocks from bit 9,779, 1,678 bits garbled
    =======  =========  ========  =========  ==========  =============  =======  ==============================================
 
-.. table:: Model at ss, ``make sweep-ppm``, 0.64 mV rms sampler noise, 0.01 UI rms jitter
+.. table:: Model at ss, ``make sweep-ppm``, 0.63 mV rms sampler noise, 0.01 UI rms jitter
 
    =======  =========  ========  =========  ==========  =============  =======  ==============================================
    Offset   Bits       Errors    Errors     Bits lost   Wraps forward  Wraps    Lock
    ppm                 in order  realigned  / repeated  / backward     missing
    =======  =========  ========  =========  ==========  =============  =======  ==============================================
    +10,000  1,001,000  0         0          0 / 0       10,325 / 0     0.3      kept
-   +12,000  1,001,000  0         0          0 / 0       12,390 / 0     0.3      kept
+   +12,000  1,001,000  0         0          0 / 0       12,391 / 0     -0.7     kept
    +14,000  1,001,000  0         0          0 / 0       14,456 / 0     -0.6     kept
    +15,000  1,001,000  0         0          0 / 0       15,488 / 0     -0.1     kept
-   +16,000  1,001,000  351,419   0          0 / 7       16,514 / 0     6.4      kept
-   +17,000  1,000,995  444,954   0          0 / 19      17,533 / 0     20.0     kept
-   +17,500  1,001,000  485,204   0          0 / 28      18,041 / 0     28.2     kept
-   +18,000  1,001,000  504,101   2          0 / 32      18,554 / 0     31.5     kept
-   +20,000  1,001,000  502,521   7          0 / 57      20,594 / 0     56.6     kept
-   +24,000  1,001,000  497,591   220        0 / 388     24,322 / 0     458.7    2 relocks from bit 840,309, 0 bits garbled
-   -10,000  1,001,000  0         0          0 / 0       2 / 10,327     0.3      kept
+   +16,000  1,001,000  398,774   0          0 / 5       16,516 / 0     4.4      kept
+   +17,000  1,001,000  460,041   0          0 / 21      17,531 / 0     22.0     kept
+   +17,500  1,001,000  493,514   0          0 / 20      18,049 / 0     20.2     kept
+   +18,000  1,001,000  483,361   0          0 / 30      18,556 / 0     29.5     kept
+   +20,000  1,001,000  502,507   1          0 / 49      20,602 / 0     48.6     kept
+   +24,000  1,001,000  501,528   157        0 / 397     24,332 / 0     448.7    2 relocks from bit 713,260, 0 bits garbled
+   -10,000  1,001,000  0         0          0 / 0       1 / 10,326     0.3      kept
    -12,000  1,001,000  0         0          0 / 0       0 / 12,390     0.3      kept
    -14,000  1,001,000  0         0          0 / 0       0 / 14,455     0.4      kept
-   -15,000  1,001,000  1         1          0 / 0       0 / 15,487     0.9      kept
-   -16,000  1,000,992  453,447   1          3 / 0       0 / 16,516     4.4      kept
-   -17,000  1,000,990  477,513   5          10 / 0      0 / 17,538     15.0     kept
-   -17,500  1,000,985  478,409   8          15 / 0      0 / 18,046     23.2     kept
-   -18,000  1,000,981  498,622   23         19 / 0      0 / 18,543     42.5     kept
-   -20,000  1,000,869  488,443   85         131 / 0     0 / 20,434     216.6    kept
-   -24,000  1,000,451  496,020   294        617 / 0     0 / 23,976     804.7    210 relocks from bit 5,931, 2,301 bits garbled
+   -15,000  1,001,000  0         0          0 / 0       0 / 15,488     -0.1     kept
+   -16,000  1,000,992  464,776   2          5 / 0       0 / 16,513     7.4      kept
+   -17,000  1,000,993  490,759   5          7 / 0       0 / 17,541     12.0     kept
+   -17,500  1,000,983  489,982   9          17 / 0      0 / 18,042     27.2     kept
+   -18,000  1,000,973  489,865   20         27 / 0      0 / 18,538     47.5     kept
+   -20,000  1,000,854  501,332   88         147 / 0     0 / 20,416     234.6    1 relock from bit 196,560, 2 bits garbled
+   -24,000  1,000,420  496,482   354        642 / 0     0 / 23,942     838.7    228 relocks from bit 9,778, 2,575 bits garbled
    =======  =========  ========  =========  ==========  =============  =======  ==============================================
 
-.. table:: Model at ff, ``make sweep-ppm``, 0.58 mV rms sampler noise, 0.01 UI rms jitter
+.. table:: Model at ff, ``make sweep-ppm``, 0.57 mV rms sampler noise, 0.01 UI rms jitter
 
    =======  =========  ========  =========  ==========  =============  =======  ==============================================
    Offset   Bits       Errors    Errors     Bits lost   Wraps forward  Wraps    Lock
    ppm                 in order  realigned  / repeated  / backward     missing
    =======  =========  ========  =========  ==========  =============  =======  ==============================================
    +10,000  1,001,000  0         0          0 / 0       10,325 / 0     0.3      kept
-   +12,000  1,001,000  0         0          0 / 0       12,390 / 0     0.3      kept
+   +12,000  1,001,000  0         0          0 / 0       12,391 / 0     -0.7     kept
    +14,000  1,001,000  0         0          0 / 0       14,456 / 0     -0.6     kept
    +15,000  1,001,000  0         0          0 / 0       15,488 / 0     -0.1     kept
-   +16,000  1,001,000  0         0          0 / 0       16,521 / 0     -0.6     kept
-   +17,000  1,001,000  486,668   0          0 / 5       17,548 / 0     5.0      kept
-   +17,500  1,001,000  491,866   0          0 / 23      18,046 / 0     23.2     kept
-   +18,000  1,001,000  501,323   0          0 / 25      18,560 / 0     25.5     kept
-   +20,000  1,001,000  487,403   0          0 / 64      20,587 / 0     63.6     kept
-   +24,000  1,001,000  500,886   82         0 / 148     24,588 / 0     192.7    kept
+   +16,000  1,001,000  287,413   0          0 / 1       16,520 / 0     0.4      kept
+   +17,000  1,001,000  501,760   0          0 / 3       17,549 / 0     4.0      kept
+   +17,500  1,000,995  489,357   0          0 / 16      18,053 / 0     16.2     kept
+   +18,000  1,001,000  483,357   0          0 / 25      18,560 / 0     25.5     kept
+   +20,000  1,001,000  495,171   0          0 / 63      20,588 / 0     62.6     kept
+   +24,000  1,001,000  504,288   55         0 / 104     24,629 / 0     151.7    kept
    -10,000  1,001,000  0         0          0 / 0       0 / 10,325     0.3      kept
    -12,000  1,001,000  0         0          0 / 0       0 / 12,390     0.3      kept
    -14,000  1,001,000  0         0          0 / 0       0 / 14,455     0.4      kept
    -15,000  1,001,000  0         0          0 / 0       0 / 15,488     -0.1     kept
-   -16,000  1,000,992  234,822   2          1 / 0       0 / 16,517     3.4      kept
-   -17,000  1,000,999  60,875    4          1 / 0       0 / 17,548     5.0      kept
-   -17,500  1,000,995  485,645   17         5 / 0       0 / 18,047     22.2     kept
-   -18,000  1,000,983  486,668   21         17 / 0      0 / 18,547     38.5     kept
-   -20,000  1,000,950  503,663   98         50 / 0      0 / 20,502     148.6    kept
-   -24,000  1,000,675  499,264   175        330 / 0     0 / 24,331     449.7    109 relocks from bit 9,779, 1,113 bits garbled
+   -16,000  1,001,000  5         5          0 / 0       0 / 16,515     5.4      kept
+   -17,000  1,000,997  405,966   4          3 / 0       0 / 17,546     7.0      kept
+   -17,500  1,000,994  356,113   13         6 / 0       0 / 18,050     19.2     kept
+   -18,000  1,000,985  394,959   24         15 / 0      0 / 18,546     39.5     kept
+   -20,000  1,000,945  503,671   88         55 / 0      0 / 20,507     143.6    kept
+   -24,000  1,000,689  494,702   226        291 / 0     0 / 24,358     422.7    90 relocks from bit 10,818, 1,129 bits garbled
    =======  =========  ========  =========  ==========  =============  =======  ==============================================
 
-Every corner delivered every bit without error up to ±14000 ppm, and up to ±15000 ppm except for
-one bit error at -15000 ppm at ss. Errors first appear at:
+Every corner delivered every bit without error up to ±15000 ppm. Errors first appear at:
 
 .. list-table::
    :header-rows: 1
@@ -174,38 +173,36 @@ one bit error at -15000 ppm at ss. Errors first appear at:
      - Negative offsets
      - Last offsets without error
    * - tt
-     - +16000 ppm, 7 bits repeated
-     - -17000 ppm, 2 bit errors
-     - +15000 and -16000 ppm
+     - +16000 ppm, 6 bits repeated
+     - -16000 ppm, 1 bit error
+     - +15000 and -15000 ppm
    * - ss
-     - +16000 ppm, 7 bits repeated
-     - -15000 ppm, 1 bit error
-     - +15000 and -14000 ppm
+     - +16000 ppm, 5 bits repeated
+     - -16000 ppm, 5 bits lost, 2 bit errors
+     - +15000 and -15000 ppm
    * - ff
-     - +17000 ppm, 5 bits repeated
-     - -16000 ppm, 1 bit lost, 2 bit errors
-     - +16000 and -15000 ppm
+     - +16000 ppm, 1 bit repeated
+     - -16000 ppm, 5 bit errors
+     - +15000 and -15000 ppm
 
 - At positive offsets every failure is a forward wrap that did not happen. The bits repeated match
-  the wraps missing to within one at every point up to 20000 ppm (7 bits against 6.4 wraps at
-  +16000 ppm at tt, 70 against 69.6 at +20000 ppm). The realigned bit errors at positive offsets
-  stay at 0 or 1 up to 20000 ppm at tt and ff, and reach 7 at ss.
+  the wraps missing to within one at every point up to 20000 ppm (6 bits against 5.4 wraps at
+  +16000 ppm at tt, 60 against 59.6 at +20000 ppm). The realigned bit errors at positive offsets
+  stay at 0 up to 20000 ppm at tt and ff, and reach 1 at ss.
 - At negative offsets scattered bit errors come first, and then lost bits, which are fewer than
-  the wraps missing (45 bits against 144.6 wraps at -20000 ppm at tt). We have not traced where
+  the wraps missing (30 bits against 126.6 wraps at -20000 ppm at tt). We have not traced where
   the other wraps went.
 - Every onset lies below 17857 ppm, where the drift reaches one phase step (1/7 UI) in a word
   clock of 8 UI. A move of the pick across the UI boundary needs two more transitions at the new
   peak than at the old one, and we expect that rule to hold the pick back once the edges move by
   most of a step in every window. We have not traced the first missed wrap in the logic.
-- At +24000 and -24000 ppm the alignment was lost and found again 2 and 159 times at tt, 2 and 210
-  times at ss, and 0 and 109 times at ff, with up to 2301 bits garbled.
-- The logic's PRBS7 checker counted about 3 to 4 errors for each slip and 3 for each bit error. At
-  ss the model saw 0 to 2 decisions too late for the demultiplexer in most runs, none of which
-  caused an error at ±14000 ppm or less. At tt and ff there were none.
+- At +24000 and -24000 ppm the alignment was lost and found again 0 and 151 times at tt, 2 and 228
+  times at ss, and 0 and 90 times at ff, with up to 2575 bits garbled.
+- At ss the model saw one decision too late for the demultiplexer in four of the 20 runs, none of
+  which caused an error at ±15000 ppm or less. At tt and ff there were none.
 
-The specification asks for ±6000 ppm, and the model holds ±14000 ppm, about 2.3 times that, at
-every corner. A run of 10^6 bits proves no rate much below 10^-6, and the onset moves with the
-seeds, as the single error at -15000 ppm at ss shows.
+The specification asks for ±6000 ppm, and the model holds ±15000 ppm, 2.5 times that, at every
+corner. A run of 10^6 bits proves no rate much below 10^-6, and the onset moves with the seeds.
 
 Bathtub
 -------
@@ -225,25 +222,24 @@ at or below 10^-12, counted in steps of 1/128 UI.
      - Jitter, rms
      - Plot
    * - tt
-     - 0.820 UI
-     - 0.62 mV
+     - 0.812 UI
+     - 0.61 mV
      - 0.01 UI
      - ``doc/bathtub_tt.png``
    * - ss
-     - 0.797 UI
-     - 0.64 mV
+     - 0.789 UI
+     - 0.63 mV
      - 0.01 UI
      - ``doc/bathtub_ss.png``
    * - ff
-     - 0.828 UI
-     - 0.58 mV
+     - 0.836 UI
+     - 0.57 mV
      - 0.01 UI
      - ``doc/bathtub_ff.png``
 
-The openings differ by 0.031 UI over the corners, ss being the narrowest. The run at tt wrote a
-plot identical to the committed ``doc/bathtub_tt.png``. At ff the eye's centre falls near the edge
-of the UI as the plot aligns it, so the bathtub wraps around phase 0 and the opening is counted
-across it.
+The openings differ by 0.047 UI over the corners, ss being the narrowest. At ff the eye's centre
+falls near the edge of the UI as the plot aligns it, so the bathtub wraps around phase 0 and the
+opening is counted across it.
 
 Cost
 ----
@@ -268,3 +264,7 @@ Cost
      - 35 s
      - 44 s
      - build and one run a corner
+
+The costs above were measured on the runs of commit c2ef9e5. The sweep of commit a3f1bdd, with its
+parameters up to date and beside a sign-off run, took 60 to 70 s wall and 170 to 182 CPU s a
+corner.
