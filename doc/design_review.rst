@@ -170,8 +170,8 @@ covering test that is not built yet is marked so, and its part stands in ``signo
      - The review left open ctle #1's headroom at line common modes of 0.8 and 1.0 V.
      - medium
      - The pad and ctle decks take the line common mode as a parameter (``linecm``).
-     - ``make crossed`` outside CI; its results and the one row missed are in the crossed-corner
-       table of the design notes and in ``signoff/pending``.
+     - ``make crossed`` outside CI; its results are in the crossed-corner table of the design notes.
+       The line common mode's one miss (ctle #2's common-mode shift at 1.0 V) closed with C16.
    * - C3
      - Crossed corners put the peaking of code 7 at 9.66 dB a stage (limit 9 dB).
      - medium

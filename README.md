@@ -105,7 +105,10 @@ draws the sampler into `build/layout/sampler.gds` (part of `make build`). `make 
 logic through the stock OpenROAD flow into `build/flow/work` and prints bench `flow`'s figures.
 `make crossed`, `make sweep-ppm` and `make bathtub-corners` (or `make bathtub-plots`) run the
 crossed corners and the long sweeps. `.ci/run` prints its wall time and CPU minutes at its end; it
-aims at 30 minutes on 8 cores and 200 CPU minutes.
+aims at 30 minutes on 8 cores and 200 CPU minutes. In a clean clone of commit af7d34d with an empty
+HOME it took 27 minutes 4 s wall and 149.7 CPU minutes on this machine's 8 cores, and both
+configurations ended SIGNOFF PASS, with every planted fault caught. Inside it the logic's flow
+took 590 s wall and 21.1 CPU minutes on 4 threads, beside the other benches.
 
 ## Sign-off
 
