@@ -9,7 +9,6 @@ import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-RESULTS = Path("results/ihp-sg13g2/cutos_logic/base")
 REPORTS = Path("reports/ihp-sg13g2/cutos_logic/base")
 LOGS = Path("logs/ihp-sg13g2/cutos_logic/base")
 CORNERS = ("slow", "fast")

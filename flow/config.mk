@@ -4,10 +4,8 @@ export DESIGN_NAME     = cutos_logic
 export DESIGN_NICKNAME = cutos_logic
 export PLATFORM        = ihp-sg13g2
 
-# The RTL as make build and the benches read it; slang reads SystemVerilog whole.
-export VERILOG_FILES = $(addprefix $(FLOW_PROJECT)/rtl/, capture.sv vote.sv nrzi_decode.sv \
-                         destuff.sv prbs7_check.sv cutos_rx.sv offset_cal.sv wake_seq.sv \
-                         regs.sv cutos_logic.sv)
+# Every file of rtl/, which holds only the logic; slang reads them whole and finds the top by name.
+export VERILOG_FILES = $(sort $(wildcard $(FLOW_PROJECT)/rtl/*.sv))
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE      = $(FLOW_PROJECT)/flow/constraint.sdc
 

@@ -143,9 +143,10 @@ prail -$W $W $yR3
 
 # STRONGARM CORE
 # Tail: twenty fingers, sources straight into the vss rail, drains on a metal2 bar.
-fet xmtail sg13_lv_nmos 1.05 0.13 20 0 5.525 top
+set ytb 5.525 ;# the tail's centre and its drain bar
+fet xmtail sg13_lv_nmos 1.05 0.13 20 0 $ytb top
 tie xmtail [strips xmtail s] $yR1
-bar xmtail [strips xmtail d] 5.525
+bar xmtail [strips xmtail d] $ytb
 
 # Input pair: eight fingers a side in units of two that share a tail strip, in the order
 # A B B A A B B A (A = xmin1, inp), one dummy finger at each end, off, between tail and vss.
@@ -212,9 +213,9 @@ foreach {f s} {0 0 17 18} {
 }
 # tail bar to the pair's tail bar
 foreach x {-2.3 2.3} {
-    v2 $x 5.525 h v
+    v2 $x $ytb h v
     v2 $x $ytail h v
-    vw metal3 $x 5.525 $ytail
+    vw metal3 $x $ytb $ytail
 }
 
 # Latch nmos (xmln1 left, xmln2 right) and pmos (xmlp1, xmlp2) stacked as two inverters. Each has
