@@ -72,8 +72,10 @@ assumes. Longer sweeps outside CI (`make sweep-ppm`, `make bathtub-corners`) are
 ## Status
 
 Both configurations were run once with `signoff run --release` on 2026-12-20 (started at 23:46
-UTC, on commit a3f1bdd, whose sources this commit keeps; the commits after it change documents
-only). Every figure in this README and in the datasheet comes from those runs.
+UTC, on commit a3f1bdd). The commits after it change documents, and d11c850 also changes how
+the flow lists the RTL files, names one height in the layout script and drops an unused constant:
+its flow run gave the same figures and its GDS equals a3f1bdd's shape for shape. Every figure in
+this README and in the datasheet comes from the release runs.
 
 | Configuration | Verdict of `signoff run --release`, 2026-12-20 |
 |---|---|
@@ -105,10 +107,10 @@ draws the sampler into `build/layout/sampler.gds` (part of `make build`). `make 
 logic through the stock OpenROAD flow into `build/flow/work` and prints bench `flow`'s figures.
 `make crossed`, `make sweep-ppm` and `make bathtub-corners` (or `make bathtub-plots`) run the
 crossed corners and the long sweeps. `.ci/run` prints its wall time and CPU minutes at its end; it
-aims at 30 minutes on 8 cores and 200 CPU minutes. In a clean clone of commit af7d34d with an empty
-HOME it took 27 minutes 4 s wall and 149.7 CPU minutes on this machine's 8 cores, and both
+aims at 30 minutes on 8 cores and 200 CPU minutes. In a clean clone of commit d11c850 with an empty
+HOME it took 23 minutes 38 s wall and 131.8 CPU minutes on this machine's 8 cores, and both
 configurations ended SIGNOFF PASS, with every planted fault caught. Inside it the logic's flow
-took 590 s wall and 21.1 CPU minutes on 4 threads, beside the other benches.
+took 515 s wall and 18.2 CPU minutes on 4 threads, beside the other benches.
 
 ## Sign-off
 
