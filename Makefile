@@ -2,10 +2,13 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG = signoff/cutos.toml
 
-.PHONY: build test lane eye signoff channel budget clean crossed layout layout-plot flow
+.PHONY: build test lane eye signoff channel budget clean crossed timestep layout layout-plot flow python-packages
 
 # BUILD
 build: channel-check rtl-build layout
+
+python-packages:
+	PIP_DISABLE_PIP_VERSION_CHECK=1 $(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
 
 channel:
 	$(PYTHON) channel/ladder.py --plot doc/channel_loss.png
@@ -24,14 +27,17 @@ test: rtl-test
 	$(PYTHON) -m pytest -q tests
 
 # SIMULATION
+# make lane RATE=half runs bench lane_half; make lane eye EYE_CORNER=ss plots that run's eye.
 EYE_CORNER ?= tt
+RATE ?= full
+LANE_BENCH = $(if $(filter half,$(RATE)),lane_half,lane)
+EYE_PNG = doc/eye_$(EYE_CORNER)$(if $(filter half,$(RATE)),_half).png
 
-lane:
-	$(SIGNOFF) sim $(CONFIG) lane --corner $(EYE_CORNER) --out build/lane
+lane: python-packages layout
+	$(SIGNOFF) sim $(CONFIG) $(LANE_BENCH) --corner $(EYE_CORNER) --out build/lane
 
-# Eye plot from the last lane run at that corner (make lane eye EYE_CORNER=ss).
 eye:
-	$(PYTHON) bench/plot_eye.py build/lane/spec/lane/$(EYE_CORNER)/lane_5a.raw $(EYE_CORNER) doc/eye_$(EYE_CORNER).png
+	$(PYTHON) bench/plot_eye.py build/lane/spec/$(LANE_BENCH)/$(EYE_CORNER)/lane_5a.raw $(EYE_CORNER) $(EYE_PNG) --rate $(RATE)
 
 signoff:
 	$(SIGNOFF) run $(CONFIG)
@@ -51,6 +57,17 @@ CROSSED_CORNERS = ss_cold,ff_hot_low,ss_bcs,ff_wcs
 crossed:
 	$(SIGNOFF) sim $(CROSSED) pad ctle sampler demux demux_chain --corner $(CROSSED_CORNERS) --out build/crossed/blocks
 	$(SIGNOFF) sim $(CROSSED) pad ctle --corner tt,ss,ff,$(CROSSED_CORNERS) --at linecm=0.8,1.0 --out build/crossed/linecm
+
+# TIME STEP
+# Run by hand, outside CI: the lane at each rate with its own time step control and at half the cap
+# with ngspice's default truncation error factor, at tt (bench/timestep.toml). The control holds when
+# both give the same words, the eye within 1 mV and the energy within 1 %.
+TIMESTEP = build/timestep/spec
+
+timestep:
+	$(SIGNOFF) sim bench/timestep.toml lane lane_fine lane_half lane_half_fine --corner tt --out build/timestep
+	$(PYTHON) bench/compare_step.py $(TIMESTEP)/lane/tt $(TIMESTEP)/lane_fine/tt
+	$(PYTHON) bench/compare_step.py $(TIMESTEP)/lane_half/tt $(TIMESTEP)/lane_half_fine/tt
 
 # LAYOUT
 # The drawn sampler: Magic runs layout/sampler.tcl in an empty folder and writes the GDS, which

@@ -10,21 +10,26 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from bench import measure, rawfile, tx  # noqa: E402
+from bench import measure, rates, rawfile, tx  # noqa: E402
 from channel import ladder  # noqa: E402
 from model import fit  # noqa: E402
 
-UI = 1e-9
-TIME_STEP = UI / 32
+# The block decks run on the full rate's 1 GHz bench clock at either line rate. A decision, a clock
+# edge and a flip-flop's timing do not depend on the period, and the sampler resets for half a
+# period, so the 1 GHz figures are the harder ones. Only the channel pulse and the model's time
+# grid follow the line's UI.
+UI = rates.ui("full")
+STEPS_PER_UI = 32              # model time grid
 SWING = 0.4                    # volts a side into a matched load, 800 mVppd
 EDGE = 50e-12                  # 10-90 % of the transmitter and the bench clocks
 CODES = 8
 SAMPLERS = 7
+DECIDED = 3                    # samplers with the clock high at any instant, each phase high for 3/7 of a period
 
 # CHANNEL
 CHANNEL_STEP = 10e6            # 100 ns period of the inverse FFT
-PULSE_UI = 40
-TAIL_LIMIT = 1e-3              # of the peak, after PULSE_UI
+PULSE_S = 40e-9                # channel pulse kept for the model, whole UIs from its start
+TAIL_LIMIT = 1e-3              # of the peak, after PULSE_S
 AREA_TOLERANCE = 2e-3
 
 # CTLE
@@ -69,16 +74,14 @@ SWEEP_OFFSETS = tuple(offset for pair in zip(RISE_OFFSETS, FALL_OFFSETS + (None,
 DEMUX_EDGES = SWEEP_FIRST + len(SWEEP_OFFSETS) + 3
 
 # STATED CONSTANTS
-# Stated sigmas of the model's offset draws, no smaller than the offset bench measured with the
-# extracted sampler (20 mismatch samples a corner, signoff sim signoff/cutos.toml offset --corner
-# tt,ss,ff): final codes of sigma 3.07, 3.33 and 2.67 codes at tt, ss and ff, about 6.0, 5.5 and
-# 6.3 mV of sampler and ctle #2 offset at the sampler bench's mean trim step, and ctle #1's offset
-# at the sampler input of sigma 0.91, 0.80 and 0.98 mV. (On the schematic the sampler's figures
-# were 8.8, 8.6 and 9.9 mV, which set the 10 mV.)
+# Stated sigmas of the model's offset draws. Bench offset prints its own (20 mismatch samples a
+# corner on the extracted sampler), and rows sampler_offset_sigma and ctle1_offset_sigma hold them
+# at or below these: the untrimmed offset of sampler and ctle #2 at 7.06, 6.68 and 7.90 mV and
+# ctle #1's at 0.89, 0.78 and 0.96 mV at tt, ss and ff when these were set.
 OFFSET_SIGMA = 0.010
 CTLE1_OFFSET_SIGMA = 0.002
-OFFSET_SIGMA_SOURCE = ("stated 10 mV for the sampler and ctle #2 and 2 mV for ctle #1, no smaller than the "
-                       "offset bench's 5.5 to 6.3 mV (extracted sampler) and 0.80 to 0.98 mV at tt, ss and ff")
+OFFSET_SIGMA_SOURCE = ("stated 10 mV for the sampler and ctle #2 and 2 mV for ctle #1, held at or above the offset "
+                       "bench's own sigmas by rows sampler_offset_sigma and ctle1_offset_sigma")
 RANDOM_JITTER_UI = 0.01        # model runs at 0.01 UI rms on the clock phases
 
 
@@ -200,21 +203,23 @@ def clock_lines():
 
 
 # CHANNEL
-def channel_pulse(freq, sdd21):
-    """Pad voltage for one +1 symbol, every TIME_STEP from the symbol's start at the transmitter."""
-    time, response = ladder.pulse_response(freq, sdd21, start=0.0)
-    if abs((time[1] - time[0]) - TIME_STEP) > 1e-3 * TIME_STEP:
-        raise CharacteriseError(f"the channel pulse grid is {time[1] - time[0]:.4g} s, not {TIME_STEP:.4g} s")
+def channel_pulse(freq, sdd21, ui):
+    """Pad voltage for one +1 symbol of ui, every ui / STEPS_PER_UI from the symbol's start at the transmitter."""
+    step = ui / STEPS_PER_UI
+    time, response = ladder.pulse_response(freq, sdd21, start=0.0, width=ui)
+    if abs((time[1] - time[0]) - step) > 1e-3 * step:
+        raise CharacteriseError(f"the channel pulse grid is {time[1] - time[0]:.4g} s, not {step:.4g} s")
     pulse = SWING * response
-    count = PULSE_UI * round(UI / TIME_STEP)
+    pulse_ui = int(np.ceil(PULSE_S / ui - 1e-9))
+    count = pulse_ui * STEPS_PER_UI
     peak = np.max(np.abs(pulse))
     tail = np.max(np.abs(pulse[count:])) / peak
     if tail > TAIL_LIMIT:
-        raise CharacteriseError(f"the channel pulse tail after {PULSE_UI} UI is {100 * tail:.3f} % of its peak")
-    if np.max(np.abs(pulse[:round(UI / TIME_STEP) // 2])) > TAIL_LIMIT * peak:
+        raise CharacteriseError(f"the channel pulse tail after {pulse_ui} UI is {100 * tail:.3f} % of its peak")
+    if np.max(np.abs(pulse[:STEPS_PER_UI // 2])) > TAIL_LIMIT * peak:
         raise CharacteriseError("the channel pulse starts before the channel delay; the inverse FFT wraps")
     dc_gain = sdd21[0].real
-    area = pulse[:count].sum() * TIME_STEP / UI
+    area = pulse[:count].sum() / STEPS_PER_UI
     if abs(area / (SWING * dc_gain) - 1) > AREA_TOLERANCE:
         raise CharacteriseError(f"the channel pulse sums to {area:.5f} V, the ladder's DC gain gives "
                                 f"{SWING * dc_gain:.5f} V")
@@ -222,15 +227,15 @@ def channel_pulse(freq, sdd21):
                            "peak_v": float(peak)}
 
 
-def characterise_channel(cpu):
-    stop = 0.5 / TIME_STEP
+def characterise_channel(cpu, ui):
+    stop = 0.5 * STEPS_PER_UI / ui
     before = children_cpu()
     try:
         freq, sdd21 = ladder.ac_response(stop=stop, points=round(stop / CHANNEL_STEP))
     except (RuntimeError, ValueError, FileNotFoundError) as error:
         raise CharacteriseError(f"channel AC run failed: {error}") from error
     cpu["channel"] = children_cpu() - before
-    return channel_pulse(freq, sdd21)
+    return channel_pulse(freq, sdd21, ui)
 
 
 # CTLE
@@ -264,13 +269,23 @@ def input_pair(netlist):
 
 
 def sampler_lines():
+    """Seven samplers on ctle #2 as in the lane at any instant: three decided with the clock high and four in reset.
+
+    Sources on lp and ln hold the decided ones at 1, 0 and 1, since a balanced input leaves a latch
+    on its metastable point in the operating point.
+    """
     lines = []
     for k in range(SAMPLERS):
         trims = " ".join(["trim"] * 6)
-        lines.append(f"xsampler{k} eye_p eye_n clk {trims} q{k} qb{k} ck{k} ckb{k} vdds 0 sampler")
+        clock = "clkhigh" if k < DECIDED else "clk"
+        lines.append(f"xsampler{k} eye_p eye_n {clock} {trims} q{k} qb{k} ck{k} ckb{k} vdds 0 sampler")
         lines.append(f"xwq{k} q{k} 0 cparasitic c=3f")
         lines.append(f"xwck{k} ck{k} 0 cparasitic c=40f")
         lines.append(f"xwckb{k} ckb{k} 0 cparasitic c=40f")
+        if k < DECIDED:
+            high, low = ("ln", "lp") if k % 2 == 0 else ("lp", "ln")
+            lines.append(f"vhold{k}h xsampler{k}.{high} vdds 0")
+            lines.append(f"vhold{k}l xsampler{k}.{low} 0 0")
     return "\n".join(lines)
 
 
@@ -657,7 +672,7 @@ def input_noise(ctle_noise, pair_rms):
 
 
 # PARAMETERS
-def run(env):
+def run(env, ui=UI):
     folder = Path(env["folder"])
     env = dict(env, folder=folder)
     corner = env["corner"]
@@ -665,7 +680,7 @@ def run(env):
     own = resource.getrusage(resource.RUSAGE_SELF)
     start_cpu = own.ru_utime + own.ru_stime
 
-    pulse, channel = characterise_channel(cpu)
+    pulse, channel = characterise_channel(cpu, ui)
     ctle = characterise_ctle(env, cpu)
     demux = characterise_demux(env, ctle["cm_eye"], cpu)
     sampler = characterise_sampler(env, ctle["cm_eye"], demux["capacitance"], cpu)
@@ -682,7 +697,7 @@ def run(env):
     pair_rms = pair_noise(*ctle["pair_noise"], bandwidth)
     noise = input_noise(ctle["noise"], pair_rms)
 
-    decision_limit = UI - demux["setup"]
+    decision_limit = ui - demux["setup"]
     if sampler["decision_5mv"] >= decision_limit:
         raise CharacteriseError("the 5 mV decision misses the demux")
 
@@ -696,8 +711,8 @@ def run(env):
         "corner": corner,
         "vdd": env["vdd"],
         "temp": header_temperature(env["header"]),
-        "ui_s": UI,
-        "time_step_s": TIME_STEP,
+        "ui_s": ui,
+        "time_step_s": ui / STEPS_PER_UI,
         "channel": {"pulse_v": [float(value) for value in pulse],
                     "source": "channel/channel.spice via channel/ladder.py"},
         "ctle": {

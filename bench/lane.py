@@ -1,10 +1,11 @@
 #!/usr/bin/env python3
-import json
+import argparse
 import os
 import re
 import resource
 import subprocess
 import sys
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
@@ -12,20 +13,45 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from bench import characterise, measure, rawfile, tx  # noqa: E402
+from bench import characterise, measure, rates, rawfile, tx  # noqa: E402
 from model import run as model_run  # noqa: E402
 
-UI = 1e-9
 PPM = 1000                 # receiver clock faster than the line, so the pick wraps forward
-RUN_UI = 160               # each run, from power-up
-PAYLOAD_SEEDS = (0x5A, 0x27)   # one run each, in parallel
-WRAP_AIMS_UI = (115, 140)      # where each run's wrap is put, in the model
-START_AT = 6.37e-9         # logic's start, unrelated to any clock edge
-CHECK_FROM_UI = 30         # about where the first lock falls in a run
+START_AT = 6.37e-9         # logic's start, unrelated to any clock edge at either rate
 MODEL_PREFIX_UI = 2400     # calibration and acquisition in the model before the lane's pattern
 PREFIX_SEED = 0x11
 DELAY_STEPS = 28           # TX delays tried on the model, a step of 1/28 UI
+WRAP_TAIL_BITS = 16        # compared bits that must follow a wrap for it to count
+# The logic counts a wrap in the word clock in which the vote emits the wrapped pair's 7 or 9 bits.
+# The NRZI decoder, the destuffer's delay and the packer put those bits into the delivered words
+# about 6 word clocks later (5 to 7 from the drift's crossing, on the replay at +-3000 and +-6000 ppm).
+WRAP_TO_WORD = 6
 PHASES = 7
+
+
+@dataclass(frozen=True)
+class Plan:
+    """Transistor runs of one line rate, each from power-up, in parallel with one ngspice thread each."""
+    rate: str
+    run_ui: int
+    seeds: tuple           # PRBS7 state of each run's payload
+    wrap_aims_ui: tuple    # where each run's wrap is put, in the model
+    max_step: float        # cap on ngspice's time step
+    trtol: float           # ngspice's truncation error factor
+
+    @property
+    def ui(self):
+        return rates.ui(self.rate)
+
+
+# A truncation error factor of 14 in place of ngspice's 7 took the rejected time points from about
+# a quarter to almost none; the comparison that chose both settings runs against half the cap and
+# the default factor (make timestep).
+PLANS = {
+    "full": Plan("full", 160, (0x5A, 0x27), (115, 140), 20e-12, 14),
+    "half": Plan("half", 170, (0x5A,), (100,), 20e-12, 14),
+}
+REFERENCE_TRTOL = 7
 
 
 class LaneError(Exception):
@@ -50,17 +76,6 @@ def environment():
     }
 
 
-def boost_code():
-    path = ROOT / "model" / "budget.json"
-    try:
-        code = json.loads(path.read_text())["boost_code"]
-    except (OSError, ValueError, KeyError) as error:
-        raise LaneError(f"no boost code in {path}: {error}") from error
-    if code not in range(8):
-        raise LaneError(f"boost code {code} out of range")
-    return code
-
-
 def trim_bits(code):
     """Sign-magnitude trim: bit 5 is the sign, bits 4..0 the magnitude."""
     if not -31 <= code <= 31:
@@ -69,7 +84,7 @@ def trim_bits(code):
     return [(magnitude >> bit) & 1 for bit in range(5)] + [int(code < 0)]
 
 
-def line_pattern(seed, run_ui=RUN_UI):
+def line_pattern(seed, run_ui):
     """Payload, the line UI of each payload bit, and the line levels of one run."""
     payload = tx.prbs7(run_ui + 40, state=seed)
     stuffed, positions = tx.stuff(payload)
@@ -90,7 +105,7 @@ def write_spiceinit(folder):
 
 
 # DECK
-def deck(env, levels, tx_delay, stop, trims, boost, raw_name):
+def deck(env, levels, tx_delay, stop, trims, boost, raw_name, ui, max_step, trtol):
     nets = ["pad_p", "pad_n"] + [f"clk{k}" for k in range(PHASES)] + ["start"]
     nets += [f"boost{bit}" for bit in range(3)] + ["0", "ibias1", "ibias2"]
     for code in trims:
@@ -106,6 +121,12 @@ def deck(env, levels, tx_delay, stop, trims, boost, raw_name):
     saved = ["v(eye_p)", "v(eye_n)", "v(ck4)", "v(xlane.sck0)"]
     saved += [f"v(q{k}_{u})" for k in range(PHASES) for u in range(4)]
     saved += ["i(vddc)", "i(vdds)", "i(vddd)"]
+    saved += [f"v(clk{k}_in_src)" for k in range(PHASES)] + [f"i(vmclk{k})" for k in range(PHASES)]
+
+    # Each bench clock reaches its lane pin through a probe, so that the power its source delivers
+    # into the clock buffers is counted with the supplies.
+    clocks = tx.clock_lines(PPM, vdd_param="{vdd}", nodes=[f"clk{k}_in" for k in range(PHASES)], freq=1 / ui)
+    clocks += [f"vmclk{k} clk{k}_in clk{k} 0" for k in range(PHASES)]
 
     lines = [
         f"cutos lane at {env['corner']}",
@@ -115,11 +136,11 @@ def deck(env, levels, tx_delay, stop, trims, boost, raw_name):
         f".include {ROOT / 'channel' / 'channel.spice'}",
         "",
         "* TRANSMITTER AND CHANNEL",
-        *tx.pwl_lines(levels, ui=UI, delay=tx_delay, nodes=("txp", "txn")),
+        *tx.pwl_lines(levels, ui=ui, delay=tx_delay, nodes=("txp", "txn")),
         "xchannel txp txn pad_p pad_n channel",
         "",
         "* CLOCK PHASES",
-        *tx.clock_lines(PPM, vdd_param="{vdd}", nodes=[f"clk{k}" for k in range(PHASES)]),
+        *clocks,
         "",
         "* SUPPLIES AND BIAS",
         "vddc vddc 0 {vdd}",
@@ -139,8 +160,8 @@ def deck(env, levels, tx_delay, stop, trims, boost, raw_name):
         "",
         "* The demultiplexers' dynamic nodes have no DC path, so the operating point needs a shunt.",
         "* 10 Gohm on every node draws 0.12 nA at vdd, far below any current of the lane.",
-        ".options method=gear rshunt=1e10",
-        f".tran 5p {stop:.4e} 0 20p",
+        f".options method=gear rshunt=1e10 trtol={trtol:g}",
+        f".tran 5p {stop:.4e} 0 {max_step:.4g}",
         ".control",
         "set filetype=binary",
         "run",
@@ -166,22 +187,23 @@ def finish_simulation(folder, process, name):
 
 
 # TIMING FROM THE MODEL
-def model_offset(tx_delay, prefix_ui=MODEL_PREFIX_UI, ppm=PPM):
+def model_offset(tx_delay, ui, prefix_ui=MODEL_PREFIX_UI, ppm=PPM):
     """TX delay of the model run and the time by which its copy of the lane's pattern lies later.
 
     The model calibrates and acquires on prefix_ui UIs of its own before the lane's pattern. Its TX
     delay is chosen so that every sampling clock meets the pattern at the same phase as in the lane.
     """
-    period = UI / (1 + ppm * 1e-6)
-    model_delay = (tx_delay - prefix_ui * UI) % period
-    return model_delay, model_delay - tx_delay + prefix_ui * UI
+    period = ui / (1 + ppm * 1e-6)
+    model_delay = (tx_delay - prefix_ui * ui) % period
+    return model_delay, model_delay - tx_delay + prefix_ui * ui
 
 
-def model_run_for(params, folder, levels, tx_delay):
+def model_run_for(params, folder, levels, tx_delay, ui, boost):
     _, _, prefix = line_pattern(PREFIX_SEED, MODEL_PREFIX_UI)
     prefix = list(prefix[:MODEL_PREFIX_UI])
-    model_delay, shift = model_offset(tx_delay)
-    result = model_run.lane_support(params, folder, prefix + [int(level) for level in levels], PPM, model_delay)
+    model_delay, shift = model_offset(tx_delay, ui)
+    result = model_run.lane_support(params, folder, prefix + [int(level) for level in levels], PPM, model_delay,
+                                    boost)
     return result, shift
 
 
@@ -194,7 +216,7 @@ def forward_wraps(picks, shift):
     return times
 
 
-def choose_tx_delay(params, folder, levels, aim_ui):
+def choose_tx_delay(params, folder, levels, aim_ui, plan, boost):
     """TX delay whose model run wraps the pick nearest aim_ui.
 
     A forward wrap moves by ppm * UI of TX delay per UI of line, so 1/28 UI steps of delay move it by
@@ -203,17 +225,18 @@ def choose_tx_delay(params, folder, levels, aim_ui):
     at different points of the checked bits. An aim late in the run also keeps the pick's first
     acquisition clear of the 6/0 boundary, where it could land on either side.
     """
-    aim = aim_ui * UI
-    period = UI / (1 + PPM * 1e-6)
+    ui = plan.ui
+    aim = aim_ui * ui
+    period = ui / (1 + PPM * 1e-6)
     best = None
     for step in range(DELAY_STEPS):
         tx_delay = step * period / DELAY_STEPS
-        result, shift = model_run_for(params, folder, levels, tx_delay)
+        result, shift = model_run_for(params, folder, levels, tx_delay, ui, boost)
         for wrap in forward_wraps(result["picks"], shift):
             miss = abs(wrap - tx_delay - aim)
             if best is None or miss < best[0]:
-                best = (miss, tx_delay, result, shift, (wrap - tx_delay) / UI)
-    if best is None or best[0] > 0.25 * RUN_UI * UI:
+                best = (miss, tx_delay, result, shift, (wrap - tx_delay) / ui)
+    if best is None or best[0] > 0.25 * plan.run_ui * ui:
         raise LaneError("no TX delay puts a wrap of the model's pick inside the checked bits")
     _, tx_delay, result, shift, wrap_ui = best
     result["wrap_ui"] = round(wrap_ui)
@@ -269,25 +292,54 @@ def parse_replay(text):
 
 
 # ANALYSIS
-def eye_in_window(time, eye, levels, tx_delay, window):
+def eye_in_window(time, eye, levels, tx_delay, window, ui):
     """Inner eye over the UIs that lie inside window, labelled by the line levels."""
-    keep = (time >= window[0] - UI) & (time <= window[1] + UI)
-    delay = measure.align_levels(time[keep], eye[keep], levels, UI, tx_delay, 5e-9)
+    keep = (time >= window[0] - ui) & (time <= window[1] + ui)
+    delay = measure.align_levels(time[keep], eye[keep], levels, ui, tx_delay, 5e-9)
     first = tx_delay + delay
     span = np.arange(levels.size)
-    inside = (first + span * UI >= window[0]) & (first + (span + 1) * UI <= window[1])
-    height, _ = measure.eye_height(time, eye, levels[inside], UI, first + span[inside][0] * UI)
+    inside = (first + span * ui >= window[0]) & (first + (span + 1) * ui <= window[1])
+    height, _ = measure.eye_height(time, eye, levels[inside], ui, first + span[inside][0] * ui)
     return height
 
 
-def analyse(env, folder, seed, data, tx_delay, model):
+def checked_wraps(events, cycles, lock_index, checked, tail=WRAP_TAIL_BITS, latency=WRAP_TO_WORD):
+    """Wraps whose bits lie inside the compared ones with tail or more compared bits after them:
+    (kind, word clock of the count, compared bits after the wrapped bits).
+
+    cycles holds the word clock of each delivered bit, and the compared bits are those from
+    lock_index on, checked of them. A wrap counted at word clock c reaches the delivered words at
+    c + latency, so it counts when the comparison has begun by then.
+    """
+    if checked < 1 or lock_index < 0 or lock_index + checked > len(cycles):
+        raise LaneError(f"{checked} compared bits from bit {lock_index} do not fit {len(cycles)} delivered")
+    compared = np.asarray(cycles[lock_index:lock_index + checked])
+    wraps = []
+    for kind, cycle in events:
+        delivered = cycle + latency
+        if kind not in ("forward", "backward") or delivered < compared[0]:
+            continue
+        after = int(np.count_nonzero(compared > delivered))
+        if after >= tail:
+            wraps.append((kind, cycle, after))
+    return wraps
+
+
+def clock_power(time, data, start, stop):
+    """Power that the seven bench clock sources deliver into the lane's clock buffers, in W."""
+    return sum(measure.delivered_power(time, data[f"v(clk{k}_in_src)"], data[f"i(vmclk{k})"], start, stop)
+               for k in range(PHASES))
+
+
+def analyse(env, folder, seed, data, tx_delay, model, plan):
     """Figures of one lane run from its waveforms, with the logic replayed on its words."""
-    payload, payload_ui, levels = line_pattern(seed)
+    ui = plan.ui
+    payload, payload_ui, levels = line_pattern(seed, plan.run_ui)
     time = data["time"]
 
     bits = [data[f"v(q{k}_{u})"] for k in range(PHASES) for u in range(4)]
-    # the start chain takes about 5 ns, and slave counters may run before it at power-up
-    _, words = measure.sample_words(time, data["v(ck4)"], bits, env["vdd"], settled=START_AT + 12 * UI)
+    # the start chain takes about 5 UI, and slave counters may run before it at power-up
+    _, words = measure.sample_words(time, data["v(ck4)"], bits, env["vdd"], settled=START_AT + 12 * ui)
     delivered, cycles, events, figures = replay({"folder": folder}, words)
 
     errors, checked, lock_index, lock_offset = measure.compare_in_order(delivered, payload)
@@ -295,29 +347,33 @@ def analyse(env, folder, seed, data, tx_delay, model):
     # the replay holds the line after the last word, so only the short word of that idle entry is expected
     short_words = sum(1 for kind, cycle in events
                       if kind == "short" and lock_cycle <= cycle < figures["words_end"])
-    wraps = sum(1 for kind, cycle in events if kind in ("forward", "backward") and cycle >= lock_cycle)
+    wraps = checked_wraps(events, cycles, lock_index, checked)
 
     # checked window at ctle #2, from the first to the last compared payload bit
     eye = data["v(eye_p)"] - data["v(eye_n)"]
-    path_delay = measure.align_levels(time, eye, levels, UI, tx_delay, 5e-9)
+    path_delay = measure.align_levels(time, eye, levels, ui, tx_delay, 5e-9)
     first_ui, last_ui = payload_ui[lock_offset], payload_ui[lock_offset + checked - 1]
-    window = (tx_delay + first_ui * UI + path_delay, min(tx_delay + (last_ui + 1) * UI + path_delay, time[-1]))
+    window = (tx_delay + first_ui * ui + path_delay, min(tx_delay + (last_ui + 1) * ui + path_delay, time[-1]))
 
-    height = eye_in_window(time, eye, levels, tx_delay, window)
+    height = eye_in_window(time, eye, levels, tx_delay, window, ui)
     model_time = np.asarray(model["eye_time"]) - model["shift"]
-    model_height = eye_in_window(model_time, np.asarray(model["eye_v"]), levels, tx_delay, window)
+    model_height = eye_in_window(model_time, np.asarray(model["eye_v"]), levels, tx_delay, window, ui)
 
+    span = window[1] - window[0]
     supplies = [(env["vdd"], data[f"i({name})"]) for name in ("vddc", "vdds", "vddd")]
-    energy = measure.energy_per_bit(time, supplies, window[0], window[1], 1 / UI) * (window[1] - window[0]) / UI
+    energy = measure.energy_per_bit(time, supplies, window[0], window[1], 1 / ui) * span / ui
+    clocks = clock_power(time, data, window[0], window[1]) * span
 
     return {
         "bit_errors": errors + short_words,
         "bits_checked": checked,
-        "phase_wraps": wraps,
+        "phase_wraps": len(wraps),
+        "wraps": wraps,
         "eye_v": height,
         "model_eye_v": model_height,
-        "energy_j": energy,
-        "window_ui": (window[1] - window[0]) / UI,
+        "energy_j": energy + clocks,
+        "clock_energy_j": clocks,
+        "window_ui": span / ui,
         "tx_delay_ps": round(tx_delay * 1e12, 1),
         "model_wrap_ui": model["wrap_ui"],
         "path_delay_ps": round(path_delay * 1e12, 1),
@@ -334,6 +390,7 @@ def combine(runs):
     """Lane figures over parallel runs: sums of bits, errors and wraps, the smallest eye, energy over all."""
     eye_errors = [abs(run["model_eye_v"] - run["eye_v"]) / run["eye_v"] * 100 for run in runs]
     worst = min(runs, key=lambda run: run["eye_v"])
+    window = sum(run["window_ui"] for run in runs)
     return {
         "bit_errors": sum(run["bit_errors"] for run in runs),
         "bits_checked": sum(run["bits_checked"] for run in runs),
@@ -342,69 +399,95 @@ def combine(runs):
         "eye_mv": round(worst["eye_v"] * 1e3, 1),
         "model_eye_mv": round(worst["model_eye_v"] * 1e3, 1),
         "eye_error_pct": round(max(eye_errors), 1),
-        "energy_pj": round(sum(run["energy_j"] for run in runs) / sum(run["window_ui"] for run in runs) * 1e12, 2),
+        "energy_pj": round(sum(run["energy_j"] for run in runs) / window * 1e12, 2),
+        "clock_energy_pj": round(sum(run["clock_energy_j"] for run in runs) / window * 1e12, 2),
         "short_words": sum(run["short_words"] for run in runs),
         "stuff_errors": sum(run["stuff_errors"] for run in runs),
     }
 
 
+def check_calibration(model):
+    """The model's calibration must pass every phase, since the transistor lane has no masked phase."""
+    flagged = [phase for phase, failed in enumerate(model["cal_fail"]) if failed]
+    if flagged:
+        raise LaneError("the model's calibration flagged phase " + ", ".join(map(str, flagged))
+                        + ", whose sampler would run at the end of its trim range on transistors")
+
+
 # MAIN
-def model_stage(env):
-    """Characterise the blocks at the corner and run the real-number model with the logic."""
-    params = characterise.run(env)
-    return model_run.model_bench(params, env["folder"])
+def model_stage(env, plan):
+    """Characterise the blocks at the corner and run the real-number model with the logic at the plan's rate."""
+    params = characterise.run(env, plan.ui)
+    figures = model_run.model_bench(params, env["folder"], boost=rates.boost_code(plan.rate),
+                                    long_runs=model_run.LONG_RUNS[plan.rate])
+    return {"ui_ps": round(plan.ui * 1e12, 3), **figures}
 
 
-def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    if argv not in (["model"], ["lane"]):
-        raise LaneError("usage: lane.py model|lane")
-    env = environment()
-    write_spiceinit(env["folder"])
-    if argv == ["model"]:
-        for name, value in model_stage(env).items():
-            print(f"{name} = {value}")
-        return
-
+def lane_stage(env, plan):
+    """The corner's transistor lane with the logic's codes and TX delays from the model; return its figures."""
     folder = env["folder"]
-    boost = boost_code()
-    params = characterise.run(env)
+    ui = plan.ui
+    boost = rates.boost_code(plan.rate)
+    params = characterise.run(env, ui)
 
     # codes and TX delays from the model, one run a payload seed
-    plans = []
-    for seed, aim in zip(PAYLOAD_SEEDS, WRAP_AIMS_UI):
-        _, _, levels = line_pattern(seed)
-        tx_delay, model, shift = choose_tx_delay(params, folder / "model", levels, aim)
+    runs_planned = []
+    for seed, aim in zip(plan.seeds, plan.wrap_aims_ui):
+        _, _, levels = line_pattern(seed, plan.run_ui)
+        tx_delay, model, shift = choose_tx_delay(params, folder / "model", levels, aim, plan, boost)
+        check_calibration(model)
         model["shift"] = shift
-        plans.append((seed, levels, tx_delay, model))
-    trims = plans[0][3]["trims"]
-    if any(plan[3]["trims"] != trims for plan in plans):
+        runs_planned.append((seed, levels, tx_delay, model))
+    trims = runs_planned[0][3]["trims"]
+    if any(planned[3]["trims"] != trims for planned in runs_planned):
         raise LaneError("the model's calibration found different codes for the runs")
 
     # transistor runs in parallel, one ngspice thread each
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     started = []
-    for seed, levels, tx_delay, model in plans:
+    for seed, levels, tx_delay, model in runs_planned:
         name = f"lane_{seed:02x}"
-        text = deck(env, levels, tx_delay, RUN_UI * UI, trims, boost, f"{name}.raw")
+        text = deck(env, levels, tx_delay, plan.run_ui * ui, trims, boost, f"{name}.raw", ui, plan.max_step,
+                    plan.trtol)
         started.append((name, start_simulation(folder, text, name)))
     raws = [finish_simulation(folder, process, name) for name, process in started]
     cpu_seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
 
+    figures = {"ui_ps": round(ui * 1e12, 3), "max_step_ps": round(plan.max_step * 1e12, 3), "trtol": plan.trtol}
     runs = []
-    for (seed, _, tx_delay, model), data in zip(plans, raws):
+    for (seed, _, tx_delay, model), data in zip(runs_planned, raws):
         run_folder = folder / f"replay_{seed:02x}"
         run_folder.mkdir(exist_ok=True)
-        runs.append(analyse(env, run_folder, seed, data, tx_delay, model))
+        runs.append(analyse(env, run_folder, seed, data, tx_delay, model, plan))
         for name in ("bits_checked", "bit_errors", "phase_wraps", "tx_delay_ps", "path_delay_ps", "model_wrap_ui"):
-            print(f"run_{seed:02x}_{name} = {runs[-1][name]}")
+            figures[f"run_{seed:02x}_{name}"] = runs[-1][name]
+        for index, (kind, cycle, after) in enumerate(runs[-1]["wraps"], 1):
+            figures[f"run_{seed:02x}_wrap_{index}_{kind}_cycle"] = cycle
+            figures[f"run_{seed:02x}_wrap_{index}_bits_after"] = after
 
-    figures = combine(runs)
+    figures.update(combine(runs))
     figures["boost_code"] = boost
-    figures["cpu_s_per_ui"] = round(cpu_seconds / (RUN_UI * len(plans)), 2)
+    figures["cpu_s_per_ui"] = round(cpu_seconds / (plan.run_ui * len(runs_planned)), 2)
     for phase, code in enumerate(trims):
         figures[f"trim_code_{phase}"] = code
-    for name, value in figures.items():
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Model and transistor lane benches at the corner signoff gives.")
+    parser.add_argument("stage", choices=("model", "lane"))
+    parser.add_argument("--rate", choices=tuple(PLANS), default="full")
+    parser.add_argument("--half-step", action="store_true",
+                        help="cap the time step at half the rate's own cap with ngspice's default truncation error "
+                             "factor, the reference of the comparison that chose them")
+    args = parser.parse_args(argv)
+    plan = PLANS[args.rate]
+    if args.half_step:
+        plan = replace(plan, max_step=plan.max_step / 2, trtol=REFERENCE_TRTOL)
+    env = environment()
+    write_spiceinit(env["folder"])
+    stage = model_stage if args.stage == "model" else lane_stage
+    for name, value in stage(env, plan).items():
         print(f"{name} = {value}")
 
 
@@ -412,6 +495,6 @@ if __name__ == "__main__":
     try:
         main()
     except (LaneError, measure.MeasureError, rawfile.RawFileError, characterise.CharacteriseError,
-            model_run.ModelError) as error:
+            model_run.ModelError, rates.RateError) as error:
         print(f"lane: {error}", file=sys.stderr)
         sys.exit(1)

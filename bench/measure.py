@@ -52,14 +52,16 @@ def sample_words(time, clock, bits, vdd, settled=0.0, margin=0.2):
 
 
 # BIT COMPARISON
-def compare_in_order(delivered, sent, lock_bits=16):
+def compare_in_order(delivered, sent, lock_bits=16, whole=False):
     """Compare delivered bits with the sent ones in order from the first lock.
 
     The first lock is the first delivered position whose next lock_bits bits
     equal the sent sequence at some offset; the earliest such offset is taken.
     From there every delivered bit is held against the next sent bit with no
-    realignment, so a lost or repeated bit shows as errors. Returns
-    (errors, bits_checked, delivered index of lock, sent index of lock).
+    realignment, so a lost or repeated bit shows as errors. With whole, every
+    sent bit reached the receiver, so sent bits after the lock that were never
+    delivered are errors too. Returns (errors, bits_checked, delivered index of
+    lock, sent index of lock).
     """
     delivered = [int(bit) for bit in delivered]
     sent = [int(bit) for bit in sent]
@@ -81,6 +83,8 @@ def compare_in_order(delivered, sent, lock_bits=16):
     count = min(len(delivered) - start, len(sent) - offset)
     errors = sum(delivered[start + index] != sent[offset + index] for index in range(count))
     errors += max(0, len(delivered) - start - count)
+    if whole:
+        errors += len(sent) - offset - count
     return errors, count, start, offset
 
 
@@ -168,3 +172,23 @@ def energy_per_bit(time, supplies, start, stop, bit_rate):
             raise MeasureError(f"a supply at {volts} V absorbs power ({mean:.3e} A): sign or net is wrong")
         power += volts * -mean
     return power / bit_rate
+
+
+def delivered_power(time, volts, current, start, stop):
+    """Mean power in W that a source of voltage volts delivers over [start, stop].
+
+    current is the branch current out of the source's node into its load, so a source that
+    delivers power gives a positive mean of volts * current.
+    """
+    time = np.asarray(time, dtype=float)
+    volts = np.asarray(volts, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if time.size < 2 or time.shape != volts.shape or time.shape != current.shape:
+        raise MeasureError("power needs equal time, voltage and current arrays")
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError("power window lies outside the simulation")
+    grid = np.linspace(start, stop, 200001)
+    power = float(np.mean(np.interp(grid, time, volts) * np.interp(grid, time, current)))
+    if power <= 0:
+        raise MeasureError(f"a source delivers {power:.3e} W, no power: sign or net is wrong")
+    return power

@@ -15,7 +15,6 @@ sys.path.insert(0, str(ROOT))
 
 from bench import lane, measure, rawfile  # noqa: E402
 
-UI = lane.UI
 SKIP_UI = 40
 
 
@@ -24,33 +23,36 @@ def main(argv=None):
     parser.add_argument("raw", help="lane.raw of a lane run")
     parser.add_argument("corner", help="corner of that run, for the title")
     parser.add_argument("output", help="PNG to write")
-    parser.add_argument("--seed", type=lambda text: int(text, 0), default=lane.PAYLOAD_SEEDS[0],
-                        help="payload seed of that run")
+    parser.add_argument("--rate", choices=tuple(lane.PLANS), default="full", help="line rate of that run")
+    parser.add_argument("--seed", type=lambda text: int(text, 0), help="payload seed of that run")
     args = parser.parse_args(argv)
+    plan = lane.PLANS[args.rate]
+    seed = plan.seeds[0] if args.seed is None else args.seed
+    ui = plan.ui
 
     data = rawfile.read(args.raw)
     time = data["time"]
     eye = data["v(eye_p)"] - data["v(eye_n)"]
-    _, _, levels = lane.line_pattern(args.seed)
+    _, _, levels = lane.line_pattern(seed, plan.run_ui)
 
     # the TX delay is below a UI and the path about 2 ns, so 5 ns covers the search
-    first = measure.align_levels(time, eye, levels, UI, 0.0, 5e-9)
-    count = int((time[-1] - first) / UI) - 1
+    first = measure.align_levels(time, eye, levels, ui, 0.0, 5e-9)
+    count = int((time[-1] - first) / ui) - 1
     keep_levels = levels[SKIP_UI:count]
-    start = first + SKIP_UI * UI
-    height, phase = measure.eye_height(time, eye, keep_levels, UI, start)
+    start = first + SKIP_UI * ui
+    height, phase = measure.eye_height(time, eye, keep_levels, ui, start)
 
     figure, axes = plt.subplots(figsize=(6, 4), dpi=80)
     for index in range(keep_levels.size - 1):
-        edge = start + index * UI
-        window = (time >= edge - 0.5 * UI) & (time <= edge + 1.5 * UI)
-        axes.plot((time[window] - edge) / UI, 1e3 * eye[window], color="tab:blue", linewidth=0.5)
+        edge = start + index * ui
+        window = (time >= edge - 0.5 * ui) & (time <= edge + 1.5 * ui)
+        axes.plot((time[window] - edge) / ui, 1e3 * eye[window], color="tab:blue", linewidth=0.5)
     axes.axvline(phase, color="tab:red", linewidth=0.8)
     axes.set_xlim(-0.5, 1.5)
     axes.set_xlabel("time (UI)")
     axes.set_ylabel("ctle #2 output (mV differential)")
-    axes.set_title(f"Transistor lane (extracted sampler) at {args.corner}: inner eye {1e3 * height:.0f} mV "
-                   f"over {keep_levels.size} UI", fontsize=9)
+    axes.set_title(f"Transistor lane (extracted sampler), {1e-6 / ui:.0f} MBd at {args.corner}: inner eye "
+                   f"{1e3 * height:.0f} mV over {keep_levels.size} UI", fontsize=9)
     axes.grid(True, linewidth=0.3)
     figure.tight_layout()
 

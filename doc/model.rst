@@ -48,6 +48,13 @@ where p is ``channel.pulse_v`` (one +1 symbol, 0.4 V a side into 100 ohm, edges 
 included), dt is ``time_step_s`` (32 points a UI) and t_tx the TX delay. The line holds its first
 level before the pattern and its last level after it, so the run starts at the DC value.
 
+The UI is ``ui_s`` of the parameter file, 1 ns at the full rate and 2 ns at the half rate.
+``bench/characterise.py`` writes the pulse for one symbol of that UI, on a grid of UI / 32, and keeps
+40 ns of it at either rate. The block decks run on the 1 GHz bench clock at both rates, because a
+decision, an edge and a flip-flop's timing do not depend on the period, and the sampler resets for
+half a period, so the 1 GHz figures are the harder ones. Only the sampler's ``decision_limit_s``
+(one UI less the demultiplexer's setup) follows the rate.
+
 CTLE
 ----
 
@@ -118,11 +125,17 @@ Each sampling instant gets its own Gaussian jitter of ``rj_rms_ui``, white and s
 Runs
 ----
 
-``model_bench(params, folder)`` builds the model and makes five runs, each from power-up: reset
-released at 10.37 ns, start, calibration by the real ``offset_cal`` on a static line of 5000 UI,
-then the pattern. Delivered bits are compared with the sent payload in order from the first lock
-with ``bench/measure.compare_in_order``, with no realignment. A short word that is not the last of
-its burst and every idle entry beyond one a burst count as errors as well.
+``model_bench(params, folder, boost, long_runs)`` builds the model and makes its runs, each from
+power-up: reset released at 10.37 ns, the host's write of the rate's boost code at word clock 2
+(the register block is reset with the logic, so the write must follow the release), start,
+calibration by the real ``offset_cal`` on a static line of 5000 UI, then the pattern. The boost code
+comes from ``model/budget.json`` through ``bench/rates.py``, the same code that the transistor deck
+uses, and a run whose logic did not hold it stops the bench. Delivered bits are compared with the
+sent payload in order from the first lock with ``bench/measure.compare_in_order``, with no
+realignment. Every burst lies whole on the model's line, so a sent bit after the first lock that
+was never delivered is an error. A short word that is not the last of its burst and every idle
+entry beyond one a burst count as errors as well. At the half rate (bench ``model_half``) the
+stretch runs at ±10000 ppm are left out.
 
 .. list-table::
    :header-rows: 1
@@ -155,10 +168,19 @@ worst burst, so it includes the flight time through the channel (about 0.3 word 
 
 ``simulate`` also takes ``register_writes`` and ``register_reads`` (word clock and address), and
 the model's event log gives every register read, the wake sequencer's state changes and the
-words with their word clock. The logic bench (``tb/logic_bench.py``) drives its cases through
+words with their word clock. It takes ``reset_pulses``, each an assertion and a release time of
+rst_n after the power-up release, and ``rate_changes``, each a time and a new UI for the clock
+phases at the same ppm. At a change the first edge due keeps its place and phase, and the edges
+after it follow at the new period, with the random jitter the same fraction of the UI. The line
+keeps the UI of the parameter file, so a 0.5 GBd line is written as the 1 GBd line with every level
+held for two UIs, which is exact because the channel and the CTLE are linear and the edges are the
+same. Register accesses are counted in the logic's word clocks from power-up. That clock stops
+while rst_n is low, so the count pauses there, and the model prints it at each release
+(``word_clocks_at_release_n``). For each rise n of start it prints, for every phase, the last ck4
+change before it, the first after it and the last rise while start stayed high. The logic bench (``tb/logic_bench.py``) drives its cases through
 these, on the fixed parameter set below, and checks the logic's answers from the log.
 
-``lane_support(params, folder, levels, ppm, tx_delay_s)`` runs the transistor lane's line from
+``lane_support(params, folder, levels, ppm, tx_delay_s, boost)`` runs the transistor lane's line from
 power-up and returns the trims the logic found, cal_fail, the pick at every word clock with its
 time, and ctle #2's output on its grid. The transistor lane has no mismatch, noise source or
 jitter, so this run gives each sampler only the trip point at code 0 and the clocks no jitter.
@@ -180,8 +202,11 @@ Figures
      - bit errors at +6000 and -6000 ppm, jitter 0.01 UI rms
    * - ``bits_p6000``, ``bits_m6000``
      - bits compared in those runs
-   * - ``offset_p_ppm``, ``offset_m_ppm``, ``rj_ui``
-     - offsets and rms jitter the runs assumed
+   * - ``ui_ps``, ``offset_p_ppm``, ``offset_m_ppm``, ``rj_ui``, ``boost_code``
+     - UI, offsets, rms jitter and boost code the runs assumed (``ui_ps`` printed by ``bench/lane.py``)
+   * - ``offset_sigma_mv``, ``ctle1_offset_sigma_mv``
+     - stated sigmas of the sampler and ctle #1 offset draws, which rows ``sampler_offset_sigma`` and
+       ``ctle1_offset_sigma`` hold at or above bench ``offset``'s own
    * - ``errors_p10000``, ``errors_m10000``
      - bit errors of the stretch runs
    * - ``eye_mv``

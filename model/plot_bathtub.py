@@ -16,7 +16,7 @@ from PIL import Image  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from bench import measure, tx  # noqa: E402
+from bench import measure, rates, tx  # noqa: E402
 from model import run  # noqa: E402
 
 BURST_BITS = 3000
@@ -80,6 +80,7 @@ def main(argv=None):
     offsets, ctle1_offset = run.draw_offsets(params)
     outcome = run.simulate(folder, "bathtub", params, levels, 0, run.TX_DELAY_S,
                            run.TX_DELAY_S + len(levels) * ui, offsets, ctle1_offset,
+                           register_writes=run.boost_write(rates.boost_code("full")),
                            dump=(run.TX_DELAY_S + (window[0] - 4) * ui, run.TX_DELAY_S + (window[1] + 4) * ui))
     time, volts = outcome.grid
     pattern = levels[window[0]:window[1]]

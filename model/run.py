@@ -17,7 +17,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from bench import measure, tx  # noqa: E402
+from bench import measure, rates, tx  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
 SOURCES = ["params.sv", "noise.sv", "channel.sv", "ctle.sv", "front_end.sv", "clocks.sv", "sampler.sv",
@@ -38,7 +38,12 @@ WAKE_BURSTS = 12
 WAKE_PPM = 6000
 EYE_SKIP_UI = 100
 DIE_SEED = 1               # sampler and ctle #1 offsets, one die for every run of a bench
-LONG_RUNS = [("p6000", 6000, 1), ("m6000", -6000, 2), ("p10000", 10000, 3), ("m10000", -10000, 4)]  # label, ppm, seed
+BOOST_CLOCK = 2            # word clock of the host's write of the rate's boost code
+# label, ppm, seed of each long run; the stretch offsets are run at the full rate only
+LONG_RUNS = {
+    "full": [("p6000", 6000, 1), ("m6000", -6000, 2), ("p10000", 10000, 3), ("m10000", -10000, 4)],
+    "half": [("p6000", 6000, 1), ("m6000", -6000, 2)],
+}
 
 
 class ModelError(Exception):
@@ -281,11 +286,15 @@ class Run:
 
 def simulate(folder, name, params, levels, ppm, tx_delay_s, stop_s, offsets, ctle1_offset_v, jitter_seed=1,
              noise_seed=1, rj_rms_ui=None, register_writes=(), log_picks=False, dump=None,
-             master_count=0, reset_release_s=RESET_RELEASE_S, register_reads=()):
+             master_count=0, reset_release_s=RESET_RELEASE_S, register_reads=(), reset_pulses=(), rate_changes=()):
     """One run of the compiled model from power-up; dump is a (from_s, to_s) window of ctle #2 output.
 
-    The jitter is the parameter file's unless rj_rms_ui is given. A register read is
-    (word clock, address) and may not share its word clock with a write.
+    The jitter is the parameter file's unless rj_rms_ui is given, in UI of the clock rate at the
+    time. A register read is (word clock, address) and may not share its word clock with a write.
+    Word clocks are those of the logic, counted from power-up, and they pause while rst_n is low.
+    A reset pulse is (assert_s, release_s) after reset_release_s, and a rate change (time_s, ui_s)
+    gives the clock phases a new UI from that time on, at the same ppm. The line keeps the UI of
+    the parameter file.
     """
     folder = Path(folder).resolve()
     executable = folder / EXECUTABLE
@@ -307,13 +316,23 @@ def simulate(folder, name, params, levels, ppm, tx_delay_s, stop_s, offsets, ctl
         raise ModelError("register reads are (word clock from 1, address 0 to 15), in order of word clock, "
                          "at word clocks without a write")
     reads = [int(value) for read in register_reads for value in read]
+    pulses = [float(time) for pulse in reset_pulses for time in pulse]
+    if (any(len(pulse) != 2 for pulse in reset_pulses) or any(not math.isfinite(time) for time in pulses)
+            or any(later <= earlier for earlier, later in zip([reset_release_s, *pulses], pulses))):
+        raise ModelError("reset pulses are (assert_s, release_s), in order and after reset_release_s")
+    changes = [float(value) for change in rate_changes for value in change]
+    change_times = changes[0::2]
+    if (any(len(change) != 2 for change in rate_changes) or any(not math.isfinite(value) for value in changes)
+            or any(later <= earlier for earlier, later in zip([0.0, *change_times], change_times))
+            or any(not 0.0 < ui <= 1e-6 for ui in changes[1::2])):
+        raise ModelError("rate changes are (time_s after 0, ui_s up to 1 us), in order of time")
     dump_from, dump_to = dump if dump else (0.0, 0.0)
     rj_rms_ui = params["clocks"]["rj_rms_ui"] if rj_rms_ui is None else rj_rms_ui
     run = {"ppm": ppm, "rj_rms_ui": rj_rms_ui, "jitter_seed": jitter_seed, "noise_seed": noise_seed,
            "tx_delay_s": tx_delay_s, "offset_v": offsets, "ctle1_offset_v": ctle1_offset_v,
            "master_count": master_count, "reset_release_s": reset_release_s, "stop_s": stop_s,
            "log_picks": int(log_picks), "dump_from_s": dump_from, "dump_to_s": dump_to, "register_writes": writes,
-           "register_reads": reads}
+           "register_reads": reads, "reset_pulses_s": pulses, "rate_changes": changes}
     if tx_delay_s < 0 or stop_s <= 0:
         raise ModelError("need tx_delay_s >= 0 and stop_s > 0")
 
@@ -455,14 +474,15 @@ def bits_of(words):
 def check_bits(outcome, payloads):
     """Errors and bits compared, in order from the first lock, of the bursts sent in this run.
 
-    A short word that is not the last of its segment, and every segment beyond one a burst, is an
+    Every burst lies whole on the model's line, so a sent bit after the first lock that was never
+    delivered is an error. A short word that is not the last of its segment, and every segment beyond one a burst, is an
     error as well, since each means an idle entry inside a burst.
     """
     segments = delivered_segments(outcome)
     sent = [bit for payload in payloads for bit in payload]
     delivered = bits_of(outcome.words)
     try:
-        errors, checked, _, _ = measure.compare_in_order(delivered, sent)
+        errors, checked, _, _ = measure.compare_in_order(delivered, sent, whole=True)
     except measure.MeasureError as error:
         raise ModelError(f"no lock: {error}") from error
     short = sum(1 for segment in segments for _, count, _ in segment[:-1] if count < 8)
@@ -491,7 +511,19 @@ def eye_of(outcome, levels, ui, tx_delay_s, window_ui):
 
 
 # BENCHES
-def model_bench(params_path, folder):
+def boost_write(code):
+    """The host's write of the boost register, just after reset, while calibration holds ctle #1 down."""
+    if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code < CODES:
+        raise ModelError(f"boost code {code!r} out of range")
+    return [(BOOST_CLOCK, 1, code)]
+
+
+def check_boost(outcome, code):
+    if outcome.figures["boost"] != code:
+        raise ModelError(f"the model ran at boost code {outcome.figures['boost']}, not the rate's {code}")
+
+
+def model_bench(params_path, folder, boost, long_runs=LONG_RUNS["full"]):
     """Calibration, wake and the long runs of the model with the real logic; return the figures."""
     own = resource.getrusage(resource.RUSAGE_SELF)
     start_cpu = own.ru_utime + own.ru_stime + _child_cpu()
@@ -501,6 +533,7 @@ def model_bench(params_path, folder):
     build_folder = folder / "model_build"
     offsets, ctle1_offset = draw_offsets(params)
     ui = params["ui_s"]
+    writes = boost_write(boost)
 
     # wake from idle with kept codes
     stream = tx.prbs7(40000, state=0x4B)
@@ -512,9 +545,10 @@ def model_bench(params_path, folder):
     levels, starts = line_of_bursts(payloads, gaps)
     eye_window = (starts[0] + EYE_SKIP_UI, starts[0] + len(payloads[0]))
     outcome = simulate(build_folder, "wake", params, levels, WAKE_PPM, TX_DELAY_S, TX_DELAY_S + len(levels) * ui,
-                       offsets, ctle1_offset, jitter_seed=11, noise_seed=12,
+                       offsets, ctle1_offset, jitter_seed=11, noise_seed=12, register_writes=writes,
                        dump=(TX_DELAY_S + (eye_window[0] - 2) * ui, TX_DELAY_S + (eye_window[1] + 2) * ui))
     _check_calibrated(outcome, starts[0], ui)
+    check_boost(outcome, boost)
     errors, checked = check_bits(outcome, payloads)
     wakes = wake_clocks(outcome, payloads[1:], starts[1:], ui, WAKE_PPM)
     height, _, _ = eye_of(outcome, levels, ui, TX_DELAY_S, eye_window)
@@ -536,10 +570,12 @@ def model_bench(params_path, folder):
     stream = tx.prbs7(LONG_BITS + LOCK_MARGIN_BITS + 64, state=0x5A)
     payload, _ = payload_chunk(stream, 0, LONG_BITS + LOCK_MARGIN_BITS)
     levels, starts = line_of_bursts([payload], [0])
-    for label, ppm, seed in LONG_RUNS:
+    for label, ppm, seed in long_runs:
         outcome = simulate(build_folder, label, params, levels, ppm, TX_DELAY_S, TX_DELAY_S + len(levels) * ui,
-                           offsets, ctle1_offset, jitter_seed=20 + seed, noise_seed=30 + seed)
+                           offsets, ctle1_offset, jitter_seed=20 + seed, noise_seed=30 + seed,
+                           register_writes=writes)
         _check_calibrated(outcome, starts[0], ui)
+        check_boost(outcome, boost)
         errors, checked = check_bits(outcome, [payload])
         figures.update({
             f"errors_{label}": errors,
@@ -551,9 +587,14 @@ def model_bench(params_path, folder):
             f"checker_errors_{label}": outcome.figures["prbs_errors"],
             f"cpu_s_{label}": round(outcome.cpu_s, 1),
         })
-    figures["offset_p_ppm"] = LONG_RUNS[0][1]
-    figures["offset_m_ppm"] = LONG_RUNS[1][1]
+    runs = {label: ppm for label, ppm, _ in long_runs}
+    figures["offset_p_ppm"] = runs["p6000"]
+    figures["offset_m_ppm"] = runs["m6000"]
     figures["rj_ui"] = params["clocks"]["rj_rms_ui"]
+    figures["boost_code"] = boost
+    # stated sigmas of the offset draws, which the offset bench's own sigmas must not exceed
+    figures["offset_sigma_mv"] = round(1e3 * params["sampler"]["offset_sigma_v"], 2)
+    figures["ctle1_offset_sigma_mv"] = round(1e3 * params["sampler"]["ctle1_offset_sigma_v"], 2)
 
     # the driver's own time included
     own = resource.getrusage(resource.RUSAGE_SELF)
@@ -591,7 +632,7 @@ def wake_clocks(outcome, payloads, starts, ui, ppm):
     return wakes
 
 
-def lane_support(params_path, folder, levels, ppm, tx_delay_s):
+def lane_support(params_path, folder, levels, ppm, tx_delay_s, boost):
     """One model run from power-up on the transistor lane's line levels, with its clock offset.
 
     The transistor lane has no mismatch, no noise source and no jitter, so the samplers here take
@@ -606,8 +647,10 @@ def lane_support(params_path, folder, levels, ppm, tx_delay_s):
     levels = [int(level) for level in levels]
     stop = tx_delay_s + (len(levels) + TAIL_UI) * ui
     outcome = simulate(folder, "lane_support", params, levels, ppm, tx_delay_s, stop,
-                       [systematic_offset(params)] * PHASES, 0.0, rj_rms_ui=0.0, log_picks=True, dump=(0.0, stop))
+                       [systematic_offset(params)] * PHASES, 0.0, rj_rms_ui=0.0, log_picks=True, dump=(0.0, stop),
+                       register_writes=boost_write(boost))
     calibration_end(outcome)
+    check_boost(outcome, boost)
     time, volts = outcome.grid
     return {
         "trims": final_trims(outcome),
@@ -624,14 +667,17 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Model bench: the real logic around the real-number lane model.")
     parser.add_argument("params", help="params.json of the corner")
     parser.add_argument("folder", help="folder for the build and the runs")
+    parser.add_argument("--rate", choices=tuple(LONG_RUNS), default="full",
+                        help="line rate of the parameter file, which sets the boost code and the long runs")
     args = parser.parse_args(argv)
-    for name, value in model_bench(args.params, args.folder).items():
+    figures = model_bench(args.params, args.folder, rates.boost_code(args.rate), LONG_RUNS[args.rate])
+    for name, value in figures.items():
         print(f"{name} = {value}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except ModelError as error:
+    except (ModelError, rates.RateError) as error:
         print(f"model: {error}", file=sys.stderr)
         sys.exit(1)

@@ -12,7 +12,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from bench import measure, tx  # noqa: E402
+from bench import measure, rates, tx  # noqa: E402
 from model import run  # noqa: E402
 
 OFFSETS_PPM = [10000, 12000, 14000, 15000, 16000, 17000, 17500, 18000, 20000, 24000]
@@ -191,7 +191,7 @@ def point(build_folder, params, levels, payload, burst_ui, ppm, offsets, ctle1_o
     try:
         outcome = run.simulate(build_folder, label, params, levels, ppm, run.TX_DELAY_S,
                                run.TX_DELAY_S + len(levels) * ui, offsets, ctle1_offset, jitter_seed=jitter_seed,
-                               noise_seed=noise_seed)
+                               noise_seed=noise_seed, register_writes=run.boost_write(rates.boost_code("full")))
     except run.ModelError as error:
         row["failure"] = str(error).splitlines()[0]
         return row

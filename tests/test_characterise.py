@@ -94,40 +94,50 @@ def test_input_pair_unlike_or_missing_fails(tmp_path, text):
 
 
 # CHANNEL
-def channel_grid(pole=1e9, delay=2e-9, dc=0.8):
-    freq = np.arange(0, 16e9 + 1, ch.CHANNEL_STEP)
+def channel_grid(pole=1e9, delay=2e-9, dc=0.8, stop=16e9):
+    freq = np.arange(0, stop + 1, ch.CHANNEL_STEP)
     return freq, dc * np.exp(-2j * np.pi * freq * delay) / (1 + 1j * freq / pole)
 
 
-def test_channel_pulse_of_a_low_pass():
-    pulse, info = ch.channel_pulse(*channel_grid())
-    assert pulse.size == ch.PULSE_UI * 32
+@pytest.mark.parametrize("ui", [1e-9, 2e-9])
+def test_channel_pulse_of_a_low_pass(ui):
+    pulse, info = ch.channel_pulse(*channel_grid(stop=16e9 * UI / ui), ui)
+    step = ui / ch.STEPS_PER_UI
+    assert pulse.size == round(40e-9 / ui) * ch.STEPS_PER_UI
     assert info["dc_gain"] == pytest.approx(0.8, rel=1e-9)
-    assert pulse.sum() * ch.TIME_STEP / UI == pytest.approx(ch.SWING * 0.8, rel=1e-3)
-    time = np.arange(pulse.size) * ch.TIME_STEP
-    # a 1 GHz pole and a 1 UI pulse peak near the end of the pulse, after the 2 ns delay
-    assert 2.9e-9 < time[np.argmax(pulse)] < 3.2e-9
-    assert pulse[np.argmax(pulse)] == pytest.approx(ch.SWING * 0.8 * (1 - np.exp(-2 * np.pi)), rel=0.03)
+    assert pulse.sum() * step / ui == pytest.approx(ch.SWING * 0.8, rel=1e-3)
+    time = np.arange(pulse.size) * step
+    # after the 2 ns delay, a 1 GHz pole keeps the pulse above half its peak for about one UI
+    above = time[pulse > 0.5 * pulse.max()]
+    assert 2e-9 < above[0] < 2.3e-9
+    assert above[-1] - above[0] == pytest.approx(ui, abs=0.15e-9)
+    settled = 1 - np.exp(-2 * np.pi * 1e9 * ui)
+    assert pulse[np.argmax(pulse)] == pytest.approx(ch.SWING * 0.8 * settled, rel=0.03)
+
+
+def test_channel_pulse_of_the_other_rate_fails():
+    with pytest.raises(ch.CharacteriseError):
+        ch.channel_pulse(*channel_grid(), 2e-9)
 
 
 def test_channel_pulse_tail_and_wrap_fail():
     with pytest.raises(ch.CharacteriseError):
-        ch.channel_pulse(*channel_grid(pole=20e6))
+        ch.channel_pulse(*channel_grid(pole=20e6), UI)
     with pytest.raises(ch.CharacteriseError):
-        ch.channel_pulse(*channel_grid(delay=-0.2e-9))
+        ch.channel_pulse(*channel_grid(delay=-0.2e-9), UI)
 
 
 def test_channel_pulse_against_a_wrong_dc_gain_fails():
     freq, transfer = channel_grid()
     transfer[0] *= 1.05
     with pytest.raises(ch.CharacteriseError):
-        ch.channel_pulse(freq, transfer)
+        ch.channel_pulse(freq, transfer, UI)
 
 
 def test_channel_pulse_needs_the_ui_grid():
     freq = np.arange(0, 8e9 + 1, ch.CHANNEL_STEP)
     with pytest.raises(ch.CharacteriseError):
-        ch.channel_pulse(freq, 0.8 / (1 + 1j * freq / 1e9) * np.exp(-2j * np.pi * freq * 2e-9))
+        ch.channel_pulse(freq, 0.8 / (1 + 1j * freq / 1e9) * np.exp(-2j * np.pi * freq * 2e-9), UI)
 
 
 # DEMUX
@@ -419,3 +429,13 @@ def test_cell_origins_read_signoff_heads(tmp_path):
         ch.cell_origins(netlist, ("ctle", "demux"))
     with pytest.raises(ch.CharacteriseError):
         ch.cell_origins(tmp_path / "missing.spice", ("ctle",))
+
+
+def test_sampler_load_holds_three_decided_and_four_in_reset():
+    lines = ch.sampler_lines().splitlines()
+    samplers = [line.split() for line in lines if line.startswith("xsampler")]
+    assert [words[3] for words in samplers] == ["clkhigh"] * 3 + ["clk"] * 4
+    holds = {words[1]: words[2] for words in (line.split() for line in lines if line.startswith("vhold"))}
+    # decisions of 1, 0 and 1 on the three decided samplers, none on those in reset
+    assert holds == {"xsampler0.ln": "vdds", "xsampler0.lp": "0", "xsampler1.lp": "vdds", "xsampler1.ln": "0",
+                     "xsampler2.ln": "vdds", "xsampler2.lp": "0"}

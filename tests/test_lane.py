@@ -85,15 +85,16 @@ def test_trim_bits_sign_magnitude():
 
 
 # TIMING FROM THE MODEL
-def test_model_offset_keeps_the_clock_phase():
-    period = lane.UI / 1.001
-    for tx_delay in (0.0, 0.3e-9, 0.95e-9):
-        model_delay, shift = lane.model_offset(tx_delay, prefix_ui=2400, ppm=1000)
+@pytest.mark.parametrize("ui", [1e-9, 2e-9])
+def test_model_offset_keeps_the_clock_phase(ui):
+    period = ui / 1.001
+    for tx_delay in (0.0, 0.3 * ui, 0.95 * ui):
+        model_delay, shift = lane.model_offset(tx_delay, ui, prefix_ui=2400, ppm=1000)
         assert 0 <= model_delay < period
         cycles = shift / period
         assert abs(cycles - round(cycles)) < 1e-6
         # the shift is about the prefix, not a wrong sign of the drift
-        assert abs(shift - 2400 * lane.UI) < period
+        assert abs(shift - 2400 * ui) < period
 
 
 def test_forward_wraps_only_six_to_zero():
@@ -104,9 +105,9 @@ def test_forward_wraps_only_six_to_zero():
 
 def test_combine_takes_sums_and_the_smallest_eye():
     small = {"bit_errors": 1, "bits_checked": 130, "phase_wraps": 0, "eye_v": 0.100, "model_eye_v": 0.110,
-             "energy_j": 1e-10, "window_ui": 100, "short_words": 0, "stuff_errors": 0}
+             "energy_j": 1e-10, "clock_energy_j": 1e-11, "window_ui": 100, "short_words": 0, "stuff_errors": 0}
     large = {"bit_errors": 0, "bits_checked": 140, "phase_wraps": 2, "eye_v": 0.200, "model_eye_v": 0.150,
-             "energy_j": 3e-10, "window_ui": 100, "short_words": 1, "stuff_errors": 0}
+             "energy_j": 3e-10, "clock_energy_j": 3e-11, "window_ui": 100, "short_words": 1, "stuff_errors": 0}
     for runs in ([small, large], [large, small]):
         figures = lane.combine(runs)
         assert figures["bits_checked"] == 270
@@ -116,3 +117,68 @@ def test_combine_takes_sums_and_the_smallest_eye():
         assert figures["model_eye_mv"] == 110.0
         assert figures["eye_error_pct"] == 25.0
         assert figures["energy_pj"] == 2.0
+        assert figures["clock_energy_pj"] == 0.2
+
+
+# WRAPS AND CALIBRATION
+def test_checked_wraps_need_sixteen_compared_bits_after():
+    # eight bits a word clock from clock 10 to 29, compared from bit 8 (clock 11) for 120 bits (to clock 25);
+    # each wrap's bits are delivered 6 word clocks after its count
+    cycles = [10 + index // 8 for index in range(160)]
+    events = [("forward", 4), ("forward", 5), ("forward", 12), ("backward", 16), ("forward", 17), ("short", 13),
+              ("forward", 22)]
+    wraps = lane.checked_wraps(events, cycles, 8, 120)
+    assert wraps == [("forward", 5, 112), ("forward", 12, 56), ("backward", 16, 24), ("forward", 17, 16)]
+    assert lane.checked_wraps(events, cycles, 8, 112) == [("forward", 5, 104), ("forward", 12, 48),
+                                                         ("backward", 16, 16)]
+    assert lane.checked_wraps(events, cycles, 8, 120, tail=25) == [("forward", 5, 112), ("forward", 12, 56)]
+    assert lane.checked_wraps(events, cycles, 8, 120, latency=0) == [("forward", 12, 104), ("backward", 16, 72),
+                                                                    ("forward", 17, 64), ("forward", 22, 24)]
+
+
+def test_wrapped_bits_reach_the_words_about_six_word_clocks_later(tmp_path, line):
+    # The line's UI boundary drifts through the receiver's phases; a forward (backward) wrap follows
+    # the boundary up (down) through phase 3/7, where the pick passes from 6 to 0 (0 to 6).
+    payload, levels = line
+    stuffed, positions = tx.stuff(payload)
+    payload_ui = [n for n in range(len(stuffed)) if n not in set(positions)]
+    for ppm in (6000, -6000):
+        start = 0.3
+        delivered, cycles, events, _ = run_replay(tmp_path, demux_words(levels, ppm, start, 200))
+        errors, checked, lock_index, lock_offset = measure.compare_in_order(delivered, payload)
+        assert errors == 0
+        cycle_of = {payload_ui[lock_offset + index]: cycles[lock_index + index] for index in range(checked)}
+        period = 1 / (1 + ppm * 1e-6)
+        phase = lambda n: ((n - start) / period) % 1
+        crossings = [n for n in range(1, len(levels)) if n in cycle_of
+                     and abs(phase(n) - phase(n - 1)) < 0.5 and min(phase(n), phase(n - 1)) < 3 / 7 <= max(
+                         phase(n), phase(n - 1))]
+        wraps = [cycle for kind, cycle in events if kind in ("forward", "backward")]
+        assert len(wraps) >= 3 and len(crossings) >= len(wraps)
+        for cycle in wraps:
+            lag = min((cycle_of[n] - cycle for n in crossings), key=lambda lag: abs(lag - lane.WRAP_TO_WORD))
+            assert abs(lag - lane.WRAP_TO_WORD) <= 1
+
+
+def test_checked_wraps_reject_a_window_beyond_the_delivery():
+    with pytest.raises(lane.LaneError):
+        lane.checked_wraps([], [1, 2, 3], 2, 5)
+    with pytest.raises(lane.LaneError):
+        lane.checked_wraps([], [1, 2, 3], 0, 0)
+
+
+def test_a_flagged_phase_stops_the_lane():
+    lane.check_calibration({"cal_fail": [False] * 7})
+    for phase in (0, 4):
+        flags = [False] * 7
+        flags[phase] = True
+        with pytest.raises(lane.LaneError, match=f"phase {phase}"):
+            lane.check_calibration({"cal_fail": flags})
+
+
+def test_plans_hold_each_rate():
+    assert lane.PLANS["full"].ui == 1e-9
+    assert lane.PLANS["half"].ui == 2e-9
+    for plan in lane.PLANS.values():
+        assert len(plan.seeds) == len(plan.wrap_aims_ui)
+        assert all(30 < aim <= plan.run_ui - 20 for aim in plan.wrap_aims_ui)

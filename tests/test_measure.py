@@ -75,6 +75,14 @@ def test_compare_counts_one_flipped_bit():
     assert measure.compare_in_order(delivered, SENT)[0] == 1
 
 
+def test_compare_whole_counts_bits_never_delivered():
+    delivered = SENT[3:200]
+    assert measure.compare_in_order(delivered, SENT)[:2] == (0, 197)
+    errors, count, _, offset = measure.compare_in_order(delivered, SENT, whole=True)
+    assert (errors, count, offset) == (100, 197, 3)
+    assert measure.compare_in_order(SENT[3:], SENT, whole=True)[0] == 0
+
+
 def test_compare_rejects_bad_input():
     with pytest.raises(measure.MeasureError):
         measure.compare_in_order([2] * 20, SENT)
@@ -159,6 +167,38 @@ def test_energy_rejects_wrong_sign_and_window():
         measure.energy_per_bit(time, [(1.2, np.full_like(time, -1e-3))], 10e-9, 200e-9, 1e9)
     with pytest.raises(measure.MeasureError):
         measure.energy_per_bit(time, [], 10e-9, 90e-9, 1e9)
+
+
+def clock_into_capacitor(period, resistance=50.0, capacitance=1e-12, vdd=1.2, cycles=20):
+    """A rail-to-rail square wave behind a resistor charging a capacitor: source volts and current."""
+    time = np.linspace(0, cycles * period, cycles * 4000 + 1)
+    volts = np.where((time % period) < period / 2, vdd, 0.0)
+    tau = resistance * capacitance
+    node = np.zeros_like(time)
+    for index in range(1, time.size):
+        step = time[index] - time[index - 1]
+        node[index] = volts[index] + (node[index - 1] - volts[index]) * np.exp(-step / tau)
+    return time, volts, (volts - node) / resistance
+
+
+@pytest.mark.parametrize("period", [1e-9, 2e-9])
+def test_delivered_power_of_a_clock_into_a_gate(period):
+    time, volts, current = clock_into_capacitor(period)
+    power = measure.delivered_power(time, volts, current, 2 * period, 18 * period)
+    # C V^2 f: the source pays the whole charge, half to the capacitor and half to the resistor
+    assert power == pytest.approx(1e-12 * 1.2 ** 2 / period, rel=0.02)
+
+
+def test_delivered_power_rejects_sign_window_and_shapes():
+    time, volts, current = clock_into_capacitor(1e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.delivered_power(time, volts, -current, 2e-9, 18e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.delivered_power(time, volts, current, 2e-9, 30e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.delivered_power(time, volts[:-1], current, 2e-9, 18e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.delivered_power(time, volts, np.zeros_like(current), 2e-9, 18e-9)
 
 
 # RAW FILES

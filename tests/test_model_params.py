@@ -190,8 +190,12 @@ PAYLOAD = [int(bit) for bit in np.random.default_rng(3).integers(0, 2, 400)]
 
 
 def test_check_bits_clean_and_slipped():
-    clean = run.Run(figures={}, words=words_of(PAYLOAD[:-8]), idle=[(4e-6, 1)])
-    assert run.check_bits(clean, [PAYLOAD]) == (0, 392)
+    clean = run.Run(figures={}, words=words_of(PAYLOAD), idle=[(4e-6, 1)])
+    assert run.check_bits(clean, [PAYLOAD]) == (0, 400)
+
+    # the whole payload lies on the line, so a delivery that stops a word early loses its bits
+    truncated = run.Run(figures={}, words=words_of(PAYLOAD[:-8]), idle=[(4e-6, 1)])
+    assert run.check_bits(truncated, [PAYLOAD]) == (8, 392)
 
     # a lost bit at 200 is a slip, so every later bit may differ, and it is never realigned
     slipped = run.Run(figures={}, words=words_of(PAYLOAD[:200] + PAYLOAD[201:]), idle=[(4e-6, 1)])
