@@ -159,9 +159,24 @@ module lane_model;
   // RESET
   // Asserted from power-up and released at a time unrelated to any clock edge. The build runs
   // the initial X to 0 edges, so the asynchronous resets behind the logic's synchroniser run.
+  // Each later pulse is an assertion and a release time.
+  real pulses[$];
+
   initial begin
+    real now_ns;
+    pulses = model_params::vector("run.reset_pulses_s");
+    if (pulses.size() % 2 != 0)
+      $fatal(1, "model: reset pulses come in twos");
     #(1e9 * model_params::number("run.reset_release_s"));
     rst_n = 1'b1;
+    for (int index = 0; index < pulses.size(); index += 2) begin
+      now_ns = $realtime;
+      #(1e9 * pulses[index] - now_ns);
+      rst_n  = 1'b0;
+      now_ns = $realtime;
+      #(1e9 * pulses[index + 1] - now_ns);
+      rst_n = 1'b1;
+    end
   end
 
   // REGISTER WRITES AND READS
@@ -190,6 +205,13 @@ module lane_model;
   // Every edge trigger also fires once at time 0, which is not a word clock.
   always @(posedge word_clock) if ($realtime > 0.0)
     word_edge_ns = $realtime;
+
+  // The logic's word clock stops while rst_n is low, so the count pauses there, and a write
+  // meant for the n-th word clock after a release goes at the count of that release plus n.
+  longint released_word_clocks[$];
+
+  always @(posedge rst_n) if ($realtime > 0.0)
+    released_word_clocks.push_back(word_clocks);
 
   always @(negedge word_clock) if ($realtime > 0.0) begin
     word_clocks++;
@@ -278,16 +300,34 @@ module lane_model;
 
   // WORD CLOCKS OF THE DEMULTIPLEXERS
   // The first change of each ck4 shows when its counter left its preset, and the last rising
-  // edge where its words load against those of phase 0.
+  // edge where its words load against those of phase 0. For every rise of start, each phase
+  // also keeps its last change before it (where its counter stopped at the preset), its first
+  // change after it and its last rising edge while start stayed high, PHASES entries a rise.
   real ck4_first_ns [PHASES];
   real ck4_rise_ns [PHASES];
+  real ck4_change_ns [PHASES];
+  real start_rise_ns[$];
+  real ck4_held_ns[$];
+  real ck4_restart_ns[$];
+  real ck4_started_rise_ns[$];
+
+  always @(posedge start) if ($realtime > 0.0) begin
+    start_rise_ns.push_back($realtime);
+    for (int k = 0; k < PHASES; k++) begin
+      ck4_held_ns.push_back(ck4_change_ns[k]);
+      ck4_restart_ns.push_back(0.0);
+      ck4_started_rise_ns.push_back(0.0);
+    end
+  end
 
   for (genvar k = 0; k < PHASES; k++) begin : word_clock_watch
     real now_ns;
+    int  entry;
 
     initial begin
-      ck4_first_ns[k] = 0.0;
-      ck4_rise_ns[k]  = 0.0;
+      ck4_first_ns[k]  = 0.0;
+      ck4_rise_ns[k]   = 0.0;
+      ck4_change_ns[k] = 0.0;
     end
 
     always @(ck4[k]) begin
@@ -297,6 +337,12 @@ module lane_model;
           ck4_first_ns[k] = now_ns;
         if (ck4[k])
           ck4_rise_ns[k] = now_ns;
+        ck4_change_ns[k] = now_ns;
+        entry = PHASES * (start_rise_ns.size() - 1) + k;
+        if (entry >= 0 && ck4_restart_ns[entry] == 0.0)
+          ck4_restart_ns[entry] = now_ns;
+        if (entry >= 0 && ck4[k] && start)
+          ck4_started_rise_ns[entry] = now_ns;
       end
     end
   end
@@ -328,6 +374,17 @@ module lane_model;
     for (int k = 0; k < PHASES; k++) begin
       $display("ck4_first_change_fs_%0d = %0d", k, longint'(1e6 * ck4_first_ns[k]));
       $display("ck4_last_rise_fs_%0d = %0d", k, longint'(1e6 * ck4_rise_ns[k]));
+    end
+    foreach (released_word_clocks[index])
+      $display("word_clocks_at_release_%0d = %0d", index, released_word_clocks[index]);
+    foreach (start_rise_ns[index]) begin
+      $display("start_rise_fs_%0d = %0d", index, longint'(1e6 * start_rise_ns[index]));
+      for (int k = 0; k < PHASES; k++) begin
+        $display("ck4_held_fs_%0d_%0d = %0d", index, k, longint'(1e6 * ck4_held_ns[PHASES * index + k]));
+        $display("ck4_restart_fs_%0d_%0d = %0d", index, k, longint'(1e6 * ck4_restart_ns[PHASES * index + k]));
+        $display("ck4_started_rise_fs_%0d_%0d = %0d", index, k,
+                 longint'(1e6 * ck4_started_rise_ns[PHASES * index + k]));
+      end
     end
     $finish;
   end

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import argparse
+import math
 import os
 import re
 import resource
@@ -11,7 +12,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from bench import tx  # noqa: E402
+from bench import rates, tx  # noqa: E402
 from model import run  # noqa: E402
 
 PARAMS = ROOT / "tests" / "cases" / "model_params_tt.json"
@@ -31,6 +32,13 @@ CAL_FAIL_BITS = 10000
 CAL_FAIL_OFFSET_V = 0.2
 CAL_FAIL_CASES = [("cal_fail_phase3", 3, CAL_FAIL_OFFSET_V), ("cal_fail_phase0", 0, -CAL_FAIL_OFFSET_V)]
 OVERRIDE_CODES = [1, -2, 4, -8, 16, -31, 31]
+BOOST_RESET = 6            # boost register after reset
+RATE_PPM = 3000
+RATE_PIECES = [("full", "full", 2000, 0x21), ("half", "half", 3000, 0x63), ("full_again", "full", 1500, 0x0F)]
+RATE_TAIL_UI = 200         # after each burst, in UI of its rate, to reach idle before rst_n falls
+CHANGE_DELAY_S = 32e-9     # rst_n low to the new clock rate
+RELEASE_DELAY_S = 64e-9    # new clock rate to the release of rst_n
+CHECKER_LOCK_BITS = 64     # payload bits the logic's PRBS7 checker may spend before it counts
 
 
 class BenchError(Exception):
@@ -220,6 +228,17 @@ def idle_at(outcome, time):
     return level
 
 
+def expect_trims_kept(verdict, outcome, done_s, codes):
+    """No calibration and no other trim codes after the one that finished at done_s."""
+    moved = [(time, state, trims) for time, state, _, _, trims in outcome.states
+             if time > done_s and (trims != codes or state == CAL)]
+    text = ""
+    if moved:
+        time, state, trims = moved[0]
+        text = f"the trims moved after calibration, at {ns(time)} to {trims} in state {state}"
+    verdict.expect(not moved, text)
+
+
 def judge_bursts(verdict, outcome, payloads, starts, ppm, ui):
     done = expect_calibrated_before(verdict, outcome, starts[0], ui)
     during_idle = [word[0] for word in outcome.words if idle_at(outcome, word[0])]
@@ -231,13 +250,7 @@ def judge_bursts(verdict, outcome, payloads, starts, ppm, ui):
                        f"the logic counted {outcome.figures[name]} {name.replace('_', ' ')}")
 
     if done is not None:
-        moved = [(time, state, trims) for time, state, _, _, trims in outcome.states
-                 if time > done[0] and (trims != done[1] or state == CAL)]
-        text = ""
-        if moved:
-            time, state, trims = moved[0]
-            text = f"the trims moved after calibration, at {ns(time)} to {trims} in state {state}"
-        verdict.expect(not moved, text)
+        expect_trims_kept(verdict, outcome, done[0], done[1])
 
     try:
         wakes = run.wake_clocks(outcome, payloads[1:], starts[1:], ui, ppm)
@@ -435,6 +448,194 @@ def judge_recalibration(verdict, outcome, recalibrated_after):
     verdict.expect(flags == 0, f"cal_fail is {flags:07b} after recalibration")
 
 
+# RATE CHANGE
+@dataclass
+class Piece:
+    label: str
+    rate: str
+    clock_ui: float                # UI of the clock phases
+    code: int                      # boost code of the rate
+    payload: list
+    first_ui: int = 0              # first UI of the burst on the line's grid
+    burst_ui: int = 0              # burst length in UI of its rate
+    assert_s: float = 0.0          # rst_n asserted, 0 at power-up
+    change_s: float = 0.0          # clock at the new rate
+    release_s: float = run.RESET_RELEASE_S
+    end_s: float = 0.0             # next assertion or end of the run
+    clock: int = 0                 # word clocks counted at the release
+
+
+def rate_change_accesses(plan):
+    """The host's boost write after each release, and its reads, as (word clock, address[, data]) lists."""
+    writes, reads = [], []
+    for index, piece in enumerate(plan):
+        writes.append((piece.clock + run.BOOST_CLOCK, 1, piece.code))
+        reads += [(piece.clock + 1, 1), (piece.clock + 4, 1)]
+        if index + 1 < len(plan):
+            reads.append((plan[index + 1].clock - 2, 2))
+    return writes, reads
+
+
+def window(outcome, start, stop):
+    """The words, idle changes, states, counts and reads of a run logged in [start, stop)."""
+    def inside(records):
+        return [record for record in records if start <= record[0] < stop]
+
+    return run.Run(figures=outcome.figures, words=inside(outcome.words), idle=inside(outcome.idle),
+                   states=inside(outcome.states), counts=inside(outcome.counts), reads=inside(outcome.reads))
+
+
+def femto(outcome, name):
+    value = outcome.figures.get(name)
+    return None if value is None else 1e-15 * value
+
+
+def judge_start_chain(verdict, outcome, piece, index, ppm):
+    """Every slave held at its preset from before the rate change to start, and in step after it."""
+    rise = femto(outcome, f"start_rise_fs_{index}")
+    if not verdict.expect(rise is not None and piece.release_s < rise < piece.end_s,
+                          f"start did not rise again after the release at {ns(piece.release_s)}"):
+        return
+    period = piece.clock_ui / (1 + 1e-6 * ppm)
+    held = [femto(outcome, f"ck4_held_fs_{index}_{k}") for k in range(run.PHASES)]
+    restart = [femto(outcome, f"ck4_restart_fs_{index}_{k}") for k in range(run.PHASES)]
+    loads = [femto(outcome, f"ck4_started_rise_fs_{index}_{k}") for k in range(run.PHASES)]
+    if not verdict.expect(None not in held + restart + loads, "the model printed no word clock record of this start"):
+        return
+    verdict.expect(held[0] > piece.release_s, f"phase 0's word clock last moved at {ns(held[0])}, before the release")
+    for k in range(1, run.PHASES):
+        verdict.expect(held[k] <= piece.change_s, f"demux {k} still counted at {ns(held[k])}, after the clock "
+                                                   f"changed rate at {ns(piece.change_s)}")
+        verdict.expect(restart[k] > rise, f"demux {k} counted from {ns(restart[k])}, before start rose at {ns(rise)}")
+        if not verdict.expect(loads[k] > rise and loads[0] > rise, f"demux {k} or demux 0 never loaded a word"):
+            continue
+        lag = (loads[k] - loads[0]) % (4 * period)
+        verdict.expect(abs(lag - k * period / 7) < period / 14,
+                       f"demux {k} loads {lag / period:.3f} UI after demux 0, not {k}/7 UI of the {piece.rate} rate")
+
+
+def judge_rate_piece(verdict, outcome, piece, index, ppm, grid_ui, logged, codes):
+    """Checks of one piece of the rate-change run, from its assertion of rst_n to the next; return
+    the bits compared, the wake and the codes of its calibration."""
+    part = window(outcome, piece.assert_s, piece.end_s)
+    arrival = run.TX_DELAY_S + piece.first_ui * grid_ui
+    if index:
+        released = outcome.figures.get(f"word_clocks_at_release_{index}")
+        verdict.expect(released == piece.clock, f"the release came after word clock {released}, the host "
+                                                f"counted from {piece.clock}")
+        entry = part.states[0] if part.states else None
+        if verdict.expect(entry is not None and entry[1] == RESET and entry[0] < piece.change_s,
+                          f"the logic was not in reset when the clock changed rate at {ns(piece.change_s)}"):
+            verdict.expect(entry[2] == 0 and entry[4] == [0] * run.PHASES,
+                           f"reset left cal_done {entry[2]} and trims {entry[4]}")
+
+    # states, start chain and the hold
+    path = state_path(part)
+    verdict.expect(path[:5] == [RESET, START, CAL, SETTLE, ACQUIRE],
+                   f"states went {' '.join(map(str, path[:8]))}, not 0 1 2 3 4")
+    judge_start_chain(verdict, outcome, piece, index, ppm)
+    acquire = next((time for time, state, _, _, _ in part.states if state == ACQUIRE and time > piece.release_s),
+                   None)
+    if verdict.expect(acquire is not None and acquire < arrival, "acquire was not reached before the burst"):
+        early = [word[0] for word in part.words if word[0] < acquire]
+        verdict.expect(not early, f"a word was delivered at {ns(early[0]) if early else ''}, between rst_n low at "
+                                  f"{ns(piece.assert_s)} and acquire at {ns(acquire)} ({len(early)} in all)")
+        moves = [count for count in part.counts if count[0] < acquire and any(count[2:])]
+        verdict.expect(not moves, "a count moved before acquire, " + (describe_counts(moves[0]) if moves else ""))
+
+    # calibration again at this rate
+    cal = next((time for time, state, done, _, _ in part.states
+                if state == CAL and not done and time > piece.release_s), None)
+    done = next(((time, flags, trims) for time, _, finished, flags, trims in part.states
+                 if cal is not None and time > cal and finished), None)
+    if verdict.expect(done is not None, "calibration did not run again after the release"):
+        verdict.expect(done[0] < arrival, f"calibration finished at {ns(done[0])}, after the burst left at "
+                                          f"{ns(arrival)}")
+        verdict.expect(done[1] == 0, f"cal_fail is {done[1]:07b} on a good die")
+        if codes is not None:
+            apart = max(abs(a - b) for a, b in zip(done[2], codes))
+            verdict.expect(apart <= RECAL_CODE_SLACK, f"calibration found {done[2]}, {apart} codes from {codes}")
+        expect_trims_kept(verdict, part, done[0], done[2])
+
+    # the host's boost write
+    for clock, wanted in ((piece.clock + 1, BOOST_RESET), (piece.clock + 4, piece.code)):
+        sample = logged.get((clock, 1))
+        if not verdict.expect(sample is not None, f"no read of the boost register at word clock {clock}"):
+            continue
+        verdict.expect(sample["data"] == wanted and sample["boost"] == wanted,
+                       f"the boost register read {sample['data']} at word clock {clock}, with {sample['boost']} at "
+                       f"the ctle, not {wanted}")
+
+    # the burst, and counts from zero
+    checked, wake, strict = expect_woken(verdict, part, piece, ppm, grid_ui)
+    counts = logged.get(("end", index))
+    if verdict.expect(counts is not None, "no counts were read at the end of the burst"):
+        bits, sent = counts.get("prbs_bits", -1), len(piece.payload)
+        verdict.expect(sent - CHECKER_LOCK_BITS <= bits <= sent,
+                       f"the checker counted {bits} bits for a burst of {sent}")
+        for name in ("prbs_errors", "stuff_errors"):
+            verdict.expect(counts.get(name) == 0, f"the logic counted {counts.get(name)} {name.replace('_', ' ')}")
+        forward, backward = counts.get("wraps_forward", -1), counts.get("wraps_backward", -1)
+        net = (forward - backward) if ppm > 0 else (backward - forward)
+        drift = piece.burst_ui * abs(ppm) * 1e-6
+        verdict.expect(min(forward, backward) >= 0 and abs(net - drift) <= WRAP_SLACK,
+                       f"{forward} wraps forward and {backward} backward for a drift of {drift:.1f} UI")
+    return checked, wake, strict, done[2] if done else None
+
+
+def expect_woken(verdict, part, piece, ppm, grid_ui):
+    """The first burst after a calibration: its first error-free word within the wake limit, every
+    bit from there in order with no error, and as many bits delivered as sent; return the bits
+    compared and the wake in word clocks.
+
+    The pick has seen no edge of this line before the burst, and where its first window holds
+    too few edges to cross the UI boundary, the first word can carry errors, so the bits before
+    the first lock are not compared.
+    """
+    sent = len(piece.payload)
+    try:
+        errors, checked = run.check_bits(part, [piece.payload])
+        start = piece.first_ui * grid_ui / piece.clock_ui
+        wake = run.wake_clocks(part, [piece.payload], [start], piece.clock_ui, ppm)[0]
+    except run.ModelError as error:
+        verdict.fail(f"delivered bits cannot be compared ({error})")
+        return 0, None, None
+    bits = run.bits_of(part.words)
+    segments = len(run.delivered_segments(part))
+    verdict.expect(errors == 0, f"{errors} bit errors in {checked} bits compared")
+    verdict.expect(len(bits) == sent, f"{len(bits)} bits delivered for {sent} sent")
+    verdict.expect(segments == 1, f"{segments} delivered segments for one burst")
+    verdict.expect(wake <= WAKE_LIMIT, f"the first error-free word came {wake} word clocks after the burst, "
+                                       f"over {WAKE_LIMIT}")
+    # every delivered bit against the sent one from the first, which the wake rule does not ask for
+    strict = sum(got != wanted for got, wanted in zip(bits, piece.payload)) + abs(len(bits) - sent)
+    return checked, wake, strict
+
+
+def judge_rate_change(verdicts, outcome, plan, ppm, grid_ui):
+    """Checks of every piece of the rate-change run, one verdict a piece; return the bits compared and
+    the wake of each."""
+    _, reads = rate_change_accesses(plan)
+    logged = {}
+    if verdicts[0].expect(len(outcome.reads) == len(reads), f"{len(outcome.reads)} reads logged for {len(reads)} made"):
+        for read, (_, sample) in zip(reads, outcome.reads):
+            if verdicts[0].expect(sample["address"] == read[1], f"the read of 0x{read[1]:X} at word clock {read[0]} "
+                                                                f"went to 0x{sample['address']:X}"):
+                logged[read] = sample
+    for index in range(len(plan) - 1):
+        sample = logged.get((plan[index + 1].clock - 2, 2))
+        if sample is not None:
+            logged[("end", index)] = sample
+    if plan:
+        logged[("end", len(plan) - 1)] = outcome.figures
+    results, codes = [], None
+    for index, (verdict, piece) in enumerate(zip(verdicts, plan)):
+        bits, wake, strict, found = judge_rate_piece(verdict, outcome, piece, index, ppm, grid_ui, logged, codes)
+        results.append((bits, wake, strict))
+        codes = codes or found
+    return results
+
+
 # CASES
 @dataclass
 class Bench:
@@ -455,8 +656,9 @@ class Bench:
         options.setdefault("noise_seed", 1)
         offsets = options.pop("offsets", self.offsets)
         ctle1_offset = options.pop("ctle1_offset", self.ctle1_offset)
-        outcome = run.simulate(self.folder, name, self.params, levels, ppm, run.TX_DELAY_S,
-                               run.TX_DELAY_S + len(levels) * self.ui, offsets, ctle1_offset, **options)
+        stop_s = options.pop("stop_s", run.TX_DELAY_S + len(levels) * self.ui)
+        outcome = run.simulate(self.folder, name, self.params, levels, ppm, run.TX_DELAY_S, stop_s, offsets,
+                               ctle1_offset, **options)
         self.figures[f"cpu_s_{name}"] = round(outcome.cpu_s, 2)
         return outcome
 
@@ -555,6 +757,67 @@ def case_registers(bench):
     bench.figures["register_reads"] = len(outcome.reads)
 
 
+def rate_change_plan(grid_ui, pieces=RATE_PIECES):
+    """Line levels and pieces of a run from power-up through the given rates, each piece under its own reset."""
+    levels, level, plan = [], 0, []
+    for index, (label, rate, bits, state) in enumerate(pieces):
+        clock_ui = rates.ui(rate)
+        hold = round(clock_ui / grid_ui)
+        if abs(hold * grid_ui - clock_ui) > 1e-6 * clock_ui or (index == 0 and hold != 1):
+            raise BenchError(f"the {rate} rate does not fit the line's grid of {grid_ui} s from power-up")
+        payload, _ = run.payload_chunk(tx.prbs7(bits + 64, state=state), 0, bits)
+        piece = Piece(label, rate, clock_ui, rates.boost_code(rate), payload)
+        quiet = 0
+        if index:
+            piece.assert_s = run.TX_DELAY_S + len(levels) * grid_ui
+            piece.change_s = piece.assert_s + CHANGE_DELAY_S
+            piece.release_s = piece.change_s + RELEASE_DELAY_S
+            plan[-1].end_s = piece.assert_s
+            quiet = math.ceil((piece.release_s - piece.assert_s) / grid_ui)
+
+        # The transmitter holds the line at its last level, as in idle, through the reset and
+        # its own change of rate.
+        levels += [level] * (quiet + LEAD_UI * hold)
+
+        # A slower NRZ line is the line of the parameter file with each level held for hold UIs,
+        # because the channel and the CTLE are linear and the edges are the same.
+        burst = tx.burst(payload, level=level)
+        piece.first_ui, piece.burst_ui = len(levels), len(burst)
+        levels += [value for value in burst for _ in range(hold)]
+        level = burst[-1]
+        levels += [level] * (RATE_TAIL_UI * hold)
+        plan.append(piece)
+    plan[-1].end_s = run.TX_DELAY_S + len(levels) * grid_ui
+    return levels, plan
+
+
+def case_rate_change(bench):
+    levels, plan = rate_change_plan(bench.ui)
+    timing = {"rj_rms_ui": 0.01, "reset_pulses": [(piece.assert_s, piece.release_s) for piece in plan[1:]],
+              "rate_changes": [(piece.change_s, piece.clock_ui) for piece in plan[1:]]}
+
+    # The logic's word clock stops in reset, so the count at each release, from which the host
+    # places its accesses, is taken from a run that stops there. The count depends on the clocks
+    # and rst_n alone.
+    probe = bench.simulate("rate_change_probe", levels, RATE_PPM, stop_s=plan[-1].release_s + 1e-9, **timing)
+    for index, piece in enumerate(plan[1:], 1):
+        piece.clock = probe.figures.get(f"word_clocks_at_release_{index}")
+        if piece.clock is None:
+            raise BenchError(f"the model printed no word clock count at release {index}")
+
+    writes, reads = rate_change_accesses(plan)
+    outcome = bench.simulate("rate_change", levels, RATE_PPM, jitter_seed=9, noise_seed=10, register_writes=writes,
+                             register_reads=reads, **timing)
+    verdicts = [bench.verdict(f"rate_change_{piece.label}") for piece in plan]
+    results = judge_rate_change(verdicts, outcome, plan, RATE_PPM, bench.ui)
+    for piece, (bits, wake, strict) in zip(plan, results):
+        bench.figures[f"bits_rate_change_{piece.label}"] = bits
+        if wake is not None:
+            bench.figures[f"wake_rate_change_{piece.label}"] = wake
+        if strict is not None:
+            bench.figures[f"first_bits_wrong_rate_change_{piece.label}"] = strict
+
+
 # MAIN
 def cpu_now():
     own = resource.getrusage(resource.RUSAGE_SELF)
@@ -572,7 +835,8 @@ def logic_bench(folder, params_path=PARAMS):
     build_cpu = run.ensure_build(folder / "model")
     offsets, ctle1_offset = run.draw_offsets(params)
     bench = Bench(folder / "model", params, offsets, ctle1_offset)
-    for case in (case_power_up, case_quiet_calibration, case_bursts, case_offsets, case_cal_fail, case_registers):
+    for case in (case_power_up, case_quiet_calibration, case_bursts, case_offsets, case_cal_fail, case_registers,
+                 case_rate_change):
         case(bench)
     failed = [text for verdict in bench.verdicts for text in verdict.failed]
     bench.figures = {

@@ -349,3 +349,178 @@ def test_failed_checks_print_as_sentences(capsys, monkeypatch, tmp_path):
     lines = capsys.readouterr().out.splitlines()
     assert "=" not in lines[0] and lines[0].startswith("FAILED bursts")
     assert lines[1:] == ["failures = 1", "unknown_outputs = 0", "cal_fail_cases = 2"]
+
+
+# RATE CHANGE
+RATE_PPM = 3000
+HALF_UI = 2 * UI
+ASSERT = 5e-6
+RELEASE = ASSERT + 96e-9
+HALF_CODES = [-2, -3, -1, 3, -3, -2, 1]
+
+
+def rate_plan():
+    full = logic.Piece("full", "full", UI, 6, PAYLOAD, first_ui=1500, burst_ui=len(tx.burst(PAYLOAD)), end_s=ASSERT)
+    half = logic.Piece("half", "half", HALF_UI, 4, SECOND, first_ui=8000, burst_ui=len(tx.burst(SECOND)),
+                       assert_s=ASSERT, change_s=ASSERT + 32e-9, release_s=RELEASE, end_s=10e-6, clock=470)
+    return [full, half]
+
+
+def start_chain(index, rise, held, clock_ui, last_load):
+    """Start chain figures of one rise of start: slaves held from held, in step at the clock's rate."""
+    period = clock_ui / (1 + 1e-6 * RATE_PPM)
+    figures = {f"start_rise_fs_{index}": round(1e15 * rise)}
+    for k in range(7):
+        figures[f"ck4_held_fs_{index}_{k}"] = round(1e15 * (rise if k == 0 else held and held + 1e-10 * k))
+        figures[f"ck4_restart_fs_{index}_{k}"] = round(1e15 * (rise + 2e-9 + 1e-10 * k))
+        figures[f"ck4_started_rise_fs_{index}_{k}"] = round(1e15 * (last_load + k * period / 7))
+    return figures
+
+
+def status(**counts):
+    return sample(2, 0, **counts)
+
+
+def rate_outcome():
+    """A clean run at full rate, then at half rate after a reset, as the logic should give it."""
+    plan = rate_plan()
+    full, half = plan
+    figures = counts_figures(word_clocks_at_release_1=half.clock, prbs_bits=len(SECOND) - 20, wraps_forward=1)
+    figures.update(start_chain(0, 19e-9, 0.0, UI, ASSERT - 50e-9))
+    figures.update(start_chain(1, RELEASE + 25e-9, ASSERT + 5e-9, HALF_UI, 9.9e-6))
+
+    half_states = [(ASSERT + 3e-9, logic.RESET, 0, 0, [0] * 7), (RELEASE + 25e-9, logic.START, 0, 0, [0] * 7),
+                   (RELEASE + 90e-9, logic.CAL, 0, 0, [0] * 7), (RELEASE + 400e-9, logic.CAL, 0, 0, [-4] * 7),
+                   (RELEASE + 1e-6, logic.SETTLE, 1, 0, HALF_CODES),
+                   (RELEASE + 1.3e-6, logic.ACQUIRE, 1, 0, HALF_CODES),
+                   (RELEASE + 1.6e-6, logic.IDLE, 1, 0, HALF_CODES)]
+    first_full = run.TX_DELAY_S + full.first_ui * UI + 3 * WORD
+    first_half = run.TX_DELAY_S + half.first_ui * UI + 3 * 8 * HALF_UI
+    words = words_of(PAYLOAD, first_full) + words_of(SECOND, first_half, step=8 * HALF_UI)
+    idle = [(19e-9, 1), (first_full, 0), (first_full + 60 * WORD, 1), (RELEASE + 1.6e-6, 1), (first_half, 0),
+            (first_half + 30 * 8 * HALF_UI, 1)]
+    reads = [sample(1, 6), sample(1, 6), status(prbs_bits=len(PAYLOAD) - 20, wraps_forward=1, cal_done=1),
+             sample(1, 6), sample(1, 4, boost=4)]
+    times = [10e-9, 40e-9, ASSERT - 20e-9, RELEASE + 30e-9, RELEASE + 70e-9]
+    outcome = run.Run(figures=figures, words=words, idle=idle, states=calibrated_states() + half_states,
+                      counts=[(RELEASE + 30e-9, logic.START, 0, 0, 0, 0, 0)], reads=list(zip(times, reads)))
+    return outcome, plan
+
+
+def judge_rates(outcome, plan):
+    verdicts = [logic.Verdict(piece.label) for piece in plan]
+    results = logic.judge_rate_change(verdicts, outcome, plan, RATE_PPM, UI)
+    return [text for verdict in verdicts for text in verdict.failed], results
+
+
+def test_rate_change_accesses_follow_the_releases():
+    writes, reads = logic.rate_change_accesses(rate_plan())
+    assert writes == [(2, 1, 6), (472, 1, 4)]
+    assert reads == [(1, 1), (4, 1), (468, 2), (471, 1), (474, 1)]
+
+
+def test_rate_change_passes():
+    found, results = judge_rates(*rate_outcome())
+    assert found == []
+    # 3 word clocks of the line are 3.009 of a receiver 3000 ppm fast
+    assert results == [(len(PAYLOAD), 4, 0), (len(SECOND), 4, 0)]
+
+
+def test_rate_change_start_chain_faults_fail():
+    # demux 4 kept counting past the rate change, demux 2 counted before start, demux 5 loads at
+    # 5/7 of the old UI, phase 0's word clock stopped in reset
+    faults = [("ck4_held_fs_1_4", ASSERT + 40e-9), ("ck4_restart_fs_1_2", RELEASE + 20e-9),
+              ("ck4_started_rise_fs_1_5", 9.9e-6 + 5 * UI / 1.003 / 7), ("ck4_held_fs_1_0", ASSERT + 50e-9),
+              ("start_rise_fs_1", ASSERT + 50e-9)]
+    for name, time in faults:
+        outcome, plan = rate_outcome()
+        outcome.figures[name] = round(1e15 * time)
+        assert judge_rates(outcome, plan)[0], name
+    outcome, plan = rate_outcome()
+    del outcome.figures["ck4_started_rise_fs_1_3"]
+    assert judge_rates(outcome, plan)[0]
+
+
+def test_rate_change_lost_or_early_boost_write_fails():
+    lost, plan = rate_outcome()
+    lost.reads[4][1].update(data=6, boost=6)
+    early, _ = rate_outcome()
+    early.reads[3][1].update(data=4, boost=4)
+    unapplied, _ = rate_outcome()
+    unapplied.reads[4][1].update(boost=6)
+    missing, _ = rate_outcome()
+    del missing.reads[4]
+    for outcome in (lost, early, unapplied, missing):
+        assert judge_rates(outcome, plan)[0]
+
+
+def test_rate_change_reset_and_calibration_faults_fail():
+    outcome, plan = rate_outcome()
+    outcome.states = [state for state in outcome.states if not (state[0] > RELEASE and state[1] == logic.CAL)]
+    uncleared, _ = rate_outcome()
+    uncleared.states[7] = (ASSERT + 3e-9, logic.RESET, 0, 0, CODES)
+    late_reset, _ = rate_outcome()
+    late_reset.states[7] = (ASSERT + 40e-9, logic.RESET, 0, 0, [0] * 7)
+    moved, _ = rate_outcome()
+    moved.states[-1] = (RELEASE + 1.6e-6, logic.IDLE, 1, 0, [5] * 7)
+    counted, _ = rate_outcome()
+    counted.figures["word_clocks_at_release_1"] = 471
+    for case in (outcome, uncleared, late_reset, moved, counted):
+        assert judge_rates(case, plan)[0]
+
+
+def test_rate_change_delivery_and_counts_faults_fail():
+    _, plan = rate_outcome()
+    in_reset, _ = rate_outcome()
+    in_reset.words.insert(len(words_of(PAYLOAD, 0)), (ASSERT + 50e-9, 8, 0xFF))
+    flipped, _ = rate_outcome()
+    time, count, value = flipped.words[-10]
+    flipped.words[-10] = (time, count, value ^ 0x04)
+    cut, _ = rate_outcome()
+    del cut.words[-2:]
+    kept_counts, _ = rate_outcome()
+    kept_counts.figures["prbs_bits"] = len(PAYLOAD) + len(SECOND) - 40
+    kept_wraps, _ = rate_outcome()
+    kept_wraps.figures["wraps_forward"] = 4
+    against, _ = rate_outcome()
+    against.reads[2][1].update(wraps_forward=0, wraps_backward=1)
+    for outcome in (in_reset, flipped, cut, kept_counts, kept_wraps, against):
+        assert judge_rates(outcome, plan)[0]
+
+
+def test_rate_change_first_word_after_calibration_is_excused():
+    # the pick finds the burst in its first window, so a first word in error is the wake
+    outcome, plan = rate_outcome()
+    time, count, value = outcome.words[0]
+    outcome.words[0] = (time, count, value ^ 0x06)
+    found, results = judge_rates(outcome, plan)
+    assert found == []
+    assert results[0][0] < len(PAYLOAD) and results[0][1] == 5
+    # the two wrong bits still show in the count from the first delivered bit
+    assert results[0][2] == 2 and results[1][2] == 0
+
+
+def test_rate_plan_holds_each_level_for_the_rate():
+    levels, plan = logic.rate_change_plan(UI, [("full", "full", 300, 0x21), ("half", "half", 200, 0x63)])
+    full, half = plan
+    burst = tx.burst(half.payload, level=levels[half.first_ui - 1])
+    assert levels[half.first_ui:half.first_ui + 2 * len(burst)] == [level for level in burst for _ in (0, 1)]
+    assert half.release_s - half.assert_s == pytest.approx(96e-9)
+    assert full.end_s == half.assert_s and half.code == 4 and full.code == 6
+    assert run.TX_DELAY_S + half.first_ui * UI == pytest.approx(half.release_s + logic.LEAD_UI * HALF_UI, abs=1e-15)
+    with pytest.raises(logic.BenchError):
+        logic.rate_change_plan(0.7 * UI, [("full", "full", 300, 0x21)])
+    with pytest.raises(logic.BenchError):
+        logic.rate_change_plan(UI, [("half", "half", 300, 0x21)])
+
+
+def test_rate_change_wraps_follow_the_sign_of_the_offset():
+    def judged(ppm, forward, backward):
+        outcome, plan = rate_outcome()
+        outcome.reads[2][1].update(wraps_forward=forward, wraps_backward=backward)
+        verdicts = [logic.Verdict(piece.label) for piece in plan]
+        logic.judge_rate_change(verdicts, outcome, plan, ppm, UI)
+        return verdicts[0].failed
+
+    assert judged(RATE_PPM, 1, 0) == [] and judged(-RATE_PPM, 0, 1) == []
+    assert judged(-RATE_PPM, 1, 0) and judged(RATE_PPM, 0, 1)

@@ -66,6 +66,14 @@ def test_clean_line_at_zero_ppm(build_folder, params):
     assert outcome.figures["cal_fail"] == 0
     assert outcome.figures["late_decisions"] == 0
 
+    # a delivery that stops 100 words early, with no idle entry, loses about 800 bits
+    truncated = copy.copy(outcome)
+    truncated.words = outcome.words[:-100]
+    lost = sum(count for _, count, _ in outcome.words[-100:])
+    errors, compared = run.check_bits(truncated, [payload])
+    assert errors == lost
+    assert compared == checked - lost
+
 
 def test_offset_ppm_wraps_one_way(build_folder, params):
     outcome, payload = burst_run(build_folder, params, -6000, rj_rms_ui=0.01)
@@ -93,7 +101,7 @@ def test_pick_follows_the_tx_delay(build_folder, params):
     levels = prbs_line(PREFIX_UI + 600)
     picks = []
     for step in range(15):
-        result = run.lane_support(params, build_folder, levels, 0, step * UI / 14)
+        result = run.lane_support(params, build_folder, levels, 0, step * UI / 14, 6)
         settled = [pick for time, pick in result["picks"] if time > (PREFIX_UI + 100) * UI]
         picks.append(max(set(settled), key=settled.count))
     moves = [(after - before) % 7 for before, after in zip(picks, picks[1:])]
@@ -114,7 +122,7 @@ def test_register_write_reaches_the_logic(build_folder, params):
 # FRONT END
 def test_single_tap_pulse_reproduces_the_line(build_folder, params):
     levels = [0] * PREFIX_UI + prbs_line(300)
-    result = run.lane_support(single_tap(params), build_folder, levels, 0, 0.0)
+    result = run.lane_support(single_tap(params), build_folder, levels, 0, 0.0, 6)
     time, volts = np.asarray(result["eye_time"]), np.asarray(result["eye_v"])
     index = np.rint(time / (UI / STEPS)).astype(int)
     keep = (index >= PREFIX_UI * STEPS) & (index < len(levels) * STEPS)
@@ -128,7 +136,7 @@ def test_ctle_dc_gain_and_pole(build_folder, params):
     stage = dict(identity_stage(), dc_gain=0.65, poles_hz=[pole])
     pattern = prbs_line(127)
     levels = [0] * PREFIX_UI + pattern * 6 + [pattern[-1]] * 200
-    result = run.lane_support(single_tap(params, stage), build_folder, levels, 0, 0.0)
+    result = run.lane_support(single_tap(params, stage), build_folder, levels, 0, 0.0, 6)
     time, volts = np.asarray(result["eye_time"]), np.asarray(result["eye_v"])
     index = np.rint(time / (UI / STEPS)).astype(int)
     grid = dict(zip(index, volts))
@@ -155,7 +163,7 @@ def test_ctle_dc_gain_and_pole(build_folder, params):
 def test_ctle_pole_pair_dc_gain(build_folder, params):
     stage = dict(identity_stage(), dc_gain=0.8, zeros_hz=[3e8], poles_hz=[1e9], pole_pairs=[[3e9, 0.6]])
     levels = [0] * PREFIX_UI + prbs_line(100) + [1] * 300
-    result = run.lane_support(single_tap(params, stage), build_folder, levels, 0, 0.0)
+    result = run.lane_support(single_tap(params, stage), build_folder, levels, 0, 0.0, 6)
     assert result["eye_v"][-1] == pytest.approx(0.8 * SWING, rel=1e-3)
 
 
@@ -190,3 +198,69 @@ def test_present_build_is_reused(build_folder):
 def test_missing_build_raises(tmp_path, params):
     with pytest.raises(run.ModelError, match="build it first"):
         run.simulate(tmp_path, "none", params, [0] * 100, 0, 0.0, 50e-9, [0.0] * 7, 0.0)
+
+
+# RESET PULSES AND RATE CHANGES
+def word_clock_edges(outcome):
+    return np.array([time for time, _ in outcome.picks])
+
+
+def test_rate_change_moves_the_clock_period(build_folder, params):
+    # one clock phase UI of 1 ns to 900 ns, then 2 ns, at +2000 ppm; the word clock is 8 UI
+    ppm, change = 2000, 900e-9
+    outcome = run.simulate(build_folder, "rate", params, [0] * 2000, ppm, 0.0, 2000 * UI, [0.0] * 7, 0.0,
+                           log_picks=True, rate_changes=[(change, 2 * UI)])
+    edges = word_clock_edges(outcome)
+    before, after = np.diff(edges[edges < change]), np.diff(edges[edges > change + 20e-9])
+    assert np.max(np.abs(before - 8 * UI / 1.002)) < 2e-15
+    assert np.max(np.abs(after - 16 * UI / 1.002)) < 2e-15
+
+    # each demultiplexer loads 1/7 of the new period after the one before it
+    rises = [1e-15 * outcome.figures[f"ck4_last_rise_fs_{k}"] for k in range(7)]
+    assert np.diff(rises) == pytest.approx([2 * UI / 1.002 / 7] * 6, abs=2e-15)
+
+
+def test_reset_pulse_returns_to_reset_and_start(build_folder, params):
+    pulse = (1000e-9, 1100e-9)
+    outcome = run.simulate(build_folder, "pulse", params, [0] * 3000, 0, 0.0, 3000 * UI, [0.0] * 7, 0.0,
+                           log_picks=True, reset_pulses=[pulse])
+    states = [state for time, state, _, _, _ in outcome.states if time > pulse[0]]
+    assert states[:3] == [0, 1, 2]
+    first = next(time for time, state, _, _, _ in outcome.states if time > pulse[0])
+    assert first < pulse[0] + 4 * UI
+
+    # the word clock stops while rst_n is low, and the count pauses with it
+    edges = word_clock_edges(outcome)
+    assert not np.any((edges > pulse[0]) & (edges < pulse[1]))
+    assert outcome.figures["word_clocks_at_release_1"] == np.sum(edges < pulse[0])
+    assert outcome.figures["start_rise_fs_1"] > 1e15 * pulse[1]
+    for k in range(1, 7):
+        assert outcome.figures[f"ck4_held_fs_1_{k}"] < 1e15 * (pulse[0] + 10 * UI)
+        assert outcome.figures[f"ck4_restart_fs_1_{k}"] > outcome.figures["start_rise_fs_1"]
+
+
+def test_write_after_a_release_lands(build_folder, params):
+    pulse = (1000e-9, 1100e-9)
+    probe = run.simulate(build_folder, "pulse", params, [0] * 1200, 0, 0.0, 1200 * UI, [0.0] * 7, 0.0,
+                         reset_pulses=[pulse])
+    released = probe.figures["word_clocks_at_release_1"]
+    outcome = run.simulate(build_folder, "pulse", params, [0] * 1400, 0, 0.0, 1400 * UI, [0.0] * 7, 0.0,
+                           reset_pulses=[pulse], register_writes=[(released + 2, 1, 3)],
+                           register_reads=[(released + 1, 1), (released + 4, 1)])
+    assert [sample["data"] for _, sample in outcome.reads] == [6, 3]
+    assert outcome.figures["boost"] == 3
+
+
+@pytest.mark.parametrize("options", [
+    {"reset_pulses": [(5e-9, 50e-9)]},                       # before the power-up release
+    {"reset_pulses": [(100e-9, 90e-9)]},                     # released before it is asserted
+    {"reset_pulses": [(100e-9, 200e-9), (150e-9, 300e-9)]},  # overlapping
+    {"reset_pulses": [(100e-9,)]},
+    {"rate_changes": [(100e-9, 0.0)]},
+    {"rate_changes": [(200e-9, 2e-9), (100e-9, 1e-9)]},
+    {"rate_changes": [(0.0, 2e-9)]},
+    {"rate_changes": [(100e-9, float("nan"))]},
+])
+def test_bad_reset_pulse_or_rate_change_raises(build_folder, params, options):
+    with pytest.raises(run.ModelError):
+        run.simulate(build_folder, "bad", params, [0] * 100, 0, 0.0, 50e-9, [0.0] * 7, 0.0, **options)
