@@ -34,9 +34,11 @@ xweye_p eye_p 0 cparasitic c=20f
 xweye_n eye_n 0 cparasitic c=20f
 
 * SAMPLERS
-* Clocks are held low, so every sampler sits in reset and loads ctle #2 with its input devices.
-* Their q, ck and ckb carry the demux estimate of bench/sampler.spice, since nothing moves there.
+* Three samplers sit decided with the clock high and four in reset, as the lane's seven phases load
+* ctle #2 at any instant. Their q, ck and ckb carry the demux estimate of bench/sampler.spice, since
+* nothing moves there.
 rclk clk 0 50
+rclkhigh clkhigh vdds 50
 rtrim trim 0 50
 @samplers@
 

@@ -29,10 +29,53 @@ xctle1 inp1 inn1 outp1 outn1 boost0 boost1 boost2 pd1 ibias1 vdd1 0 ctle
 xctle2 outp1 outn1 outp2 outn2 boost0 boost1 boost2 0 ibias2 vdd2 0 ctle
 
 * SAMPLER LOAD
-* Seven sampler inputs at 16 fF a side: the drawn sampler's input capacitance, 15.8 fF at ff in
-* its own bench on the extracted layout (signoff/sampler.toml), the largest of the three corners.
-xsamplerp outp2 0 cparasitic c=112f
-xsamplern outn2 0 cparasitic c=112f
+* The seven drawn samplers load ctle #2 as in the lane. Each phase is high for 3/7 of a period, so at
+* any instant three samplers have decided with the clock high and four are in reset. A decided
+* sampler loads more (at tt 18.1 fF against 12.9 fF a leg in the sampler bench). Each q, ck and ckb
+* carries the input capacitance of its demultiplexer (3, 19 and 20 fF at tt) in place of the
+* circuit itself, which made the bench seven times slower.
+vdds vdds 0 {vdd}
+vsclk sclk 0 {vdd}
+xceye_p outp2 0 cparasitic c=20f   ; ctle #2 fanned out to seven samplers
+xceye_n outn2 0 cparasitic c=20f
+xsampler0 outp2 outn2 sclk 0 0 0 0 0 0 q0 qb0 ck0 ckb0 vdds 0 sampler
+xsampler1 outp2 outn2 sclk 0 0 0 0 0 0 q1 qb1 ck1 ckb1 vdds 0 sampler
+xsampler2 outp2 outn2 sclk 0 0 0 0 0 0 q2 qb2 ck2 ckb2 vdds 0 sampler
+xsampler3 outp2 outn2 0 0 0 0 0 0 0 q3 qb3 ck3 ckb3 vdds 0 sampler
+xsampler4 outp2 outn2 0 0 0 0 0 0 0 q4 qb4 ck4 ckb4 vdds 0 sampler
+xsampler5 outp2 outn2 0 0 0 0 0 0 0 q5 qb5 ck5 ckb5 vdds 0 sampler
+xsampler6 outp2 outn2 0 0 0 0 0 0 0 q6 qb6 ck6 ckb6 vdds 0 sampler
+xcq0 q0 0 cparasitic c=3f
+xcck0 ck0 0 cparasitic c=19f
+xcckb0 ckb0 0 cparasitic c=20f
+xcq1 q1 0 cparasitic c=3f
+xcck1 ck1 0 cparasitic c=19f
+xcckb1 ckb1 0 cparasitic c=20f
+xcq2 q2 0 cparasitic c=3f
+xcck2 ck2 0 cparasitic c=19f
+xcckb2 ckb2 0 cparasitic c=20f
+xcq3 q3 0 cparasitic c=3f
+xcck3 ck3 0 cparasitic c=19f
+xcckb3 ckb3 0 cparasitic c=20f
+xcq4 q4 0 cparasitic c=3f
+xcck4 ck4 0 cparasitic c=19f
+xcckb4 ckb4 0 cparasitic c=20f
+xcq5 q5 0 cparasitic c=3f
+xcck5 ck5 0 cparasitic c=19f
+xcckb5 ckb5 0 cparasitic c=20f
+xcq6 q6 0 cparasitic c=3f
+xcck6 ck6 0 cparasitic c=19f
+xcckb6 ckb6 0 cparasitic c=20f
+
+* Sources on lp and ln hold the three latches at decisions of 1, 0 and 1 and carry a few pA. Nodesets alone
+* left the latches on their metastable point wherever the operating point fell back to gmin
+* stepping, as at ss and -40 C.
+vlp0 xsampler0.lp 0 0
+vln0 xsampler0.ln vdds 0
+vlp1 xsampler1.lp vdds 0
+vln1 xsampler1.ln 0 0
+vlp2 xsampler2.lp 0 0
+vln2 xsampler2.ln vdds 0
 
 * OUTPUT IMPEDANCE PROBES
 izout1 outn1 outp1 dc 0 ac 0
@@ -109,6 +152,7 @@ wrdata ctle_dc.txt v(outp1,outn1) v(outp2,outn2)
 * ctle #1 alone (outputs over inputs) and of the two stages (ctle #2 outputs over ctle #1 inputs).
 set acvectors = ( )
 set polemin = 1e3
+set undecided = 0
 foreach code 0 1 2 3 4 5 6 7
   let bit = $code - 2*floor($code/2)
   if bit > 0.5
@@ -127,6 +171,15 @@ foreach code 0 1 2 3 4 5 6 7
     alter vboost2 dc = $vhigh
   else
     alter vboost2 dc = 0
+  end
+
+  * samplers decided
+  op
+  foreach k 0 1 2
+    if abs(v(q$k) - v(qb$k)) lt 0.9*$vhigh
+      echo "error: sampler $k is not decided at code $code"
+      set undecided = 1
+    end
   end
 
   * transfer
@@ -167,7 +220,9 @@ foreach code 0 1 2 3 4 5 6 7
     end
   end
 end
-echo "pole_ghz = $polemin"
+if $undecided = 0
+  echo "pole_ghz = $polemin"
+end
 wrdata ctle_ac.txt $acvectors
 .endc
 .end

@@ -1,45 +1,50 @@
-Cutos demux timing of the word load and the d capture
+Cutos demux timing of the word load and the d capture, clocked through the sampler
 
-.param dshift=0.4n ts=0.35n th=0.35n
+.param ui=1n ramp=62.5p dshift=0.4n ts=0.35n th=0.35n
+.csparam ui={ui}
 
 * SUPPLIES
 vsup vdd 0 {vdd}
 vdut vdd_dut 0 {vdd}
 
-* CLOCK DRIVER
-* The true phase goes through an always-on pass gate so that it crosses the complement, which has one more inverter.
-vclk clk_src 0 PULSE(0 {vdd} 0.2n 62.5p 62.5p 0.4375n 1n)
-rclk clk_src clk_in 50
-xkan ck1 clk_in 0 0 sg13_lv_nmos w=6u l=0.13u
-xkap ck1 clk_in vdd vdd sg13_lv_pmos w=12u l=0.13u
-xkgn ck1 vdd ck2 0 sg13_lv_nmos w=6u l=0.13u
-xkgp ck1 0 ck2 vdd sg13_lv_pmos w=6u l=0.13u
-xkbn ck3 ck1 0 0 sg13_lv_nmos w=4u l=0.13u
-xkbp ck3 ck1 vdd vdd sg13_lv_pmos w=8u l=0.13u
-xkcn ck ck2 0 0 sg13_lv_nmos w=8u l=0.13u
-xkcp ck ck2 vdd vdd sg13_lv_pmos w=16u l=0.13u
-xkdn ckb ck3 0 0 sg13_lv_nmos w=8u l=0.13u
-xkdp ckb ck3 vdd vdd sg13_lv_pmos w=16u l=0.13u
-xwck ck 0 cparasitic c=10f
-xwckb ckb 0 cparasitic c=10f
+* BENCH CLOCK
+* A tanh of a sine gives 50 ps from 10 to 90 % at any period with no breakpoints, as in the lane's
+* clocks (2.1972 is 2 atanh 0.8). Each brace term inside the B source stands in parentheses, because
+* ngspice misread the sum {0.2*ui + ramp/2} there and moved every edge by 62 ps.
+bclk clk_src 0 v = ({vdd})*0.5*(1 + tanh(({2.1972*ui/(6.2831853*50p)})*sin(({6.2831853/ui})*(time - ({0.2*ui + ramp/2})))))
+rclk clk_src clk 50
+
+* SAMPLER
+* It clocks the demux as in the lane. Its input is held 50 mV positive about a copy of one ctle output
+* leg behind the ctle's 300 ohm, so q stays high. q drives a copy of the demux's input inverter and
+* wire, because d comes from the data driver here.
+vrep vrep 0 dc {vdd}
+xrrep vrep cmref 0 rppd w=10u l=10.12u
+irep cmref 0 dc 1m
+bsrcp srcp 0 v = v(cmref) + 0.025
+bsrcn srcn 0 v = v(cmref) - 0.025
+rsrcp srcp inp 300
+rsrcn srcn inn 300
+xsampler inp inn clk 0 0 0 0 0 0 sq sqb ck ckb vdd 0 sampler
+xlsqn lsq sq 0 0 sg13_lv_nmos w=0.3u l=0.13u
+xlsqp lsq sq vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xwsq sq 0 cparasitic c=2f
 
 * DATA DRIVER
-* Source levels are inverted by the driver. Bit k of the pattern is launched dshift after edge k of the source clock.
+* Source levels are inverted by the driver. Bit k of the pattern is launched dshift after UI k starts.
 vdat dat_src 0 PWL(
-+ 0.0n 0 0.96875n 0 1.03125n {vdd} 4.96875n {vdd} 5.03125n 0 5.96875n 0
-+ 6.03125n {vdd} 7.96875n {vdd} 8.03125n 0 8.96875n 0 9.03125n {vdd} 9.96875n {vdd}
-+ 10.03125n 0 11.96875n 0 12.03125n {vdd} 13.96875n {vdd} 14.03125n 0 18.96875n 0
-+ 19.03125n {vdd} 21.96875n {vdd} 22.03125n 0 23.96875n 0 24.03125n {vdd} 24.96875n {vdd}
-+ 25.03125n 0 27.96875n 0 28.03125n {vdd} 28.96875n {vdd} 29.03125n 0 29.96875n 0
-+ 30.03125n {vdd} 30.96875n {vdd} 31.03125n 0 31.96875n 0 32.03125n {vdd} 35.96875n {vdd}
-+ 36.03125n 0 36.96875n 0 37.03125n {vdd} 38.96875n {vdd} 39.03125n 0 39.96875n 0
-+ 40.03125n {vdd} ) td={dshift}
++ 0 0 {1*ui-ramp/2} 0 {1*ui+ramp/2} {vdd} {5*ui-ramp/2} {vdd} {5*ui+ramp/2} 0 {6*ui-ramp/2} 0 {6*ui+ramp/2} {vdd}
++ {8*ui-ramp/2} {vdd} {8*ui+ramp/2} 0 {9*ui-ramp/2} 0 {9*ui+ramp/2} {vdd} {10*ui-ramp/2} {vdd} {10*ui+ramp/2} 0 {12*ui-ramp/2} 0 {12*ui+ramp/2} {vdd}
++ {14*ui-ramp/2} {vdd} {14*ui+ramp/2} 0 {19*ui-ramp/2} 0 {19*ui+ramp/2} {vdd} {22*ui-ramp/2} {vdd} {22*ui+ramp/2} 0 {24*ui-ramp/2} 0 {24*ui+ramp/2} {vdd}
++ {25*ui-ramp/2} {vdd} {25*ui+ramp/2} 0 {28*ui-ramp/2} 0 {28*ui+ramp/2} {vdd} {29*ui-ramp/2} {vdd} {29*ui+ramp/2} 0 {30*ui-ramp/2} 0 {30*ui+ramp/2} {vdd}
++ {31*ui-ramp/2} {vdd} {31*ui+ramp/2} 0 {32*ui-ramp/2} 0 {32*ui+ramp/2} {vdd} {36*ui-ramp/2} {vdd} {36*ui+ramp/2} 0 {37*ui-ramp/2} 0 {37*ui+ramp/2} {vdd}
++ {39*ui-ramp/2} {vdd} {39*ui+ramp/2} 0 {40*ui-ramp/2} 0 {40*ui+ramp/2} {vdd} ) td={dshift}
 rdat dat_src dat_in 50
 xddn d dat_in 0 0 sg13_lv_nmos w=0.6u l=0.13u
 xddp d dat_in vdd vdd sg13_lv_pmos w=1.2u l=0.13u
 
 * DEVICE UNDER TEST
-vstart start_src 0 PULSE(0 {vdd} 13.37n 62.5p 62.5p 100n 200n)
+vstart start_src 0 PULSE(0 {vdd} {13.37*ui} {ramp} {ramp} {100*ui} {200*ui})
 rstart start_src start_in 50
 xdut d ck ckb vdd_dut start_in start_out 0 0 q0 q1 q2 q3 ck4 vdd_dut 0 demux
 
@@ -66,10 +71,10 @@ xwstart start_out 0 cparasitic c=12f
 * Four more flip-flops of the demux on the same ck and ckb, so that setup and hold are taken with the real clock edges.
 * They are the demux's own flip-flop, the one that takes d and every bit of the shift register.
 * Each is held at its old value until edge 2, then sees a setup step (ts before the edge) or a hold pulse (th after it).
-vsr sr_src 0 PULSE({vdd} 0 {2.2n - ts} 62.5p 62.5p 10n 20n)
-vsf sf_src 0 PULSE(0 {vdd} {2.2n - ts} 62.5p 62.5p 10n 20n)
-vhr hr_src 0 PULSE({vdd} 0 1.6n 62.5p 62.5p {0.6n + th - 62.5p} 20n)
-vhf hf_src 0 PULSE(0 {vdd} 1.6n 62.5p 62.5p {0.6n + th - 62.5p} 20n)
+vsr sr_src 0 PULSE({vdd} 0 {2.2*ui - ts} {ramp} {ramp} {10*ui} {20*ui})
+vsf sf_src 0 PULSE(0 {vdd} {2.2*ui - ts} {ramp} {ramp} {10*ui} {20*ui})
+vhr hr_src 0 PULSE({vdd} 0 {1.6*ui} {ramp} {ramp} {0.6*ui + th - ramp} {20*ui})
+vhf hf_src 0 PULSE(0 {vdd} {1.6*ui} {ramp} {ramp} {0.6*ui + th - ramp} {20*ui})
 rsr sr_src sr_in 50
 rsf sf_src sf_in 50
 rhr hr_src hr_in 50
@@ -107,12 +112,13 @@ let t_hold = 1
 let tcq_ref = 0
 let pass_setup = 0
 let pass_hold = 0
+* The search brackets are the flip-flop's own times, the same at any period.
 let su_lo = -0.15n
 let su_hi = 0.35n
 let ho_lo = -0.35n
 let ho_hi = 0.35n
 let iter = 0
-let dshift0 = 0.4n
+let dshift0 = 0.4*ui
 let d_off_min = 1
 let d_off_max = 0
 let word_errors = 0
@@ -131,7 +137,9 @@ let duty_count = 0
 let idd = 0
 let start_errors = 0
 let ck_edge = 1
-let ck_skew = 1
+let ck_cross = 1
+let skew_rise = 1
+let skew_fall = 1
 let pass_no = 0
 
 * SETUP AND HOLD SEARCH
@@ -146,7 +154,8 @@ while iter lt 9
   alterparam ts = $&ts_try
   alterparam th = $&th_try
   reset
-  tran 1p 3.3n 0 20p
+  let tstop = 3.3*ui
+  tran 1p $&tstop 0 20p
 
   let vh = vecmax(v(vdd))/2
   let tt = time
@@ -173,12 +182,12 @@ while iter lt 9
     let tc_$sig = tl + (tr - tl)*(0 - xa)/(xb - xa + 10*(1 - ch_$sig))
   end
 
-  let wn = (tr gt 2.1n) and (tr le 2.7n)
+  let wn = (tr gt 2.1*ui) and (tr le 2.7*ui)
   let clock = vecmin(up_ck*wn*tc_ck + (1 - up_ck*wn))
 
   * tcq at the relaxed first step
   if iter eq 0
-    let wn = (tr gt clock) and (tr le clock + 0.6n)
+    let wn = (tr gt clock) and (tr le clock + 0.6*ui)
     foreach sig qsr qsf qhr qhf
       let tq = vecmin(ch_$sig*wn*tc_$sig + (1 - ch_$sig*wn)) - clock
       if tq gt tcq_ref
@@ -188,13 +197,13 @@ while iter lt 9
   end
 
   * data offsets at the flip-flop pins
-  let wn = (tr gt clock - 0.8n) and (tr le clock + 0.6n)
+  let wn = (tr gt clock - 0.8*ui) and (tr le clock + 0.6*ui)
   let su_pin = clock - vecmax(ch_dsr*wn*tc_dsr)
   let su_pin2 = clock - vecmax(ch_dsf*wn*tc_dsf)
   if su_pin2 lt su_pin
     let su_pin = su_pin2
   end
-  let wn = (tr gt clock - 0.45n) and (tr le clock + 0.6n)
+  let wn = (tr gt clock - 0.45*ui) and (tr le clock + 0.6*ui)
   let ho_pin = vecmax(ch_dhr*wn*tc_dhr) - clock
   let ho_pin2 = vecmax(ch_dhf*wn*tc_dhf) - clock
   if ho_pin2 lt ho_pin
@@ -206,7 +215,7 @@ while iter lt 9
   let ok_hold = 1
   let probes = vector(2)
   let probes[0] = clock + 1.1*tcq_ref
-  let probes[1] = clock + 0.8n
+  let probes[1] = clock + 0.8*ui
   let pk = 0
   while pk lt 2
     let tprobe = probes[pk]
@@ -260,6 +269,7 @@ end
 
 * DATA TIMING RUNS
 * Run 0 finds the data driver's offset, run 1 puts d 80 ps after ck and run 2 puts it 300 ps after.
+* Both offsets stand for the sampler's clock to q, so they stay the same at any period.
 while pass_no lt 3
   if pass_no eq 0
     let dshift_try = dshift0
@@ -274,11 +284,11 @@ while pass_no lt 3
   alterparam ts = 0.35n
   alterparam th = 0.35n
   reset
+  let tstop = 28.3*ui
   if pass_no eq 0
-    tran 1p 8.3n 0 20p
-  else
-    tran 1p 28.3n 0 20p
+    let tstop = 8.3*ui
   end
+  tran 1p $&tstop 0 20p
 
   let vh = vecmax(v(vdd))/2
   let tt = time
@@ -288,6 +298,7 @@ while pass_no lt 3
   let tstop = tt[npt-1]
   let ix = vector(npt)
   let s_ck = v(ck)
+  let s_ckb = v(ckb)
   let s_d = v(d)
   let s_dn = v(xdut.dn)
   let s_ck4 = v(ck4)
@@ -301,7 +312,7 @@ while pass_no lt 3
   let s_sr3 = v(xdut.sr3)
   let s_load = v(xdut.load)
   let s_so = v(start_out)
-  foreach sig ck d dn ck4 q0 q1 q2 q3 sr0 sr1 sr2 sr3 load so
+  foreach sig ck ckb d dn ck4 q0 q1 q2 q3 sr0 sr1 sr2 sr3 load so
     let sv = s_$sig
     let xa = sv[0,npt-2] - vh
     let xb = sv[1,npt-1] - vh
@@ -314,15 +325,15 @@ while pass_no lt 3
   * ck edges at the pins
   let nn = 0
   while nn lt nui
-    let tnom = 0.2n + nn*1n
-    let wn = (tr gt tnom) and (tr le tnom + 0.5n)
+    let tnom = (0.2 + nn)*ui
+    let wn = (tr gt tnom) and (tr le tnom + 0.5*ui)
     let edge[nn] = vecmin(up_ck*wn*tc_ck + (1 - up_ck*wn))
     let nn = nn + 1
   end
 
   * clock edge and phase crossing at the pins
   if pass_no eq 1
-    let wn = (tr gt edge[10] - 0.2n) and (tr le edge[10] + 0.2n)
+    let wn = (tr gt edge[10] - 0.2*ui) and (tr le edge[10] + 0.2*ui)
     let xa = s_ck[0,npt-2] - 0.2*vh
     let xb = s_ck[1,npt-1] - 0.2*vh
     let up_low = (xa lt 0) and (xb ge 0)
@@ -337,7 +348,27 @@ while pass_no lt 3
     let xb = spread[1,npt-1]
     let up_cross = (xa lt 0) and (xb ge 0)
     let t_cross = vecmin(up_cross*wn*(tl + (tr - tl)*(0 - xa)/(xb - xa + 10*(1 - up_cross))) + (1 - up_cross*wn))
-    let ck_skew = t_cross - edge[10]
+    let ck_cross = t_cross - edge[10]
+
+    * ck against ckb at half supply, the largest of each edge with its sign
+    let skew_rise = 0
+    let skew_fall = 0
+    let nn = 1
+    while nn lt nui - 1
+      let wn = (tr gt edge[nn] - 0.2*ui) and (tr le edge[nn] + 0.2*ui)
+      let t_ckb = vecmin(dn_ckb*wn*tc_ckb + (1 - dn_ckb*wn))
+      if abs(edge[nn] - t_ckb) gt abs(skew_rise)
+        let skew_rise = edge[nn] - t_ckb
+      end
+      let wn = (tr gt edge[nn]) and (tr le edge[nn] + 0.9*ui)
+      let t_fall = vecmin(dn_ck*wn*tc_ck + (1 - dn_ck*wn))
+      let wn = (tr gt t_fall - 0.2*ui) and (tr le t_fall + 0.2*ui)
+      let t_ckb = vecmin(up_ckb*wn*tc_ckb + (1 - up_ckb*wn))
+      if abs(t_fall - t_ckb) gt abs(skew_fall)
+        let skew_fall = t_fall - t_ckb
+      end
+      let nn = nn + 1
+    end
   end
 
   * d after and before each edge
@@ -345,7 +376,7 @@ while pass_no lt 3
   let nn = 1
   while nn lt nui
     if pass_no eq 0
-      let wn = (tr gt edge[nn] - 0.4n) and (tr le edge[nn] + 0.6n)
+      let wn = (tr gt edge[nn] - 0.4*ui) and (tr le edge[nn] + 0.6*ui)
       let t_first = vecmin(ch_d*wn*tc_d + (1 - ch_d*wn))
       if t_first lt tstop
         let after = t_first - edge[nn]
@@ -359,9 +390,9 @@ while pass_no lt 3
     else
       let at_pin = 1
       foreach node d dn
-        let wn = (tr gt edge[nn]) and (tr le edge[nn] + 0.95n)
+        let wn = (tr gt edge[nn]) and (tr le edge[nn] + 0.95*ui)
         let after = vecmin(ch_$node*wn*tc_$node + (1 - ch_$node*wn)) - edge[nn]
-        let wn = (tr gt edge[nn] - 0.95n) and (tr le edge[nn])
+        let wn = (tr gt edge[nn] - 0.95*ui) and (tr le edge[nn])
         let t_last = vecmax(ch_$node*wn*tc_$node)
         let before = 1
         if t_last gt 0
@@ -392,17 +423,17 @@ while pass_no lt 3
   if pass_no gt 0
     let nn = 5
     while nn lt nui - 1
-      let tprobe = edge[nn] - 0.3n
+      let tprobe = edge[nn] - 0.3*ui
       let pos = vecmax((tt lt tprobe)*ix) + 1
       let low_before = s_ck4[pos] lt vh
-      let tprobe = edge[nn] + 0.5n
+      let tprobe = edge[nn] + 0.5*ui
       let pos = vecmax((tt lt tprobe)*ix) + 1
       let high_after = s_ck4[pos] gt vh
       if low_before and high_after
         let words = words + 1
 
         * word against the pattern
-        let tprobe = edge[nn] + 0.6n
+        let tprobe = edge[nn] + 0.6*ui
         let pos = vecmax((tt lt tprobe)*ix) + 1
         let bit = 0
         foreach out q0 q1 q2 q3
@@ -417,8 +448,8 @@ while pass_no lt 3
 
         * stability of the shift register at the load edge
         * The masters of the next stages take the word at this edge, and the word latches pass it on.
-        let wn = (tr gt edge[nn] - 1.3n) and (tr le edge[nn])
-        let wa = (tr gt edge[nn]) and (tr le edge[nn] + 0.9n)
+        let wn = (tr gt edge[nn] - 1.3*ui) and (tr le edge[nn])
+        let wa = (tr gt edge[nn]) and (tr le edge[nn] + 0.9*ui)
         foreach node sr0 sr1 sr2 sr3
           let t_last = vecmax(ch_$node*wn*tc_$node)
           if t_last gt 0
@@ -437,11 +468,11 @@ while pass_no lt 3
         * until after it closes. The outputs are loop nodes of their latches, so one that moves after the
         * close gives a negative margin.
         let close = vecmin(dn_load*wa*tc_load + (1 - dn_load*wa))
-        if close gt edge[nn] + 0.85n
+        if close gt edge[nn] + 0.85*ui
           echo "no load window after a ck4 edge, margins forced to fail"
           let window_min = -1
         end
-        let wz = (tr gt edge[nn]) and (tr le edge[nn] + 0.95n)
+        let wz = (tr gt edge[nn]) and (tr le edge[nn] + 0.95*ui)
         foreach node q0 q1 q2 q3
           let t_last = vecmax(ch_$node*wz*tc_$node)
           if t_last gt 0
@@ -450,7 +481,7 @@ while pass_no lt 3
             end
           end
         end
-        let wi = (tr gt close) and (tr le close + 0.9n)
+        let wi = (tr gt close) and (tr le close + 0.9*ui)
         foreach node sr3 sr2 sr1 sr0
           let t_first = vecmin(ch_$node*wi*tc_$node + (1 - ch_$node*wi)) - close
           if t_first lt latch_hold_min
@@ -460,15 +491,15 @@ while pass_no lt 3
 
         * ck4 edge, duty and q settling
         let rise = vecmin(up_ck4*wa*tc_ck4 + (1 - up_ck4*wa))
-        let wn = (tr gt rise) and (tr le rise + 3.5n)
+        let wn = (tr gt rise) and (tr le rise + 3.5*ui)
         let fall = vecmin(dn_ck4*wn*tc_ck4 + (1 - dn_ck4*wn))
-        let wn = (tr gt rise + 0.5n) and (tr le rise + 4.5n)
+        let wn = (tr gt rise + 0.5*ui) and (tr le rise + 4.5*ui)
         let rise_next = vecmin(up_ck4*wn*tc_ck4 + (1 - up_ck4*wn))
         if rise_next lt tstop
           let duty_sum = duty_sum + (fall - rise)/(rise_next - rise)
           let duty_count = duty_count + 1
         end
-        let wn = (tr gt edge[nn]) and (tr le edge[nn] + 0.6n)
+        let wn = (tr gt edge[nn]) and (tr le edge[nn] + 0.6*ui)
         foreach out q0 q1 q2 q3
           let settle = vecmax(ch_$out*wn*tc_$out)
           if settle gt 0
@@ -484,9 +515,9 @@ while pass_no lt 3
 
   * start_out rises with ck4
   if pass_no gt 0
-    let wn = (tr gt 13n)
+    let wn = (tr gt 13*ui)
     let t_start = vecmin(up_so*wn*tc_so + (1 - up_so*wn))
-    let wn = (tr gt t_start - 0.4n) and (tr le t_start + 0.4n)
+    let wn = (tr gt t_start - 0.4*ui) and (tr le t_start + 0.4*ui)
     let t_ck4 = vecmin(up_ck4*wn*tc_ck4 + (1 - up_ck4*wn))
     if (t_start gt tstop) or (t_ck4 gt tstop)
       let start_errors = start_errors + 1
@@ -510,7 +541,7 @@ if words lt 10
   let word_errors = word_errors + 4*(10 - words)
 end
 * A window in which nothing moved would read as a huge margin, so it is taken as a failure.
-if (before_min gt 1.2n) or (after_min gt 0.8n) or (d_before_min gt 0.9n) or (d_after_min gt 0.9n) or (window_min gt 0.8n) or (latch_hold_min gt 0.85n)
+if (before_min gt 1.2*ui) or (after_min gt 0.8*ui) or (d_before_min gt 0.9*ui) or (d_after_min gt 0.9*ui) or (window_min gt 0.8*ui) or (latch_hold_min gt 0.85*ui)
   echo "no transition seen in a timing window, margins forced to fail"
   let t_setup = 1
   let t_hold = 1
@@ -530,7 +561,7 @@ let d_hold_margin = (d_after_min - t_hold)*1e12
 let setup_ps = t_setup*1e12
 let hold_ps = t_hold*1e12
 let d_early_ps = pin_after_min*1e12
-let d_late_ps = (1n - pin_before_min)*1e12
+let d_late_ps = (ui - pin_before_min)*1e12
 let duty = 0
 if duty_count gt 0
   let duty = 100*duty_sum/duty_count
@@ -538,9 +569,15 @@ end
 let skew = skew_max*1e12
 let idd_ua = idd*1e6
 let ck_edge_ps = ck_edge*1e12
-let ck_skew_ps = ck_skew*1e12
+let ck_cross_ps = ck_cross*1e12
+let ck_skew_rise_ps = skew_rise*1e12
+let ck_skew_fall_ps = skew_fall*1e12
+let ck_skew_ps = max(abs(ck_skew_rise_ps), abs(ck_skew_fall_ps))
 echo "ck_edge_ps = $&ck_edge_ps"
-echo "ck_cross_ps = $&ck_skew_ps"
+echo "ck_cross_ps = $&ck_cross_ps"
+echo "ck_skew_rise_ps = $&ck_skew_rise_ps"
+echo "ck_skew_fall_ps = $&ck_skew_fall_ps"
+echo "ck_skew_ps = $&ck_skew_ps"
 echo "flop_setup_ps = $&setup_ps"
 echo "flop_hold_ps = $&hold_ps"
 echo "d_early_ps = $&d_early_ps"

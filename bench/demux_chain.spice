@@ -1,64 +1,68 @@
-Cutos demux start chain from power-up, seven phases
+Cutos demux start chain from power-up, seven phases clocked through their samplers
 
-.subckt clock_driver clk ck ckb vdd vss
-* The true phase goes through an always-on pass gate so that it crosses the complement, which has one more inverter.
-xan ck1 clk vss vss sg13_lv_nmos w=6u l=0.13u
-xap ck1 clk vdd vdd sg13_lv_pmos w=12u l=0.13u
-xgn ck1 vdd ck2 vss sg13_lv_nmos w=6u l=0.13u
-xgp ck1 vss ck2 vdd sg13_lv_pmos w=6u l=0.13u
-xbn ck3 ck1 vss vss sg13_lv_nmos w=4u l=0.13u
-xbp ck3 ck1 vdd vdd sg13_lv_pmos w=8u l=0.13u
-xcn ck ck2 vss vss sg13_lv_nmos w=8u l=0.13u
-xcp ck ck2 vdd vdd sg13_lv_pmos w=16u l=0.13u
-xdn ckb ck3 vss vss sg13_lv_nmos w=8u l=0.13u
-xdp ckb ck3 vdd vdd sg13_lv_pmos w=16u l=0.13u
-xwck ck vss cparasitic c=10f
-xwckb ckb vss cparasitic c=10f
-.ends clock_driver
+.param ui=1n ramp=62.5p
+.csparam ui={ui}
 
 * SUPPLIES
 vsup vdd 0 {vdd}
 vdut vdd_dut 0 {vdd}
 
-* CLOCK PHASES, k/7 UI APART
-vclk0 clk0_src 0 PULSE(0 {vdd} {0.2n} 62.5p 62.5p 0.4375n 1n)
-vclk1 clk1_src 0 PULSE(0 {vdd} {0.2n + 1n/7} 62.5p 62.5p 0.4375n 1n)
-vclk2 clk2_src 0 PULSE(0 {vdd} {0.2n + 2n/7} 62.5p 62.5p 0.4375n 1n)
-vclk3 clk3_src 0 PULSE(0 {vdd} {0.2n + 3n/7} 62.5p 62.5p 0.4375n 1n)
-vclk4 clk4_src 0 PULSE(0 {vdd} {0.2n + 4n/7} 62.5p 62.5p 0.4375n 1n)
-vclk5 clk5_src 0 PULSE(0 {vdd} {0.2n + 5n/7} 62.5p 62.5p 0.4375n 1n)
-vclk6 clk6_src 0 PULSE(0 {vdd} {0.2n + 6n/7} 62.5p 62.5p 0.4375n 1n)
-rclk0 clk0_src clk0_in 50
-rclk1 clk1_src clk1_in 50
-rclk2 clk2_src clk2_in 50
-rclk3 clk3_src clk3_in 50
-rclk4 clk4_src clk4_in 50
-rclk5 clk5_src clk5_in 50
-rclk6 clk6_src clk6_in 50
-xk0 clk0_in ck_0 ckb_0 vdd 0 clock_driver
-xk1 clk1_in ck_1 ckb_1 vdd 0 clock_driver
-xk2 clk2_in ck_2 ckb_2 vdd 0 clock_driver
-xk3 clk3_in ck_3 ckb_3 vdd 0 clock_driver
-xk4 clk4_in ck_4 ckb_4 vdd 0 clock_driver
-xk5 clk5_in ck_5 ckb_5 vdd 0 clock_driver
-xk6 clk6_in ck_6 ckb_6 vdd 0 clock_driver
+* BENCH CLOCK PHASES, k/7 UI APART
+* A tanh of a sine gives 50 ps from 10 to 90 % at any period with no breakpoints, as in the lane's
+* clocks (2.1972 is 2 atanh 0.8). Each brace term inside a B source stands in parentheses, because
+* ngspice misread a sum in braces there and moved every edge by 62 ps.
+bclk0 clk0_src 0 v = ({vdd})*0.5*(1 + tanh(({2.1972*ui/(6.2831853*50p)})*sin(({6.2831853/ui})*(time - ({0.2*ui + ramp/2})))))
+bclk1 clk1_src 0 v = ({vdd})*0.5*(1 + tanh(({2.1972*ui/(6.2831853*50p)})*sin(({6.2831853/ui})*(time - ({(0.2 + 1/7)*ui + ramp/2})))))
+bclk2 clk2_src 0 v = ({vdd})*0.5*(1 + tanh(({2.1972*ui/(6.2831853*50p)})*sin(({6.2831853/ui})*(time - ({(0.2 + 2/7)*ui + ramp/2})))))
+bclk3 clk3_src 0 v = ({vdd})*0.5*(1 + tanh(({2.1972*ui/(6.2831853*50p)})*sin(({6.2831853/ui})*(time - ({(0.2 + 3/7)*ui + ramp/2})))))
+bclk4 clk4_src 0 v = ({vdd})*0.5*(1 + tanh(({2.1972*ui/(6.2831853*50p)})*sin(({6.2831853/ui})*(time - ({(0.2 + 4/7)*ui + ramp/2})))))
+bclk5 clk5_src 0 v = ({vdd})*0.5*(1 + tanh(({2.1972*ui/(6.2831853*50p)})*sin(({6.2831853/ui})*(time - ({(0.2 + 5/7)*ui + ramp/2})))))
+bclk6 clk6_src 0 v = ({vdd})*0.5*(1 + tanh(({2.1972*ui/(6.2831853*50p)})*sin(({6.2831853/ui})*(time - ({(0.2 + 6/7)*ui + ramp/2})))))
+rclk0 clk0_src clk0 50
+rclk1 clk1_src clk1 50
+rclk2 clk2_src clk2 50
+rclk3 clk3_src clk3 50
+rclk4 clk4_src clk4 50
+rclk5 clk5_src clk5 50
+rclk6 clk6_src clk6 50
+
+* SAMPLERS
+* The seven inputs share one source, held 50 mV negative about a copy of one ctle output leg behind
+* the ctle's 300 ohm and the lane's 20 fF of fan-out wire, so every q stays low and holds its demux's
+* d still. Each sampler's ck and ckb clock its own phase's demux.
+vrep vrep 0 dc {vdd}
+xrrep vrep cmref 0 rppd w=10u l=10.12u
+irep cmref 0 dc 1m
+bsrcp srcp 0 v = v(cmref) - 0.025
+bsrcn srcn 0 v = v(cmref) + 0.025
+rsrcp srcp eye_p 300
+rsrcn srcn eye_n 300
+xweye_p eye_p 0 cparasitic c=20f
+xweye_n eye_n 0 cparasitic c=20f
+xsampler0 eye_p eye_n clk0 0 0 0 0 0 0 d_0 db_0 ck_0 ckb_0 vdd 0 sampler
+xsampler1 eye_p eye_n clk1 0 0 0 0 0 0 d_1 db_1 ck_1 ckb_1 vdd 0 sampler
+xsampler2 eye_p eye_n clk2 0 0 0 0 0 0 d_2 db_2 ck_2 ckb_2 vdd 0 sampler
+xsampler3 eye_p eye_n clk3 0 0 0 0 0 0 d_3 db_3 ck_3 ckb_3 vdd 0 sampler
+xsampler4 eye_p eye_n clk4 0 0 0 0 0 0 d_4 db_4 ck_4 ckb_4 vdd 0 sampler
+xsampler5 eye_p eye_n clk5 0 0 0 0 0 0 d_5 db_5 ck_5 ckb_5 vdd 0 sampler
+xsampler6 eye_p eye_n clk6 0 0 0 0 0 0 d_6 db_6 ck_6 ckb_6 vdd 0 sampler
 
 * START FROM THE LOGIC
 * It rises at a time unrelated to the clocks, so demux 0 synchronises it.
-vstart start_src 0 PULSE(0 {vdd} 4.77n 62.5p 62.5p 100n 200n)
+vstart start_src 0 PULSE(0 {vdd} {4.77*ui} {ramp} {ramp} {100*ui} {200*ui})
 rstart start_src start_0 50
 
 * DEMULTIPLEXERS
 * The start chain runs 0, 3, 6, 2, 5, 1, 4 and net start_k is the start input of phase k.
 * Presets (preset1 preset0) are 0 for phases 3 and 6, 1 for 2 and 5 and 2 for 1 and 4.
-* Every d is tied low, so the data path holds still and only the clocks and counters move.
-xd0 0 ck_0 ckb_0 vdd_dut start_0 start_3 0 0 q0_0 q1_0 q2_0 q3_0 ck4_0 vdd_dut 0 demux
-xd3 0 ck_3 ckb_3 0 start_3 start_6 0 0 q0_3 q1_3 q2_3 q3_3 ck4_3 vdd_dut 0 demux
-xd6 0 ck_6 ckb_6 0 start_6 start_2 0 0 q0_6 q1_6 q2_6 q3_6 ck4_6 vdd_dut 0 demux
-xd2 0 ck_2 ckb_2 0 start_2 start_5 vdd_dut 0 q0_2 q1_2 q2_2 q3_2 ck4_2 vdd_dut 0 demux
-xd5 0 ck_5 ckb_5 0 start_5 start_1 vdd_dut 0 q0_5 q1_5 q2_5 q3_5 ck4_5 vdd_dut 0 demux
-xd1 0 ck_1 ckb_1 0 start_1 start_4 0 vdd_dut q0_1 q1_1 q2_1 q3_1 ck4_1 vdd_dut 0 demux
-xd4 0 ck_4 ckb_4 0 start_4 start_done 0 vdd_dut q0_4 q1_4 q2_4 q3_4 ck4_4 vdd_dut 0 demux
+* Every d is its sampler's q, held low, so the data path holds still and only the clocks and counters move.
+xd0 d_0 ck_0 ckb_0 vdd_dut start_0 start_3 0 0 q0_0 q1_0 q2_0 q3_0 ck4_0 vdd_dut 0 demux
+xd3 d_3 ck_3 ckb_3 0 start_3 start_6 0 0 q0_3 q1_3 q2_3 q3_3 ck4_3 vdd_dut 0 demux
+xd6 d_6 ck_6 ckb_6 0 start_6 start_2 0 0 q0_6 q1_6 q2_6 q3_6 ck4_6 vdd_dut 0 demux
+xd2 d_2 ck_2 ckb_2 0 start_2 start_5 vdd_dut 0 q0_2 q1_2 q2_2 q3_2 ck4_2 vdd_dut 0 demux
+xd5 d_5 ck_5 ckb_5 0 start_5 start_1 vdd_dut 0 q0_5 q1_5 q2_5 q3_5 ck4_5 vdd_dut 0 demux
+xd1 d_1 ck_1 ckb_1 0 start_1 start_4 0 vdd_dut q0_1 q1_1 q2_1 q3_1 ck4_1 vdd_dut 0 demux
+xd4 d_4 ck_4 ckb_4 0 start_4 start_done 0 vdd_dut q0_4 q1_4 q2_4 q3_4 ck4_4 vdd_dut 0 demux
 
 * LOADS
 * ck4 of phase 0 clocks the logic, taken as 30 fF of clock input plus 30 fF of wire.
@@ -115,7 +119,8 @@ xwsd start_done 0 cparasitic c=12f
 
 .control
 set num_threads=1
-tran 1p 17n 0 20p
+let tstop = 17*ui
+tran 1p $&tstop 0 20p
 
 let vh = vecmax(v(vdd))/2
 let tt = time
@@ -155,7 +160,7 @@ foreach sender 0 3 6 2 5 1 4
   if t_out - t_clock gt start_delay
     let start_delay = t_out - t_clock
   end
-  if (hop gt 1) and (t_out - t_before gt 0.7n)
+  if (hop gt 1) and (t_out - t_before gt 0.7*ui)
     let hop_slips = hop_slips + 1
   end
   let t_before = t_out
@@ -167,21 +172,21 @@ let start_delay_ps = start_delay*1e12
 * Every phase's ck4 must rise k/7 UI after phase 0's, within 0.3 UI.
 let out_of_step = vector(7)*0
 let periods = 0
-let wn = (tr gt done_at + 0.2n)
+let wn = (tr gt done_at + 0.2*ui)
 let ref = vecmin(up_ck4_0*wn*tc_ck4_0 + (1 - up_ck4_0*wn))
-while ref lt tstop - 3.6n
-  let wn = (tr gt ref - 0.5n) and (tr le ref + 3.5n)
+while ref lt tstop - 3.6*ui
+  let wn = (tr gt ref - 0.5*ui) and (tr le ref + 3.5*ui)
   let phase = 0
   foreach sig ck4_0 ck4_1 ck4_2 ck4_3 ck4_4 ck4_5 ck4_6
     let rise = vecmin(up_$sig*wn*tc_$sig + (1 - up_$sig*wn))
-    let late = (rise - ref)/1n - phase/7
+    let late = (rise - ref)/ui - phase/7
     if abs(late) gt 0.3
       let out_of_step[phase] = 1
     end
     let phase = phase + 1
   end
   let periods = periods + 1
-  let wn = (tr gt ref + 0.5n)
+  let wn = (tr gt ref + 0.5*ui)
   let ref = vecmin(up_ck4_0*wn*tc_ck4_0 + (1 - up_ck4_0*wn))
 end
 let misaligned = mean(out_of_step)*7

@@ -45,7 +45,14 @@ xctle1 pad_p pad_n mid_p mid_n boost0 boost1 boost2 pd ibias1 vdd 0 ctle
 xctle2 mid_p mid_n eye_p eye_n boost0 boost1 boost2 0 ibias2 vdd 0 ctle
 xceye_p eye_p 0 cparasitic c=20f   ; ctle #2 fanned out to seven samplers
 xceye_n eye_n 0 cparasitic c=20f
-xcothers_p eye_p 0 cparasitic c=96f   ; six drawn sampler inputs of 16 fF (sampler bench, extracted, 15.8 fF at ff)
+
+* OTHER SAMPLERS
+* The other six samplers stand as 16 fF each, the mean of cin_reset_ff and cin_evaluate_ff at ff
+* in the sampler bench (13.1 and 18.8). At this sampler's rising edge phases 4 to 6 evaluate and
+* phases 1 to 3 are in reset, so the mean holds. Static drawn samplers were tried in their place
+* and cost 165 CPU s a run at tt as six instances and 69 s as one instance of m=6, against 34 s
+* with these capacitors. Three of each state as two instances of m=3 moved the residual by 2 uV.
+xcothers_p eye_p 0 cparasitic c=96f
 xcothers_n eye_n 0 cparasitic c=96f
 
 * SAMPLER AND DEMULTIPLEXER
@@ -79,6 +86,7 @@ let read_at = 0.55e-9
 let slope = 0.45e-3     ; V a cycle at the sampler input
 let window_top = 1.7    ; mV above the trip that the search predicts
 let band_max = 5        ; mV, widest hysteresis expected
+let trim_step = 2.3     ; mV a code, to place the search at code 0
 let max_cycles = 24
 let u = 0
 let bit = 5
@@ -95,11 +103,12 @@ let gain = 0
 let ctle1_mv = 0
 let line_gain = 0
 let line_start = 0
-let line_first = vector(3)
+let line_first = vector(4)
 let start_mv = 0
 let search = 0
 let repeated = 0
 let direction = 0
+let ramp_gain = 0
 let attempt = 0
 let cycle = 0
 let flipped = 0
@@ -113,16 +122,17 @@ let x0 = 0
 let x1 = 0
 let x = 0
 let edge = 0
-let trip = vector(3)
-let width = vector(3)
-let flip_input = vector(3)
-let edge_input = vector(3)
-let flip_cycle = vector(3)
-let start_input = vector(3)
+let trip = vector(4)
+let width = vector(4)
+let flip_input = vector(4)
+let edge_input = vector(4)
+let flip_cycle = vector(4)
+let start_input = vector(4)
 let flip_first = 0
 let edge_first = 0
 let shift = 0
 let start_shift = 0
+let untrimmed = 0
 let failures = 0
 
 * SEARCH
@@ -206,11 +216,12 @@ alter vcode dc = $&code
 let line_gain = slope/gain/1e-3
 
 * TRIP POINTS
-* Three searches at the final code with ctle #1 on, each a ramp of 0.45 mV a cycle at the
-* sampler input that stops at the first change of decision:
-*   0  down from above, for the threshold after decisions of 1
-*   1  up from below, for the threshold after decisions of 0
+* Four searches with ctle #1 on, each a ramp of 0.45 mV a cycle at the sampler input that stops
+* at the first change of decision:
+*   0  down from above at the final code, for the threshold after decisions of 1
+*   1  up from below at the final code, for the threshold after decisions of 0
 *   2  the shorter of the two again, after alterparam and reset
+*   3  down from above at code 0, at 0.9 mV a cycle, placed by trim_step from search 0
 * The CTLE takes up the slope in about two cycles, so a change before cycle 2 moves the start
 * 3 mV back and runs again. Cycle 0 follows the operating point and is not used.
 * The trip lies between the first input of the new decision and the nearest input of the old
@@ -219,9 +230,13 @@ let line_gain = slope/gain/1e-3
 * ngspice warns that the first stop of a new transient lies in the past of the paused one. The
 * stop still acts.
 let start_mv = window_top - ctle1_mv
-while search lt 3
+while search lt 4
   if search eq 1
     let start_mv = trip[0] - band_max - 1.2
+  end
+  if search eq 3
+    let start_mv = trip[0] - code*trim_step + 5
+    alter vcode dc = 0
   end
   if search eq 2
     let repeated = flip_cycle[1] lt flip_cycle[0]
@@ -235,7 +250,8 @@ while search lt 3
   if search eq 2
     let direction = 2*repeated - 1
   end
-  alter eramp gain = $&direction*$&line_gain
+  let ramp_gain = direction*line_gain*(1 + (search eq 3))
+  alter eramp gain = $&ramp_gain
   let attempt = 0
   let flipped = 0
   while attempt lt 3
@@ -337,6 +353,14 @@ end
 
 * FIGURES
 * The residual is the larger threshold error, each taken at the far end of its bracket.
+* ctle1_offset_mv is the step of ctle #2's idle output when ctle #1 powers up, which the
+* calibration never sees: ctle #1's offset through ctle #2, and the change of ctle #2's own
+* offset from its calibration inputs at vdd to its working common mode.
+* The untrimmed offset of the sampler with ctle #2 is the threshold after decisions of 1 at
+* code 0, the one the calibration search sets, taken from ctle #2's idle output with ctle #1
+* powered down. Its trip is found with ctle #1 on, about 30 mV higher in common mode
+* (cm_cal_shift_mv of the ctle bench).
+let untrimmed = trip[3] + ctle1_mv
 let high = trip[0]
 let low = trip[1]
 let high_width = width[0]
@@ -345,7 +369,8 @@ let hysteresis = high - low
 let residual = max(abs(high) + high_width/2, abs(low) + low_width/2)
 let first_cycles = flip_cycle[0]
 let second_cycles = flip_cycle[1]
-echo "note: search $&search_cycles cycles, trips at cycles $&first_cycles and $&second_cycles, $&undecided undecided, line gain $&gain"
+let zero_cycles = flip_cycle[3]
+echo "note: search $&search_cycles cycles, trips at cycles $&first_cycles, $&second_cycles and $&zero_cycles (code 0), $&undecided undecided, line gain $&gain"
 echo "final_code = $&code"
 echo "ctle1_offset_mv = $&ctle1_mv"
 echo "trip_high_mv = $&high"
@@ -357,6 +382,7 @@ echo "repeat_shift_mv = $&shift"
 echo "repeat_start_shift_mv = $&start_shift"
 if failures eq 0
   echo "residual_mv = $&residual"
+  echo "untrimmed_offset_mv = $&untrimmed"
 end
 .endc
 .end

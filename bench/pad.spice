@@ -27,10 +27,48 @@ xctle1 pad_p pad_n outp1 outn1 boost0 boost1 boost2 0 ibias1 vdd 0 ctle
 xctle2 outp1 outn1 outp2 outn2 boost0 boost1 boost2 0 ibias2 vdd 0 ctle
 
 * SAMPLER LOAD
-* Seven sampler inputs at 16 fF a side: the drawn sampler's input capacitance, 15.8 fF at ff in
-* its own bench on the extracted layout (signoff/sampler.toml), the largest of the three corners.
-xsamplerp outp2 0 cparasitic c=112f
-xsamplern outn2 0 cparasitic c=112f
+* The seven drawn samplers and their wire load ctle #2 as in the ctle bench: three decided with the
+* clock high and four in reset, each q, ck and ckb loaded by its demultiplexer's input.
+xceye_p outp2 0 cparasitic c=20f   ; ctle #2 fanned out to seven samplers
+xceye_n outn2 0 cparasitic c=20f
+xsampler0 outp2 outn2 vdd 0 0 0 0 0 0 q0 qb0 ck0 ckb0 vdd 0 sampler
+xsampler1 outp2 outn2 vdd 0 0 0 0 0 0 q1 qb1 ck1 ckb1 vdd 0 sampler
+xsampler2 outp2 outn2 vdd 0 0 0 0 0 0 q2 qb2 ck2 ckb2 vdd 0 sampler
+xsampler3 outp2 outn2 0 0 0 0 0 0 0 q3 qb3 ck3 ckb3 vdd 0 sampler
+xsampler4 outp2 outn2 0 0 0 0 0 0 0 q4 qb4 ck4 ckb4 vdd 0 sampler
+xsampler5 outp2 outn2 0 0 0 0 0 0 0 q5 qb5 ck5 ckb5 vdd 0 sampler
+xsampler6 outp2 outn2 0 0 0 0 0 0 0 q6 qb6 ck6 ckb6 vdd 0 sampler
+xcq0 q0 0 cparasitic c=3f
+xcck0 ck0 0 cparasitic c=19f
+xcckb0 ckb0 0 cparasitic c=20f
+xcq1 q1 0 cparasitic c=3f
+xcck1 ck1 0 cparasitic c=19f
+xcckb1 ckb1 0 cparasitic c=20f
+xcq2 q2 0 cparasitic c=3f
+xcck2 ck2 0 cparasitic c=19f
+xcckb2 ckb2 0 cparasitic c=20f
+xcq3 q3 0 cparasitic c=3f
+xcck3 ck3 0 cparasitic c=19f
+xcckb3 ckb3 0 cparasitic c=20f
+xcq4 q4 0 cparasitic c=3f
+xcck4 ck4 0 cparasitic c=19f
+xcckb4 ckb4 0 cparasitic c=20f
+xcq5 q5 0 cparasitic c=3f
+xcck5 ck5 0 cparasitic c=19f
+xcckb5 ckb5 0 cparasitic c=20f
+xcq6 q6 0 cparasitic c=3f
+xcck6 ck6 0 cparasitic c=19f
+xcckb6 ckb6 0 cparasitic c=20f
+
+* Sources on lp and ln hold the three latches at decisions of 1, 0 and 1 and carry a few pA. Nodesets alone
+* left the latches on their metastable point wherever the operating point fell back to gmin
+* stepping, as at ss and -40 C.
+vlp0 xsampler0.lp 0 0
+vln0 xsampler0.ln vdd 0
+vlp1 xsampler1.lp vdd 0
+vln1 xsampler1.ln 0 0
+vlp2 xsampler2.lp 0 0
+vln2 xsampler2.ln vdd 0
 
 .control
 op
@@ -41,6 +79,7 @@ set vhigh = "$&vhigh"
 * The boost code changes how much of the input pair's Cgs the pad sees, so every code is swept.
 set worst = -1000
 set worst500 = -1000
+set undecided = 0
 foreach code 0 1 2 3 4 5 6 7
   let bit = $code - 2*floor($code/2)
   if bit > 0.5
@@ -60,6 +99,13 @@ foreach code 0 1 2 3 4 5 6 7
   else
     alter vboost2 dc = 0
   end
+  op
+  foreach k 0 1 2
+    if abs(v(q$k) - v(qb$k)) lt 0.9*$vhigh
+      echo "error: sampler $k is not decided at code $code"
+      set undecided = 1
+    end
+  end
   ac lin 500 1e6 5e8
   let sdd11 = db(2*v(pad_p,pad_n)-1)
   let high = vecmax(sdd11)
@@ -71,7 +117,9 @@ foreach code 0 1 2 3 4 5 6 7
     set worst500 = "$&last"
   end
 end
-echo "return_loss_db = $worst"
-echo "sdd11_500mhz_db = $worst500"
+if $undecided = 0
+  echo "return_loss_db = $worst"
+  echo "sdd11_500mhz_db = $worst500"
+end
 .endc
 .end

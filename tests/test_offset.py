@@ -82,6 +82,11 @@ def expected(base, step, hysteresis, on, off, shift=0.0):
     return code, low + hysteresis, low
 
 
+def untrimmed(base, hysteresis, off, shift=0.0):
+    """Threshold after decisions of 1 at code 0 against ctle #2's output with ctle #1 down."""
+    return base + hysteresis + shift - off
+
+
 # CASES
 @pytest.mark.parametrize("base, step, hysteresis, on, off, shift", [
     (8.0, 2.0, 3.0, 3.0, 1.3, 0.0),      # positive offset, band below zero
@@ -104,6 +109,25 @@ def test_known_thresholds(tmp_path, base, step, hysteresis, on, off, shift):
     assert figures["repeat_start_shift_mv"] < 1e-6
     worst = max(abs(high), abs(low)) + 0.225
     assert figures["residual_mv"] == pytest.approx(worst, abs=0.25)
+    # The code 0 search ramps 0.9 mV a cycle.
+    assert figures["untrimmed_offset_mv"] == pytest.approx(untrimmed(base, hysteresis, off, shift), abs=0.5)
+
+
+@pytest.mark.parametrize("base", [14.0, -14.0])
+def test_untrimmed_offset_with_a_large_step(tmp_path, base):
+    # At 3.5 mV a code the code 0 trip lies 1 mV above the search's first start (code -5), which
+    # must move up, or 8.6 mV below it (code +3).
+    figures, errors, log = run(tmp_path, stand_in_deck(base, 3.5, 3.0, 3.0, 1.3))
+    assert not errors, log[-3000:]
+    assert figures["untrimmed_offset_mv"] == pytest.approx(untrimmed(base, 3.0, 1.3), abs=0.5)
+
+
+def test_code_zero_trip_out_of_reach_fails(tmp_path):
+    # At 0.8 mV a code the code 0 trip lies 27 mV below where the search places it.
+    figures, errors, _ = run(tmp_path, stand_in_deck(12.0, 0.8, 3.0, 3.0, 1.3))
+    assert any("search 3 found no trip" in line for line in errors)
+    assert "untrimmed_offset_mv" not in figures
+    assert "residual_mv" not in figures
 
 
 def test_worst_side_in_both_orders(tmp_path):
