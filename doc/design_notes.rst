@@ -316,7 +316,8 @@ Crossed corners
 Each block's shortest bench ran outside CI at the crossings of the specification's ranges
 (``make crossed``, ``bench/crossed.toml``; the sampler extracted from its layout, the other blocks
 schematic; the pad, ctle and sampler benches were run again after the sampler was drawn, with the
-ctle loaded by seven drawn sampler inputs of 16 fF): ss_cold (ss, 1.14 V, -40 C, wcs passives),
+ctle loaded by seven drawn sampler inputs of 16 fF, and the ctle bench again at ff_wcs and ss_cold
+with the lane's load of extracted samplers and wire): ss_cold (ss, 1.14 V, -40 C, wcs passives),
 ff_hot_low (ff, 1.14 V, 125 C, bcs), ss_bcs (ss, 1.14 V, 125 C, bcs passives) and ff_wcs (ff,
 1.26 V, -40 C, wcs passives), and the pad and ctle benches at line common modes of 0.8 and 1.0 V
 at those four and at tt, ss and ff. The locked corners stay as they are. The table gives the worst
@@ -344,8 +345,10 @@ figure of each row over the crossings and where it fell.
      - met
    * - ctle_output_pole (ctle)
      - 2 GHz or more
-     - 2.18 GHz, ff_wcs; 2.16 GHz there with 0.8 V
-     - met after neutralisation (1.92 and 1.90 GHz before)
+     - 2.00 GHz, ff_wcs; 1.98 GHz there with 0.8 V
+     - missed by 1 % with the lane's load on ctle #2 (seven extracted samplers and the 20 fF wire);
+       2.18 GHz with the 112 fF stand-ins after neutralisation (1.92 GHz before it); listed in
+       ``signoff/pending``
    * - ctle_calibration_common_mode (ctle)
      - ±50 mV
      - -40.4 mV, ff_wcs; -42.6 mV there with 1.0 V
@@ -412,6 +415,96 @@ figure of each row over the crossings and where it fell.
   37.9 mV. Both misses stand in ``signoff/pending`` as out of reach for this latch and this trim
   width. The 6.1 mV offset there was mostly the threshold's memory of the previous decision
   (11.5 mV at ss_cold against 2.8 mV at ss). The locked corners meet every row.
+
+Repairs after the release
+-------------------------
+
+- The ctle and pad benches loaded ctle #2 with 112 fF a side for seven sampler inputs and left out
+  the lane's 20 fF fan-out wire. They now hold seven extracted samplers and the wire as the lane
+  loads ctle #2 at any instant: each phase is high for 3/7 of a period, so three samplers sit
+  decided with the clock high and four in reset (18.1 fF against 12.9 fF a leg at tt in the
+  sampler bench). The output pole fell from 2.63, 2.43 and 2.83 GHz to 2.42, 2.27 and 2.59 GHz at
+  tt, ss and ff; peaking moved by 0.01 dB or less and the return loss not at all. All seven held
+  decided gave 2.24, 2.11 and 2.39 GHz. The characterisation's ctle deck, which held all seven in
+  reset, now holds the same three and four.
+- With a balanced input, a sampler held with its clock high sits on the latch's metastable point
+  whenever the operating point falls back to gmin stepping, which ignores nodesets (ff_wcs and
+  ss_cold). Zero-volt sources now hold lp and ln of the decided samplers at decisions of 1, 0 and
+  1, and the decks check each latch before they print a pole or a return loss. Real
+  demultiplexers on the static samplers forced gmin stepping at every operating point (408 s
+  against 56 s at tt), so their input capacitance stands in (3, 19 and 20 fF on q, ck and ckb).
+- At ff_wcs the pole is 2.00 GHz, and 1.98 GHz with the line at 0.8 V, so the crossing misses the
+  2 GHz budget by 1 %. It stands in ``signoff/pending``; the locked corners meet the row.
+- The offset bench keeps six 16 fF capacitors for the other samplers: six static samplers cost
+  165 CPU s a run against 34 s, and three in each state moved the residual by 2 uV. It now prints
+  each sample's untrimmed offset of sampler and ctle #2 (a fourth trip search at code 0, about
+  8 s a run) and ctle #1's offset. Their sigmas were 7.06, 6.68 and 7.90 mV and 0.89, 0.78 and
+  0.96 mV at tt, ss and ff, under the model's stated 10 and 2 mV.
+- The demultiplexer benches made ck and ckb with their own driver, which crossed 11 ps after ck's
+  midpoint at tt. Clocked through the drawn sampler's buffer they cross 3 to 4 ps before it, so the
+  flip-flop's hold time fell from -2.6 to -17.2 ps at tt. The word hold margin is 90.5, 128.8 and
+  63.8 ps at tt, ss and ff (77.7 and 58.6 ps at tt and ss before), and the word setup margin fell
+  from 302.8 to 283.8 ps at tt because the real buffer is slower into the counter.
+- Written as a tanh of a sine with the period as a deck parameter, the demux bench's clock put its
+  first edge 62.5 ps early at ui = 2 ns: ngspice misread ``(time - {0.2*ui + ramp/2})`` inside the
+  B source. Every brace term in a B source now stands in parentheses.
+- At 0.5 GHz the demultiplexer's dynamic nodes hold for 1 ns. At ff_hot_low the shift register's
+  held nodes moved 8.1 mV over the last 500 ps of their hold, with a hold margin of 79.6 ps and
+  no pattern error. The hold margins at 2 ns equal those at 1 ns at every corner.
+- Against 1 ps steps, the demux bench's 20 ps cap reads the hold margin 6.5 ps high at tt (90.5
+  against 84.0 ps) and ``ck_skew_ps`` about 1 ps high, for a ninth of the CPU, so the cap stays.
+- The demux kept at least 36 ps of hold margin at ff with ck and ckb skewed by -36 and +50 ps
+  (delayed copies, outside the configuration), against 12 to 18 ps from the drawn sampler. Row
+  ``sampler_clock_skew`` holds the sampler bench's skew at 25 ps.
+
+Half-rate mode
+--------------
+
+The lane runs at 0.5 GBd with the same coding, swing, edges and channel, its seven bench clock
+phases at 0.5 GHz and the logic unchanged. The UI is a parameter of the transmitter, the clock
+sources, the characterisation, the model's driver, the lane bench and the budget
+(``bench/rates.py``), and benches ``model_half`` and ``lane_half`` are ``bench/lane.py`` with
+``--rate half``.
+
+- ``model/budget.py`` at 250 MHz (channel 9.35 dB) found the eye within 1 % of its best from code
+  4 up (232.0 mV at code 4, 234.0 mV at code 6, ISI 0.017 UI at code 4), so the half rate runs at
+  code 4 and the full rate stays at 6. The model read the boost register's reset value (6) while
+  the deck read the budget, which would have held the two at different codes at the half rate.
+  Both now take the rate's code from ``model/budget.json``, and the model writes it to the
+  register after reset and stops if the logic does not hold it.
+- The register block is reset with the rest of the logic, so the host's boost write cannot be made
+  while rst_n is low, as the plan's rate-change sequence read. The host releases rst_n and writes
+  the code in the next word clocks, while calibration holds ctle #1 down. The logic bench's case
+  ``rate_change`` runs the whole sequence (full rate, reset, half rate, reset, full rate).
+- In that case the burst after the return to the full rate delivered 2 wrong bits in its first
+  word (1497 of 1500 bits compared from the first lock, none wrong after it). Calibration leaves the
+  pick where its static line left it, and the burst's first window held too few edges to carry the
+  pick across the UI boundary with the vote's two-edge margin. The case judges a burst after
+  calibration from its first error-free word, as the wake row does, and prints the bits wrong from
+  the first delivered one (``first_bits_wrong_rate_change_*``). Letting the first window after an
+  empty one cross without the margin would remove it; the logic is unchanged and the miss stands
+  in ``signoff/pending``.
+- The first half-rate lane at tt compared 146 bits with no error but counted no wrap. The logic
+  counts a wrap in the word clock in which the vote emits the wrapped pair, and those bits reach
+  the delivered words about 6 word clocks later (5 to 7 on the replay at ±3000 and ±6000 ppm). The
+  lane had wrapped at word clock 7 and delivered its first word at word clock 11, so the wrapped
+  bits were compared, but the count started at the first lock. The same rule had dropped one of the
+  full rate's two wraps at tt. A wrap now counts when its bits, 6 word clocks on, lie inside the
+  compared bits and 16 or more compared bits follow them.
+- The transistor lane wraps about 40 UI before the model at the full rate and about 33 UI before it
+  at the half rate at tt, about 40 and 66 ps of the model's timing against the transistors'. The
+  half rate's single run aims the model's wrap at UI 100 of 170, so the transistors' falls near
+  the middle of the compared bits.
+- The lane's 20 ps cap on the time step was expected to set the half rate's cost. From power-up to
+  100 ns of the half-rate deck at tt, a 40 ps cap took 14 % more iterations than 20 ps, because it
+  doubled the rejected time points, and 80 ps gave exactly the 40 ps run, so the cap no longer
+  bound. The full rate behaved alike (6 % more at 40 ps). Every one of the seven phases' edges
+  takes its own points, so a 2 ns UI costs about 1.45 times a 1 ns UI in iterations whatever the
+  cap. ngspice's truncation error factor at 14 in place of 7 took the rejected points from a
+  quarter of all to almost none and the iterations down by 21 % at the half rate and 38 % at the full
+  rate. Both rates now run at a 20 ps cap with the factor at 14.
+- A factor of 3 doubled the iterations and a first order of integration was slower still, so
+  neither was taken further.
 
 Planted faults
 --------------

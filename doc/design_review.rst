@@ -8,7 +8,10 @@ plan and the specification, and were taken on while the first lane was built. R1
 the review of the changes after the first lane. C1 to C8 are changes to the plan made while the
 logic, the model and the corners were built, each with the run that shows it. C9 to C13 are
 changes made while the sampler was drawn, extracted and put back into the lane. C14 and C15 came
-with the logic's flow, and C16 closed the ctle's misses at a crossed corner.
+with the logic's flow, and C16 closed the ctle's misses at a crossed corner. R14 to R21 come from
+the review of the release and were repaired with the half-rate mode. R22 to R26 come from the
+review of the second phase: R23 to R25 are repaired here, and R22 and R26 belong to the drawn
+termination and CTLE, which are not drawn yet, so their covering runs are not built.
 
 Every covering bench named here runs in CI at tt, ss and ff unless the row says otherwise. A
 covering test that is not built yet is marked so, and its part stands in ``signoff/pending``.
@@ -297,3 +300,110 @@ covering test that is not built yet is marked so, and its part stands in ``signo
      - ``make crossed`` (outside CI); rows ``ctle_output_pole``, ``ctle_calibration_common_mode``,
        ``ctle_peaking_low``, ``ctle_peaking_high``, ``return_loss`` and ``sampler_offset_trimmed``
        at tt, ss and ff in CI.
+   * - R14
+     - The ctle and pad benches hung 112 fF a side on ctle #2 for seven sampler inputs but left out
+       the lane's 20 fF fan-out wire, so the output pole read about 7 % high (2.43 GHz at ss).
+     - medium
+     - Both benches load ctle #2 as the lane does at any instant: the 20 fF wire a side and seven
+       extracted samplers, three decided with the clock high and four in reset, each with its
+       demultiplexer's input capacitance. The characterisation's ctle deck holds the same load.
+       The pole is 2.27 GHz at ss, and 2.00 GHz at the crossing ff_wcs (1.98 GHz with the line at
+       0.8 V, in ``signoff/pending`` as a crossed-corner miss).
+     - Benches ``ctle`` and ``pad`` at tt, ss and ff, rows ``ctle_output_pole`` and
+       ``return_loss``; ``make crossed`` for ff_wcs (outside CI).
+   * - R15
+     - The demultiplexer benches made ck and ckb with their own inverters and pass gate, loaded by
+       the demultiplexer alone, so the margins were never measured with the sampler's real clock
+       crossing and StrongARM load.
+     - medium
+     - Both benches clock the demultiplexer through a sampler instance (extracted) with its inputs
+       held, one per phase in the start chain, at 1 GHz and 0.5 GHz. The sampler bench's
+       ``ck_skew_ps`` is a row.
+     - Benches ``demux`` and ``demux_chain`` at tt, ss and ff at both rates (``at`` on their rows);
+       row ``sampler_clock_skew``.
+   * - R16
+     - Wraps were counted to the end of the replay, so a wrap with few or no compared bits after it
+       could meet ``lane_phase_wraps``.
+     - low
+     - A wrap counts when its bits, which reach the delivered words 6 word clocks after the logic
+       counts it, lie inside the compared bits and 16 or more compared bits follow them. The bench
+       prints each counted wrap's word clock and the compared bits after it.
+     - Benches ``lane`` and ``lane_half``, rows ``lane_phase_wraps`` and ``lane_half_phase_wraps``;
+       unit tests in ``tests/test_lane.py`` (the rule, and the 6 word clocks measured on the replay
+       at ±6000 ppm).
+   * - R17
+     - The energy figure left out the power that the seven bench clock phases put into the clock
+       buffers (about 250 um of gate).
+     - low
+     - Each phase reaches its lane pin through a probe, and the energy adds the power its source
+       delivers over the checked bits (0.34 pJ a bit at tt at either rate).
+     - Benches ``lane`` and ``lane_half``, rows ``energy_typical`` and ``energy_half_typical``;
+       unit tests of ``bench/measure.delivered_power`` (C V\ :sup:`2` f of a clock into a gate at
+       two rates, the wrong sign, a window outside the run).
+   * - R18
+     - The model compared bits up to the shorter stream, so bits sent but never delivered after the
+       first lock were not errors.
+     - medium
+     - Where the whole payload lies on the model's line (bench ``model``, bench ``model_half``, the
+       logic bench), every sent bit after the first lock that was not delivered is an error.
+     - Benches ``model`` and ``model_half``; unit tests of ``compare_in_order`` and ``check_bits``
+       with a truncated delivery.
+   * - R19
+     - The lane took the trim codes from the model's calibration but dropped its cal_fail flags.
+     - low
+     - The lane stops with a message naming the flagged phase.
+     - Benches ``lane`` and ``lane_half``; unit test with a flagged phase.
+   * - R20
+     - The transistor deck read the boost code from the budget and the model used the register's
+       reset value, so the two could differ without a failure.
+     - low
+     - ``model/budget.json`` keeps one code a rate (6 at the full rate, 4 at the half rate), read by
+       ``bench/rates.py``. The model writes it to the boost register after reset, checks that the
+       logic holds it, and the deck uses the same code.
+     - Benches ``lane``, ``lane_half``, ``model`` and ``model_half``, rows ``model_agreement`` and
+       ``model_agreement_half``; unit tests in ``tests/test_rates.py``.
+   * - R21
+     - The model's offset sigmas were stated, not measured at the corner.
+     - low
+     - The stated 10 mV and 2 mV stay. Bench ``model`` prints them, and bench ``offset`` prints each
+       sample's untrimmed offset of sampler and ctle #2 and ctle #1's offset, whose sigmas rows hold
+       at or below the stated ones.
+     - Bench ``model``; bench ``offset`` at tt, ss and ff with 20 samples, rows
+       ``sampler_offset_sigma`` and ``ctle1_offset_sigma``.
+   * - R22
+     - A circuit fault on a drawn block no longer reaches what signoff simulates, so the CTLE fault
+       would stop moving ``model_eye`` once the ctle is drawn.
+     - high
+     - A circuit fault on a drawn block changes its layout script too and rebuilds the layout, as the
+       trim fault already does.
+     - Not built: the ctle is not drawn yet, so ``ctle_loads_half_length`` still patches the
+       schematic that signoff simulates and is caught in ``signoff run signoff/cutos.toml``.
+   * - R23
+     - Benches ``lane_half`` and ``model_half`` left at the full rate, or a model run at 0 ppm or at
+       one sign twice, would meet every half-rate row.
+     - medium
+     - Each bench prints the UI its sources were written with, and the model bench the offsets it
+       ran; locked rows hold them.
+     - Rows ``lane_half_ui``, ``model_half_ui``, ``offset_plus_half`` and ``offset_minus_half``.
+   * - R24
+     - A 10 pJ stretch row for the half rate could not be met with 2 mA tails, and a halved tail had
+       no port.
+     - medium
+     - No stretch row; the halved tail is later work.
+     - Row ``energy_half_typical`` (20 pJ) on bench ``lane_half`` at tt.
+   * - R25
+     - One half-rate run at the 20 ps cap would break the CI aims.
+     - medium
+     - The cap does not set the half rate's cost: a 40 ps cap took 14 % more iterations than 20 ps,
+       all in rejected steps. The lane runs at 20 ps at both rates with ngspice's truncation error
+       factor at 14, which takes 21 % (half rate) and 38 % (full rate) off the iterations, and that
+       control is checked against half the cap at the default factor.
+     - ``make timestep`` (outside CI, recorded in the design notes); ``.ci/run`` prints its wall time
+       and CPU minutes.
+   * - R26
+     - Once the ctle and termination are drawn, the routes between cells fall out of every netlist.
+     - low
+     - Routes between cells are estimated in ``blocks/lane.spice`` and every bench that joins
+       cells.
+     - Not built: no cell but the sampler is drawn yet, and the schematics still carry their wire
+       estimates.
