@@ -22,6 +22,7 @@ MODEL_PREFIX_UI = 2400     # calibration and acquisition in the model before the
 PREFIX_SEED = 0x11
 DELAY_STEPS = 28           # TX delays tried on the model, a step of 1/28 UI
 WRAP_TAIL_BITS = 16        # compared bits that must follow a wrap for it to count
+SUPPLIES = {"ctle": "vddc", "samplers": "vdds", "demux": "vddd"}   # with the bias references on vddc
 # The logic counts a wrap in the word clock in which the vote emits the wrapped pair's 7 or 9 bits.
 # The NRZI decoder, the destuffer's delay and the packer put those bits into the delivered words
 # about 6 word clocks later (5 to 7 from the drift's crossing, on the replay at +-3000 and +-6000 ppm).
@@ -360,9 +361,9 @@ def analyse(env, folder, seed, data, tx_delay, model, plan):
     model_height = eye_in_window(model_time, np.asarray(model["eye_v"]), levels, tx_delay, window, ui)
 
     span = window[1] - window[0]
-    supplies = [(env["vdd"], data[f"i({name})"]) for name in ("vddc", "vdds", "vddd")]
-    energy = measure.energy_per_bit(time, supplies, window[0], window[1], 1 / ui) * span / ui
-    clocks = clock_power(time, data, window[0], window[1]) * span
+    power = {name: measure.energy_per_bit(time, [(env["vdd"], data[f"i({source})"])], window[0], window[1], 1 / ui) / ui
+             for name, source in SUPPLIES.items()}
+    power["clock_sources"] = clock_power(time, data, window[0], window[1])
 
     return {
         "bit_errors": errors + short_words,
@@ -371,8 +372,9 @@ def analyse(env, folder, seed, data, tx_delay, model, plan):
         "wraps": wraps,
         "eye_v": height,
         "model_eye_v": model_height,
-        "energy_j": energy + clocks,
-        "clock_energy_j": clocks,
+        "energy_j": sum(power.values()) * span,
+        "clock_energy_j": power["clock_sources"] * span,
+        "power_w": power,
         "window_ui": span / ui,
         "tx_delay_ps": round(tx_delay * 1e12, 1),
         "model_wrap_ui": model["wrap_ui"],
@@ -401,6 +403,8 @@ def combine(runs):
         "eye_error_pct": round(max(eye_errors), 1),
         "energy_pj": round(sum(run["energy_j"] for run in runs) / window * 1e12, 2),
         "clock_energy_pj": round(sum(run["clock_energy_j"] for run in runs) / window * 1e12, 2),
+        **{f"power_{name}_mw": round(sum(run["power_w"][name] * run["window_ui"] for run in runs) / window * 1e3, 3)
+           for name in runs[0]["power_w"]},
         "short_words": sum(run["short_words"] for run in runs),
         "stuff_errors": sum(run["stuff_errors"] for run in runs),
     }

@@ -105,9 +105,11 @@ def test_forward_wraps_only_six_to_zero():
 
 def test_combine_takes_sums_and_the_smallest_eye():
     small = {"bit_errors": 1, "bits_checked": 130, "phase_wraps": 0, "eye_v": 0.100, "model_eye_v": 0.110,
-             "energy_j": 1e-10, "clock_energy_j": 1e-11, "window_ui": 100, "short_words": 0, "stuff_errors": 0}
+             "energy_j": 1e-10, "clock_energy_j": 1e-11, "window_ui": 100, "short_words": 0, "stuff_errors": 0,
+             "power_w": {"ctle": 5e-3, "clock_sources": 0.2e-3}}
     large = {"bit_errors": 0, "bits_checked": 140, "phase_wraps": 2, "eye_v": 0.200, "model_eye_v": 0.150,
-             "energy_j": 3e-10, "clock_energy_j": 3e-11, "window_ui": 100, "short_words": 1, "stuff_errors": 0}
+             "energy_j": 3e-10, "clock_energy_j": 3e-11, "window_ui": 300, "short_words": 1, "stuff_errors": 0,
+             "power_w": {"ctle": 6e-3, "clock_sources": 0.6e-3}}
     for runs in ([small, large], [large, small]):
         figures = lane.combine(runs)
         assert figures["bits_checked"] == 270
@@ -116,8 +118,11 @@ def test_combine_takes_sums_and_the_smallest_eye():
         assert figures["eye_mv"] == 100.0
         assert figures["model_eye_mv"] == 110.0
         assert figures["eye_error_pct"] == 25.0
-        assert figures["energy_pj"] == 2.0
-        assert figures["clock_energy_pj"] == 0.2
+        assert figures["energy_pj"] == 1.0
+        assert figures["clock_energy_pj"] == 0.1
+        # powers weighted by each run's window
+        assert figures["power_ctle_mw"] == 5.75
+        assert figures["power_clock_sources_mw"] == 0.5
 
 
 # WRAPS AND CALIBRATION
