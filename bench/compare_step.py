@@ -32,12 +32,27 @@ def figures(folder):
     return found
 
 
-def words(folder):
-    """Demultiplexer words of every run of the bench, by run."""
-    runs = {path.parent.name: path.read_text().split() for path in sorted(Path(folder).glob("replay_*/words.hex"))}
-    if not runs or not all(runs.values()):
+def replays(folder):
+    """Each run's demultiplexer words and the logic's delivered words, by run."""
+    runs = {}
+    for path in sorted(Path(folder).glob("replay_*")):
+        try:
+            samples = (path / "words.hex").read_text().split()
+            delivered = [line for line in (path / "replay.log").read_text().splitlines() if line.startswith("word ")]
+        except OSError as error:
+            raise CompareError(f"cannot read the replay in {path}: {error}") from error
+        if not samples or not delivered:
+            raise CompareError(f"{path} holds no words")
+        runs[path.name] = (samples, delivered)
+    if not runs:
         raise CompareError(f"{folder} holds no replayed words")
     return runs
+
+
+def differing_bits(first, second):
+    """Demultiplexer samples that differ between two lists of 28-bit hex words, and the words beyond the shorter."""
+    count = sum(bin(int(a, 16) ^ int(b, 16)).count("1") for a, b in zip(first, second))
+    return count + 28 * abs(len(first) - len(second))
 
 
 def compare(coarse, fine):
@@ -50,11 +65,13 @@ def compare(coarse, fine):
     if second["trtol"] > first["trtol"]:
         raise CompareError(f"the reference run allows a larger truncation error ({second['trtol']} against "
                            f"{first['trtol']})")
-    coarse_words, fine_words = words(coarse), words(fine)
-    if coarse_words.keys() != fine_words.keys():
+    coarse_runs, fine_runs = replays(coarse), replays(fine)
+    if coarse_runs.keys() != fine_runs.keys():
         raise CompareError("the runs hold different payload seeds")
-    differing = sum(sum(a != b for a, b in zip(coarse_words[run], fine_words[run]))
-                    + abs(len(coarse_words[run]) - len(fine_words[run])) for run in coarse_words)
+    # The logic's words are the decisions. A sampler that fires on a data edge may decide either
+    # way, so differing samples are counted but not held against the cap.
+    delivered = sum(coarse_runs[run][1] != fine_runs[run][1] for run in coarse_runs)
+    samples = sum(differing_bits(coarse_runs[run][0], fine_runs[run][0]) for run in coarse_runs)
     eye = abs(first["eye_mv"] - second["eye_mv"])
     energy = abs(first["energy_pj"] - second["energy_pj"]) / second["energy_pj"] * 100
     return {
@@ -62,14 +79,15 @@ def compare(coarse, fine):
         "half_cap_ps": second["max_step_ps"],
         "trtol": first["trtol"],
         "trtol_half_cap": second["trtol"],
-        "words_differing": differing,
+        "runs_delivering_otherwise": delivered,
+        "samples_differing": samples,
         "eye_mv": first["eye_mv"],
         "eye_mv_half_cap": second["eye_mv"],
         "eye_difference_mv": round(eye, 2),
         "energy_pj": first["energy_pj"],
         "energy_pj_half_cap": second["energy_pj"],
         "energy_difference_pct": round(energy, 2),
-        "cap_holds": int(differing == 0 and eye <= EYE_LIMIT_MV and energy <= ENERGY_LIMIT_PCT),
+        "cap_holds": int(delivered == 0 and eye <= EYE_LIMIT_MV and energy <= ENERGY_LIMIT_PCT),
     }
 
 
