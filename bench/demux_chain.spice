@@ -1,6 +1,6 @@
 Cutos demux start chain from power-up, seven phases clocked through their samplers
 
-.param ui=1n ramp=62.5p
+.param ui=1n ramp=62.5p lead=0.21875
 .csparam ui={ui}
 
 * SUPPLIES
@@ -10,14 +10,16 @@ vdut vdd_dut 0 {vdd}
 * BENCH CLOCK PHASES, k/7 UI APART
 * A tanh of a sine gives 50 ps from 10 to 90 % at any period with no breakpoints, as in the lane's
 * clocks (2.1972 is 2 atanh 0.8). Each brace term inside a B source stands in parentheses, because
-* ngspice misread a sum in braces there and moved every edge by 62 ps.
-bclk0 clk0_src 0 v = ({vdd})*0.5*(1 + tanh(({2.1972*ui/(6.2831853*50p)})*sin(({6.2831853/ui})*(time - ({0.2*ui + ramp/2})))))
-bclk1 clk1_src 0 v = ({vdd})*0.5*(1 + tanh(({2.1972*ui/(6.2831853*50p)})*sin(({6.2831853/ui})*(time - ({(0.2 + 1/7)*ui + ramp/2})))))
-bclk2 clk2_src 0 v = ({vdd})*0.5*(1 + tanh(({2.1972*ui/(6.2831853*50p)})*sin(({6.2831853/ui})*(time - ({(0.2 + 2/7)*ui + ramp/2})))))
-bclk3 clk3_src 0 v = ({vdd})*0.5*(1 + tanh(({2.1972*ui/(6.2831853*50p)})*sin(({6.2831853/ui})*(time - ({(0.2 + 3/7)*ui + ramp/2})))))
-bclk4 clk4_src 0 v = ({vdd})*0.5*(1 + tanh(({2.1972*ui/(6.2831853*50p)})*sin(({6.2831853/ui})*(time - ({(0.2 + 4/7)*ui + ramp/2})))))
-bclk5 clk5_src 0 v = ({vdd})*0.5*(1 + tanh(({2.1972*ui/(6.2831853*50p)})*sin(({6.2831853/ui})*(time - ({(0.2 + 5/7)*ui + ramp/2})))))
-bclk6 clk6_src 0 v = ({vdd})*0.5*(1 + tanh(({2.1972*ui/(6.2831853*50p)})*sin(({6.2831853/ui})*(time - ({(0.2 + 6/7)*ui + ramp/2})))))
+* ngspice misread a sum in braces there and moved every edge by 62 ps. Phase 0's first edge at lead
+* puts t = 0 midway between two of the fourteen edges of a period at 1 GHz (40 ps from the nearest at
+* 0.5 GHz), because with phase 2 on an edge at t = 0 the operating point failed at ss and -40 C.
+bclk0 clk0_src 0 v = ({vdd})*0.5*(1 + tanh(({2.1972*ui/(6.2831853*50p)})*sin(({6.2831853/ui})*(time - ({lead*ui + ramp/2})))))
+bclk1 clk1_src 0 v = ({vdd})*0.5*(1 + tanh(({2.1972*ui/(6.2831853*50p)})*sin(({6.2831853/ui})*(time - ({(lead + 1/7)*ui + ramp/2})))))
+bclk2 clk2_src 0 v = ({vdd})*0.5*(1 + tanh(({2.1972*ui/(6.2831853*50p)})*sin(({6.2831853/ui})*(time - ({(lead + 2/7)*ui + ramp/2})))))
+bclk3 clk3_src 0 v = ({vdd})*0.5*(1 + tanh(({2.1972*ui/(6.2831853*50p)})*sin(({6.2831853/ui})*(time - ({(lead + 3/7)*ui + ramp/2})))))
+bclk4 clk4_src 0 v = ({vdd})*0.5*(1 + tanh(({2.1972*ui/(6.2831853*50p)})*sin(({6.2831853/ui})*(time - ({(lead + 4/7)*ui + ramp/2})))))
+bclk5 clk5_src 0 v = ({vdd})*0.5*(1 + tanh(({2.1972*ui/(6.2831853*50p)})*sin(({6.2831853/ui})*(time - ({(lead + 5/7)*ui + ramp/2})))))
+bclk6 clk6_src 0 v = ({vdd})*0.5*(1 + tanh(({2.1972*ui/(6.2831853*50p)})*sin(({6.2831853/ui})*(time - ({(lead + 6/7)*ui + ramp/2})))))
 rclk0 clk0_src clk0 50
 rclk1 clk1_src clk1 50
 rclk2 clk2_src clk2 50
@@ -114,8 +116,9 @@ xws4 start_4 0 cparasitic c=12f
 xwsd start_done 0 cparasitic c=12f
 
 * The demux's dynamic nodes and the nodes between its clocked keeper devices have no DC path, so
-* the operating point needs a shunt. 10 Gohm on every node draws 0.12 nA at vdd.
-.options rshunt=1e10
+* the operating point needs a shunt. 10 Gohm on every node draws 0.12 nA at vdd. Gear integration,
+* as in the lane, because the trapezoidal rule stalled on a clock node at ff and 0.5 GHz.
+.options method=gear rshunt=1e10
 
 .control
 set num_threads=1
