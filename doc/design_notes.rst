@@ -371,15 +371,15 @@ figure of each row over the crossings and where it fell.
      - met
    * - demux_pattern, demux_word_setup, demux_word_hold (demux)
      - 0 errors, positive margins
-     - 0; 192 ps, ss_cold; 56 ps, ff_wcs
-     - met after the fixes below
+     - 0; 156.9 ps, ss_cold at 1 GHz; 66.4 ps, ff_wcs at both rates
+     - met after the fixes below, clocked through the extracted sampler at 1 and 0.5 GHz
    * - demux_data_setup, demux_data_hold (demux)
      - positive
-     - 605 ps, ss_cold; 104 ps, ff_wcs
-     - met
+     - 599 ps, ss_bcs at 1 GHz; 113.8 ps, ff_wcs at 1 GHz
+     - met at both rates
    * - demux_start_chain (demux_chain)
      - 0
-     - 0
+     - 0 at both rates
      - met after the fixes below
 
 - The first run of the 150-transistor demultiplexer at ss_cold found a counter that never left
@@ -451,6 +451,13 @@ Repairs after the release
 - At 0.5 GHz the demultiplexer's dynamic nodes hold for 1 ns. At ff_hot_low the shift register's
   held nodes moved 8.1 mV over the last 500 ps of their hold, with a hold margin of 79.6 ps and
   no pattern error. The hold margins at 2 ns equal those at 1 ns at every corner.
+- At 0.5 GHz the start chain bench found no operating point at ss_cold (outside the locked
+  corners): with phase 0's first edge at 0.2 UI, phase 2 sat on an edge at t = 0 and every
+  stepping method failed. Phase 0's first edge is now at 0.21875 UI, which puts t = 0 midway
+  between two of the fourteen edges of a period at 1 GHz and 40 ps from the nearest at 0.5 GHz.
+  The trapezoidal rule then stalled on phase 0's clock node at ff and 0.5 GHz (time step 2.5e-23
+  s at 32 ns), so the chain deck now integrates by gear, as the lane does. All eight runs (tt, ss,
+  ff and ss_cold at both rates) then gave no misaligned demultiplexer.
 - Against 1 ps steps, the demux bench's 20 ps cap reads the hold margin 6.5 ps high at tt (90.5
   against 84.0 ps) and ``ck_skew_ps`` about 1 ps high, for a ninth of the CPU, so the cap stays.
 - The demux kept at least 36 ps of hold margin at ff with ck and ckb skewed by -36 and +50 ps
@@ -505,6 +512,17 @@ sources, the characterisation, the model's driver, the lane bench and the budget
   rate. Both rates now run at a 20 ps cap with the factor at 14.
 - A factor of 3 doubled the iterations and a first order of integration was slower still, so
   neither was taken further.
+- ``make timestep`` ran the lane at tt at each rate with the 20 ps cap and the factor at 14, and
+  again at 10 ps with the default factor of 7, on the same codes and TX delays. At the full rate
+  both delivered the same words from the logic with no error in 277 bits, the eye differed by
+  0.6 mV (226.7 against 226.1 mV) and the energy by 0.44 % (9.13 against 9.09 pJ); 9 demultiplexer
+  samples differed, each a sampler firing on a data edge, and one run counted its wrap at word
+  clock 13 against 19. At the half rate the delivered words were the same in 146 bits, 1 sample
+  differed, the wrap fell in the same word clock, the eye differed by 0.4 mV (225.8 against
+  225.4 mV) and the energy by 0.21 % (14.19 against 14.16 pJ). The reference runs cost 1.65 times
+  as much CPU a UI at either rate. A sampler on a data edge decides on the last ps of its
+  input, so the comparison holds the logic's delivered words as the decisions and counts the
+  samples that differ.
 
 Planted faults
 --------------
