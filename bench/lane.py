@@ -47,9 +47,11 @@ class Plan:
 
 # A truncation error factor of 14 in place of ngspice's 7 took the rejected time points from about
 # a quarter to almost none; the comparison that chose both settings runs against half the cap and
-# the default factor (make timestep).
+# the default factor (make timestep). At the full rate and ff, run 0x27 stopped at 103.4 ns on a
+# time step of 2.5e-23 s with the factor at 14, and ran past 110 ns at 12, 10 and 7, so the full
+# rate runs at 12, between the compared settings.
 PLANS = {
-    "full": Plan("full", 160, (0x5A, 0x27), (115, 140), 20e-12, 14),
+    "full": Plan("full", 160, (0x5A, 0x27), (115, 140), 20e-12, 12),
     "half": Plan("half", 170, (0x5A,), (100,), 20e-12, 14),
 }
 REFERENCE_TRTOL = 7
