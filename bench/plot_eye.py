@@ -25,15 +25,17 @@ def main(argv=None):
     parser.add_argument("output", help="PNG to write")
     parser.add_argument("--rate", choices=tuple(lane.PLANS), default="full", help="line rate of that run")
     parser.add_argument("--seed", type=lambda text: int(text, 0), help="payload seed of that run")
+    parser.add_argument("--run-ui", type=int, help="length of that run in UI, if not the rate's present plan")
     args = parser.parse_args(argv)
     plan = lane.PLANS[args.rate]
     seed = plan.seeds[0] if args.seed is None else args.seed
+    run_ui = plan.run_ui if args.run_ui is None else args.run_ui
     ui = plan.ui
 
     data = rawfile.read(args.raw)
     time = data["time"]
     eye = data["v(eye_p)"] - data["v(eye_n)"]
-    _, _, levels = lane.line_pattern(seed, plan.run_ui)
+    _, _, levels = lane.line_pattern(seed, run_ui)
 
     # the TX delay is below a UI and the path about 2 ns, so 5 ns covers the search
     first = measure.align_levels(time, eye, levels, ui, 0.0, 5e-9)

@@ -186,4 +186,7 @@ def test_plans_hold_each_rate():
     assert lane.PLANS["half"].ui == 2e-9
     for plan in lane.PLANS.values():
         assert len(plan.seeds) == len(plan.wrap_aims_ui)
-        assert all(30 < aim <= plan.run_ui - 20 for aim in plan.wrap_aims_ui)
+        # The model's wrap must fall inside its copy of the run's line; the transistors wrap some
+        # tens of UI before it, so an aim may lie close to the run's end.
+        assert all(30 < aim < plan.run_ui for aim in plan.wrap_aims_ui)
+        assert len(set(plan.seeds)) == len(plan.seeds)
