@@ -6,7 +6,8 @@ It is built in IHP SG13G2 1.2 V CMOS. The line is DC coupled and terminated in 5
 source-degenerated CTLE stages equalise a board trace of 14 dB loss at 500 MHz. Seven StrongARM
 samplers fire at full rate on bench clock phases 1/7 UI apart, and each feeds a 1:4 transistor
 demultiplexer. The logic counts transitions over 7 phases by 7 bits, picks the data phase and
-decodes NRZI, removes the stuffed zeros and packs words.
+decodes NRZI, removes the stuffed zeros and packs words. A half-rate mode runs the same lane at
+0.5 GBd with the clock phases at 0.5 GHz and words at 62.5 MHz.
 
 Every figure below names the run that made it and says whether it comes from the model, a
 schematic or an extracted layout. The sampler with its clock buffer is drawn and extracted, and
@@ -30,15 +31,99 @@ Operating conditions
      - tt (1.2 V, 25 °C), ss (1.14 V, 125 °C, worst-case passives), ff (1.26 V, -40 °C,
        best-case passives)
    * - Line rate
-     - 1 GBd NRZ, NRZI coded, a zero stuffed after four ones (no run longer than 5 UI)
+     - 1 GBd NRZ, or 0.5 GBd in the half-rate mode; NRZI coded, a zero stuffed after four ones (no
+       run longer than 5 UI)
    * - Line
      - DC coupled, 50 ohm a leg; the bench transmitter is a 50 ohm driver of 800 mVppd with 50 ps
        edges into a board trace of 14 dB loss at 500 MHz with 200 fF at each end
    * - Clock phases
-     - seven phases of 1 GHz, 1/7 UI apart, at a frequency offset from the data (1000 ppm on
-       transistors, ±6000 ppm in the model)
+     - seven phases of 1 GHz (0.5 GHz in the half-rate mode), 1/7 UI apart, at a frequency offset
+       from the data (1000 ppm on transistors, ±6000 ppm in the model)
    * - Logic clocks
-     - ck4 of phase 0 at 250 MHz, the word clock at 125 MHz divided from it
+     - ck4 of phase 0 at 250 MHz (125 MHz), the word clock at 125 MHz (62.5 MHz) divided from it
+
+Modes
+-----
+
+The full-rate figures are from the clean-clone ``.ci/run`` of commit b723eab (benches ``lane`` and
+``model``). The half-rate lane's figures are from ``signoff sim signoff/cutos.toml lane_half
+--corner C`` at each corner on its present plan, two runs of 105 UI a corner (commit 5f9e475), and
+the half-rate model's from bench ``model_half`` in the same CI run as the full rate. Transistor
+figures use the extracted sampler in all seven phases and the schematics of the other blocks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - Full rate
+     - Half rate
+     - Source
+   * - Line rate, clock phases
+     - 1 GBd, 7 x 1 GHz
+     - 0.5 GBd, 7 x 0.5 GHz
+     -
+   * - ck4, word clock
+     - 250 MHz, 125 MHz
+     - 125 MHz, 62.5 MHz
+     -
+   * - Boost code
+     - 6
+     - 4
+     - ``model/budget.py`` at tt
+   * - Calibration after reset
+     - 500 ns
+     - 992 ns
+     - model, tt
+   * - Inner eye at ctle #2 at ss, seven samplers firing
+     - 225.9 mV
+     - 227.6 mV
+     - lane, extracted
+   * - Energy per bit at tt (limit 28 pJ; 20 pJ at the half rate)
+     - 9.13 pJ
+     - 14.20 pJ
+     - lane, extracted
+   * - Power at tt: CTLEs and bias references (vddc)
+     - 5.064 mW
+     - 5.063 mW
+     - lane, extracted
+   * - Power at tt: samplers with clock buffers (vdds)
+     - 3.163 mW
+     - 1.587 mW
+     - lane, extracted
+   * - Power at tt: demultiplexers (vddd)
+     - 0.554 mW
+     - 0.276 mW
+     - lane, extracted
+   * - Power at tt: the seven clock sources into the lane
+     - 0.344 mW
+     - 0.172 mW
+     - lane, extracted
+   * - Bit errors and bits compared at tt, ss, ff, 1000 ppm
+     - 0 in 277, 0 in 277, 0 in 277
+     - 0 in 170, 0 in 170, 0 in 170
+     - lane, extracted
+   * - Errors in 1,001,000 bits at +6000 and -6000 ppm, every corner
+     - 0, 0
+     - 0, 0
+     - model
+   * - Wake from idle with kept codes, worst of 11 bursts, every corner
+     - 12 word clocks
+     - 12 word clocks
+     - model
+
+The power figures are each supply's mean over the checked bits of the lane's runs; the bias
+references draw from vddc. At the half rate the samplers, the demultiplexers and the clock sources
+draw half their full-rate power, while the CTLEs' static current stays, so the energy per bit
+rises from 9.13 to 14.20 pJ, 10.1 pJ of it in the CTLEs.
+
+To change the rate, the host holds rst_n low, sets the seven clock phases to the new rate,
+releases rst_n and writes the rate's boost code to the boost register in the next word clocks,
+while calibration holds ctle #1 down. Calibration and acquisition then run as after power-up, with
+the trim codes found again. The logic bench's case ``rate_change`` runs full rate, reset, half
+rate, reset, full rate: it compares 3001 bits of the half-rate burst with no error (row
+``logic_rate_change_half_bits``), and the first word after the return to the full rate carries 2
+wrong bits before the first lock (``rate_change_first_word`` in ``signoff/pending``).
 
 Blocks
 ------
@@ -303,10 +388,15 @@ Registers
 Results over corners
 --------------------
 
-Every figure is from the run of the named bench in ``signoff run --release signoff/cutos.toml``
-on commit a3f1bdd (2026-12-20, SIGNOFF PASS). Transistor figures use the extracted sampler in all seven phases and the
-schematics of the other blocks; model figures come from the real-number model characterised on
-those netlists at the same corner.
+Every figure is from the run of the named bench in the clean-clone ``.ci/run`` of commit b723eab
+(2026-12-21). That run met every row but two groups: the flow's run stopped at its 45-minute
+time-out among the other runs (now 90 minutes), and its half-rate lanes at tt and ff were stopped
+on the machine before they ended, so it is not a sign-off. The flow's figures (section *Logic
+layout*) stay those of the release run of commit a3f1bdd: the logic is unchanged since, and the
+flow's one change since (commit d11c850, how it lists the RTL files) gave the same figures.
+Transistor figures use the extracted sampler in all seven phases and the schematics of the other
+blocks; model figures come from the real-number model characterised on those netlists at the same
+corner.
 
 .. csv-table::
    :header: "Figure", "tt", "ss", "ff", "Limit", "Source"
@@ -314,45 +404,81 @@ those netlists at the same corner.
 
    "PRBS7 bit errors through channel and lane, 1000 ppm", "0", "0", "0", "0", "lane, extracted"
    "Bits compared, in order from the first lock", "277", "277", "277", "254 or more", "lane, extracted"
-   "Pick wraps inside the checked bits", "1", "1", "2", "1 or more", "lane, extracted"
-   "Inner eye at ctle #2, seven samplers firing", "226.4 mV", "226.5 mV", "202.3 mV", "80 mV at ss", "lane, extracted"
-   "Model's eye at ctle #2 on the same pattern", "226.7 mV", "212.1 mV", "213.2 mV", "", "lane, model"
-   "Eye difference, model against transistors", "0.6 %", "6.4 %", "5.4 %", "20 % or less", "lane"
-   "Energy per bit, termination to demultiplexer outputs", "8.77 pJ", "7.96 pJ", "9.75 pJ", "28 pJ at tt", "lane, extracted"
-   "Lane simulation cost", "5.75 CPU s a UI", "3.34 CPU s a UI", "6.76 CPU s a UI", "8 CPU s a UI (aim)", "lane"
-   "Trim codes in the transistor lane, phases 0 to 6", "0 0 0 0 0 0 0", "0 0 0 0 0 0 0", "0 0 0 0 0 0 0", "", "lane"
-   "Trim codes found by the logic on the model's die", "-2 -4 -2 7 -5 -2 3", "-3 -6 -2 8 -6 -3 3", "-1 -4 -1 6 -4 -2 3", "", "model"
-   "Inner eye at ctle #2 in the model, wake run", "226.1 mV", "212.1 mV", "210.7 mV", "80 mV", "model"
+   "Pick wraps inside the checked bits, 16 or more compared bits after each", "2", "2", "2", "1 or more", "lane, extracted"
+   "Inner eye at ctle #2, seven samplers firing", "226.6 mV", "225.9 mV", "202.6 mV", "80 mV at ss", "lane, extracted"
+   "Model's eye at ctle #2 on the same pattern", "226.7 mV", "212.2 mV", "213.6 mV", "", "lane, model"
+   "Eye difference, model against transistors", "1.0 %", "6.2 %", "5.5 %", "20 % or less", "lane"
+   "Energy per bit, termination to demultiplexer outputs, with the clock sources", "9.13 pJ", "8.28 pJ", "10.15 pJ", "28 pJ at tt", "lane, extracted"
+   "Of it, the seven clock sources", "0.34 pJ", "0.32 pJ", "0.36 pJ", "", "lane, extracted"
+   "Lane simulation cost, truncation error factor 12", "9.66 CPU s a UI", "9.26 CPU s a UI", "13.43 CPU s a UI", "", "lane"
+   "Inner eye at ctle #2 in the model, wake run", "226.1 mV", "212.1 mV", "210.5 mV", "80 mV", "model"
    "Wake from idle with kept codes, worst of 11 bursts (word clocks)", "12", "12", "12", "16 or less", "model"
    "Errors in 1,001,000 bits at +6000 and -6000 ppm", "0, 0", "0, 0", "0, 0", "0", "model"
    "Errors at +10000 and -10000 ppm (stretch)", "0, 0", "0, 0", "0, 0", "0", "model"
+   "Trim codes found by the logic on the model's die", "-2 -4 -2 7 -5 -2 3", "-3 -6 -2 8 -6 -3 3", "-1 -4 -1 6 -4 -2 3", "", "model"
    "Worst sampler offset after trim, 20 mismatch samples", "6.82 mV", "4.01 mV", "6.95 mV", "10 mV or less", "offset, extracted"
-   "Final trim codes over the 20 samples, standard deviation", "2.97", "3.40", "2.71", "", "offset, extracted"
+   "Untrimmed offset of sampler and ctle #2, sigma of 20 samples", "7.06 mV", "6.68 mV", "7.90 mV", "10 mV (project; the model draws from 10 mV)", "offset, extracted"
+   "Offset of ctle #1 at the sampler input, sigma of 20 samples", "0.89 mV", "0.78 mV", "0.96 mV", "2 mV (project; the model draws from 2 mV)", "offset, extracted"
    "Sampler decision for 5 mV, demultiplexer load", "201.9 ps", "290.1 ps", "142.2 ps", "350 ps (locked); 300 ps (project)", "sampler, extracted"
    "Sampler trim step, largest", "2.72 mV", "2.66 mV", "2.84 mV", "3 mV (project)", "sampler, extracted"
    "Sampler trim range, smaller side", "57.4 mV", "47.8 mV", "69.8 mV", "45 mV (project)", "sampler, extracted"
-   "Sampler offset at code 0 after a decision of 0", "-0.75 mV", "0.56 mV", "-1.75 mV", "", "sampler, extracted"
+   "Skew of the sampler's ck and ckb at the demultiplexer", "14.0 ps", "18.1 ps", "10.1 ps", "25 ps (project)", "sampler, extracted"
    "Sampler input capacitance", "15.5 fF", "15.0 fF", "16.0 fF", "", "sampler, extracted"
    "Sampler power with its clock buffer, 1 GHz", "464 uW", "414 uW", "525 uW", "", "sampler, extracted"
    "Return loss at the pad, worst to 500 MHz", "-31.8 dB", "-24.5 dB", "-25.4 dB", "-10 dB or better", "pad, schematic"
    "CTLE peaking at 500 MHz, codes 0 to 7", "4.9 to 7.5 dB", "5.5 to 7.6 dB", "4.2 to 6.9 dB", "3 to 9 dB", "ctle, schematic"
-   "CTLE output pole, worst stage and code", "2.63 GHz", "2.43 GHz", "2.83 GHz", "2 GHz or more", "ctle, schematic"
+   "CTLE output pole, worst stage and code, ctle #2 with the lane's load", "2.42 GHz", "2.27 GHz", "2.59 GHz", "2 GHz or more", "ctle, schematic"
    "Shift of ctle #2's output common mode, ctle #1 off", "-31.6 mV", "-34.8 mV", "-28.0 mV", "±50 mV", "ctle, schematic"
-   "Word load setup and hold margin in the demultiplexer", "303, 78 ps", "226, 113 ps", "353, 59 ps", "positive", "demux, schematic"
-   "Demultiplexers out of step after start", "0", "0", "0", "0", "demux_chain, schematic"
+   "Word load setup and hold margin in the demultiplexer, 1 GHz", "284, 91 ps", "201, 129 ps", "341, 64 ps", "positive", "demux, schematic"
+   "The same at 0.5 GHz", "784, 90 ps", "702, 129 ps", "841, 64 ps", "positive", "demux, schematic"
+   "Data setup and hold margin of the shift register, 1 GHz", "631, 126 ps", "593, 147 ps", "647, 113 ps", "positive", "demux, schematic"
+   "The same at 0.5 GHz", "1631, 126 ps", "1593, 147 ps", "1647, 113 ps", "positive", "demux, schematic"
+   "Demultiplexers out of step after start, 1 GHz and 0.5 GHz", "0, 0", "0, 0", "0, 0", "0", "demux_chain, schematic"
+
+The demultiplexer benches clock each demultiplexer through an extracted sampler with its inputs
+held, as in the lane. The ctle and pad benches load ctle #2 with the lane's 20 fF wire a side and
+seven extracted samplers, three decided and four in reset.
 
 The lane runs with the trim codes that the logic's calibration found on the model at the same
 corner, with the extracted sampler's trip points and no mismatch, as the transistor lane has none.
 Its TX delays put the model's wrap inside the checked bits of each of its two runs of 160 UI
 (PRBS offsets 0x5A and 0x27), aimed at UI 115 and UI 140. The boost code is 6, picked by
 ``model/budget.py`` from the channel's S21 and the ctle bench's AC response at tt (the lowest code
-within 1 % of the best eye). The model draws each sampler's offset from a stated 10 mV rms with a
-fixed seed, no smaller than bench ``offset`` found on the extracted sampler: final codes with a
-standard deviation of 2.97, 3.40 and 2.71 codes at tt, ss and ff, about
-5.6, 5.5 and 6.2 mV at the sampler bench's mean step from code 0
-to 31. The model at tt, ss and ff opens 0.81, 0.79 and 0.84 UI at 10^-12 with the sampler noise and
-0.01 UI rms of random jitter of its characterisation (``make bathtub-corners``, recorded with the
-frequency-offset sweep in ``doc/sweeps.rst``).
+within 1 % of the best eye); the half rate runs at code 4, the lowest within 1 % of the best eye
+at 250 MHz. The model draws each sampler's offset from a stated 10 mV rms with a fixed seed and
+ctle #1's from 2 mV, no smaller than bench ``offset`` finds on the extracted sampler (sigmas of
+7.06, 6.68 and 7.90 mV, and of 0.89, 0.78 and 0.96 mV, at tt, ss and ff). The model at tt, ss and ff opens 0.81, 0.79 and 0.84 UI at 10^-12 with the sampler noise and
+0.01 UI rms of random jitter of its characterisation (``make bathtub-corners`` on the release's
+characterisation, recorded with the frequency-offset sweep in ``doc/sweeps.rst``).
+
+Half-rate results over corners
+------------------------------
+
+The half-rate lane's figures are from ``signoff sim signoff/cutos.toml lane_half --corner C`` at tt,
+ss and ff on commit 5f9e475: two runs of 105 UI a corner side by side (PRBS offsets 0x5A and 0x27,
+the model's wrap aimed at UI 80 and 100), the same cap of 20 ps on the time step and a truncation
+error factor of 14. The model's are from bench ``model_half`` in the ``.ci/run`` of commit b723eab.
+
+.. csv-table::
+   :header: "Figure", "tt", "ss", "ff", "Limit", "Source"
+   :widths: 34, 12, 12, 12, 14, 16
+
+   "PRBS7 bit errors through channel and lane, 1000 ppm", "0", "0", "0", "0", "lane_half, extracted"
+   "Bits compared, in order from the first lock, two runs", "170", "170", "170", "127 or more", "lane_half, extracted"
+   "Pick wraps inside the checked bits, 16 or more compared bits after each", "2", "2", "2", "1 or more", "lane_half, extracted"
+   "Inner eye at ctle #2, seven samplers firing", "232.2 mV", "227.6 mV", "218.2 mV", "80 mV at ss", "lane_half, extracted"
+   "Model's eye at ctle #2 on the same pattern", "223.6 mV", "206.7 mV", "226.0 mV", "", "lane_half, model"
+   "Eye difference, model against transistors", "3.7 %", "9.2 %", "3.6 %", "20 % or less", "lane_half"
+   "Energy per bit, termination to demultiplexer outputs, with the clock sources", "14.20 pJ", "12.95 pJ", "15.73 pJ", "20 pJ at tt", "lane_half, extracted"
+   "Power of the CTLEs and bias references (vddc)", "5.063 mW", "4.654 mW", "5.581 mW", "", "lane_half, extracted"
+   "Power of the samplers with their clock buffers (vdds)", "1.587 mW", "1.414 mW", "1.793 mW", "", "lane_half, extracted"
+   "Power of the demultiplexers (vddd)", "0.276 mW", "0.247 mW", "0.309 mW", "", "lane_half, extracted"
+   "Power of the seven clock sources into the lane", "0.172 mW", "0.160 mW", "0.184 mW", "", "lane_half, extracted"
+   "Lane simulation cost, truncation error factor 14", "15.90 CPU s a UI", "14.94 CPU s a UI", "18.73 CPU s a UI", "", "lane_half"
+   "Inner eye at ctle #2 in the model, wake run", "222.1 mV", "205.5 mV", "223.0 mV", "80 mV", "model_half"
+   "Wake from idle with kept codes, worst of 11 bursts (word clocks)", "12", "12", "12", "16 or less", "model_half"
+   "Errors in 1,001,000 bits at +6000 and -6000 ppm", "0, 0", "0, 0", "0, 0", "0", "model_half"
+   "Calibration after reset", "992.4 ns", "992.6 ns", "992.3 ns", "", "model_half"
 
 Plots
 -----
@@ -367,6 +493,13 @@ Plots
    Eye at ctle #2 at the ss corner, seven extracted samplers firing (bench ``lane`` at ss in the
    release run of commit a3f1bdd, ``bench/plot_eye.py``; ``make lane eye EYE_CORNER=ss`` repeats
    it). The typical corner's eye is ``eye_tt.png``.
+
+.. figure:: eye_ss_half.png
+
+   Eye at ctle #2 at the ss corner at 0.5 GBd, seven extracted samplers firing (bench
+   ``lane_half`` at ss in the ``.ci/run`` of commit b723eab, its one run of 170 UI then;
+   ``python3 bench/plot_eye.py RAW ss doc/eye_ss_half.png --rate half --run-ui 170``). The inner
+   eye over the 127 UI plotted is 222 mV; the bench measured 221.6 mV over its checked bits.
 
 .. figure:: bathtub_tt.png
 

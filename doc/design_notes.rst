@@ -8,8 +8,8 @@ Channel
 -------
 
 - At 1 ns of delay the skin inductance of a 14 dB trace was as large as its outer inductance, so
-  the impedance swept from 85 to 35 ohm and the return loss was -8 dB at 100 MHz. We moved to a
-  2 ns trace, which stays between 62 and 47 ohm.
+  the impedance swept from 85 to 35 ohm and the return loss was -8 dB at 100 MHz. The trace is now
+  2 ns long, and its impedance stays between 62 and 47 ohm.
 - Skin and dielectric networks in every section cost 3.3 ms a time point for 128 sections. They
   now sit on every second section with four skin and three dielectric arms. Every fourth section
   made the loss non-monotonic above 8.9 GHz.
@@ -500,8 +500,8 @@ sources, the characterisation, the model's driver, the lane bench and the budget
   compared bits and 16 or more compared bits follow them.
 - The transistor lane wraps about 40 UI before the model at the full rate and about 33 UI before it
   at the half rate at tt, about 40 and 66 ps of the model's timing against the transistors'. The
-  half rate's single run aims the model's wrap at UI 100 of 170, so the transistors' falls near
-  the middle of the compared bits.
+  half rate's single run aimed the model's wrap at UI 100 of 170, so the transistors' fell near
+  the middle of the compared bits (now two runs of 105 UI, see *Cost of CI*).
 - The lane's 20 ps cap on the time step was expected to set the half rate's cost. From power-up to
   100 ns of the half-rate deck at tt, a 40 ps cap took 14 % more iterations than 20 ps, because it
   doubled the rejected time points, and 80 ps gave exactly the 40 ps run, so the cap no longer
@@ -509,7 +509,8 @@ sources, the characterisation, the model's driver, the lane bench and the budget
   takes its own points, so a 2 ns UI costs about 1.45 times a 1 ns UI in iterations whatever the
   cap. ngspice's truncation error factor at 14 in place of 7 took the rejected points from a
   quarter of all to almost none and the iterations down by 21 % at the half rate and 38 % at the full
-  rate. Both rates now run at a 20 ps cap with the factor at 14.
+  rate. Both rates ran at a 20 ps cap with the factor at 14; the full rate now runs at 12 (see
+  *Cost of CI*).
 - A factor of 3 doubled the iterations and a first order of integration was slower still, so
   neither was taken further.
 - ``make timestep`` ran the lane at tt at each rate with the 20 ps cap and the factor at 14, and
@@ -523,6 +524,73 @@ sources, the characterisation, the model's driver, the lane bench and the budget
   as much CPU a UI at either rate. A sampler on a data edge decides on the last ps of its
   input, so the comparison holds the logic's delivered words as the decisions and counts the
   samples that differ.
+
+Cost of CI
+----------
+
+``.ci/run`` aims at 30 minutes wall on 8 cores and 200 CPU minutes. The release's run took 23
+minutes 38 s and 131.8 CPU minutes (commit d11c850). With the half-rate benches, the
+demultiplexer benches at both rates and the lane's load in the front-end benches, a clean clone of
+commit 346a6f0 took 101 minutes 36 s wall and 547.1 CPU minutes, and failed.
+
+- Lane run 0x27 at ff stopped at 103.4 ns on a time step of 2.5e-23 s ("trouble with node
+  pad_p") with ngspice's truncation error factor at 14; runs 0x5A at ff and both runs at tt and ss
+  ended. The same deck, stopped at 110 ns, ran through with the factor at 12, 10 and 7, and with 14
+  and a 10 aF shunt capacitor on every node (``cshunt``). The line holds the same level from 101.5
+  to 104.5 ns there, so no transmitter corner falls on it. The cause is not traced. The full rate
+  now runs at 12, between the two settings that ``make timestep`` compared; the comparison itself
+  was run at 14 and is not repeated at 12. At ff to 110 ns the factor at 12 took 42046 iterations
+  and 1262 CPU s, against 37372 and 1123 s for 14 with the shunt.
+- Each bench was timed with ``signoff sim signoff/cutos.toml BENCH --corner C`` on this machine
+  (8 cores at 2.0 GHz), the three corners side by side, so the machine carried 4 to 20 runs. CPU
+  seconds a corner (user and system), tt, ss and ff: lane 2699, 2547 and more than 2835 (run 0x27
+  stopped at ff); model 184, 177, 178; model_half 180, 164, 157; offset 1209, 1179, 1220 (its 20
+  samples a corner side by side); pad 65, 55, 56; ctle 136, 124, 128; sampler 264, 251, 256; demux
+  at both rates 266, 301, 301; demux_chain at both rates 499, 438, 549.
+- On the lane's deck at tt to 40 ns, alone on the machine, ngspice spent 86 % of its analysis in
+  the devices' load, about 28 ms an iteration for 2243 kit devices (the extracted sampler's
+  fingers counted one by one), and took 10767 iterations for 2149 time points: about 5 iterations a point and 54 points a UI, close to the 50 that the 20 ps
+  cap allows. It cost 375 CPU s, 9 s a UI with the operating point, against the release's 4.49 s a
+  UI at tt with the default factor on the machine where it was measured; the same deck with the
+  default factor cost 531 s here beside three other runs.
+- Attempts to cut the lane's cost, each on that deck at tt to 40 ns: a cap of 30 ps took 14 % fewer
+  accepted points but 467 rejected ones and 10 % more iterations (11826), and 40 ps 8 % more (11610);
+  reltol 2e-3 took 3 % off the iterations (10426), vntol 1e-5 with abstol 1e-10 2 % (10565), and
+  KLU gave the same iterations in 4 % more time. None was taken.
+- The lanes are set by the specification's bits at three corners: 254 bits or more at the full
+  rate (two runs of 160 UI a corner) and 127 or more at the half rate (two runs of 105 UI a
+  corner, below). The full rate cost 9.66, 9.26 and 13.43 CPU s a UI at tt, ss and ff in the CI
+  run of commit b723eab, 173 CPU minutes of ngspice; the half rate 15.90, 14.94 and 18.73 CPU s a
+  UI in the ``signoff sim`` runs of its present plan, 174 CPU minutes. The lanes alone are above
+  the aim of 200 CPU minutes on this machine with the lane's present devices; the seven
+  demultiplexers are about half of them.
+- signoff starts a configuration's runs in the order of its rows, on as many workers as cores, and
+  the half-rate lane's rows come last in the locked limits file. Its run at ff, the longest single
+  run, therefore started behind some eighty short runs. ``.ci/run`` now gives the lane
+  configuration half as many workers again as cores and runs the two configurations side by side.
+- The clean clone of commit b723eab (factor 12 at the full rate, 12 workers, the configurations
+  side by side) took 99 minutes 4 s wall and 442.4 CPU minutes. The full-rate lane compared 277
+  bits with no error and 2 wraps at tt, ss and ff, at 9.66, 9.26 and 13.43 CPU s a UI, and
+  every row but two groups was met. The half-rate lanes started 16 minutes into the sign-off, and
+  the one at ss compared 146 bits with no error at 16.08 CPU s a UI after 70 minutes of wall time;
+  those at tt and ff had used about 44 CPU minutes each when a command on the machine that matched their
+  processes stopped them, so that run says nothing of them. The flow's run, at a load of about 17 on
+  the 8 cores, passed its time-out of 45 minutes (515 s in the release's run); the time-out is
+  now 90 minutes.
+- The half-rate lane's single run of 170 UI would have cost about 53 CPU minutes at ff (18.73 CPU
+  s a UI), more than any other run, and it set most of CI's wall time. It now makes two runs of 105 UI a corner side by side,
+  PRBS offsets 0x5A and 0x27, about 80 compared bits each against the 127 asked in all. In the run at ss
+  of commit b723eab the model's wrap at UI 93 left 122 of 146 compared bits after the
+  transistors' wrapped bits, so the compared bits after a wrap were about the run's length plus 45
+  less the model's wrap UI there; at the full rate the same sum lay between the length plus 21 and
+  plus 77 over the corners. The aims are UI 80 and 100, late in each 105-UI run, so that one run
+  or both keep their wrap inside the compared bits with 16 after it wherever the corner puts the
+  transistors against the model. With ``signoff sim signoff/cutos.toml lane_half --corner C`` at
+  tt, ss and ff every run compared 85 bits with no error and counted its wrap: 170 bits and 2
+  wraps a corner, with 61 and 53 compared bits after the wraps at tt and ss (the model's wraps at
+  UI 93 in both runs) and 61 and 29 at ff (UI 77 and 117). The bench took 32, 31 and 37 minutes
+  wall on two cores each, the three corners side by side, against 70 minutes for the single run
+  at ss in the CI run.
 
 Planted faults
 --------------

@@ -396,10 +396,13 @@ covering test that is not built yet is marked so, and its part stands in ``signo
      - medium
      - The cap does not set the half rate's cost: a 40 ps cap took 14 % more iterations than 20 ps,
        all in rejected steps. The lane runs at 20 ps at both rates with ngspice's truncation error
-       factor at 14, which takes 21 % (half rate) and 38 % (full rate) off the iterations, and that
-       control is checked against half the cap at the default factor.
-     - ``make timestep`` (outside CI, recorded in the design notes); ``.ci/run`` prints its wall time
-       and CPU minutes.
+       factor at 14 at the half rate and 12 at the full rate, where 14 let the time step collapse at
+       ff; 14 takes 21 % (half rate) and 38 % (full rate) off the iterations of the default 7, and
+       that control is checked against half the cap at the default factor. The half rate makes two
+       runs of 105 UI a corner side by side, not one of 170, so that no single run sets CI's wall
+       time. The CI aims are still missed (``ci_cost`` in ``signoff/pending``).
+     - ``make timestep`` (outside CI, recorded in the design notes, run with the factor at 14);
+       ``.ci/run`` prints its wall time and CPU minutes.
    * - R26
      - Once the ctle and termination are drawn, the routes between cells fall out of every netlist.
      - low

@@ -63,7 +63,7 @@ Each stage of each boost code is
    H(s) = G prod(1 + s/wz) / ( prod(1 + s/wp) prod(1 + s/(w0 Q) + s^2/w0^2) )
 
 followed by y = L tanh(x / L), with G, the zeros, poles, pole pairs and L from ``ctle.boost_codes``.
-We take each factor through the bilinear transform with its corner prewarped,
+Each factor goes through the bilinear transform with its corner prewarped,
 c = cot(pi f dt), so a pole's -3 dB point and the DC gain are exact on the grid. Each real pole
 takes one zero if one is left and each pole pair up to two, and a section without a zero of its own
 gets one at Nyquist. Every section has unit DC gain.

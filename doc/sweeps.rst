@@ -6,7 +6,7 @@ transitions at each of the seven phases, takes the data phase 3 steps after the 
 wraps the pick across the UI boundary as the receiver clock drifts against the line. A wrap
 forward drops one bit and a wrap backward adds one, so the data path follows any offset as long as
 the pick keeps up with the drift. The note *Lane model* (section *Results with the fixed
-parameter set*) gives 0 errors in 10^6 bits at ±6000 and ±10000 ppm at tt, ss and ff. We ran two longer sweeps on the model to see how far
+parameter set*) gives 0 errors in 10^6 bits at ±6000 and ±10000 ppm at tt, ss and ff. Two longer sweeps on the model show how far
 that margin goes and how the bathtub moves over the corners.
 
 Both sweeps are make targets in ``sweeps.mk``, run by hand and outside CI, and every figure below
@@ -190,12 +190,12 @@ Every corner delivered every bit without error up to ±15000 ppm. Errors first a
   +16000 ppm at tt, 60 against 59.6 at +20000 ppm). The realigned bit errors at positive offsets
   stay at 0 up to 20000 ppm at tt and ff, and reach 1 at ss.
 - At negative offsets scattered bit errors come first, and then lost bits, which are fewer than
-  the wraps missing (30 bits against 126.6 wraps at -20000 ppm at tt). We have not traced where
-  the other wraps went.
+  the wraps missing (30 bits against 126.6 wraps at -20000 ppm at tt). Where the other wraps went
+  has not been traced.
 - Every onset lies below 17857 ppm, where the drift reaches one phase step (1/7 UI) in a word
   clock of 8 UI. A move of the pick across the UI boundary needs two more transitions at the new
-  peak than at the old one, and we expect that rule to hold the pick back once the edges move by
-  most of a step in every window. We have not traced the first missed wrap in the logic.
+  peak than at the old one, and that rule is expected to hold the pick back once the edges move by
+  most of a step in every window. The first missed wrap has not been traced in the logic.
 - At +24000 and -24000 ppm the alignment was lost and found again 0 and 151 times at tt, 2 and 228
   times at ss, and 0 and 90 times at ff, with up to 2575 bits garbled.
 - At ss the model saw one decision too late for the demultiplexer in four of the 20 runs, none of

@@ -7,7 +7,7 @@ and 7, 8, 15, 16 and 31). On the committed drawn sampler at ff the step from cod
 Bit 0's varactor (0.29 um) was 0.83 of a unit of 0.35 um and bit 1 two whole units, so bit 1
 moved the trip by more than twice bit 0.
 
-We first gave bit 0 a whole unit. At ff its step from code 0 became 3.13 mV, because the first
+Bit 0 first had a whole unit. At ff its step from code 0 became 3.13 mV, because the first
 varactor switched on moves the trip by more per unit than the later ones. Bit 0 of 0.32 um gave
 2.91 mV at ff with 1 to 2 at 2.89 mV. The bank below takes a little off bit 1 as well, so that
 those two steps both stay near 2.85 mV at ff.

@@ -3,8 +3,8 @@ Crossed corner ss_cold, attempt 1: a larger varactor bank
 
 At ss_cold (ss, 1.14 V, -40 C, wcs passives) the drawn sampler decides 5 mV in 394.1 ps and trims
 37.98 mV on its smaller side, against the project's 300 ps (row sampler_decision) and 45 mV (row
-sampler_trim_range). At the locked corners the drawn range is 47.5 mV or more, so we first grew
-the bank.
+sampler_trim_range). At the locked corners the drawn range is 47.5 mV or more, so the first attempt
+grew the bank.
 
 What: every varactor of both banks 25 % wider, with the switches, pull-ups and the rest of the
 sampler unchanged.

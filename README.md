@@ -5,6 +5,9 @@ Cutos is one NRZ receiver lane at 1 GBd for the host link of an accelerator chip
 vote integrator: seven StrongARM samplers fire at full rate on clock phases 1/7 UI apart, the logic
 counts transitions over a window of 7 phases by 7 bits and picks the data phase from that count.
 Nothing has to lock, so the lane wakes within a few words and keeps its trim codes through idle.
+A half-rate mode runs the same lane at 0.5 GBd: the host holds rst_n, halves the seven clock
+phases to 0.5 GHz, releases rst_n and writes the half rate's boost code (4 against 6), and the
+word clock runs at 62.5 MHz.
 
 ```
  bench TX (50 ohm, 800 mVppd, 50 ps edges, PRBS7, stuffing, NRZI)
@@ -30,30 +33,48 @@ in `channel/` and the bench transmitter in `bench/tx.py` belong to the testbench
 
 Transistor figures come from the sampler extracted from its drawn layout (in all seven phases of
 the lane) and the schematics of the other blocks. Model figures come from the real-number model,
-characterised on those same netlists at that corner. Every figure is from the run of the named
-bench in `signoff run --release signoff/cutos.toml` on commit a3f1bdd (see Status; `signoff sim
-signoff/cutos.toml BENCH --corner tt,ss,ff` repeats one). The datasheet (`doc/datasheet.rst`)
-holds every figure over the corners.
+characterised on those same netlists at that corner. The full-rate figures and the half-rate
+model's are from the named benches in the clean-clone `.ci/run` of commit b723eab; the half-rate
+lane's are from `signoff sim signoff/cutos.toml lane_half --corner tt,ss,ff` on its present plan of
+two runs of 105 UI a corner (commit 5f9e475). See Status for what those runs left open. The
+datasheet (`doc/datasheet.rst`) holds every figure over the corners.
+
+Full rate, 1 GBd:
 
 | Figure | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|
 | PRBS7 bit errors through channel and lane, 1000 ppm offset | 0 | 0 | 0 | 0 | bench `lane`, extracted sampler |
 | Bits compared, in order from the first lock | 277 | 277 | 277 | 254 or more | bench `lane`, extracted sampler |
-| Inner eye at ctle #2, seven samplers firing | 226.4 mV | 226.5 mV | 202.3 mV | 80 mV at ss | bench `lane`, extracted sampler |
-| Eye difference, model against transistors | 0.6 % | 6.4 % | 5.4 % | 20 % or less | bench `lane`, extracted sampler and model |
-| Energy per bit, termination to demultiplexer outputs | 8.77 pJ | 7.96 pJ | 9.75 pJ | 28 pJ at tt | bench `lane`, extracted sampler |
+| Inner eye at ctle #2, seven samplers firing | 226.6 mV | 225.9 mV | 202.6 mV | 80 mV at ss | bench `lane`, extracted sampler |
+| Eye difference, model against transistors | 1.0 % | 6.2 % | 5.5 % | 20 % or less | bench `lane`, extracted sampler and model |
+| Energy per bit, termination to demultiplexer outputs with the clock sources | 9.13 pJ | 8.28 pJ | 10.15 pJ | 28 pJ at tt | bench `lane`, extracted sampler |
 | Worst sampler offset after trim, 20 mismatch samples | 6.82 mV | 4.01 mV | 6.95 mV | 10 mV or less | bench `offset`, extracted sampler |
 | Return loss at the pad, worst to 500 MHz | -31.8 dB | -24.5 dB | -25.4 dB | -10 dB or better | bench `pad`, schematic |
+| CTLE output pole, worst stage and code, lane's load | 2.42 GHz | 2.27 GHz | 2.59 GHz | 2 GHz or more | bench `ctle`, schematic |
 | Wake from idle with kept codes, worst of 11 bursts (word clocks) | 12 | 12 | 12 | 16 or less | bench `model`, model |
 | Errors in 1,001,000 bits at +6000 and -6000 ppm, 0.01 UI rms jitter | 0, 0 | 0, 0 | 0, 0 | 0 | bench `model`, model |
 | Errors at +10000 and -10000 ppm (stretch) | 0, 0 | 0, 0 | 0, 0 | 0 | bench `model`, model |
 | Sampler decision for 5 mV, demultiplexer load | 201.9 ps | 290.1 ps | 142.2 ps | 350 ps (locked); 300 ps (project) | bench `sampler`, extracted sampler |
 
+Half rate, 0.5 GBd:
+
+| Figure | tt | ss | ff | Limit | Source |
+|---|---|---|---|---|---|
+| PRBS7 bit errors through channel and lane, 1000 ppm offset | 0 | 0 | 0 | 0 | bench `lane_half`, extracted sampler |
+| Bits compared, in order from the first lock, two runs | 170 | 170 | 170 | 127 or more | bench `lane_half`, extracted sampler |
+| Inner eye at ctle #2, seven samplers firing | 232.2 mV | 227.6 mV | 218.2 mV | 80 mV at ss | bench `lane_half`, extracted sampler |
+| Eye difference, model against transistors | 3.7 % | 9.2 % | 3.6 % | 20 % or less | bench `lane_half`, extracted sampler and model |
+| Energy per bit, termination to demultiplexer outputs with the clock sources | 14.20 pJ | 12.95 pJ | 15.73 pJ | 20 pJ at tt | bench `lane_half`, extracted sampler |
+| Wake from idle with kept codes, worst of 11 bursts (word clocks) | 12 | 12 | 12 | 16 or less | bench `model_half`, model |
+| Errors in 1,001,000 bits at +6000 and -6000 ppm, 0.01 UI rms jitter | 0, 0 | 0, 0 | 0, 0 | 0 | bench `model_half`, model |
+| Demultiplexer word load setup and hold margin at 0.5 GHz | 784, 90 ps | 702, 129 ps | 841, 64 ps | positive | bench `demux`, schematic |
+
 The logic's routed layout is timed at the kit's slow (1.08 V, 125 °C) and fast (1.32 V, -40 °C)
 libraries with a 5 % derate, early and late, on cells and nets (bench `flow`, one run with no
 process corner: the stock OpenROAD flow by `flow/run.sh`, then one timing session a corner on the
-flow's extracted parasitics). The logic bench around the model ends with 0 failures and the
-Icarus reset test with 0 unknown outputs (bench `logic`).
+flow's extracted parasitics). Its figures are from the release run of commit a3f1bdd; the logic
+is unchanged since. The logic bench around the model ends with 0 failures and the Icarus reset
+test with 0 unknown outputs (bench `logic`, run b723eab).
 
 | Figure | slow | fast | Limit | Source |
 |---|---|---|---|---|
@@ -63,7 +84,8 @@ Icarus reset test with 0 unknown outputs (bench `logic`).
 | Detailed-routing DRC and antenna violations | 0 | | 0 | bench `flow`, routed logic |
 | Standard cells and their area | 6685, 110582 um2 | | | bench `flow`, routed logic |
 
-A short run proves no low error rate: the transistor lane compares 277 bits a corner, and
+A short run proves no low error rate: the transistor lane compares 277 bits a corner at the full
+rate and 170 at the half rate, and
 ngspice's devices are silent in transient. The model carries the noise and jitter, with 10^6 bits
 and more a run, so its error counts are estimates for the sampler noise and random jitter it
 assumes. Longer sweeps outside CI (`make sweep-ppm`, `make bathtub-corners`) are recorded in
@@ -71,30 +93,41 @@ assumes. Longer sweeps outside CI (`make sweep-ppm`, `make bathtub-corners`) are
 
 ## Status
 
-Both configurations were run once with `signoff run --release` on 2026-12-20 (started at 23:46
-UTC, on commit a3f1bdd). The commits after it change documents, and d11c850 also changes how
-the flow lists the RTL files, names one height in the layout script and drops an unused constant:
-its flow run gave the same figures and its GDS equals a3f1bdd's shape for shape. Every figure in
-this README and in the datasheet comes from the release runs.
+The half-rate mode is built and run on the model and on transistors at tt, ss and ff, but it is not
+signed off yet: no whole `signoff run` has ended SIGNOFF PASS on the present commit.
 
-| Configuration | Verdict of `signoff run --release`, 2026-12-20 |
-|---|---|
-| `signoff/cutos.toml` | SIGNOFF PASS: 43 of 43 rows met at their corners, 3 of 3 planted faults caught (a logic fault, a ctle fault that moves the model's eye row, a trim fault) |
-| `signoff/sampler.toml` | SIGNOFF PASS: no DRC violation, LVS match of 65 devices and 15 ports, 169.3 fF of extracted wiring, decision 290.1 ps at ss (350 ps), the layout fault caught by LVS |
+- The clean-clone `.ci/run` of commit b723eab (2026-12-21, 99 min 4 s wall, 442.4 CPU minutes)
+  ended SIGNOFF PASS for `signoff/sampler.toml` and SIGNOFF FAIL for `signoff/cutos.toml`: every
+  other row was met at its corners and 3 of 3 planted faults were caught, but the flow's run
+  stopped at its 45-minute time-out among the lanes' runs, and the half-rate lanes at tt and ff were
+  stopped on the machine before they ended. The flow's time-out is now 90 minutes.
+- The half-rate lane now makes two runs of 105 UI a corner side by side in place of one of 170,
+  because that one run was the longest of CI. It was run at tt, ss and ff with `signoff sim`
+  (commit 5f9e475) and met every half-rate row; the whole `.ci/run` was not repeated on that commit.
+- The release of the full rate was signed off with `signoff run --release` on commit a3f1bdd
+  (2026-12-20, both configurations SIGNOFF PASS).
 
-`signoff/pending` keeps two rows, and nothing under either fails in these runs. The drawn
-sampler at slow and cold (ss, 1.14 V, -40 °C, a crossing outside the judged corners) decides in
-362.4 ps against the project's 300 ps and trims 37.9 mV against 45 mV; three recorded attempts
-show both out of reach for this latch and a five-bit trim magnitude (`doc/records/sampler_cold_1.rst`
-to `_3.rst`). The half-rate mode at 0.5 GBd is later work.
+`signoff/pending` keeps four rows. `crossed_sampler` and `crossed_ctle_pole` are misses at crossed
+corners outside the judged ones (`make crossed`); three recorded attempts show the sampler's out of
+reach for this latch and a five-bit trim magnitude (`doc/records/sampler_cold_1.rst` to `_3.rst`).
+`rate_change_first_word` is the 2 wrong bits in the first word after the host returns to the full
+rate. `ci_cost` is the cost of CI, which is over its aims (below).
 
 ## Commands
 
-Run the lane at the typical corner (about 12 minutes on two cores):
+Run the lane at the typical corner, or at the half rate; either builds the drawn sampler and
+installs the Python packages of `requirements.txt` first (about 30 minutes on two cores at the
+full rate and 32 at the half rate, on this machine):
 
 ```
 make lane
+make lane RATE=half
 ```
+
+`make lane eye` (with `EYE_CORNER=ss` and `RATE=half` as needed) plots that run's eye at ctle #2.
+`make timestep` runs the lane at tt at each rate with its own cap on the time step and again at
+half the cap with ngspice's default truncation error factor, and compares the two
+(`bench/compare_step.py`).
 
 Run the tests as CI does, then sign off every configuration:
 
@@ -107,10 +140,10 @@ draws the sampler into `build/layout/sampler.gds` (part of `make build`). `make 
 logic through the stock OpenROAD flow into `build/flow/work` and prints bench `flow`'s figures.
 `make crossed`, `make sweep-ppm` and `make bathtub-corners` (or `make bathtub-plots`) run the
 crossed corners and the long sweeps. `.ci/run` prints its wall time and CPU minutes at its end; it
-aims at 30 minutes on 8 cores and 200 CPU minutes. In a clean clone of commit d11c850 with an empty
-HOME it took 23 minutes 38 s wall and 131.8 CPU minutes on this machine's 8 cores, and both
-configurations ended SIGNOFF PASS, with every planted fault caught. Inside it the logic's flow
-took 515 s wall and 18.2 CPU minutes on 4 threads, beside the other benches.
+aims at 30 minutes on 8 cores and 200 CPU minutes, and misses both: the clean clone of commit
+b723eab with an empty HOME took 99 minutes 4 s wall and 442.4 CPU minutes on this machine's 8
+cores, with its half-rate lanes at tt and ff cut short. The transistor lanes at both rates and
+three corners cost about 350 CPU minutes on their own (design notes, section *Cost of CI*).
 
 ## Sign-off
 
