@@ -51,8 +51,8 @@ class Plan:
 # time step of 2.5e-23 s with the factor at 14, and ran past 110 ns at 12, 10 and 7, so the full
 # rate runs at 12, between the compared settings.
 # The half rate runs two runs of 105 UI side by side in place of one of 170, which cost 16 CPU s a
-# UI at ss and more at ff and was the longest single run of CI. The transistors wrap some tens of UI before
-# the model, so the aims lie late in each run.
+# UI at ss and more at ff and was the longest single run of CI. The transistors wrap some tens of
+# UI before the model, so the aims lie late in each run.
 PLANS = {
     "full": Plan("full", 160, (0x5A, 0x27), (115, 140), 20e-12, 12),
     "half": Plan("half", 105, (0x5A, 0x27), (80, 100), 20e-12, 14),
