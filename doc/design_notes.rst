@@ -591,6 +591,23 @@ commit 346a6f0 took 101 minutes 36 s wall and 547.1 CPU minutes, and failed.
   UI 93 in both runs) and 61 and 29 at ff (UI 77 and 117). The bench took 32, 31 and 37 minutes
   wall on two cores each, the three corners side by side, against 70 minutes for the single run
   at ss in the CI run.
+- The CI run of commit 163c32f, with these two runs a corner and the configurations side by side,
+  passed in 86 minutes 12 s wall. Its log and CPU time are not on record here.
+- Magic extracts each finger of the drawn sampler as a transistor of its own: 160 in each of the
+  seven samplers, half of the lane's kit devices with the demultiplexers. The fingers that share
+  gate, bulk, width, length and their two nets are 64 transistors, so a netlist with each such
+  group written once with ``m`` (each net's junction areas and perimeters summed and shared out
+  again) was written and put in the place of Magic's netlist in the lane's deck. At tt to 40 ns,
+  alone on the machine, the device load fell from 28 to 21 ms an iteration, but the run took 1445
+  rejected time points, 19233 iterations and 502 CPU s, against 8, 10767 and 375 s for the
+  extraction as Magic writes it (both with the truncation error factor at 14). ngspice bounds a
+  device's truncation error by ``reltol`` times the larger of its charge and ``chgtol`` (10 fC);
+  the gate of a 1.5 um finger holds about 3 fC at 1.2 V (estimated from the oxide capacitance),
+  so each finger was held to the same 10 fC bound, and a device of
+  m = 20 carries twenty fingers' error against that one bound. The clock buffer's merged drivers
+  therefore cut the steps at every edge. Loosening ``chgtol`` or the truncation factor would
+  loosen every other device as well, and the full rate already needed its factor lowered from 14
+  to 12. Not taken; the script and its tests were not kept.
 
 Planted faults
 --------------
