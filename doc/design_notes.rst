@@ -513,17 +513,19 @@ sources, the characterisation, the model's driver, the lane bench and the budget
   *Cost of CI*).
 - A factor of 3 doubled the iterations and a first order of integration was slower still, so
   neither was taken further.
-- ``make timestep`` ran the lane at tt at each rate with the 20 ps cap and the factor at 14, and
-  again at 10 ps with the default factor of 7, on the same codes and TX delays. At the full rate
-  both delivered the same words from the logic with no error in 277 bits, the eye differed by
-  0.6 mV (226.7 against 226.1 mV) and the energy by 0.44 % (9.13 against 9.09 pJ); 9 demultiplexer
-  samples differed, each a sampler firing on a data edge, and one run counted its wrap at word
-  clock 13 against 19. At the half rate the delivered words were the same in 146 bits, 1 sample
-  differed, the wrap fell in the same word clock, the eye differed by 0.4 mV (225.8 against
-  225.4 mV) and the energy by 0.21 % (14.19 against 14.16 pJ). The reference runs cost 1.65 times
-  as much CPU a UI at either rate. A sampler on a data edge decides on the last ps of its
-  input, so the comparison holds the logic's delivered words as the decisions and counts the
-  samples that differ.
+- ``make timestep`` runs the lane at tt at each rate with its own control (the 20 ps cap, the
+  factor at 12 at the full rate and 14 at the half rate) and again at 10 ps with the default
+  factor of 7, on the same codes and TX delays. Run on commit 163c32f, both rates delivered the
+  same words from the logic with no error in 277 and 170 bits. At the full rate the eye differed
+  by 0.5 mV (226.6 against 226.1 mV) and the energy by 0.44 % (9.13 against 9.09 pJ); 9
+  demultiplexer samples differed, each a sampler firing on a data edge, and run 0x27 counted its
+  wrap at word clock 13 against 19. At the half rate (two runs of 105 UI) 2 samples differed, the
+  wraps fell in the same word clocks, the eye was 232.2 mV in both and the energy differed by
+  0.21 % (14.20 against 14.17 pJ). The reference runs cost 1.5 times (full rate) and 1.6 times
+  (half rate) as much CPU a UI, beside each other on the machine. A sampler on a data edge
+  decides on the last ps of its input, so the comparison holds the logic's delivered words as
+  the decisions and counts the samples that differ. The comparison was first run with the factor
+  at 14 at both rates and one half-rate run of 170 UI, with the same outcome.
 
 Cost of CI
 ----------
@@ -538,9 +540,8 @@ commit 346a6f0 took 101 minutes 36 s wall and 547.1 CPU minutes, and failed.
   ended. The same deck, stopped at 110 ns, ran through with the factor at 12, 10 and 7, and with 14
   and a 10 aF shunt capacitor on every node (``cshunt``). The line holds the same level from 101.5
   to 104.5 ns there, so no transmitter corner falls on it. The cause is not traced. The full rate
-  now runs at 12, between the two settings that ``make timestep`` compared; the comparison itself
-  was run at 14 and is not repeated at 12. At ff to 110 ns the factor at 12 took 42046 iterations
-  and 1262 CPU s, against 37372 and 1123 s for 14 with the shunt.
+  now runs at 12, and ``make timestep`` was repeated at 12 (above). At ff to 110 ns the factor at
+  12 took 42046 iterations and 1262 CPU s, against 37372 and 1123 s for 14 with the shunt.
 - Each bench was timed with ``signoff sim signoff/cutos.toml BENCH --corner C`` on this machine
   (8 cores at 2.0 GHz), the three corners side by side, so the machine carried 4 to 20 runs. CPU
   seconds a corner (user and system), tt, ss and ff: lane 2699, 2547 and more than 2835 (run 0x27

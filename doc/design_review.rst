@@ -401,8 +401,9 @@ covering test that is not built yet is marked so, and its part stands in ``signo
        that control is checked against half the cap at the default factor. The half rate makes two
        runs of 105 UI a corner side by side, not one of 170, so that no single run sets CI's wall
        time. The CI aims are still missed (``ci_cost`` in ``signoff/pending``).
-     - ``make timestep`` (outside CI, recorded in the design notes, run with the factor at 14);
-       ``.ci/run`` prints its wall time and CPU minutes.
+     - ``make timestep`` (outside CI, recorded in the design notes, run on commit 163c32f with the
+       factor at 12 at the full rate and 14 at the half rate); ``.ci/run`` prints its wall time and
+       CPU minutes.
    * - R26
      - Once the ctle and termination are drawn, the routes between cells fall out of every netlist.
      - low
