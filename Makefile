@@ -70,13 +70,14 @@ timestep:
 	$(PYTHON) bench/compare_step.py $(TIMESTEP)/lane_half/tt $(TIMESTEP)/lane_half_fine/tt
 
 # LAYOUT
-# The drawn sampler: Magic runs layout/sampler.tcl in an empty folder and writes the GDS, which
-# signoff checks, extracts and simulates (signoff/sampler.toml and the sampler cell of
-# signoff/cutos.toml). layout-plot renders the committed doc/layout_sampler.png from it.
+# The drawn blocks: Magic runs each layout script in an empty folder and writes its GDS, which
+# signoff checks, extracts and simulates (the sampler in signoff/sampler.toml and signoff/cutos.toml,
+# the termination in signoff/term.toml). layout-plot renders the committed doc/layout_*.png from them.
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT_GDS = build/layout/sampler.gds
+TERM_GDS = build/layout/term.gds
 
-layout: $(LAYOUT_GDS)
+layout: $(LAYOUT_GDS) $(TERM_GDS)
 
 $(LAYOUT_GDS): layout/sampler.tcl
 	@command -v magic >/dev/null || { echo "layout: magic is not installed"; exit 1; }
@@ -85,8 +86,17 @@ $(LAYOUT_GDS): layout/sampler.tcl
 	cd build/layout/magic && SAMPLER_GDS=../sampler.gds magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/sampler.tcl </dev/null > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
 	@if grep -q "^Error" build/layout/magic/magic.log || [ ! -s $(LAYOUT_GDS) ]; then tail -20 build/layout/magic/magic.log; echo "layout: Magic did not write $(LAYOUT_GDS)"; rm -f $(LAYOUT_GDS); exit 1; fi
 
-layout-plot: $(LAYOUT_GDS)
+# The shell's TERM names the terminal, so the script reads its GDS path from TERM_GDS.
+$(TERM_GDS): layout/term.tcl
+	@command -v magic >/dev/null || { echo "layout: magic is not installed"; exit 1; }
+	rm -rf build/layout/magic_term $(TERM_GDS)
+	mkdir -p build/layout/magic_term
+	cd build/layout/magic_term && TERM_GDS=../term.gds magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/term.tcl </dev/null > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
+	@if grep -q "^Error" build/layout/magic_term/magic.log || [ ! -s $(TERM_GDS) ]; then tail -20 build/layout/magic_term/magic.log; echo "layout: Magic did not write $(TERM_GDS)"; rm -f $(TERM_GDS); exit 1; fi
+
+layout-plot: $(LAYOUT_GDS) $(TERM_GDS)
 	$(PYTHON_EXE) layout/plot_layout.py $(LAYOUT_GDS) doc/layout_sampler.png
+	$(PYTHON_EXE) layout/plot_layout.py $(TERM_GDS) doc/layout_term.png
 
 # LOGIC FLOW
 # The logic through the kit's stock OpenROAD flow (flow/config.mk, flow/constraint.sdc), then

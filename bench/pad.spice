@@ -17,6 +17,9 @@ cpad_n pad_n 0 200f
 xterm pad_p pad_n 0 term
 
 * CTLE CHAIN
+* Where the ctle is a cell of the configuration, signoff supplies it and drops this copy;
+* signoff/term.toml, which judges the drawn termination before the ctle is drawn, takes it from here.
+.include $ROOT/blocks/ctle.spice
 vdd vdd 0 {vdd}
 iref1 vdd ibias1 100u
 iref2 vdd ibias2 100u
