@@ -70,13 +70,14 @@ timestep:
 	$(PYTHON) bench/compare_step.py $(TIMESTEP)/lane_half/tt $(TIMESTEP)/lane_half_fine/tt
 
 # LAYOUT
-# The drawn sampler: Magic runs layout/sampler.tcl in an empty folder and writes the GDS, which
-# signoff checks, extracts and simulates (signoff/sampler.toml and the sampler cell of
-# signoff/cutos.toml). layout-plot renders the committed doc/layout_sampler.png from it.
+# The drawn sampler and CTLE: Magic runs each layout script in an empty folder and writes the GDS,
+# which signoff checks, extracts and simulates (signoff/sampler.toml, signoff/ctle.toml and the
+# sampler cell of signoff/cutos.toml). layout-plot renders the committed doc/layout_*.png from them.
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT_GDS = build/layout/sampler.gds
+CTLE_GDS = build/layout/ctle.gds
 
-layout: $(LAYOUT_GDS)
+layout: $(LAYOUT_GDS) $(CTLE_GDS)
 
 $(LAYOUT_GDS): layout/sampler.tcl
 	@command -v magic >/dev/null || { echo "layout: magic is not installed"; exit 1; }
@@ -85,8 +86,16 @@ $(LAYOUT_GDS): layout/sampler.tcl
 	cd build/layout/magic && SAMPLER_GDS=../sampler.gds magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/sampler.tcl </dev/null > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
 	@if grep -q "^Error" build/layout/magic/magic.log || [ ! -s $(LAYOUT_GDS) ]; then tail -20 build/layout/magic/magic.log; echo "layout: Magic did not write $(LAYOUT_GDS)"; rm -f $(LAYOUT_GDS); exit 1; fi
 
-layout-plot: $(LAYOUT_GDS)
+$(CTLE_GDS): layout/ctle.tcl
+	@command -v magic >/dev/null || { echo "layout: magic is not installed"; exit 1; }
+	rm -rf build/layout/ctle $(CTLE_GDS)
+	mkdir -p build/layout/ctle
+	cd build/layout/ctle && CTLE_GDS=../ctle.gds magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/ctle.tcl </dev/null > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
+	@if grep -q "^Error" build/layout/ctle/magic.log || [ ! -s $(CTLE_GDS) ]; then tail -20 build/layout/ctle/magic.log; echo "layout: Magic did not write $(CTLE_GDS)"; rm -f $(CTLE_GDS); exit 1; fi
+
+layout-plot: $(LAYOUT_GDS) $(CTLE_GDS)
 	$(PYTHON_EXE) layout/plot_layout.py $(LAYOUT_GDS) doc/layout_sampler.png
+	$(PYTHON_EXE) layout/plot_layout.py $(CTLE_GDS) doc/layout_ctle.png
 
 # LOGIC FLOW
 # The logic through the kit's stock OpenROAD flow (flow/config.mk, flow/constraint.sdc), then
