@@ -28,6 +28,12 @@ vpd1 pd1 0 0
 xctle1 inp1 inn1 outp1 outn1 boost0 boost1 boost2 pd1 ibias1 vdd1 0 ctle
 xctle2 outp1 outn1 outp2 outn2 boost0 boost1 boost2 0 ibias2 vdd2 0 ctle
 
+* ROUTE BETWEEN THE STAGES
+* Extraction covers the wiring inside each drawn cell only, so the route from ctle #1 to ctle #2
+* is an estimate here.
+xroute_p outp1 0 cparasitic c=10f
+xroute_n outn1 0 cparasitic c=10f
+
 * SAMPLER LOAD
 * The seven drawn samplers load ctle #2 as in the lane. Each phase is high for 3/7 of a period, so at
 * any instant three samplers have decided with the clock high and four are in reset. A decided

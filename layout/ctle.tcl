@@ -1,17 +1,16 @@
-# Cutos CTLE, one layout for both stages, drawn in Magic for IHP SG13G2.
+# Cutos CTLE, drawn in Magic for IHP SG13G2; one layout serves both stages.
 # Every device comes from the kit's own generators (sg13g2::sg13_lv_nmos and _pmos, rppd, rsil,
 # cap_cmim); the wires are rectangles placed here. The netlist it must match is blocks/ctle.spice.
 #
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
 #         layout/ctle.tcl             (CTLE_GDS names the GDS it writes; make layout runs it)
 #
-# Floorplan, top to bottom, mirrored about x = 0 where the circuit is (the p side on the left):
-#   vdd rail | loads | output bars | input pair with the neutralisation caps at its ends
-#   | input lines | cap field: b2 caps, b1 caps, b0 caps either side of cdeg
-# Under the cap field: the tails (rows A B B A), then the boost switches, rpar and rdeg, the tail
-# resistors and the bias. The caps' top plates (TopMetal1) join srcp on a spine at the left and
-# srcn at the right; their bottom plates (Metal5) are the switch nodes, reached from below on
-# Metal4. Metal2 runs mostly horizontal, Metal3 vertical.
+# Floorplan, top to bottom, mirrored about x = 0 where the circuit is (p side on the left):
+#   vdd rail | loads | output bars | input pair, a neutralisation cap at each end | input lines
+#   | cap field: rows b2, b1, then b0 either side of cdeg
+# Under the cap field lie the tails, the boost switches, rpar, rdeg, the tail resistors and the
+# bias. Top plates (TopMetal1) are srcp or srcn, bottom plates (Metal5) the switch nodes.
+# Metal2 runs mostly horizontal, metal3 vertical, metal4 to the bottom plates.
 
 set out [expr {[info exists env(CTLE_GDS)] ? $env(CTLE_GDS) : "ctle.gds"}]
 units microns
@@ -35,8 +34,8 @@ proc portlabel {name layer x y} {
     label $name c $layer
     port make
 }
-# Via stack from metal lo to metal hi, with a square landing of minimum area on every metal.
-# TopVia1 (via5) is drawn 0.62 um wide, the cut and its Metal5 border, under a TopMetal1 pad.
+# Via stack from metal lo to metal hi, a landing of minimum area on each metal. TopVia1 (via5)
+# is drawn 0.62 um wide, the cut with its Metal5 border, under a TopMetal1 pad of minimum width.
 proc stk {x y lo hi} {
     for {set k $lo} {$k <= [expr {min($hi, 5)}]} {incr k} { sq metal$k $x $y }
     for {set k $lo} {$k < [expr {min($hi, 5)}]} {incr k} { sq via$k $x $y 0.2 }
@@ -45,7 +44,7 @@ proc stk {x y lo hi} {
         sq via5 $x $y 0.62
     }
 }
-# A via1 on a device strip: the metal1 landing runs along the strip.
+# via1 on a device strip
 proc v1 {x y} { rect metal1 [expr {$x-0.13}] [expr {$y-0.175}] [expr {$x+0.13}] [expr {$y+0.175}]; sq metal2 $x $y; sq via1 $x $y 0.2 }
 
 # DEVICES
@@ -85,30 +84,30 @@ proc fet {name type w l nf x y {gate top} {flip 0} {conn 0}} {
 proc sx {name i} { global X; return [lindex $X($name) $i] }
 proc gx {name i} { global X; return [expr {([lindex $X($name) $i] + [lindex $X($name) [expr {$i + 1}]]) / 2.0}] }
 proc gy {name} { global GY0 GY1; return [expr {($GY0($name) + $GY1($name)) / 2.0}] }
-# Strips run in metal1 from their contacts to height y.
+# strips in metal1 to height y
 proc tie {name xs y} {
     global CY0 CY1
     foreach x $xs {
         if {$y < $CY0($name)} { vw metal1 $x $y $CY0($name) 0.26 } else { vw metal1 $x $CY1($name) $y 0.26 }
     }
 }
-# A metal2 bar at height y over the listed strips, a via on each.
+# metal2 bar over strips
 proc bar {xs y {w 0.3}} {
     foreach x $xs { v1 $x $y }
     set xs [lsort -real $xs]
     hw metal2 [expr {[lindex $xs 0] - 0.2}] [expr {[lindex $xs end] + 0.2}] $y $w
 }
-# Gate contacts i0 to i1 joined by a metal1 bar.
+# gate contacts i0 to i1 joined
 proc gbar {name i0 i1} {
     global GY0 GY1
     set xa [gx $name $i0]; set xb [gx $name $i1]
     rect metal1 [expr {min($xa, $xb) - 0.13}] $GY0($name) [expr {max($xa, $xb) + 0.13}] $GY1($name)
 }
 
-# A resistor (rppd or rsil) centred on x y, upright or turned (heads left and right). Magic leaves
-# EXTBlock out of the GDS for rppd, so its cell gets the outline, 0.18 um over the poly, as a mask
-# hint. Magic writes only the first rectangle of a cell's hint, so the hint goes on the device's
-# own cell and not on the top cell. HEAD is the distance from the centre to each head's metal2.
+# A resistor centred on x y, upright or turned (heads left and right). HEAD is the distance from
+# its centre to each head's metal2. Magic leaves EXTBlock out of the GDS for rppd, so each rppd
+# cell carries its outline (0.18 um over the poly) as a mask hint. The hint goes on the device's
+# own cell because Magic writes only the first rectangle of a cell's hint.
 proc res {name type w l x y {turned 0}} {
     global HEAD
     set cell [magic::gencell_makecell sg13g2::$type w $w l $l m 1 nx 1 guard 0 bar 0 doports 0]
@@ -124,30 +123,23 @@ proc res {name type w l x y {turned 0}} {
     identify $name
     set HEAD($name) [expr {$l / 2.0 + ($type eq "rppd" ? 0.24 : 0.2)}]
 }
-# A MIM capacitor of side w centred on x y: MIM w, bottom plate (Metal5) 0.6 um larger, top plate
-# contact (TopMetal1) 0.2 um smaller.
+# MIM of side w centred on x y: its Metal5 plate is 0.6 um larger, its TopMetal1 0.2 um smaller.
 proc cap {name w x y} {
     set cell [magic::gencell_makecell sg13g2::cap_cmim w $w l $w nx 1 ny 1 doports 0]
     load ctle
     getcell $cell child 0 0 parent $x $y
     identify $name
 }
-# A substrate tap rail (vss, p+) with its metal1, horizontal or upright.
+# substrate tap rail
 proc prail {x0 x1 y} {
     rect metal1 $x0 [expr {$y-0.2}] $x1 [expr {$y+0.2}]
     rect psd [expr {$x0+0.1}] [expr {$y-0.15}] [expr {$x1-0.1}] [expr {$y+0.15}]
     rect psc [expr {$x0+0.17}] [expr {$y-0.08}] [expr {$x1-0.17}] [expr {$y+0.08}]
 }
-proc nrail {x0 x1 y} {
-    rect metal1 $x0 [expr {$y-0.2}] $x1 [expr {$y+0.2}]
-    rect nsd [expr {$x0+0.1}] [expr {$y-0.15}] [expr {$x1-0.1}] [expr {$y+0.15}]
-    rect nsc [expr {$x0+0.17}] [expr {$y-0.08}] [expr {$x1-0.17}] [expr {$y+0.08}]
-}
 
 # INPUT PAIR
-# Eight fingers a side in units of two with their drain between them, common centroid as
-# A B B A A B B A (A = xminp on inp), in five islands on one 0.68 um finger grid, with an off
-# dummy finger (gate and outer strip on vss) at each end. Strip nets, left to right:
+# Units of two fingers about their drain in the order A B B A A B B A (A = xminp), in five islands
+# on one 0.68 um finger grid, with an off dummy finger at each end. Strips of each island:
 set pairnets {
     {vss srcp outn srcp}
     {srcn outp srcn outp srcn}
@@ -171,7 +163,7 @@ foreach nets $pairnets {
     fet $name sg13_lv_nmos 6.25 0.3 $nf [expr {$xc + 0.34 * $nf}] $ypair bot
     set xc [expr {$xc + 0.68 * ($nf + 1)}]
     foreach net $nets x $X($name) { dict lappend strips $net $x }
-    # gates: every finger between two signal strips is on the island's input
+    # gates to the island's input line
     set gnet [expr {[lindex $nets 1] eq "srcp" || [lindex $nets 0] eq "srcp" ? "inp" : "inn"}]
     set i0 [expr {[lindex $nets 0] eq "vss" ? 1 : 0}]
     set i1 [expr {[lindex $nets end] eq "vss" ? $nf - 2 : $nf - 1}]
@@ -182,7 +174,7 @@ foreach nets $pairnets {
     v1 $xg $yl
     incr island
 }
-# dummies: gate tied to the outer strip, which drops to the vss rail
+# dummies to vss
 set ypt 2.3
 foreach name {xmpair0 xmpair4} i {0 3} f {0 2} {
     set xs [sx $name $i]
@@ -191,7 +183,7 @@ foreach name {xmpair0 xmpair4} i {0 3} f {0 2} {
     rect metal1 [expr {min($xs, $xg) - 0.13}] $GY0($name) [expr {max($xs, $xg) + 0.13}] $GY1($name)
 }
 prail -9.0 9.0 $ypt
-# sources on bars over the lower part of the islands, drains on bars above them
+# source bars, drain bars above the islands
 bar [dict get $strips srcp] $ysrcp 0.4
 bar [dict get $strips srcn] $ysrcn 0.4
 foreach net {outp outn} y [list $youtp $youtn] {
@@ -203,8 +195,6 @@ hw metal2 -10.8 7.6 $yinp 0.3
 hw metal2 -7.6 10.8 $yinn 0.3
 
 # LOADS
-# Upright, side by side over the pair: rloadn (outn) left, rloadp (outp) right. Their lower heads
-# drop on metal3 to the output bars, their upper heads meet the vdd rail.
 set ylh 13.5
 foreach name {xrloadn xrloadp} s {-1 1} y [list $youtn $youtp] {
     res $name rppd 10 10.12 [expr {$s * 5.6}] [expr {$ylh + 5.30}]
@@ -221,9 +211,9 @@ rect metal2 -10.53 [expr {$yvdd - 0.185}] 10.53 [expr {$yvdd + 0.185}]
 rect metal3 -32.0 [expr {$yvdd - 0.8}] 10.6 [expr {$yvdd + 0.8}]
 
 # NEUTRALISATION
-# cnp (outp over inp) at the left end of the pair, cnn (outn over inn) at the right end. Each
-# output bar reaches its capacitor's top plate by a stack at the bar's end; each input line rises
-# to its bottom plate beside the pair, clear of the outputs.
+# cnp at the left end of the pair, cnn at the right. Each output bar reaches its cap's top plate
+# through a stack at the bar's end, and each input line rises to the bottom plate away from the
+# outputs.
 set xn 10.6
 foreach name {xcnp xcnn} s {-1 1} yo [list $youtp $youtn] yi [list $yinp $yinn] {
     set x [expr {$s * $xn}]
@@ -237,10 +227,9 @@ foreach name {xcnp xcnn} s {-1 1} yo [list $youtp $youtn] yi [list $yinp $yinn] 
 }
 
 # CAP FIELD
-# Rows, top to bottom: b2 (26.8 um), b1 (19 um), and b0 (13.4 um) either side of cdeg (24.5 um).
-# The p caps' top plates join on a TopMetal1 spine at x = -22.55, the n caps' at +22.55; each
-# spine rises to its source bar beside the pair. cdeg's top plate joins the p spine through b0p,
-# and its bottom plate the n side through a TopVia1 on a tab between it and b0n.
+# The top plates of each side join on a TopMetal1 spine that rises to the side's source bar.
+# cdeg's top plate meets b0p's, and its bottom plate reaches b0n's top plate through a TopVia1
+# on a tab between the two.
 set xsp 23.4
 foreach s {-1 1} side {p n} {
     cap xcb2$side 26.8 [expr {$s * 17.0}] -14.0
@@ -258,12 +247,10 @@ sq via5 14.46 -56.0 0.62
 rect metal6 13.75 -57.5 16.2 -54.5
 
 # TAILS
-# Four rows of 29 fingers, A B B A from the top (A = xmtailp), each with an off dummy finger at
-# both ends (gate and outer strip on vss). Odd strips are the drains (srcp or srcn) and even strips
-# the sources (tailsp or tailsn), on bars at the row's centre +-2.5 um. The A rows' bars run left
-# to the p trunks (srcp at -23.4, tailsp at -24.6) and the B rows' right to the n trunks. Gate
-# contacts face out on rows 1 and 4 and face each other on rows 2 and 3; every gate bar reaches the
-# bias trunk at x = 22.3 on metal2.
+# Rows of 29 fingers in the order A B B A from the top (A = xmtailp), with an off dummy finger at
+# both ends. Odd strips are drains, even strips sources. The A rows run to the trunks at the left
+# and the B rows to those at the right. Rows 2 and 3 face each other with their gates, which share
+# one bar.
 set xbias 22.3
 set xtl 24.6
 set tailrows {xmtail1 -7.6 top -1 1 xmtail2 -19.2 bot 1 1 xmtail3 -30.2 top 1 0 xmtail4 -41.8 bot -1 1}
@@ -277,7 +264,7 @@ proc tailrow {name y gate s stub} {
         hw metal2 [gx $name 29] $xbias $ygb 0.4
         stk $xbias $ygb 2 3
     }
-    # dummies: gate to the outer strip, strip to the tap rail beside the row
+    # dummies to vss
     set yr [expr {$y + ($gate eq "top" ? -5.8 : 5.8)}]
     foreach i {0 31} f {0 30} {
         set xs [sx $name $i]
@@ -298,7 +285,7 @@ proc tailrow {name y gate s stub} {
 foreach {name y gate s stub} $tailrows { tailrow $name $y $gate $s $stub }
 prail -19.2 19.2 -13.4
 prail -19.2 19.2 -36.0
-# the two rows' gate contacts between rows 2 and 3 share one bar
+# gate bar of rows 2 and 3
 rect metal1 [expr {[gx xmtail2 1] - 0.13}] $GY0(xmtail3) [expr {[gx xmtail2 29] + 0.13}] $GY1(xmtail2)
 foreach s {-1 1} {
     vw metal3 [expr {$s * $xsp}] -66.0 [expr {$s < 0 ? $ysrcp : $ysrcn}] 0.4
@@ -307,11 +294,9 @@ foreach s {-1 1} {
 vw metal3 $xbias -74.0 [gy xmtail1] 0.4
 
 # BOOST SWITCHES
-# Under cdeg, b2 over b1 over b0, five fingers each (4, 2 and 1 um) so that both switch nodes have
-# three strips. Even strips are the p node, on a bar over the device that leaves to the left; odd
-# strips the n node, on a bar through the contacts that leaves to the right. Metal4 takes each
-# node to its cap's bottom plate. Each gate goes down on metal3 to its boost port.
-# bit, finger width, contact centre, exit x, plate via height, boost line x
+# Five fingers each, so that both switch nodes have three strips. The p node (even strips) leaves
+# to the left on a bar over the device, the n node to the right on a bar through the contacts.
+# bit, finger width, contact centre, plate drop x, plate via height, boost line x
 set switches {2 4 -51.0 4.6 -27.7 -1.02  1 2 -56.2 3.6 -48.15 0  0 1 -60.0 15.3 0 1.02}
 foreach {bit w y xe yv xl} $switches {
     set name xmb$bit
@@ -336,7 +321,7 @@ foreach {bit w y xe yv xl} $switches {
     stk $xl [expr {$GY0($name) - 0.5}] 1 3
     vw metal3 $xl -84.5 [expr {$GY0($name) - 0.5}] 0.3
 }
-# substrate tap beside the switches, tied to the vss trunk
+# substrate tap beside the switches
 rect metal1 -2.5 -61.2 -2.1 -49.5
 rect psd -2.45 -61.0 -2.15 -49.7
 rect psc -2.38 -60.8 -2.22 -49.9
@@ -344,9 +329,7 @@ hw metal1 -30.5 -2.1 -61.0 0.4
 stk -30.5 -61.0 1 3
 
 # RESISTORS
-# Switch node bias resistors upright beside the tails, each head on its cap's plate; rpar and rdeg
-# turned, centred under the switches, between the srcp and srcn trunks; the tail resistors below.
-# name x centre-y mid-head plate-via-x (p side; the n side is mirrored)
+# switch node resistors: name, x, centre, head on the plate, plate via x (p side)
 set biasres {xrb2p -26.0 -20.74 top -26.0  xrb1p -27.5 -27.76 bot -22.9  xrb0p -29.0 -42.76 bot -29.0}
 foreach s {-1 1} side {p n} {
     foreach {name x y mid xv} $biasres {
@@ -379,32 +362,30 @@ foreach name {xrtailp xrtailn} s {-1 1} {
 }
 
 # BIAS
-# The diode xmref (gates at the bottom, drains on a bar beside them) with xrref on its sources,
-# and the power-down row: xmoff, xmpassn, xminvn, then xmpassp and xminvp in their well. The row's
-# gates face up; its strips drop to three bars below it (bias, ibias, pdb) or to the vss rail.
+# diode and its resistor
 fet xmref sg13_lv_nmos 10 0.8 6 -5.7 -76.0 bot
-set ibx -1.9
-set d {}; set s {}
-for {set i 0} {$i <= 6} {incr i} { if {$i % 2} { lappend s [sx xmref $i] } else { lappend d [sx xmref $i] } }
-bar $d -80.0 0.4
-bar $s -72.0 0.4
+set xibias -1.9
+set drains {}; set sources {}
+for {set i 0} {$i <= 6} {incr i} { if {$i % 2} { lappend sources [sx xmref $i] } else { lappend drains [sx xmref $i] } }
+bar $drains -80.0 0.4
+bar $sources -72.0 0.4
 gbar xmref 0 5
 v1 [gx xmref 5] [gy xmref]
 vw metal2 [gx xmref 5] [gy xmref] -80.0
-hw metal2 [sx xmref 6] $ibx -80.0 0.4
-stk $ibx -80.0 2 3
+hw metal2 [sx xmref 6] $xibias -80.0 0.4
+stk $xibias -80.0 2 3
 res xrref rsil 1 9 -11.2 -76.0
 hw metal2 -11.2 [sx xmref 1] -72.0 0.4
 rect metal2 -11.4 -72.2 -11.0 -71.2
 rect metal2 -11.6 -82.4 -10.8 -80.6
 
+# power-down row, gates up, strips down to the bias, ibias and pdb bars or to the vss rail
 set ypad -71.0
 set pdrow {xmoff sg13_lv_nmos 2 3.0 0  xmpassn sg13_lv_nmos 2 4.6 0  xminvn sg13_lv_nmos 1 6.2 0
            xmpassp sg13_lv_pmos 2 8.0 0  xminvp sg13_lv_pmos 2 9.6 1}
 foreach {name type w x flip} $pdrow {
     fet $name $type $w 0.13 1 $x [expr {$ypad - ($w < 0.3 ? 0.37 : $w / 2.0 + 0.22)}] top $flip
 }
-# strip 0 and strip 1 of each: vss, bias, ibias or pdb
 set ybar [dict create bias -74.0 ibias -74.7 pdb -75.4 vss -82.0]
 foreach {name n0 n1} {xmoff vss bias  xmpassn ibias bias  xminvn vss pdb  xmpassp ibias bias  xminvp vdd pdb} {
     foreach i {0 1} net [list $n0 $n1] {
@@ -416,11 +397,11 @@ foreach {name n0 n1} {xmoff vss bias  xmpassn ibias bias  xminvn vss pdb  xmpass
 }
 hw metal2 3.0 $xbias -74.0 0.4
 stk $xbias -74.0 2 3
-hw metal2 $ibx 7.9 -74.7 0.4
-stk $ibx -74.7 2 3
-vw metal3 $ibx -84.5 -74.7 0.3
+hw metal2 $xibias 7.9 -74.7 0.4
+stk $xibias -74.7 2 3
+vw metal3 $xibias -84.5 -74.7 0.3
 hw metal2 4.6 9.5 -75.4 0.4
-# pd on the gates of xmoff, xminvn, xmpassp and xminvp; pdb on xmpassn's
+# pd to four gates, pdb to xmpassn's
 gbar xminvn 0 0
 rect metal1 6.07 $GY0(xminvn) 9.73 $GY1(xminvn)
 foreach x {3.0 6.2} {
@@ -434,7 +415,7 @@ vw metal1 4.6 $GY0(xmpassn) -69.4 0.26
 stk 4.6 -69.6 1 3
 vw metal3 4.6 -75.4 -69.6 0.3
 stk 4.6 -75.4 2 3
-# the pmos well and its tap, joined to xminvp's source
+# pmos well and tap
 rect nwell 7.1 -73.9 11.6 -69.9
 rect metal1 10.8 -73.0 11.2 -71.0
 rect nsd 10.85 -72.95 11.15 -71.05
@@ -444,8 +425,6 @@ stk 11.0 -72.2 1 3
 vw metal3 11.0 -83.5 -72.2 0.3
 
 # SUPPLIES
-# vss: the tap rails of the pair, the tails and the bottom, joined by metal3 trunks at x = +-30.5.
-# vdd: the rail over the loads, down a metal3 trunk at x = -31.6 to a metal2 line under the bias.
 rect metal1 -30.7 2.1 30.7 2.5
 rect metal1 -30.7 -13.6 30.7 -13.2
 rect metal1 -30.7 -36.2 30.7 -35.8
@@ -471,7 +450,7 @@ portlabel outn metal2 9.0 $youtn
 portlabel boost2 metal3 -1.02 -84.3
 portlabel boost1 metal3 0 -84.3
 portlabel boost0 metal3 1.02 -84.3
-portlabel ibias metal3 $ibx -84.3
+portlabel ibias metal3 $xibias -84.3
 portlabel pd metal3 2.3 -84.3
 portlabel vdd metal3 -20.0 $yvdd
 portlabel vss metal1 0 -82.0

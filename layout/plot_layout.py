@@ -1,4 +1,4 @@
-"""Layout plot: renders the sampler's GDS through KLayout with the kit's layer colours.
+"""Layout plot: renders a drawn block's GDS through KLayout with the kit's layer colours.
 
     $PYTHON_EXE layout/plot_layout.py build/layout/sampler.gds doc/layout_sampler.png
 
@@ -10,9 +10,11 @@ import sys
 import klayout.db as db
 import klayout.lay as lay
 
-# Layers shown: diffusion, poly, contacts, metal 1 to 4 and their vias, the n-well and the labels.
+# Layers shown: diffusion, poly, contacts, metal 1 to 4 and their vias, the n-well, the labels,
+# and the MIM and TopMetal1 of the CTLE's capacitors.
 SHOWN = {(1, 0), (5, 0), (6, 0), (8, 0), (19, 0), (10, 0), (29, 0), (30, 0), (49, 0), (50, 0),
-         (31, 0), (8, 25), (10, 25), (30, 25), (50, 25), (8, 2), (10, 2), (30, 2), (50, 2)}
+         (31, 0), (8, 25), (10, 25), (30, 25), (50, 25), (8, 2), (10, 2), (30, 2), (50, 2),
+         (36, 0), (126, 0)}
 
 
 def main(gds, png, width=1200):
