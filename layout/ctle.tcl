@@ -153,7 +153,7 @@ set yinn 3.15
 set ysrcp 5.15
 set ysrcn 5.85
 set youtp 11.75
-set youtn 12.45
+set youtn 13.05
 set xc -7.48
 set strips [dict create]
 set island 0
@@ -195,7 +195,7 @@ hw metal2 -10.8 7.6 $yinp 0.3
 hw metal2 -7.6 10.8 $yinn 0.3
 
 # LOADS
-set ylh 13.5
+set ylh 14.1
 foreach name {xrloadn xrloadp} s {-1 1} y [list $youtn $youtp] {
     res $name rppd 10 10.12 [expr {$s * 5.6}] [expr {$ylh + 5.30}]
     set x [expr {$s * 3.0}]
