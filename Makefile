@@ -71,13 +71,14 @@ timestep:
 
 # LAYOUT
 # The drawn blocks: Magic runs each layout script in an empty folder and writes its GDS, which
-# signoff checks, extracts and simulates (the sampler in signoff/sampler.toml and signoff/cutos.toml,
-# the termination in signoff/term.toml). layout-plot renders the committed doc/layout_*.png from them.
+# signoff checks, extracts and simulates (each block in its own configuration and in
+# signoff/cutos.toml). layout-plot renders the committed doc/layout_*.png from them.
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT_GDS = build/layout/sampler.gds
 TERM_GDS = build/layout/term.gds
+CTLE_GDS = build/layout/ctle.gds
 
-layout: $(LAYOUT_GDS) $(TERM_GDS)
+layout: $(LAYOUT_GDS) $(TERM_GDS) $(CTLE_GDS)
 
 $(LAYOUT_GDS): layout/sampler.tcl
 	@command -v magic >/dev/null || { echo "layout: magic is not installed"; exit 1; }
@@ -94,9 +95,17 @@ $(TERM_GDS): layout/term.tcl
 	cd build/layout/magic_term && TERM_GDS=../term.gds magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/term.tcl </dev/null > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
 	@if grep -q "^Error" build/layout/magic_term/magic.log || [ ! -s $(TERM_GDS) ]; then tail -20 build/layout/magic_term/magic.log; echo "layout: Magic did not write $(TERM_GDS)"; rm -f $(TERM_GDS); exit 1; fi
 
-layout-plot: $(LAYOUT_GDS) $(TERM_GDS)
+$(CTLE_GDS): layout/ctle.tcl
+	@command -v magic >/dev/null || { echo "layout: magic is not installed"; exit 1; }
+	rm -rf build/layout/magic_ctle $(CTLE_GDS)
+	mkdir -p build/layout/magic_ctle
+	cd build/layout/magic_ctle && CTLE_GDS=../ctle.gds magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/ctle.tcl </dev/null > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
+	@if grep -q "^Error" build/layout/magic_ctle/magic.log || [ ! -s $(CTLE_GDS) ]; then tail -20 build/layout/magic_ctle/magic.log; echo "layout: Magic did not write $(CTLE_GDS)"; rm -f $(CTLE_GDS); exit 1; fi
+
+layout-plot: $(LAYOUT_GDS) $(TERM_GDS) $(CTLE_GDS)
 	$(PYTHON_EXE) layout/plot_layout.py $(LAYOUT_GDS) doc/layout_sampler.png
 	$(PYTHON_EXE) layout/plot_layout.py $(TERM_GDS) doc/layout_term.png
+	$(PYTHON_EXE) layout/plot_layout.py $(CTLE_GDS) doc/layout_ctle.png
 
 # LOGIC FLOW
 # The logic through the kit's stock OpenROAD flow (flow/config.mk, flow/constraint.sdc), then
