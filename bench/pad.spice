@@ -17,9 +17,6 @@ cpad_n pad_n 0 200f
 xterm pad_p pad_n 0 term
 
 * CTLE CHAIN
-* Where the ctle is a cell of the configuration, signoff supplies it and drops this copy;
-* signoff/term.toml, which judges the drawn termination before the ctle is drawn, takes it from here.
-.include $ROOT/blocks/ctle.spice
 vdd vdd 0 {vdd}
 iref1 vdd ibias1 100u
 iref2 vdd ibias2 100u
@@ -28,6 +25,14 @@ vboost1 boost1 0 0
 vboost2 boost2 0 0
 xctle1 pad_p pad_n outp1 outn1 boost0 boost1 boost2 0 ibias1 vdd 0 ctle
 xctle2 outp1 outn1 outp2 outn2 boost0 boost1 boost2 0 ibias2 vdd 0 ctle
+
+* ROUTES BETWEEN CELLS
+* Extraction covers the wiring inside each drawn cell only, so the routes between cells are
+* estimates here.
+xroute_pad_p pad_p 0 cparasitic c=15f ; pad to the termination and ctle #1, about 100 um of 4 um metal2
+xroute_pad_n pad_n 0 cparasitic c=15f
+xroute_p outp1 0 cparasitic c=10f ; ctle #1 to ctle #2
+xroute_n outn1 0 cparasitic c=10f
 
 * SAMPLER LOAD
 * The seven drawn samplers and their wire load ctle #2 as in the ctle bench: three decided with the

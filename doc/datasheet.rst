@@ -10,9 +10,10 @@ decodes NRZI, removes the stuffed zeros and packs words. A half-rate mode runs t
 0.5 GBd with the clock phases at 0.5 GHz and words at 62.5 MHz.
 
 Every figure below names the run that made it and says whether it comes from the model, a
-schematic or an extracted layout. The sampler with its clock buffer is drawn and extracted, and
-the lane and the model's characterisation use its extracted netlist in all seven phases; the
-termination, the CTLEs and the demultiplexers are schematics.
+schematic or an extracted layout. The termination, the CTLE and the sampler with its clock buffer
+are drawn and extracted, and the lane and the model's characterisation use their extracted
+netlists (the CTLE in both stages, the sampler in all seven phases); the demultiplexers are
+schematics.
 
 Operating conditions
 --------------------

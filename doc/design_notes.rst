@@ -263,6 +263,53 @@ that showed it; "extracted" means signoff's capacitance-only extraction of the d
 - The sampler bench's trim search window of ±90 mV did not bracket the schematic's codes ±31 once
   the varactors were sized for the drawn sampler's heavier dp. The window is ±150 mV.
 
+Drawn termination and CTLE
+--------------------------
+
+The termination is drawn by ``layout/term.tcl`` and the CTLE, one layout for both stages, by
+``layout/ctle.tcl``. Each is signed off in its own configuration (``signoff/term.toml`` with the
+drawn ctle and samplers as its load, ``signoff/ctle.toml`` with the seven drawn samplers on ctle
+#2), and ``signoff/cutos.toml`` simulates both extracted in every bench and both lanes. The routes
+between cells are estimated in ``blocks/lane.spice`` and in the benches that join cells: 15 fF a
+side from the pad to the termination and ctle #1, 10 fF a side from ctle #1 to ctle #2, and the
+20 fF fan-out wire from ctle #2 to the seven samplers.
+
+- Magic writes no EXTBlock (111/0) for rppd, and the kit's LVS deck finds an rppd only under it,
+  so the first extraction of the termination held the capacitor alone and lost pad_p and pad_n
+  from its ports. Each rppd's own cell now carries its outline (the poly grown by 0.18 um) as a
+  ``MASKHINTS_EXTBLOCK`` property. A first hint taken from the cell's pSD came out 5 nm wide,
+  because Magic makes pSD only when it writes the GDS, and a hint set on the CTLE's top cell was
+  written only for its first rectangle.
+- The termination's metal2 carries the line current at 4 um or more, twice the kit's 2 mA/um at
+  105 C for the 125 C corner, and each head has 58 contacts and 47 vias. With the generator's
+  vias left out, its metal1 covered only the contacts and the via rows failed V1.c and V1.c1 (188
+  each), so each head has a metal1 row of its own. Bar contacts (``bar 1``) failed CntB.h1, so
+  the resistors use square ones.
+- DRC failures met on the CTLE, each fixed in the script: two tail rows' metal2 stubs to the bias
+  trunk 0.16 um apart (M2.b), now one shared stub; xrref's EXTBlock within 0.31 um of the tap
+  rail's pSD (EXTB.c), moved up 0.5 um; the diode's gate-drain landing 0.2 um from the rail's
+  metal2 (M2.b), the rail narrowed.
+- LVS failures met on the CTLE, each fixed: the output bars' extensions to the neutralisation caps
+  and the srcn bar's extension started short of their bars, leaving the loads, the drains and the
+  pair's sources off their ports; xrref's heads left off refs and vss after it moved; the
+  switch-node resistors reached vss only through the taps because the vss trunks had no via to
+  the rail's metal2.
+- The pair has 8 fingers in place of 10 (the same W/L), so that units of two make an exact common
+  centroid, and the boost switches have 5 fingers, so that each switch node gets three strips.
+  The end fingers of the pair and of each tail row are drawn as off dummies and stand in the
+  schematic. Both of the pair's end dummies sit on srcp, and cdeg's bottom plate lies on srcn,
+  whose wiring is 107 fF against 93 fF on srcp. Neither moves the DC offset, and the ctle and
+  offset benches run on this extraction.
+- The output bars were first 2.8 fF apart from each other; 1.3 um between them and the loads
+  0.6 um higher took the coupling to 1.7 fF and the ss pole from 2.09 to 2.10 GHz (``signoff sim
+  signoff/ctle.toml ctle --corner ss``). The outputs carry 10.9 and 11.2 fF of wiring. With the
+  route to ctle #2, ctle #1 is the worst stage at ss.
+- The CTLE fault (load resistors at half their length) patched only the schematic, and the
+  benches now simulate the extraction, which keeps the drawn loads. It now draws the loads
+  at half length in ``layout/ctle.tcl`` as well and rebuilds the layout; on the patched copy the
+  extraction holds 5.06 um loads and bench ``model`` at tt gives an eye of 63 mV
+  (``signoff sim signoff/cutos.toml model --corner tt``).
+
 Offset bench
 ------------
 

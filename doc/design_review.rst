@@ -10,8 +10,8 @@ logic, the model and the corners were built, each with the run that shows it. C9
 changes made while the sampler was drawn, extracted and put back into the lane. C14 and C15 came
 with the logic's flow, and C16 closed the ctle's misses at a crossed corner. R14 to R21 come from
 the review of the release and were repaired with the half-rate mode. R22 to R26 come from the
-review of the second phase: R23 to R25 are repaired here, and R22 and R26 belong to the drawn
-termination and CTLE, which are not drawn yet, so their covering runs are not built.
+review of the second phase: R23 to R25 were repaired with the half-rate mode, and R22 and R26
+with the drawn termination and CTLE.
 
 Every covering bench named here runs in CI at tt, ss and ff unless the row says otherwise. A
 covering test that is not built yet is marked so, and its part stands in ``signoff/pending``.
@@ -376,8 +376,10 @@ covering test that is not built yet is marked so, and its part stands in ``signo
      - high
      - A circuit fault on a drawn block changes its layout script too and rebuilds the layout, as the
        trim fault already does.
-     - Not built: the ctle is not drawn yet, so ``ctle_loads_half_length`` still patches the
-       schematic that signoff simulates and is caught in ``signoff run signoff/cutos.toml``.
+     - Fault ``ctle_loads_half_length`` draws the loads at half length in ``layout/ctle.tcl`` and
+       the schematic alike (``build = "make layout"``) and must fail ``model_eye`` in
+       ``signoff run signoff/cutos.toml``; bench ``model`` at tt on the patched copy gave 63 mV
+       (``signoff sim``).
    * - R23
      - Benches ``lane_half`` and ``model_half`` left at the full rate, or a model run at 0 ppm or at
        one sign twice, would meet every half-rate row.
@@ -407,7 +409,10 @@ covering test that is not built yet is marked so, and its part stands in ``signo
    * - R26
      - Once the ctle and termination are drawn, the routes between cells fall out of every netlist.
      - low
-     - Routes between cells are estimated in ``blocks/lane.spice`` and every bench that joins
-       cells.
-     - Not built: no cell but the sampler is drawn yet, and the schematics still carry their wire
-       estimates.
+     - The ctle's wire estimates left its schematic with its layout. Routes between cells are
+       estimated in ``blocks/lane.spice`` and in the benches that join cells (``pad``, ``ctle``,
+       ``offset`` and the characterisation's ``char_ctle``): 15 fF a side from the pad to the
+       termination and ctle #1, 10 fF from ctle #1 to ctle #2, and the 20 fF fan-out wire.
+       ``signoff/term.toml`` lists the drawn ctle as its load.
+     - Benches ``pad``, ``ctle``, ``offset``, ``lane`` and ``lane_half`` at tt, ss and ff; bench
+       ``pad`` in ``signoff/term.toml`` and bench ``ctle`` in ``signoff/ctle.toml``.
