@@ -46,11 +46,9 @@ Operating conditions
 Modes
 -----
 
-The full-rate figures are from the clean-clone ``.ci/run`` of commit b723eab (benches ``lane`` and
-``model``). The half-rate lane's figures are from ``signoff sim signoff/cutos.toml lane_half
---corner C`` at each corner on its present plan, two runs of 105 UI a corner (commit 5f9e475), and
-the half-rate model's from bench ``model_half`` in the same CI run as the full rate. Transistor
-figures use the extracted sampler in all seven phases and the schematics of the other blocks.
+The figures of both rates are from the clean-clone ``.ci/run`` of commit 96de133 (benches
+``lane``, ``model``, ``lane_half`` and ``model_half``). Transistor figures use the extracted
+termination, CTLE and sampler and the demultiplexer's schematic.
 
 .. list-table::
    :header-rows: 1
@@ -77,20 +75,20 @@ figures use the extracted sampler in all seven phases and the schematics of the 
      - 992 ns
      - model, tt
    * - Inner eye at ctle #2 at ss, seven samplers firing
-     - 225.9 mV
-     - 227.6 mV
+     - 229.2 mV
+     - 230.4 mV
      - lane, extracted
    * - Energy per bit at tt (limit 28 pJ; 20 pJ at the half rate)
-     - 9.13 pJ
-     - 14.20 pJ
+     - 9.14 pJ
+     - 14.22 pJ
      - lane, extracted
    * - Power at tt: CTLEs and bias references (vddc)
-     - 5.064 mW
-     - 5.063 mW
+     - 5.077 mW
+     - 5.076 mW
      - lane, extracted
    * - Power at tt: samplers with clock buffers (vdds)
-     - 3.163 mW
-     - 1.587 mW
+     - 3.164 mW
+     - 1.588 mW
      - lane, extracted
    * - Power at tt: demultiplexers (vddd)
      - 0.554 mW
@@ -116,7 +114,7 @@ figures use the extracted sampler in all seven phases and the schematics of the 
 The power figures are each supply's mean over the checked bits of the lane's runs; the bias
 references draw from vddc. At the half rate the samplers, the demultiplexers and the clock sources
 draw half their full-rate power, while the CTLEs' static current stays, so the energy per bit
-rises from 9.13 to 14.20 pJ, 10.1 pJ of it in the CTLEs.
+rises from 9.14 to 14.22 pJ, 10.2 pJ of it in the CTLEs.
 
 To change the rate, the host holds rst_n low, sets the seven clock phases to the new rate,
 releases rst_n and writes the rate's boost code to the boost register in the next word clocks,
@@ -228,6 +226,107 @@ The varactors are sized for the drawn sampler, whose dp and dn carry about 10 fF
 the schematic alone the same widths give larger steps than the project's 3 mV. The plan budgets
 the decision at 300 ps on the schematic and 350 ps drawn. The locked row ``decision_time`` holds
 the drawn sampler to 350 ps, and the project's row ``sampler_decision`` holds it to 300 ps.
+
+Drawn termination and CTLE
+--------------------------
+
+``layout/term.tcl`` draws the termination: the two rppd legs side by side below the 40 um
+cap_cmim, the pad straps on metal2 at 4 um or more for the line current, and the centre tap from
+the legs' upper heads to the cap's top plate, whose bottom plate lies on vss. ``layout/ctle.tcl`` draws one CTLE for
+both stages. From the top, the loads under the vdd rail, the output bars, the input pair (eight
+fingers a side in units of two, A B B A A B B A, an off dummy at each end) with a neutralisation
+cap at each end, the input lines, the cap field (cdeg in the middle, the boost pairs either
+side), and beneath the cap field the tails (four rows of 29 fingers, A B B A from the top, off
+dummies at the row ends), the boost switches, the degeneration resistors and the bias.
+``doc/layout_term.png`` and ``doc/layout_ctle.png`` show them (``make layout-plot``).
+
+In the clean-clone ``.ci/run`` of commit 96de133, ``signoff run signoff/term.toml`` and
+``signoff run signoff/ctle.toml`` ended SIGNOFF PASS: no violation in the kit's KLayout deck
+(density and antenna rules not run), LVS match, and each layout fault caught by LVS
+(``term_pad_via_missing``, ``ctle_boost1_gate_on_bit0``).
+
+.. list-table:: Drawn blocks, commit 96de133
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - term
+     - ctle
+   * - Area
+     - 2204.8 um2
+     - 6930 um2
+   * - Wiring capacitance, capacitance-only extraction
+     - 47.3 fF
+     - 581.9 fF (10.9 fF on outp, 11.2 fF on outn)
+
+The schematic figures are from ``signoff sim signoff/cutos.toml ctle --corner C`` and ``pad`` on
+commit 163c32f, before either block was drawn, with the ctle's estimated wire loads (10 fF on each
+output and 5 fF on each source) and no route estimates, and ctle #1's offset from bench
+``offset`` in the clean-clone ``.ci/run`` of commit b723eab. The extracted figures are from the
+clean-clone ``.ci/run`` of commit 96de133 (the CTLE in ``signoff/ctle.toml``, the termination in
+``signoff/term.toml``, the offset in ``signoff/cutos.toml``), with the routes between cells
+estimated (15 fF a side from the pad, 10 fF from ctle #1 to ctle #2, 20 fF of fan-out wire).
+
+.. list-table:: Termination and CTLE, schematic against extracted layout
+   :header-rows: 1
+   :widths: 34 11 11 11 11 11 11
+
+   * - Figure
+     - tt sch.
+     - tt ext.
+     - ss sch.
+     - ss ext.
+     - ff sch.
+     - ff ext.
+   * - Return loss at the pad, worst to 500 MHz
+     - -31.8 dB
+     - -30.9 dB
+     - -24.5 dB
+     - -24.2 dB
+     - -25.4 dB
+     - -25.2 dB
+   * - CTLE peaking at 500 MHz, code 0
+     - 4.94 dB
+     - 5.28 dB
+     - 5.53 dB
+     - 5.80 dB
+     - 4.16 dB
+     - 4.53 dB
+   * - CTLE peaking at 500 MHz, code 7
+     - 7.53 dB
+     - 7.64 dB
+     - 7.63 dB
+     - 7.69 dB
+     - 6.94 dB
+     - 7.10 dB
+   * - CTLE DC gain, one stage
+     - -3.70 dB
+     - -3.68 dB
+     - -4.22 dB
+     - -4.20 dB
+     - -3.47 dB
+     - -3.46 dB
+   * - CTLE output pole, worst stage and code, lane's load
+     - 2.42 GHz
+     - 2.29 GHz
+     - 2.27 GHz
+     - 2.10 GHz
+     - 2.59 GHz
+     - 2.45 GHz
+   * - ctle #1's offset at the sampler input, sigma of 20 samples
+     - 0.89 mV
+     - 0.58 mV
+     - 0.78 mV
+     - 0.51 mV
+     - 0.96 mV
+     - 0.63 mV
+
+The drawn CTLE carries about 11 fF on each output against the 10 fF estimate, and the route to
+ctle #2 adds 10 fF to ctle #1's load, so the output pole falls by 5 to 7 %. It keeps 5 % over the
+2 GHz row at ss. The peaking rises by up to 0.4 dB at code 0 because the drawn sources carry more
+capacitance than the 5 fF estimate, which lowers the degeneration's zero. ctle #1's offset at
+the sampler input is 0.51 to 0.63 mV extracted against 0.78 to 0.96 mV on the schematic, each
+from 20 mismatch samples a corner with a fixed seed; the cause of the difference was not traced.
 
 Logic
 -----
@@ -389,15 +488,12 @@ Registers
 Results over corners
 --------------------
 
-Every figure is from the run of the named bench in the clean-clone ``.ci/run`` of commit b723eab
-(2026-12-21). That run met every row but two groups: the flow's run stopped at its 45-minute
-time-out among the other runs (now 90 minutes), and its half-rate lanes at tt and ff were stopped
-on the machine before they ended, so it is not a sign-off. The flow's figures (section *Logic
-layout*) stay those of the release run of commit a3f1bdd: the logic is unchanged since, and the
-flow's one change since (commit d11c850, how it lists the RTL files) gave the same figures.
-Transistor figures use the extracted sampler in all seven phases and the schematics of the other
-blocks; model figures come from the real-number model characterised on those netlists at the same
-corner.
+Every figure is from the run of the named bench in the clean-clone ``.ci/run`` of commit 96de133
+(2026-12-21), in which all four configurations ended SIGNOFF PASS. The flow's figures (section
+*Logic layout*) are those of the release run of commit a3f1bdd, where they are recorded; the
+same run of 96de133 met the same flow rows. Transistor figures use the extracted termination,
+CTLE and sampler and the demultiplexer's schematic, with the routes between cells estimated;
+model figures come from the real-number model characterised on those netlists at the same corner.
 
 .. csv-table::
    :header: "Figure", "tt", "ss", "ff", "Limit", "Source"
@@ -406,30 +502,30 @@ corner.
    "PRBS7 bit errors through channel and lane, 1000 ppm", "0", "0", "0", "0", "lane, extracted"
    "Bits compared, in order from the first lock", "277", "277", "277", "254 or more", "lane, extracted"
    "Pick wraps inside the checked bits, 16 or more compared bits after each", "2", "2", "2", "1 or more", "lane, extracted"
-   "Inner eye at ctle #2, seven samplers firing", "226.6 mV", "225.9 mV", "202.6 mV", "80 mV at ss", "lane, extracted"
-   "Model's eye at ctle #2 on the same pattern", "226.7 mV", "212.2 mV", "213.6 mV", "", "lane, model"
-   "Eye difference, model against transistors", "1.0 %", "6.2 %", "5.5 %", "20 % or less", "lane"
-   "Energy per bit, termination to demultiplexer outputs, with the clock sources", "9.13 pJ", "8.28 pJ", "10.15 pJ", "28 pJ at tt", "lane, extracted"
+   "Inner eye at ctle #2, seven samplers firing", "231.7 mV", "229.2 mV", "210.7 mV", "80 mV at ss", "lane, extracted"
+   "Model's eye at ctle #2 on the same pattern", "229.8 mV", "214.5 mV", "223.3 mV", "", "lane, model"
+   "Eye difference, model against transistors", "0.8 %", "6.6 %", "6.0 %", "20 % or less", "lane"
+   "Energy per bit, termination to demultiplexer outputs, with the clock sources", "9.14 pJ", "8.30 pJ", "10.16 pJ", "28 pJ at tt", "lane, extracted"
    "Of it, the seven clock sources", "0.34 pJ", "0.32 pJ", "0.36 pJ", "", "lane, extracted"
-   "Lane simulation cost, truncation error factor 12", "9.66 CPU s a UI", "9.26 CPU s a UI", "13.43 CPU s a UI", "", "lane"
-   "Inner eye at ctle #2 in the model, wake run", "226.1 mV", "212.1 mV", "210.5 mV", "80 mV", "model"
+   "Lane simulation cost, truncation error factor 12", "10.37 CPU s a UI", "9.83 CPU s a UI", "14.48 CPU s a UI", "", "lane"
+   "Inner eye at ctle #2 in the model, wake run", "229.5 mV", "214.0 mV", "221.0 mV", "80 mV", "model"
    "Wake from idle with kept codes, worst of 11 bursts (word clocks)", "12", "12", "12", "16 or less", "model"
    "Errors in 1,001,000 bits at +6000 and -6000 ppm", "0, 0", "0, 0", "0, 0", "0", "model"
    "Errors at +10000 and -10000 ppm (stretch)", "0, 0", "0, 0", "0, 0", "0", "model"
    "Trim codes found by the logic on the model's die", "-2 -4 -2 7 -5 -2 3", "-3 -6 -2 8 -6 -3 3", "-1 -4 -1 6 -4 -2 3", "", "model"
-   "Worst sampler offset after trim, 20 mismatch samples", "6.82 mV", "4.01 mV", "6.95 mV", "10 mV or less", "offset, extracted"
-   "Untrimmed offset of sampler and ctle #2, sigma of 20 samples", "7.06 mV", "6.68 mV", "7.90 mV", "10 mV (project; the model draws from 10 mV)", "offset, extracted"
-   "Offset of ctle #1 at the sampler input, sigma of 20 samples", "0.89 mV", "0.78 mV", "0.96 mV", "2 mV (project; the model draws from 2 mV)", "offset, extracted"
+   "Worst sampler offset after trim, 20 mismatch samples", "4.48 mV", "5.05 mV", "6.77 mV", "10 mV or less", "offset, extracted"
+   "Untrimmed offset of sampler and ctle #2, sigma of 20 samples", "7.47 mV", "7.16 mV", "8.23 mV", "10 mV (project; the model draws from 10 mV)", "offset, extracted"
+   "Offset of ctle #1 at the sampler input, sigma of 20 samples", "0.58 mV", "0.51 mV", "0.63 mV", "2 mV (project; the model draws from 2 mV)", "offset, extracted"
    "Sampler decision for 5 mV, demultiplexer load", "201.9 ps", "290.1 ps", "142.2 ps", "350 ps (locked); 300 ps (project)", "sampler, extracted"
    "Sampler trim step, largest", "2.72 mV", "2.66 mV", "2.84 mV", "3 mV (project)", "sampler, extracted"
    "Sampler trim range, smaller side", "57.4 mV", "47.8 mV", "69.8 mV", "45 mV (project)", "sampler, extracted"
    "Skew of the sampler's ck and ckb at the demultiplexer", "14.0 ps", "18.1 ps", "10.1 ps", "25 ps (project)", "sampler, extracted"
    "Sampler input capacitance", "15.5 fF", "15.0 fF", "16.0 fF", "", "sampler, extracted"
    "Sampler power with its clock buffer, 1 GHz", "464 uW", "414 uW", "525 uW", "", "sampler, extracted"
-   "Return loss at the pad, worst to 500 MHz", "-31.8 dB", "-24.5 dB", "-25.4 dB", "-10 dB or better", "pad, schematic"
-   "CTLE peaking at 500 MHz, codes 0 to 7", "4.9 to 7.5 dB", "5.5 to 7.6 dB", "4.2 to 6.9 dB", "3 to 9 dB", "ctle, schematic"
-   "CTLE output pole, worst stage and code, ctle #2 with the lane's load", "2.42 GHz", "2.27 GHz", "2.59 GHz", "2 GHz or more", "ctle, schematic"
-   "Shift of ctle #2's output common mode, ctle #1 off", "-31.6 mV", "-34.8 mV", "-28.0 mV", "±50 mV", "ctle, schematic"
+   "Return loss at the pad, worst to 500 MHz", "-30.9 dB", "-24.2 dB", "-25.2 dB", "-10 dB or better", "pad, extracted"
+   "CTLE peaking at 500 MHz, codes 0 to 7", "5.3 to 7.6 dB", "5.8 to 7.7 dB", "4.5 to 7.1 dB", "3 to 9 dB", "ctle, extracted"
+   "CTLE output pole, worst stage and code, ctle #2 with the lane's load", "2.29 GHz", "2.10 GHz", "2.45 GHz", "2 GHz or more", "ctle, extracted"
+   "Shift of ctle #2's output common mode, ctle #1 off", "-31.6 mV", "-34.8 mV", "-28.1 mV", "±50 mV", "ctle, extracted"
    "Word load setup and hold margin in the demultiplexer, 1 GHz", "284, 91 ps", "201, 129 ps", "341, 64 ps", "positive", "demux, schematic"
    "The same at 0.5 GHz", "784, 90 ps", "702, 129 ps", "841, 64 ps", "positive", "demux, schematic"
    "Data setup and hold margin of the shift register, 1 GHz", "631, 126 ps", "593, 147 ps", "647, 113 ps", "positive", "demux, schematic"
@@ -448,17 +544,17 @@ Its TX delays put the model's wrap inside the checked bits of each of its two ru
 within 1 % of the best eye); the half rate runs at code 4, the lowest within 1 % of the best eye
 at 250 MHz. The model draws each sampler's offset from a stated 10 mV rms with a fixed seed and
 ctle #1's from 2 mV, no smaller than bench ``offset`` finds on the extracted sampler (sigmas of
-7.06, 6.68 and 7.90 mV, and of 0.89, 0.78 and 0.96 mV, at tt, ss and ff). The model at tt, ss and ff opens 0.81, 0.79 and 0.84 UI at 10^-12 with the sampler noise and
+7.47, 7.16 and 8.23 mV, and of 0.58, 0.51 and 0.63 mV, at tt, ss and ff). The model at tt, ss and ff opens 0.81, 0.79 and 0.84 UI at 10^-12 with the sampler noise and
 0.01 UI rms of random jitter of its characterisation (``make bathtub-corners`` on the release's
 characterisation, recorded with the frequency-offset sweep in ``doc/sweeps.rst``).
 
 Half-rate results over corners
 ------------------------------
 
-The half-rate lane's figures are from ``signoff sim signoff/cutos.toml lane_half --corner C`` at tt,
-ss and ff on commit 5f9e475: two runs of 105 UI a corner side by side (PRBS offsets 0x5A and 0x27,
-the model's wrap aimed at UI 80 and 100), the same cap of 20 ps on the time step and a truncation
-error factor of 14. The model's are from bench ``model_half`` in the ``.ci/run`` of commit b723eab.
+The half-rate figures are from benches ``lane_half`` and ``model_half`` in the clean-clone
+``.ci/run`` of commit 96de133: two runs of 105 UI a corner side by side (PRBS offsets 0x5A and
+0x27, the model's wrap aimed at UI 80 and 100), the same cap of 20 ps on the time step and a
+truncation error factor of 14.
 
 .. csv-table::
    :header: "Figure", "tt", "ss", "ff", "Limit", "Source"
@@ -467,16 +563,16 @@ error factor of 14. The model's are from bench ``model_half`` in the ``.ci/run``
    "PRBS7 bit errors through channel and lane, 1000 ppm", "0", "0", "0", "0", "lane_half, extracted"
    "Bits compared, in order from the first lock, two runs", "170", "170", "170", "127 or more", "lane_half, extracted"
    "Pick wraps inside the checked bits, 16 or more compared bits after each", "2", "2", "2", "1 or more", "lane_half, extracted"
-   "Inner eye at ctle #2, seven samplers firing", "232.2 mV", "227.6 mV", "218.2 mV", "80 mV at ss", "lane_half, extracted"
-   "Model's eye at ctle #2 on the same pattern", "223.6 mV", "206.7 mV", "226.0 mV", "", "lane_half, model"
-   "Eye difference, model against transistors", "3.7 %", "9.2 %", "3.6 %", "20 % or less", "lane_half"
-   "Energy per bit, termination to demultiplexer outputs, with the clock sources", "14.20 pJ", "12.95 pJ", "15.73 pJ", "20 pJ at tt", "lane_half, extracted"
-   "Power of the CTLEs and bias references (vddc)", "5.063 mW", "4.654 mW", "5.581 mW", "", "lane_half, extracted"
-   "Power of the samplers with their clock buffers (vdds)", "1.587 mW", "1.414 mW", "1.793 mW", "", "lane_half, extracted"
-   "Power of the demultiplexers (vddd)", "0.276 mW", "0.247 mW", "0.309 mW", "", "lane_half, extracted"
-   "Power of the seven clock sources into the lane", "0.172 mW", "0.160 mW", "0.184 mW", "", "lane_half, extracted"
-   "Lane simulation cost, truncation error factor 14", "15.90 CPU s a UI", "14.94 CPU s a UI", "18.73 CPU s a UI", "", "lane_half"
-   "Inner eye at ctle #2 in the model, wake run", "222.1 mV", "205.5 mV", "223.0 mV", "80 mV", "model_half"
+   "Inner eye at ctle #2, seven samplers firing", "234.4 mV", "230.4 mV", "222.8 mV", "80 mV at ss", "lane_half, extracted"
+   "Model's eye at ctle #2 on the same pattern", "226.7 mV", "208.3 mV", "228.7 mV", "", "lane_half, model"
+   "Eye difference, model against transistors", "3.4 %", "9.6 %", "2.7 %", "20 % or less", "lane_half"
+   "Energy per bit, termination to demultiplexer outputs, with the clock sources", "14.22 pJ", "12.98 pJ", "15.76 pJ", "20 pJ at tt", "lane_half, extracted"
+   "Power of the CTLEs and bias references (vddc)", "5.076 mW", "4.666 mW", "5.595 mW", "", "lane_half, extracted"
+   "Power of the samplers with their clock buffers (vdds)", "1.588 mW", "1.415 mW", "1.793 mW", "", "lane_half, extracted"
+   "Power of the demultiplexers (vddd)", "0.276 mW", "0.248 mW", "0.309 mW", "", "lane_half, extracted"
+   "Power of the seven clock sources into the lane", "0.172 mW", "0.161 mW", "0.184 mW", "", "lane_half, extracted"
+   "Lane simulation cost, truncation error factor 14", "18.15 CPU s a UI", "18.37 CPU s a UI", "20.46 CPU s a UI", "", "lane_half"
+   "Inner eye at ctle #2 in the model, wake run", "225.3 mV", "207.2 mV", "227.0 mV", "80 mV", "model_half"
    "Wake from idle with kept codes, worst of 11 bursts (word clocks)", "12", "12", "12", "16 or less", "model_half"
    "Errors in 1,001,000 bits at +6000 and -6000 ppm", "0, 0", "0, 0", "0, 0", "0", "model_half"
    "Calibration after reset", "992.4 ns", "992.6 ns", "992.3 ns", "", "model_half"

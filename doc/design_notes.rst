@@ -641,6 +641,16 @@ commit 346a6f0 took 101 minutes 36 s wall and 547.1 CPU minutes, and failed.
   at ss in the CI run.
 - The CI run of commit 163c32f, with these two runs a corner and the configurations side by side,
   passed in 86 minutes 12 s wall. Its log and CPU time are not on record here.
+- The clean clone of commit 96de133, with the termination and the CTLE extracted and two more
+  configurations (``term`` and ``ctle``) side by side with the others, ended SIGNOFF PASS in
+  101 minutes 29 s wall and 733.0 CPU minutes. Magic extracts the CTLE's fingers one by one, 168
+  transistors a stage against 41 devices in the schematic, and every bench with the front end
+  carries two stages. The lanes cost 10.37, 9.83 and 14.48 CPU s a UI at tt, ss and ff at the
+  full rate and 18.15, 18.37 and 20.46 at the half rate, about 385 CPU minutes together, and the
+  offset bench's 60 runs took 234 minutes of wall time summed over its runs, the most of any
+  other bench. Four configurations started 36
+  workers on 8 cores, and the CPU time a run grows when runs share the machine, so part of the
+  rise from 442.4 CPU minutes (commit b723eab) is the load.
 - Magic extracts each finger of the drawn sampler as a transistor of its own: 160 in each of the
   seven samplers, half of the lane's kit devices with the demultiplexers. The fingers that share
   gate, bulk, width, length and their two nets are 64 transistors, so a netlist with each such

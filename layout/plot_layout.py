@@ -18,7 +18,7 @@ SHOWN = {(1, 0), (5, 0), (128, 0), (6, 0), (8, 0), (19, 0), (10, 0), (29, 0), (3
          (8, 2), (10, 2), (30, 2), (50, 2), (67, 2), (126, 2)}
 
 
-def main(gds, png, width=1200):
+def main(gds, png, side=1200):
     if not os.path.isfile(gds):
         raise SystemExit(f"plot_layout: no GDS at {gds}")
     lyp = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.lyp")
@@ -34,7 +34,10 @@ def main(gds, png, width=1200):
         it.next()
     view.max_hier()
     box = view.cellview(0).cell.dbbox().enlarged(0.5, 0.5)
-    height = int(width * box.height() / box.width()) + 1
+    # the longer side gets the pixels, so a tall block is no larger a file than a wide one
+    scale = side / max(box.width(), box.height())
+    width = max(1, round(box.width() * scale))
+    height = max(1, round(box.height() * scale))
     view.set_config("background-color", "#ffffff")
     view.zoom_box(box)
     view.save_image(png, width, height)

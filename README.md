@@ -19,10 +19,13 @@ word clock runs at 62.5 MHz.
                                      +-- seven sampler inputs load ctle #2
 ```
 
-The analog blocks are hand-written SPICE subcircuits in `blocks/` on the kit's devices. The sampler
-with its clock buffer is also drawn in Magic by `layout/sampler.tcl` (`make layout`), checked and
-extracted by `signoff run signoff/sampler.toml`, and its extracted netlist stands in all seven
-phases of the lane and in every bench of `signoff/cutos.toml`. The logic
+The analog blocks are hand-written SPICE subcircuits in `blocks/` on the kit's devices. The
+termination, the CTLE and the sampler with its clock buffer are also drawn in Magic, each by its
+own script (`layout/term.tcl`, `layout/ctle.tcl`, `layout/sampler.tcl`, all built by `make layout`)
+and checked and extracted in its own configuration (`signoff/term.toml`, `signoff/ctle.toml`,
+`signoff/sampler.toml`). Their extracted netlists stand in the lane (the CTLE in both stages, the
+sampler in all seven phases) and in every bench of `signoff/cutos.toml`; the demultiplexer is
+still a schematic, and the routes between cells are estimates. The logic
 in `rtl/` is synthesisable SystemVerilog: the data path, the offset calibration, the wake sequencer
 and a register block under one top, `cutos_logic`, which goes through the kit's stock OpenROAD
 flow by `flow/run.sh` to a routed layout. `model/` holds a real-number SystemVerilog
@@ -31,40 +34,40 @@ in `channel/` and the bench transmitter in `bench/tx.py` belong to the testbench
 
 ## Results
 
-Transistor figures come from the sampler extracted from its drawn layout (in all seven phases of
-the lane) and the schematics of the other blocks. Model figures come from the real-number model,
-characterised on those same netlists at that corner. The full-rate figures and the half-rate
-model's are from the named benches in the clean-clone `.ci/run` of commit b723eab; the half-rate
-lane's are from `signoff sim signoff/cutos.toml lane_half --corner tt,ss,ff` on its present plan of
-two runs of 105 UI a corner (commit 5f9e475). See Status for what those runs left open. The
-datasheet (`doc/datasheet.rst`) holds every figure over the corners.
+Transistor figures come from the termination, the CTLE and the sampler extracted from their drawn
+layouts (the CTLE in both stages, the sampler in all seven phases of the lane) and the
+demultiplexer's schematic, with the routes between cells estimated. Model figures come from the
+real-number model, characterised on those same netlists at that corner. Every figure of both
+rates is from the named bench in the clean-clone `.ci/run` of commit 96de133, in which all four
+configurations ended SIGNOFF PASS. The datasheet (`doc/datasheet.rst`) holds every figure over
+the corners.
 
 Full rate, 1 GBd:
 
 | Figure | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|
-| PRBS7 bit errors through channel and lane, 1000 ppm offset | 0 | 0 | 0 | 0 | bench `lane`, extracted sampler |
-| Bits compared, in order from the first lock | 277 | 277 | 277 | 254 or more | bench `lane`, extracted sampler |
-| Inner eye at ctle #2, seven samplers firing | 226.6 mV | 225.9 mV | 202.6 mV | 80 mV at ss | bench `lane`, extracted sampler |
-| Eye difference, model against transistors | 1.0 % | 6.2 % | 5.5 % | 20 % or less | bench `lane`, extracted sampler and model |
-| Energy per bit, termination to demultiplexer outputs with the clock sources | 9.13 pJ | 8.28 pJ | 10.15 pJ | 28 pJ at tt | bench `lane`, extracted sampler |
-| Worst sampler offset after trim, 20 mismatch samples | 6.82 mV | 4.01 mV | 6.95 mV | 10 mV or less | bench `offset`, extracted sampler |
-| Return loss at the pad, worst to 500 MHz | -31.8 dB | -24.5 dB | -25.4 dB | -10 dB or better | bench `pad`, schematic |
-| CTLE output pole, worst stage and code, lane's load | 2.42 GHz | 2.27 GHz | 2.59 GHz | 2 GHz or more | bench `ctle`, schematic |
+| PRBS7 bit errors through channel and lane, 1000 ppm offset | 0 | 0 | 0 | 0 | bench `lane`, extracted |
+| Bits compared, in order from the first lock | 277 | 277 | 277 | 254 or more | bench `lane`, extracted |
+| Inner eye at ctle #2, seven samplers firing | 231.7 mV | 229.2 mV | 210.7 mV | 80 mV at ss | bench `lane`, extracted |
+| Eye difference, model against transistors | 0.8 % | 6.6 % | 6.0 % | 20 % or less | bench `lane`, extracted and model |
+| Energy per bit, termination to demultiplexer outputs with the clock sources | 9.14 pJ | 8.30 pJ | 10.16 pJ | 28 pJ at tt | bench `lane`, extracted |
+| Worst sampler offset after trim, 20 mismatch samples | 4.48 mV | 5.05 mV | 6.77 mV | 10 mV or less | bench `offset`, extracted |
+| Return loss at the pad, worst to 500 MHz | -30.9 dB | -24.2 dB | -25.2 dB | -10 dB or better | bench `pad`, extracted |
+| CTLE output pole, worst stage and code, lane's load | 2.29 GHz | 2.10 GHz | 2.45 GHz | 2 GHz or more | bench `ctle`, extracted |
 | Wake from idle with kept codes, worst of 11 bursts (word clocks) | 12 | 12 | 12 | 16 or less | bench `model`, model |
 | Errors in 1,001,000 bits at +6000 and -6000 ppm, 0.01 UI rms jitter | 0, 0 | 0, 0 | 0, 0 | 0 | bench `model`, model |
 | Errors at +10000 and -10000 ppm (stretch) | 0, 0 | 0, 0 | 0, 0 | 0 | bench `model`, model |
-| Sampler decision for 5 mV, demultiplexer load | 201.9 ps | 290.1 ps | 142.2 ps | 350 ps (locked); 300 ps (project) | bench `sampler`, extracted sampler |
+| Sampler decision for 5 mV, demultiplexer load | 201.9 ps | 290.1 ps | 142.2 ps | 350 ps (locked); 300 ps (project) | bench `sampler`, extracted |
 
 Half rate, 0.5 GBd:
 
 | Figure | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|
-| PRBS7 bit errors through channel and lane, 1000 ppm offset | 0 | 0 | 0 | 0 | bench `lane_half`, extracted sampler |
-| Bits compared, in order from the first lock, two runs | 170 | 170 | 170 | 127 or more | bench `lane_half`, extracted sampler |
-| Inner eye at ctle #2, seven samplers firing | 232.2 mV | 227.6 mV | 218.2 mV | 80 mV at ss | bench `lane_half`, extracted sampler |
-| Eye difference, model against transistors | 3.7 % | 9.2 % | 3.6 % | 20 % or less | bench `lane_half`, extracted sampler and model |
-| Energy per bit, termination to demultiplexer outputs with the clock sources | 14.20 pJ | 12.95 pJ | 15.73 pJ | 20 pJ at tt | bench `lane_half`, extracted sampler |
+| PRBS7 bit errors through channel and lane, 1000 ppm offset | 0 | 0 | 0 | 0 | bench `lane_half`, extracted |
+| Bits compared, in order from the first lock, two runs | 170 | 170 | 170 | 127 or more | bench `lane_half`, extracted |
+| Inner eye at ctle #2, seven samplers firing | 234.4 mV | 230.4 mV | 222.8 mV | 80 mV at ss | bench `lane_half`, extracted |
+| Eye difference, model against transistors | 3.4 % | 9.6 % | 2.7 % | 20 % or less | bench `lane_half`, extracted and model |
+| Energy per bit, termination to demultiplexer outputs with the clock sources | 14.22 pJ | 12.98 pJ | 15.76 pJ | 20 pJ at tt | bench `lane_half`, extracted |
 | Wake from idle with kept codes, worst of 11 bursts (word clocks) | 12 | 12 | 12 | 16 or less | bench `model_half`, model |
 | Errors in 1,001,000 bits at +6000 and -6000 ppm, 0.01 UI rms jitter | 0, 0 | 0, 0 | 0, 0 | 0 | bench `model_half`, model |
 | Demultiplexer word load setup and hold margin at 0.5 GHz | 784, 90 ps | 702, 129 ps | 841, 64 ps | positive | bench `demux`, schematic |
@@ -74,7 +77,7 @@ libraries with a 5 % derate, early and late, on cells and nets (bench `flow`, on
 process corner: the stock OpenROAD flow by `flow/run.sh`, then one timing session a corner on the
 flow's extracted parasitics). Its figures are from the release run of commit a3f1bdd; the logic
 is unchanged since. The logic bench around the model ends with 0 failures and the Icarus reset
-test with 0 unknown outputs (bench `logic`, run b723eab).
+test with 0 unknown outputs (bench `logic`, run 96de133).
 
 | Figure | slow | fast | Limit | Source |
 |---|---|---|---|---|
@@ -93,22 +96,12 @@ assumes. Longer sweeps outside CI (`make sweep-ppm`, `make bathtub-corners`) are
 
 ## Status
 
-The half-rate mode is built and run on the model and on transistors at tt, ss and ff. The CI run of
-commit 163c32f passed in 86 min 12 s wall. `.ci/run` exits 0 only when every `signoff run` does,
-and no row of `signoff/pending` names a check of signoff, so both configurations ended SIGNOFF PASS
-there with their planted faults caught. That run's log is not kept here, so the tables give the
-figures of the runs they name.
-
-- The clean-clone `.ci/run` of commit b723eab (2026-12-21, 99 min 4 s wall, 442.4 CPU minutes)
-  ended SIGNOFF PASS for `signoff/sampler.toml` and SIGNOFF FAIL for `signoff/cutos.toml`: every
-  other row was met at its corners and 3 of 3 planted faults were caught, but the flow's run
-  stopped at its 45-minute time-out among the lanes' runs, and the half-rate lanes at tt and ff were
-  stopped on the machine before they ended. The flow's time-out is now 90 minutes.
-- The half-rate lane now makes two runs of 105 UI a corner side by side in place of one of 170,
-  because that one run was the longest of CI. It was run at tt, ss and ff with `signoff sim`
-  (commit 5f9e475) and met every half-rate row, and again in the CI run of commit 163c32f.
-- The release of the full rate was signed off with `signoff run --release` on commit a3f1bdd
-  (2026-12-20, both configurations SIGNOFF PASS).
+The half-rate mode and the drawn termination and CTLE are built and signed off. The clean-clone
+`.ci/run` of commit 96de133 (2026-12-21, empty HOME) ended SIGNOFF PASS for all four
+configurations (`cutos`, `sampler`, `term`, `ctle`), with 3 of 3 planted faults caught in
+`signoff/cutos.toml` and the layout fault caught in each of the others. It took 101 min 29 s wall
+and 733.0 CPU minutes on this machine's 8 cores, over CI's aims (`ci_cost`). The release of the
+full rate was signed off with `signoff run --release` on commit a3f1bdd (2026-12-20).
 
 `signoff/pending` keeps four rows. `crossed_sampler` and `crossed_ctle_pole` are misses at crossed
 corners outside the judged ones (`make crossed`); three recorded attempts show the sampler's out of
@@ -139,15 +132,15 @@ Run the tests as CI does, then sign off every configuration:
 ```
 
 `make test` runs the unit tests, the RTL lint, the RTL testbenches and the reset test. `make layout`
-draws the sampler into `build/layout/sampler.gds` (part of `make build`). `make flow` takes the
+draws the termination, the CTLE and the sampler into `build/layout/` (part of `make build`), and
+`make layout-plot` renders their committed PNGs. `make flow` takes the
 logic through the stock OpenROAD flow into `build/flow/work` and prints bench `flow`'s figures.
 `make crossed`, `make sweep-ppm` and `make bathtub-corners` (or `make bathtub-plots`) run the
 crossed corners and the long sweeps. `.ci/run` prints its wall time and CPU minutes at its end; it
 aims at 30 minutes on 8 cores and 200 CPU minutes, and misses both: the clean clone of commit
-b723eab with an empty HOME took 99 minutes 4 s wall and 442.4 CPU minutes on this machine's 8
-cores, with its half-rate lanes at tt and ff cut short, and the CI run of commit 163c32f took 86
-minutes 12 s wall. The transistor lanes at both rates and
-three corners cost about 350 CPU minutes on their own (design notes, section *Cost of CI*).
+96de133 with an empty HOME took 101 minutes 29 s wall and 733.0 CPU minutes on this machine's 8
+cores. The transistor lanes at both rates and three corners cost about 385 CPU minutes of it, and
+the offset bench's 60 mismatch runs are the next largest part (design notes, section *Cost of CI*).
 
 ## Sign-off
 
