@@ -53,7 +53,7 @@ def main(argv=None):
     axes.set_xlim(-0.5, 1.5)
     axes.set_xlabel("time (UI)")
     axes.set_ylabel("ctle #2 output (mV differential)")
-    axes.set_title(f"Transistor lane (extracted sampler), {1e-6 / ui:.0f} MBd at {args.corner}: inner eye "
+    axes.set_title(f"Transistor lane (drawn blocks extracted), {1e-6 / ui:.0f} MBd at {args.corner}: inner eye "
                    f"{1e3 * height:.0f} mV over {keep_levels.size} UI", fontsize=9)
     axes.grid(True, linewidth=0.3)
     figure.tight_layout()

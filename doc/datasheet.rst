@@ -587,16 +587,19 @@ Plots
 
 .. figure:: eye_ss.png
 
-   Eye at ctle #2 at the ss corner, seven extracted samplers firing (bench ``lane`` at ss in the
-   release run of commit a3f1bdd, ``bench/plot_eye.py``; ``make lane eye EYE_CORNER=ss`` repeats
-   it). The typical corner's eye is ``eye_tt.png``.
+   Eye at ctle #2 at the ss corner, the drawn blocks extracted and seven samplers firing (run
+   0x5A of bench ``lane`` at ss in the clean-clone ``.ci/run`` of commit 96de133,
+   ``python3 bench/plot_eye.py RAW ss doc/eye_ss.png --run-ui 160``; ``make lane eye
+   EYE_CORNER=ss`` repeats it in a run of its own). The inner eye over the UI plotted is 228.9 mV;
+   the bench measured 229.2 mV over the checked bits of both runs. The typical corner's eye is
+   ``eye_tt.png``, from run 0x5A at tt in the same CI run (231.3 mV plotted).
 
 .. figure:: eye_ss_half.png
 
-   Eye at ctle #2 at the ss corner at 0.5 GBd, seven extracted samplers firing (bench
-   ``lane_half`` at ss in the ``.ci/run`` of commit b723eab, its one run of 170 UI then;
-   ``python3 bench/plot_eye.py RAW ss doc/eye_ss_half.png --rate half --run-ui 170``). The inner
-   eye over the 127 UI plotted is 222 mV; the bench measured 221.6 mV over its checked bits.
+   Eye at ctle #2 at the ss corner at 0.5 GBd (run 0x5A of bench ``lane_half`` at ss in the
+   clean-clone ``.ci/run`` of commit 96de133, ``python3 bench/plot_eye.py RAW ss
+   doc/eye_ss_half.png --rate half --run-ui 105``). The inner eye over the 62 UI plotted is
+   231.2 mV; the bench measured 230.4 mV over the checked bits of both runs.
 
 .. figure:: bathtub_tt.png
 

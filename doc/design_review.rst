@@ -379,7 +379,8 @@ covering test that is not built yet is marked so, and its part stands in ``signo
      - Fault ``ctle_loads_half_length`` draws the loads at half length in ``layout/ctle.tcl`` and
        the schematic alike (``build = "make layout"``) and must fail ``model_eye`` in
        ``signoff run signoff/cutos.toml``; bench ``model`` at tt on the patched copy gave 63 mV
-       (``signoff sim``).
+       (``signoff sim``), and the clean-clone ``.ci/run`` of commit 96de133 caught it with the
+       other two faults.
    * - R23
      - Benches ``lane_half`` and ``model_half`` left at the full rate, or a model run at 0 ppm or at
        one sign twice, would meet every half-rate row.
