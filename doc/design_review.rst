@@ -8,7 +8,8 @@ plan and the specification, and were taken on while the first lane was built. R1
 the review of the changes after the first lane. C1 to C8 are changes to the plan made while the
 logic, the model and the corners were built, each with the run that shows it. C9 to C13 are
 changes made while the sampler was drawn, extracted and put back into the lane. C14 and C15 came
-with the logic's flow, and C16 closed the ctle's misses at a crossed corner. R14 to R21 come from
+with the logic's flow, C16 closed the ctle's misses at a crossed corner, and C17 came with the
+drawn CTLE. R14 to R21 come from
 the review of the release and were repaired with the half-rate mode. R22 to R26 come from the
 review of the second phase: R23 to R25 were repaired with the half-rate mode, and R22 and R26
 with the drawn termination and CTLE.
@@ -300,6 +301,16 @@ covering test that is not built yet is marked so, and its part stands in ``signo
      - ``make crossed`` (outside CI); rows ``ctle_output_pole``, ``ctle_calibration_common_mode``,
        ``ctle_peaking_low``, ``ctle_peaking_high``, ``return_loss`` and ``sampler_offset_trimmed``
        at tt, ss and ff in CI.
+   * - C17
+     - Drawn, the CTLE's input pair of 10 fingers has no exact common centroid in units of two.
+     - low
+     - The pair has 8 fingers of the same W/L (A B B A A B B A), the boost switches 5 fingers of
+       the same W so that each switch node gets three strips, and the end fingers of the pair and of each tail row are off dummies that stand
+       in the schematic. The ctle's wire estimates left its schematic, and the routes between cells
+       are estimated in the lane and the benches (R26).
+     - LVS in ``signoff run signoff/ctle.toml``; rows ``ctle_output_pole``, ``ctle_peaking_low``,
+       ``ctle_peaking_high`` and ``ctle_calibration_common_mode`` on the extracted CTLE at tt, ss
+       and ff in CI (commit 96de133).
    * - R14
      - The ctle and pad benches hung 112 fF a side on ctle #2 for seven sampler inputs but left out
        the lane's 20 fF fan-out wire, so the output pole read about 7 % high (2.43 GHz at ss).
