@@ -395,7 +395,10 @@ figure of each row over the crossings and where it fell.
      - 2.00 GHz, ff_wcs; 1.98 GHz there with 0.8 V
      - missed by 1 % with the lane's load on ctle #2 (seven extracted samplers and the 20 fF wire);
        2.18 GHz with the 112 fF stand-ins after neutralisation (1.92 GHz before it); listed in
-       ``signoff/pending``
+       ``signoff/pending``. The drawn and extracted ctle gives 1.90 GHz at ff_wcs and 1.88 GHz
+       there with 0.8 V (``signoff sim bench/crossed.toml ctle --corner ff_wcs``, with and without
+       ``--at linecm=0.8,1.0``, commit 96de133), where its peaking at code 7 is 8.91 dB with 1.0 V
+       and the common-mode shift -42.6 mV; the other crossings were not run on the drawn ctle
    * - ctle_calibration_common_mode (ctle)
      - ±50 mV
      - -40.4 mV, ff_wcs; -42.6 mV there with 1.0 V
