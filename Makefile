@@ -74,38 +74,22 @@ timestep:
 # signoff checks, extracts and simulates (each block in its own configuration and in
 # signoff/cutos.toml). layout-plot renders the committed doc/layout_*.png from them.
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LAYOUT_GDS = build/layout/sampler.gds
-TERM_GDS = build/layout/term.gds
-CTLE_GDS = build/layout/ctle.gds
+LAYOUT_BLOCKS = sampler term ctle
+LAYOUT_GDS = $(LAYOUT_BLOCKS:%=build/layout/%.gds)
 
-layout: $(LAYOUT_GDS) $(TERM_GDS) $(CTLE_GDS)
+layout: $(LAYOUT_GDS)
 
-$(LAYOUT_GDS): layout/sampler.tcl
+# Each script reads its GDS path from its block's name in capitals with _GDS (SAMPLER_GDS,
+# TERM_GDS, CTLE_GDS), since the shell's own TERM names the terminal.
+build/layout/%.gds: layout/%.tcl
 	@command -v magic >/dev/null || { echo "layout: magic is not installed"; exit 1; }
-	rm -rf build/layout/magic $(LAYOUT_GDS)
-	mkdir -p build/layout/magic
-	cd build/layout/magic && SAMPLER_GDS=../sampler.gds magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/sampler.tcl </dev/null > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
-	@if grep -q "^Error" build/layout/magic/magic.log || [ ! -s $(LAYOUT_GDS) ]; then tail -20 build/layout/magic/magic.log; echo "layout: Magic did not write $(LAYOUT_GDS)"; rm -f $(LAYOUT_GDS); exit 1; fi
+	rm -rf build/layout/magic_$* $@
+	mkdir -p build/layout/magic_$*
+	cd build/layout/magic_$* && $(shell echo $* | tr a-z A-Z)_GDS=../$*.gds magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/$*.tcl </dev/null > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
+	@if grep -q "^Error" build/layout/magic_$*/magic.log || [ ! -s $@ ]; then tail -20 build/layout/magic_$*/magic.log; echo "layout: Magic did not write $@"; rm -f $@; exit 1; fi
 
-# The shell's TERM names the terminal, so the script reads its GDS path from TERM_GDS.
-$(TERM_GDS): layout/term.tcl
-	@command -v magic >/dev/null || { echo "layout: magic is not installed"; exit 1; }
-	rm -rf build/layout/magic_term $(TERM_GDS)
-	mkdir -p build/layout/magic_term
-	cd build/layout/magic_term && TERM_GDS=../term.gds magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/term.tcl </dev/null > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
-	@if grep -q "^Error" build/layout/magic_term/magic.log || [ ! -s $(TERM_GDS) ]; then tail -20 build/layout/magic_term/magic.log; echo "layout: Magic did not write $(TERM_GDS)"; rm -f $(TERM_GDS); exit 1; fi
-
-$(CTLE_GDS): layout/ctle.tcl
-	@command -v magic >/dev/null || { echo "layout: magic is not installed"; exit 1; }
-	rm -rf build/layout/magic_ctle $(CTLE_GDS)
-	mkdir -p build/layout/magic_ctle
-	cd build/layout/magic_ctle && CTLE_GDS=../ctle.gds magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/ctle.tcl </dev/null > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
-	@if grep -q "^Error" build/layout/magic_ctle/magic.log || [ ! -s $(CTLE_GDS) ]; then tail -20 build/layout/magic_ctle/magic.log; echo "layout: Magic did not write $(CTLE_GDS)"; rm -f $(CTLE_GDS); exit 1; fi
-
-layout-plot: $(LAYOUT_GDS) $(TERM_GDS) $(CTLE_GDS)
-	$(PYTHON_EXE) layout/plot_layout.py $(LAYOUT_GDS) doc/layout_sampler.png
-	$(PYTHON_EXE) layout/plot_layout.py $(TERM_GDS) doc/layout_term.png
-	$(PYTHON_EXE) layout/plot_layout.py $(CTLE_GDS) doc/layout_ctle.png
+layout-plot: $(LAYOUT_GDS)
+	for block in $(LAYOUT_BLOCKS); do $(PYTHON_EXE) layout/plot_layout.py build/layout/$$block.gds doc/layout_$$block.png || exit 1; done
 
 # LOGIC FLOW
 # The logic through the kit's stock OpenROAD flow (flow/config.mk, flow/constraint.sdc), then
