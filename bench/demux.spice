@@ -540,9 +540,10 @@ end
 if words lt 10
   let word_errors = word_errors + 4*(10 - words)
 end
-* A window in which nothing moved would read as a huge margin, so it is taken as a failure.
-if (before_min gt 1.2*ui) or (after_min gt 0.8*ui) or (d_before_min gt 0.9*ui) or (d_after_min gt 0.9*ui) or (window_min gt 0.8*ui) or (latch_hold_min gt 0.85*ui)
-  echo "no transition seen in a timing window, margins forced to fail"
+* A window in which nothing moved would read as a huge margin, and a run that loaded fewer words
+* than it sent has windows of nothing, so both are taken as failures.
+if (before_min gt 1.2*ui) or (after_min gt 0.8*ui) or (d_before_min gt 0.9*ui) or (d_after_min gt 0.9*ui) or (window_min gt 0.8*ui) or (latch_hold_min gt 0.85*ui) or (words lt 10)
+  echo "no transition seen in a timing window or a word missing, margins forced to fail"
   let t_setup = 1
   let t_hold = 1
 end

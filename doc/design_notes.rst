@@ -310,6 +310,44 @@ side from the pad to the termination and ctle #1, 10 fF a side from ctle #1 to c
   extraction holds 5.06 um loads and bench ``model`` at tt gives an eye of 63 mV
   (``signoff sim signoff/cutos.toml model --corner tt``).
 
+Drawn demultiplexer
+-------------------
+
+The demultiplexer is drawn by ``layout/demux.tcl`` on branch ``demux-layout``, with its own
+configuration ``signoff/demux.toml``, the demux's layout key in ``signoff/cutos.toml``, and the
+lane's route estimates from each sampler to its demultiplexer (2 fF on each of q, ck and ckb) and
+along the start chain (12 fF a hop). The drawing is DRC clean, matches LVS and its layout fault (a
+start keeper's gate drawn on the wrong net) is caught, but its extraction does not carry the words
+at 1 GHz at tt and ss. It is therefore not on the main line, where the lane and every bench still
+simulate the demultiplexer's schematic with its wire estimates, and ``signoff/pending`` holds it
+(row ``demux_drawn``). The three attempts are recorded in ``doc/records/demux_drawn_1.rst`` to
+``_3.rst``.
+
+- The schematic's wire estimates were 1 to 2 fF a node and 8 fF on each clock. Drawn on shared
+  channel tracks, the nodes carry 10 to 35 fF and the clocks 30 to 43 fF, because each net runs the
+  length of its group on a metal2 track beside other switching nets and under the risers of the
+  rest. Two rows in place of one took only 13 % off the wiring.
+- The counter was sized for the estimates. With the drawn loads c0 changed 510 ps after the edge,
+  the y master's input arrived 80 ps before the master shut, and the counter divided by 8. Shorter
+  counter paths and wider counter gates mended it at tt and ff, not at ss.
+- The word latches then lost bits at tt. The latch's input gate passes a one through its pmos only
+  while loadb is low, and loadb rises at the falling clock edge while load falls 200 ps later, so
+  the whole gate is on for about 250 ps, in which a 0.3 um gate left x at 0.85 V. The 2 um keeper
+  then holds x and q near mid-rail for nanoseconds.
+- ``signoff extract`` gives one flat netlist with no ``demux_ff``, which bench ``demux`` uses for
+  its four timing flip-flops. On the branch the flip-flop has its own file, which
+  ``blocks/demux.spice`` and the bench include.
+- Bench ``demux`` printed setup and hold margins of 0 ps when no word was loaded, which met the
+  0 ps rows. It now forces its margins to fail when a word is missing.
+- DRC and LVS failures met, each fixed in the script: supply strips left off vdd and vss because
+  the drawing loop skipped nets without a route entry (81 devices); the schematic's ideal wire
+  loads, which LVS refuses; M1.b on the 0.5 and 2 um gates, whose generated gate contact ends
+  0.145 um from the strips' metal1, now placed without it and given one square contact on a poly
+  stub; gate lines of ck and ckb 0.07 um apart in one column, now the nmos shifted 0.6 um where
+  its gate differs from the pmos's; port labels that Magic moved onto via layers; vdd shorted to
+  vss where metal1 rail joins crossed the other row's rail, now joined on metal3; M2.d on 0.3 um
+  rail-join pads, now 0.4 um; M3.b between a rail join and a signal riser.
+
 Offset bench
 ------------
 

@@ -103,11 +103,16 @@ configurations (`cutos`, `sampler`, `term`, `ctle`), with 3 of 3 planted faults 
 and 733.0 CPU minutes on this machine's 8 cores, over CI's aims (`ci_cost`). The release of the
 full rate was signed off with `signoff run --release` on commit a3f1bdd (2026-12-20).
 
-`signoff/pending` keeps four rows. `crossed_sampler` and `crossed_ctle_pole` are misses at crossed
+The demultiplexer is drawn on branch `demux-layout` but not signed off: its extraction loses
+words at 1 GHz at tt and ss after three recorded attempts (`demux_drawn`,
+`doc/records/demux_drawn_1.rst` to `_3.rst`), so the main line simulates its schematic.
+
+`signoff/pending` keeps five rows. `crossed_sampler` and `crossed_ctle_pole` are misses at crossed
 corners outside the judged ones (`make crossed`); three recorded attempts show the sampler's out of
 reach for this latch and a five-bit trim magnitude (`doc/records/sampler_cold_1.rst` to `_3.rst`).
 `rate_change_first_word` is the 2 wrong bits in the first word after the host returns to the full
-rate. `ci_cost` is the cost of CI, which is over its aims (below).
+rate. `ci_cost` is the cost of CI, which is over its aims (below). `demux_drawn` is the drawn
+demultiplexer (above).
 
 ## Commands
 
