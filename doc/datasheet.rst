@@ -533,7 +533,10 @@ model figures come from the real-number model characterised on those netlists at
    "Demultiplexers out of step after start, 1 GHz and 0.5 GHz", "0, 0", "0, 0", "0, 0", "0", "demux_chain, schematic"
 
 The demultiplexer benches clock each demultiplexer through an extracted sampler with its inputs
-held, as in the lane. The ctle and pad benches load ctle #2 with the lane's 20 fF wire a side and
+held, as in the lane. Their figures rest on the schematic's wire estimates (1 to 2 fF a node, 8 fF
+on each clock). Three drawn attempts carried 10 to 35 fF a node and 30 to 43 fF on each clock,
+and lost words at 1 GHz at tt and ss (``doc/records/demux_drawn_1.rst`` to ``_3.rst``), so these
+margins are not those of a drawn demultiplexer. The ctle and pad benches load ctle #2 with the lane's 20 fF wire a side and
 seven extracted samplers, three decided and four in reset.
 
 The lane runs with the trim codes that the logic's calibration found on the model at the same
