@@ -100,7 +100,9 @@ The half-rate mode and the drawn termination and CTLE are built and signed off. 
 `.ci/run` of commit 96de133 (2026-12-21, empty HOME) ended SIGNOFF PASS for all four
 configurations (`cutos`, `sampler`, `term`, `ctle`), with 3 of 3 planted faults caught in
 `signoff/cutos.toml` and the layout fault caught in each of the others. It took 101 min 29 s wall
-and 733.0 CPU minutes on this machine's 8 cores, over CI's aims (`ci_cost`). The release of the
+and 733.0 CPU minutes on this machine's 8 cores, over CI's aims (`ci_cost`). The clean-clone run
+of commit 38be117 (2026-12-22), after the demultiplexer bench's check of missing words, ended the
+same way with the same figures of both lanes, in 93 min 20 s wall and 670.5 CPU minutes. The release of the
 full rate was signed off with `signoff run --release` on commit a3f1bdd (2026-12-20).
 
 The demultiplexer is drawn on branch `demux-layout` but not signed off: its extraction loses
