@@ -709,8 +709,8 @@ commit 346a6f0 took 101 minutes 36 s wall and 547.1 CPU minutes, and failed.
   to 12. Not taken; the script and its tests were not kept.
 - The clean clone of commit 38be117, the same circuits with the demultiplexer bench's check of
   missing words, took 93 minutes 20 s wall and 670.5 CPU minutes with no other run on the machine,
-  and gave the same figures of both lanes. Against 101 minutes 29 s and 733.0 CPU minutes for
-  commit 96de133, the difference is the load that other runs put on the machine then.
+  and gave the same figures of both lanes. The difference from 101 minutes 29 s and 733.0 CPU
+  minutes for commit 96de133 was not traced.
 
 Planted faults
 --------------
