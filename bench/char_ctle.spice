@@ -1,6 +1,7 @@
 Cutos characterisation, CTLE chain loaded by seven samplers
 .include @header@
 .include @netlist@
+.include @root@/blocks/routes.spice
 
 * SUPPLIES AND BIAS
 vddc vddc 0 {vdd}
@@ -32,14 +33,9 @@ xctle1 pad_p pad_n mid_p mid_n boost0 boost1 boost2 pd ibias1 vddc 0 ctle
 xctle2 mid_p mid_n eye_p eye_n boost0 boost1 boost2 0 ibias2 vddc 0 ctle
 
 * ROUTES BETWEEN CELLS
-* Extraction covers the wiring inside each drawn cell only, so the routes between cells are
-* estimates here.
-xroute_pad_p pad_p 0 cparasitic c=15f ; pad to the termination and ctle #1, about 100 um of 4 um metal2
-xroute_pad_n pad_n 0 cparasitic c=15f
-xroute_p mid_p 0 cparasitic c=10f ; ctle #1 to ctle #2
-xroute_n mid_n 0 cparasitic c=10f
-xweye_p eye_p 0 cparasitic c=20f
-xweye_n eye_n 0 cparasitic c=20f
+xroute_pad pad_p pad_n 0 route_pad
+xroute_stages mid_p mid_n 0 route_stages
+xroute_fanout eye_p eye_n 0 route_fanout
 
 * SAMPLERS
 * Three samplers sit decided with the clock high and four in reset, as the lane's seven phases load

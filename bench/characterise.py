@@ -358,7 +358,7 @@ def characterise_ctle(env, cpu):
     log = run_deck(folder, "char_ctle_dc", fill("char_ctle_dc.spice", values), cpu)
     common = figures(log, ["cm_eye", "cm_mid"])
 
-    values = {"header": env["header"], "netlist": env["netlist"], "vdd": env["vdd"], "samplers": sampler_lines(),
+    values = {"header": env["header"], "netlist": env["netlist"], "root": ROOT, "vdd": env["vdd"], "samplers": sampler_lines(),
               "ac_points": AC_SWEEP[0], "ac_start": f"{AC_SWEEP[1]:g}", "ac_stop": f"{AC_SWEEP[2]:g}",
               "noise_start": f"{NOISE_BAND[0]:g}", "noise_stop": f"{NOISE_BAND[1]:g}"}
     log = run_deck(folder, "char_ctle", fill("char_ctle.spice", values), cpu)

@@ -28,11 +28,10 @@ vpd1 pd1 0 0
 xctle1 inp1 inn1 outp1 outn1 boost0 boost1 boost2 pd1 ibias1 vdd1 0 ctle
 xctle2 outp1 outn1 outp2 outn2 boost0 boost1 boost2 0 ibias2 vdd2 0 ctle
 
-* ROUTE BETWEEN THE STAGES
-* Extraction covers the wiring inside each drawn cell only, so the route from ctle #1 to ctle #2
-* is an estimate here.
-xroute_p outp1 0 cparasitic c=10f
-xroute_n outn1 0 cparasitic c=10f
+* ROUTES BETWEEN CELLS
+.include $ROOT/blocks/routes.spice
+xroute_stages outp1 outn1 0 route_stages
+xroute_fanout outp2 outn2 0 route_fanout
 
 * SAMPLER LOAD
 * The seven drawn samplers load ctle #2 as in the lane. Each phase is high for 3/7 of a period, so at
@@ -42,8 +41,6 @@ xroute_n outn1 0 cparasitic c=10f
 * circuit itself, which made the bench seven times slower.
 vdds vdds 0 {vdd}
 vsclk sclk 0 {vdd}
-xceye_p outp2 0 cparasitic c=20f   ; ctle #2 fanned out to seven samplers
-xceye_n outn2 0 cparasitic c=20f
 xsampler0 outp2 outn2 sclk 0 0 0 0 0 0 q0 qb0 ck0 ckb0 vdds 0 sampler
 xsampler1 outp2 outn2 sclk 0 0 0 0 0 0 q1 qb1 ck1 ckb1 vdds 0 sampler
 xsampler2 outp2 outn2 sclk 0 0 0 0 0 0 q2 qb2 ck2 ckb2 vdds 0 sampler

@@ -39,8 +39,8 @@ bsrcp srcp 0 v = v(cmref) - 0.025
 bsrcn srcn 0 v = v(cmref) + 0.025
 rsrcp srcp eye_p 300
 rsrcn srcn eye_n 300
-xweye_p eye_p 0 cparasitic c=20f
-xweye_n eye_n 0 cparasitic c=20f
+.include $ROOT/blocks/routes.spice
+xroute_fanout eye_p eye_n 0 route_fanout
 xsampler0 eye_p eye_n clk0 0 0 0 0 0 0 d_0 db_0 ck_0 ckb_0 vdd 0 sampler
 xsampler1 eye_p eye_n clk1 0 0 0 0 0 0 d_1 db_1 ck_1 ckb_1 vdd 0 sampler
 xsampler2 eye_p eye_n clk2 0 0 0 0 0 0 d_2 db_2 ck_2 ckb_2 vdd 0 sampler

@@ -138,6 +138,7 @@ def deck(env, levels, tx_delay, stop, trims, boost, raw_name, ui, max_step, trto
         f"cutos lane at {env['corner']}",
         f".include {env['header']}",
         f".include {env['netlist']}",
+        f".include {ROOT / 'blocks' / 'routes.spice'}",
         f".include {ROOT / 'blocks' / 'lane.spice'}",
         f".include {ROOT / 'channel' / 'channel.spice'}",
         "",

@@ -27,18 +27,14 @@ xctle1 pad_p pad_n outp1 outn1 boost0 boost1 boost2 0 ibias1 vdd 0 ctle
 xctle2 outp1 outn1 outp2 outn2 boost0 boost1 boost2 0 ibias2 vdd 0 ctle
 
 * ROUTES BETWEEN CELLS
-* Extraction covers the wiring inside each drawn cell only, so the routes between cells are
-* estimates here.
-xroute_pad_p pad_p 0 cparasitic c=15f ; pad to the termination and ctle #1, about 100 um of 4 um metal2
-xroute_pad_n pad_n 0 cparasitic c=15f
-xroute_p outp1 0 cparasitic c=10f ; ctle #1 to ctle #2
-xroute_n outn1 0 cparasitic c=10f
+.include $ROOT/blocks/routes.spice
+xroute_pad pad_p pad_n 0 route_pad
+xroute_stages outp1 outn1 0 route_stages
+xroute_fanout outp2 outn2 0 route_fanout
 
 * SAMPLER LOAD
-* The seven drawn samplers and their wire load ctle #2 as in the ctle bench: three decided with the
-* clock high and four in reset, each q, ck and ckb loaded by its demultiplexer's input.
-xceye_p outp2 0 cparasitic c=20f   ; ctle #2 fanned out to seven samplers
-xceye_n outn2 0 cparasitic c=20f
+* The seven drawn samplers load ctle #2 as in the ctle bench: three decided with the clock high
+* and four in reset, each q, ck and ckb loaded by its demultiplexer's input.
 xsampler0 outp2 outn2 vdd 0 0 0 0 0 0 q0 qb0 ck0 ckb0 vdd 0 sampler
 xsampler1 outp2 outn2 vdd 0 0 0 0 0 0 q1 qb1 ck1 ckb1 vdd 0 sampler
 xsampler2 outp2 outn2 vdd 0 0 0 0 0 0 q2 qb2 ck2 ckb2 vdd 0 sampler

@@ -12,14 +12,9 @@ xctle1 pad_p pad_n mid_p mid_n boost0 boost1 boost2 pd ibias1 vdd_ctle vss ctle
 xctle2 mid_p mid_n eye_p eye_n boost0 boost1 boost2 vss ibias2 vdd_ctle vss ctle
 
 * ROUTES BETWEEN CELLS
-* Extraction covers the wiring inside each drawn cell only, so the routes between cells are
-* estimates here.
-xroute_pad_p pad_p vss cparasitic c=15f ; pad to the termination and ctle #1, about 100 um of 4 um metal2
-xroute_pad_n pad_n vss cparasitic c=15f
-xroute_p mid_p vss cparasitic c=10f ; ctle #1 to ctle #2
-xroute_n mid_n vss cparasitic c=10f
-xceye_p eye_p vss cparasitic c=20f   ; ctle #2 fanned out to seven samplers
-xceye_n eye_n vss cparasitic c=20f
+xroute_pad pad_p pad_n vss route_pad
+xroute_stages mid_p mid_n vss route_stages
+xroute_fanout eye_p eye_n vss route_fanout
 
 * SAMPLERS
 xsampler0 eye_p eye_n clk0 trim0_0 trim0_1 trim0_2 trim0_3 trim0_4 trim0_5 d0 db0 sck0 sckb0 vdd_samp vss sampler
