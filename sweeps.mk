@@ -12,8 +12,8 @@ SWEEP_BITS = 1000000
 SWEEP_JOBS = 3
 
 SWEEP_PARAMS = $(foreach corner,$(SWEEP_CORNERS),$(SWEEPS)/params_$(corner).json)
-PARAMS_SOURCES = $(wildcard blocks/*.spice bench/*.spice) bench/characterise.py bench/lane.py bench/measure.py \
-	bench/rawfile.py bench/tx.py channel/ladder.py channel/channel.spice model/fit.py model/budget.json \
+PARAMS_SOURCES = $(wildcard blocks/*.spice bench/*.spice) bench/characterise.py bench/lane.py line/measure.py \
+	bench/rawfile.py line/tx.py line/rates.py channel/ladder.py channel/channel.spice model/fit.py model/budget.json \
 	build/layout/sampler.gds
 
 .PHONY: sweep-ppm bathtub-corners bathtub-plots

@@ -10,8 +10,9 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from bench import measure, rates, rawfile, tx  # noqa: E402
+from bench import rawfile  # noqa: E402
 from channel import ladder  # noqa: E402
+from line import measure, rates, tx  # noqa: E402
 from model import fit  # noqa: E402
 
 # The block decks run on the full rate's 1 GHz bench clock at either line rate. A decision, a clock

@@ -13,7 +13,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from bench import characterise, measure, rates, rawfile, tx  # noqa: E402
+from bench import characterise, rawfile  # noqa: E402
+from line import measure, rates, tx  # noqa: E402
 from model import run as model_run  # noqa: E402
 
 PPM = 1000                 # receiver clock faster than the line, so the pick wraps forward

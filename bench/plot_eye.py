@@ -13,7 +13,8 @@ from PIL import Image  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from bench import lane, measure, rawfile  # noqa: E402
+from bench import lane, rawfile  # noqa: E402
+from line import measure  # noqa: E402
 
 SKIP_UI = 40
 

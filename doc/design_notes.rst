@@ -558,7 +558,7 @@ Half-rate mode
 The lane runs at 0.5 GBd with the same coding, swing, edges and channel, its seven bench clock
 phases at 0.5 GHz and the logic unchanged. The UI is a parameter of the transmitter, the clock
 sources, the characterisation, the model's driver, the lane bench and the budget
-(``bench/rates.py``), and benches ``model_half`` and ``lane_half`` are ``bench/lane.py`` with
+(``line/rates.py``), and benches ``model_half`` and ``lane_half`` are ``bench/lane.py`` with
 ``--rate half``.
 
 - ``model/budget.py`` at 250 MHz (channel 9.35 dB) found the eye within 1 % of its best from code

@@ -349,7 +349,7 @@ covering test that is not built yet is marked so, and its part stands in ``signo
      - Each phase reaches its lane pin through a probe, and the energy adds the power its source
        delivers over the checked bits (0.34 pJ a bit at tt at either rate).
      - Benches ``lane`` and ``lane_half``, rows ``energy_typical`` and ``energy_half_typical``;
-       unit tests of ``bench/measure.delivered_power`` (C V\ :sup:`2` f of a clock into a gate at
+       unit tests of ``line/measure.delivered_power`` (C V\ :sup:`2` f of a clock into a gate at
        two rates, the wrong sign, a window outside the run).
    * - R18
      - The model compared bits up to the shorter stream, so bits sent but never delivered after the
@@ -369,7 +369,7 @@ covering test that is not built yet is marked so, and its part stands in ``signo
        reset value, so the two could differ without a failure.
      - low
      - ``model/budget.json`` keeps one code a rate (6 at the full rate, 4 at the half rate), read by
-       ``bench/rates.py``. The model writes it to the boost register after reset, checks that the
+       ``line/rates.py``. The model writes it to the boost register after reset, checks that the
        logic holds it, and the deck uses the same code.
      - Benches ``lane``, ``lane_half``, ``model`` and ``model_half``, rows ``model_agreement`` and
        ``model_agreement_half``; unit tests in ``tests/test_rates.py``.

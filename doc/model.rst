@@ -38,7 +38,7 @@ Blocks
 Channel
 -------
 
-The transmitter is ``bench/tx.py``, the same one the transistor lane uses, and the model reads its
+The transmitter is ``line/tx.py``, the same one the transistor lane uses, and the model reads its
 line levels from a file. With a(n) = +1 or -1 the level of UI n, the differential pad voltage on the
 grid t_j = t_tx + j dt is
 
@@ -129,9 +129,9 @@ Runs
 power-up: reset released at 10.37 ns, the host's write of the rate's boost code at word clock 2
 (the register block is reset with the logic, so the write must follow the release), start,
 calibration by the real ``offset_cal`` on a static line of 5000 UI, then the pattern. The boost code
-comes from ``model/budget.json`` through ``bench/rates.py``, the same code that the transistor deck
+comes from ``model/budget.json`` through ``line/rates.py``, the same code that the transistor deck
 uses, and a run whose logic did not hold it stops the bench. Delivered bits are compared with the
-sent payload in order from the first lock with ``bench/measure.compare_in_order``, with no
+sent payload in order from the first lock with ``line/measure.compare_in_order``, with no
 realignment. Every burst lies whole on the model's line, so a sent bit after the first lock that
 was never delivered is an error. A short word that is not the last of its burst and every idle
 entry beyond one a burst count as errors as well. At the half rate (bench ``model_half``) the

@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from channel import ladder  # noqa: E402
-from bench import rates, tx  # noqa: E402
+from line import rates, tx  # noqa: E402
 
 SWING = 0.4                # volts a side of zero, 800 mVppd into a matched load
 CODES = 8

@@ -16,7 +16,7 @@ from PIL import Image  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from bench import measure, rates, tx  # noqa: E402
+from line import measure, rates, tx  # noqa: E402
 from model import run  # noqa: E402
 
 BURST_BITS = 3000

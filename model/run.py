@@ -17,7 +17,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from bench import measure, rates, tx  # noqa: E402
+from line import measure, rates, tx  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
 SOURCES = ["params.sv", "noise.sv", "channel.sv", "ctle.sv", "front_end.sv", "clocks.sv", "sampler.sv",

@@ -12,7 +12,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from bench import measure, rates, tx  # noqa: E402
+from line import measure, rates, tx  # noqa: E402
 from model import run  # noqa: E402
 
 OFFSETS_PPM = [10000, 12000, 14000, 15000, 16000, 17000, 17500, 18000, 20000, 24000]

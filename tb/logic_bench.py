@@ -12,7 +12,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from bench import rates, tx  # noqa: E402
+from line import rates, tx  # noqa: E402
 from model import run  # noqa: E402
 
 PARAMS = ROOT / "tests" / "cases" / "model_params_tt.json"

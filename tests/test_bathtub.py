@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from bench import tx
+from line import tx
 from model import plot_bathtub, run
 
 UI = 1e-9

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from bench import tx
+from line import tx
 from model import budget
 
 STEP = 6.25e-12

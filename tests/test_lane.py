@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from bench import lane, measure, tx
+from bench import lane
+from line import measure, tx
 
 
 def demux_words(levels, ppm, start_phase, count):

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from bench import tx
+from line import tx
 from model import run
 
 PATH = Path(__file__).resolve().parent.parent / "tb" / "logic_bench.py"

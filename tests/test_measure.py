@@ -3,7 +3,8 @@ import subprocess
 import numpy as np
 import pytest
 
-from bench import measure, rawfile, tx
+from bench import rawfile
+from line import measure, tx
 
 
 # EDGES AND WORDS

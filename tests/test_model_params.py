@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from bench import tx
+from line import tx
 from model import run
 
 CASE = Path(__file__).resolve().parent / "cases" / "model_params_tt.json"

@@ -2,7 +2,7 @@ import json
 
 import pytest
 
-from bench import rates
+from line import rates
 
 
 def budget(tmp_path, entries):

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from bench import measure, tx
+from line import measure, tx
 from model import run, sweep_ppm
 
 CASE = Path(__file__).resolve().parent / "cases" / "model_params_tt.json"

@@ -6,7 +6,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from channel.ladder import run_ngspice  # noqa: E402
-from bench import tx  # noqa: E402
+from line import tx  # noqa: E402
 
 
 def longest_run(values, value=None):

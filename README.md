@@ -30,7 +30,7 @@ in `rtl/` is synthesisable SystemVerilog: the data path, the offset calibration,
 and a register block under one top, `cutos_logic`, which goes through the kit's stock OpenROAD
 flow by `flow/run.sh` to a routed layout. `model/` holds a real-number SystemVerilog
 model of the channel and every block, which Verilator runs with the real logic. The channel ladder
-in `channel/` and the bench transmitter in `bench/tx.py` belong to the testbench.
+in `channel/` and the bench transmitter in `line/tx.py` belong to the testbench.
 
 ## Results
 
@@ -170,8 +170,9 @@ tt, ss and ff, and the planted layout fault.
 |---|---|
 | `blocks/` | term, ctle, sampler, demux and the lane that instantiates them |
 | `layout/` | the sampler's Magic script and the script that plots its layout |
-| `bench/` | ngspice decks of the blocks, the lane bench's driver (`lane.py`), transmitter, raw-file reader and measurements, the block characterisation for the model, and the crossed corners |
+| `bench/` | ngspice decks of the blocks, the lane bench's driver (`lane.py`), the raw-file reader, the block characterisation for the model, the crossed corners and the reference deck of CI's cost |
 | `channel/` | RLGC ladder generator and the generated channel deck |
+| `line/` | what the model and the transistor benches share: line rates and boost codes, the bench transmitter, and the measurements of words, eye and energy |
 | `model/` | real-number SystemVerilog model, its driver (`run.py`), the link budget and the plots of calibration and bathtub |
 | `rtl/`, `tb/` | the logic, its testbenches, the reset test and the logic bench around the model |
 | `flow/` | the logic's stock OpenROAD flow: `run.sh`, `config.mk`, `constraint.sdc` and the per-corner timing |
