@@ -19,7 +19,7 @@ channel-check:
 	cmp build/channel/channel.spice channel/channel.spice
 
 budget:
-	$(SIGNOFF) sim $(CONFIG) ctle --corner tt --out build/budget
+	$(SIGNOFF) sim signoff/ctle.toml ctle --corner tt --out build/budget
 	$(PYTHON) model/budget.py build/budget/spec/ctle/tt/ctle_ac.txt
 
 # TESTS

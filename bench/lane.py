@@ -194,6 +194,11 @@ def finish_simulation(folder, process, name):
     return rawfile.read(folder / f"{name}.raw")
 
 
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 # TIMING FROM THE MODEL
 def model_offset(tx_delay, ui, prefix_ui=MODEL_PREFIX_UI, ppm=PPM):
     """TX delay of the model run and the time by which its copy of the lane's pattern lies later.
@@ -442,27 +447,35 @@ def lane_stage(env, plan):
     params = characterise.run(env, ui)
 
     # codes and TX delays from the model, one run a payload seed
-    runs_planned = []
-    for seed, aim in zip(plan.seeds, plan.wrap_aims_ui):
-        _, _, levels = line_pattern(seed, plan.run_ui)
-        tx_delay, model, shift = choose_tx_delay(params, folder / "model", levels, aim, plan, boost)
-        check_calibration(model)
-        model["shift"] = shift
-        runs_planned.append((seed, levels, tx_delay, model))
+    # Each transistor run starts as soon as the model has chosen its TX delay, so the first run does
+    # not wait for the second one's model runs. The model runs finish while no ngspice has been
+    # reaped, so the CPU around them is theirs alone.
+    before = children_cpu()
+    model_cpu = 0.0
+    runs_planned, started = [], []
+    try:
+        for seed, aim in zip(plan.seeds, plan.wrap_aims_ui):
+            _, _, levels = line_pattern(seed, plan.run_ui)
+            mark = children_cpu()
+            tx_delay, model, shift = choose_tx_delay(params, folder / "model", levels, aim, plan, boost)
+            model_cpu += children_cpu() - mark
+            check_calibration(model)
+            if runs_planned and model["trims"] != runs_planned[0][3]["trims"]:
+                raise LaneError("the model's calibration found different codes for the runs")
+            model["shift"] = shift
+            runs_planned.append((seed, levels, tx_delay, model))
+            name = f"lane_{seed:02x}"
+            text = deck(env, levels, tx_delay, plan.run_ui * ui, model["trims"], boost, f"{name}.raw", ui,
+                        plan.max_step, plan.trtol)
+            started.append((name, start_simulation(folder, text, name)))
+    except BaseException:
+        for _, process in started:
+            process.kill()
+            process.wait()
+        raise
     trims = runs_planned[0][3]["trims"]
-    if any(planned[3]["trims"] != trims for planned in runs_planned):
-        raise LaneError("the model's calibration found different codes for the runs")
-
-    # transistor runs in parallel, one ngspice thread each
-    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    started = []
-    for seed, levels, tx_delay, model in runs_planned:
-        name = f"lane_{seed:02x}"
-        text = deck(env, levels, tx_delay, plan.run_ui * ui, trims, boost, f"{name}.raw", ui, plan.max_step,
-                    plan.trtol)
-        started.append((name, start_simulation(folder, text, name)))
     raws = [finish_simulation(folder, process, name) for name, process in started]
-    cpu_seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    cpu_seconds = children_cpu() - before - model_cpu
 
     figures = {"ui_ps": round(ui * 1e12, 3), "max_step_ps": round(plan.max_step * 1e12, 3), "trtol": plan.trtol}
     runs = []
