@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG = signoff/cutos.toml
 
-.PHONY: build test lane eye signoff channel budget clean crossed timestep layout layout-plot flow python-packages
+.PHONY: build test lane eye signoff channel budget clean crossed timestep lane-robust layout layout-plot flow python-packages
 
 # BUILD
 build: channel-check rtl-build layout
@@ -68,6 +68,12 @@ timestep:
 	$(SIGNOFF) sim bench/timestep.toml lane lane_fine lane_half lane_half_fine --corner tt --out build/timestep
 	$(PYTHON) bench/compare_step.py $(TIMESTEP)/lane/tt $(TIMESTEP)/lane_fine/tt
 	$(PYTHON) bench/compare_step.py $(TIMESTEP)/lane_half/tt $(TIMESTEP)/lane_half_fine/tt
+
+# LANE AT FF, SIX STIMULI
+# Run by hand, outside CI: the full-rate lane deck at ff for TX delays of 0.1, 0.43 and 0.77 UI at
+# +6000 and -3000 ppm, 160 UI each (bench/lane_robust.toml). Every run must reach its end.
+lane-robust: python-packages layout
+	$(SIGNOFF) sim bench/lane_robust.toml lane_fast lane_slow --corner ff --out build/lane_robust
 
 # LAYOUT
 # The drawn blocks: Magic runs each layout script in an empty folder and writes its GDS, which

@@ -40,6 +40,8 @@ class Plan:
     wrap_aims_ui: tuple    # where each run's wrap is put, in the model
     max_step: float        # cap on ngspice's time step
     trtol: float           # ngspice's truncation error factor
+    ppm: float = PPM       # receiver clock against the line
+    tx_delays: tuple = ()  # fixed TX delays in UI, one run each on the first seed, in place of the wrap aims
 
     @property
     def ui(self):
@@ -112,7 +114,7 @@ def write_spiceinit(folder):
 
 
 # DECK
-def deck(env, levels, tx_delay, stop, trims, boost, raw_name, ui, max_step, trtol):
+def deck(env, levels, tx_delay, stop, trims, boost, raw_name, ui, max_step, trtol, ppm=PPM):
     nets = ["pad_p", "pad_n"] + [f"clk{k}" for k in range(PHASES)] + ["start"]
     nets += [f"boost{bit}" for bit in range(3)] + ["0", "ibias1", "ibias2"]
     for code in trims:
@@ -132,7 +134,7 @@ def deck(env, levels, tx_delay, stop, trims, boost, raw_name, ui, max_step, trto
 
     # Each bench clock reaches its lane pin through a probe, so that the power its source delivers
     # into the clock buffers is counted with the supplies.
-    clocks = tx.clock_lines(PPM, vdd_param="{vdd}", nodes=[f"clk{k}_in" for k in range(PHASES)], freq=1 / ui)
+    clocks = tx.clock_lines(ppm, vdd_param="{vdd}", nodes=[f"clk{k}_in" for k in range(PHASES)], freq=1 / ui)
     clocks += [f"vmclk{k} clk{k}_in clk{k} 0" for k in range(PHASES)]
 
     lines = [
@@ -186,12 +188,19 @@ def start_simulation(folder, text, name):
     return subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
 
 
-def finish_simulation(folder, process, name):
-    result = process.wait()
+def simulation_failure(folder, result, name):
+    """Why an ngspice run failed and how far it came, or None when it ran through."""
     log = (folder / f"{name}.log").read_text(errors="replace")
-    if result != 0 or re.search(r"^\s*error", log, re.IGNORECASE | re.MULTILINE):
-        raise LaneError(f"ngspice failed on {name}.sp (exit {result}); see {folder / name}.log")
-    return rawfile.read(folder / f"{name}.raw")
+    errors = re.findall(r"^\s*(?:error.*|.*timestep too small.*|.*trouble with node.*)$", log,
+                        re.IGNORECASE | re.MULTILINE)
+    if result == 0 and not errors:
+        return None
+    try:
+        reached = f"{rawfile.read(folder / f'{name}.raw')['time'][-1] * 1e9:.2f} ns"
+    except (rawfile.RawFileError, KeyError, IndexError):
+        reached = "no waveform"
+    reason = "; ".join(line.strip() for line in errors[:2]) or f"exit {result}"
+    return f"{name}.sp stopped ({reason}), waveform to {reached}; see {folder / name}.log"
 
 
 def children_cpu():
@@ -211,11 +220,11 @@ def model_offset(tx_delay, ui, prefix_ui=MODEL_PREFIX_UI, ppm=PPM):
     return model_delay, model_delay - tx_delay + prefix_ui * ui
 
 
-def model_run_for(params, folder, levels, tx_delay, ui, boost):
+def model_run_for(params, folder, levels, tx_delay, ui, boost, ppm=PPM):
     _, _, prefix = line_pattern(PREFIX_SEED, MODEL_PREFIX_UI)
     prefix = list(prefix[:MODEL_PREFIX_UI])
-    model_delay, shift = model_offset(tx_delay, ui)
-    result = model_run.lane_support(params, folder, prefix + [int(level) for level in levels], PPM, model_delay,
+    model_delay, shift = model_offset(tx_delay, ui, ppm=ppm)
+    result = model_run.lane_support(params, folder, prefix + [int(level) for level in levels], ppm, model_delay,
                                     boost)
     return result, shift
 
@@ -240,11 +249,11 @@ def choose_tx_delay(params, folder, levels, aim_ui, plan, boost):
     """
     ui = plan.ui
     aim = aim_ui * ui
-    period = ui / (1 + PPM * 1e-6)
+    period = ui / (1 + plan.ppm * 1e-6)
     best = None
     for step in range(DELAY_STEPS):
         tx_delay = step * period / DELAY_STEPS
-        result, shift = model_run_for(params, folder, levels, tx_delay, ui, boost)
+        result, shift = model_run_for(params, folder, levels, tx_delay, ui, boost, plan.ppm)
         for wrap in forward_wraps(result["picks"], shift):
             miss = abs(wrap - tx_delay - aim)
             if best is None or miss < best[0]:
@@ -400,7 +409,7 @@ def analyse(env, folder, seed, data, tx_delay, model, plan):
     }
 
 
-def combine(runs):
+def combine(runs, ppm=PPM):
     """Lane figures over parallel runs: sums of bits, errors and wraps, the smallest eye, energy over all."""
     eye_errors = [abs(run["model_eye_v"] - run["eye_v"]) / run["eye_v"] * 100 for run in runs]
     worst = min(runs, key=lambda run: run["eye_v"])
@@ -408,7 +417,7 @@ def combine(runs):
     return {
         "bit_errors": sum(run["bit_errors"] for run in runs),
         "bits_checked": sum(run["bits_checked"] for run in runs),
-        "clock_offset_ppm": PPM,
+        "clock_offset_ppm": ppm,
         "phase_wraps": sum(run["phase_wraps"] for run in runs),
         "eye_mv": round(worst["eye_v"] * 1e3, 1),
         "model_eye_mv": round(worst["model_eye_v"] * 1e3, 1),
@@ -439,6 +448,33 @@ def model_stage(env, plan):
     return {"ui_ps": round(plan.ui * 1e12, 3), **figures}
 
 
+def model_wrap(picks, shift, tx_delay, ui):
+    """UI of the model's first wrap of either direction in the lane's pattern, or -1."""
+    for (_, before), (time, after) in zip(picks, picks[1:]):
+        if {before, after} == {0, 6}:
+            return round((time - shift - tx_delay) / ui)
+    return -1
+
+
+def planned_runs(params, folder, plan, boost):
+    """(name, seed, levels, tx delay, model) of each run, from the wrap aims or the fixed TX delays."""
+    if plan.tx_delays:
+        seed = plan.seeds[0]
+        _, _, levels = line_pattern(seed, plan.run_ui)
+        for index, fraction in enumerate(plan.tx_delays):
+            tx_delay = fraction * plan.ui
+            model, shift = model_run_for(params, folder / "model", levels, tx_delay, plan.ui, boost, plan.ppm)
+            model["shift"] = shift
+            model["wrap_ui"] = model_wrap(model["picks"], shift, tx_delay, plan.ui)
+            yield f"{seed:02x}_d{index}", seed, levels, tx_delay, model
+        return
+    for seed, aim in zip(plan.seeds, plan.wrap_aims_ui):
+        _, _, levels = line_pattern(seed, plan.run_ui)
+        tx_delay, model, shift = choose_tx_delay(params, folder / "model", levels, aim, plan, boost)
+        model["shift"] = shift
+        yield f"{seed:02x}", seed, levels, tx_delay, model
+
+
 def lane_stage(env, plan):
     """The corner's transistor lane with the logic's codes and TX delays from the model; return its figures."""
     folder = env["folder"]
@@ -454,42 +490,49 @@ def lane_stage(env, plan):
     model_cpu = 0.0
     runs_planned, started = [], []
     try:
-        for seed, aim in zip(plan.seeds, plan.wrap_aims_ui):
-            _, _, levels = line_pattern(seed, plan.run_ui)
-            mark = children_cpu()
-            tx_delay, model, shift = choose_tx_delay(params, folder / "model", levels, aim, plan, boost)
+        mark = children_cpu()
+        for tag, seed, levels, tx_delay, model in planned_runs(params, folder, plan, boost):
             model_cpu += children_cpu() - mark
             check_calibration(model)
-            if runs_planned and model["trims"] != runs_planned[0][3]["trims"]:
+            if runs_planned and model["trims"] != runs_planned[0][4]["trims"]:
                 raise LaneError("the model's calibration found different codes for the runs")
-            model["shift"] = shift
-            runs_planned.append((seed, levels, tx_delay, model))
-            name = f"lane_{seed:02x}"
+            runs_planned.append((tag, seed, levels, tx_delay, model))
+            name = f"lane_{tag}"
             text = deck(env, levels, tx_delay, plan.run_ui * ui, model["trims"], boost, f"{name}.raw", ui,
-                        plan.max_step, plan.trtol)
+                        plan.max_step, plan.trtol, plan.ppm)
             started.append((name, start_simulation(folder, text, name)))
+            mark = children_cpu()
     except BaseException:
         for _, process in started:
             process.kill()
             process.wait()
         raise
-    trims = runs_planned[0][3]["trims"]
-    raws = [finish_simulation(folder, process, name) for name, process in started]
+    trims = runs_planned[0][4]["trims"]
+    failures = [simulation_failure(folder, process.wait(), name) for name, process in started]
     cpu_seconds = children_cpu() - before - model_cpu
+    if any(failures) and not plan.tx_delays:
+        raise LaneError("\n".join(failure for failure in failures if failure))
 
     figures = {"ui_ps": round(ui * 1e12, 3), "max_step_ps": round(plan.max_step * 1e12, 3), "trtol": plan.trtol}
     runs = []
-    for (seed, _, tx_delay, model), data in zip(runs_planned, raws):
-        run_folder = folder / f"replay_{seed:02x}"
+    for (tag, seed, _, tx_delay, model), (name, _), failure in zip(runs_planned, started, failures):
+        figures[f"run_{tag}_ran_through"] = int(failure is None)
+        if failure:
+            print(f"lane: {failure}", file=sys.stderr)
+            continue
+        run_folder = folder / f"replay_{tag}"
         run_folder.mkdir(exist_ok=True)
+        data = rawfile.read(folder / f"{name}.raw")
         runs.append(analyse(env, run_folder, seed, data, tx_delay, model, plan))
-        for name in ("bits_checked", "bit_errors", "phase_wraps", "tx_delay_ps", "path_delay_ps", "model_wrap_ui"):
-            figures[f"run_{seed:02x}_{name}"] = runs[-1][name]
+        for key in ("bits_checked", "bit_errors", "phase_wraps", "tx_delay_ps", "path_delay_ps", "model_wrap_ui"):
+            figures[f"run_{tag}_{key}"] = runs[-1][key]
         for index, (kind, cycle, after) in enumerate(runs[-1]["wraps"], 1):
-            figures[f"run_{seed:02x}_wrap_{index}_{kind}_cycle"] = cycle
-            figures[f"run_{seed:02x}_wrap_{index}_bits_after"] = after
+            figures[f"run_{tag}_wrap_{index}_{kind}_cycle"] = cycle
+            figures[f"run_{tag}_wrap_{index}_bits_after"] = after
 
-    figures.update(combine(runs))
+    figures["runs_stopped"] = sum(1 for failure in failures if failure)
+    if runs:
+        figures.update(combine(runs, plan.ppm))
     figures["boost_code"] = boost
     figures["cpu_s_per_ui"] = round(cpu_seconds / (plan.run_ui * len(runs_planned)), 2)
     for phase, code in enumerate(trims):
@@ -504,15 +547,31 @@ def main(argv=None):
     parser.add_argument("--half-step", action="store_true",
                         help="cap the time step at half the rate's own cap with ngspice's default truncation error "
                              "factor, the reference of the comparison that chose them")
+    parser.add_argument("--ppm", type=float, help="receiver clock offset against the line, in place of the plan's")
+    parser.add_argument("--tx-delays", help="comma-separated TX delays in UI, one run each on the first seed, in "
+                                            "place of the TX delays that the model chooses")
     args = parser.parse_args(argv)
     plan = PLANS[args.rate]
     if args.half_step:
         plan = replace(plan, max_step=plan.max_step / 2, trtol=REFERENCE_TRTOL)
+    if args.ppm is not None:
+        plan = replace(plan, ppm=args.ppm)
+    if args.tx_delays:
+        try:
+            delays = tuple(float(value) for value in args.tx_delays.split(","))
+        except ValueError as error:
+            raise LaneError(f"TX delays not read: {args.tx_delays}") from error
+        if not all(0 <= delay < 1 for delay in delays):
+            raise LaneError(f"TX delays must lie in [0, 1) UI: {args.tx_delays}")
+        plan = replace(plan, tx_delays=delays)
     env = environment()
     write_spiceinit(env["folder"])
     stage = model_stage if args.stage == "model" else lane_stage
-    for name, value in stage(env, plan).items():
+    figures = stage(env, plan)
+    for name, value in figures.items():
         print(f"{name} = {value}")
+    if figures.get("runs_stopped"):
+        raise LaneError(f"{figures['runs_stopped']} of {len(plan.tx_delays)} runs stopped before their end")
 
 
 if __name__ == "__main__":

@@ -59,14 +59,13 @@ xroute_fanout eye_p eye_n 0 route_fanout
 xcothers_p eye_p 0 cparasitic c=96f
 xcothers_n eye_n 0 cparasitic c=96f
 
-* SAMPLER AND DEMULTIPLEXER
+* SAMPLER
+* The demultiplexer stands as its input capacitance at tt (3, 19 and 20 fF), as in the ctle and pad
+* benches.
 xsampler eye_p eye_n clk trim0 trim1 trim2 trim3 trim4 trim5 q qb ck ckb vdd 0 sampler
-xdemux q ck ckb vdd 0 start_out 0 0 word0 word1 word2 word3 ck4 vdd 0 demux
-xcword0 word0 0 cparasitic c=10f
-xcword1 word1 0 cparasitic c=10f
-xcword2 word2 0 cparasitic c=10f
-xcword3 word3 0 cparasitic c=10f
-xcck4 ck4 0 cparasitic c=60f
+xcq q 0 cparasitic c=3f
+xcck ck 0 cparasitic c=19f
+xcckb ckb 0 cparasitic c=20f
 
 * Every transient starts from a decision of 1.
 .ic v(q)={vdd} v(qb)=0
@@ -75,9 +74,7 @@ xcck4 ck4 0 cparasitic c=60f
 set num_threads=1
 
 * With the default truncation error the trip points moved by up to 4.5 mV, so trtol is 2.
-* The shunt of 100 Mohm on every node lets the operating point converge across the
-* demultiplexer's dynamic nodes, where it otherwise took about 4 s in source stepping.
-option noopiter noinit trtol=2 rshunt=1e8
+option noopiter noinit trtol=2
 
 * STATE
 * Cycle k starts to rise at 0.1 ns + k ns and its input is taken 31 ps later, at mid-edge of
@@ -247,7 +244,7 @@ while search lt 4
     let line_start = line_first[repeated]
     alterparam line_start = $&line_start
     reset
-    option noopiter noinit trtol=2 rshunt=1e8
+    option noopiter noinit trtol=2
     alter vcode dc = $&code
   end
   let direction = 1 - 2*(search ne 1)

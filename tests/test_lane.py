@@ -191,3 +191,27 @@ def test_plans_hold_each_rate():
         # tens of UI before it, so an aim may lie close to the run's end.
         assert all(30 < aim < plan.run_ui for aim in plan.wrap_aims_ui)
         assert len(set(plan.seeds)) == len(plan.seeds)
+
+
+def test_model_wrap_either_direction():
+    ui = 1e-9
+    assert lane.model_wrap([(0.0, 5), (40e-9, 6), (70e-9, 0)], 10e-9, 0.5e-9, ui) == 60
+    assert lane.model_wrap([(0.0, 1), (30e-9, 0), (52e-9, 6)], 0.0, 2e-9, ui) == 50
+    assert lane.model_wrap([(0.0, 3), (30e-9, 4)], 0.0, 0.0, ui) == -1
+
+
+def test_simulation_failure_reads_the_stop(tmp_path):
+    (tmp_path / "run.log").write_text("Note: ...\ndoAnalyses: TRAN:  Timestep too small; trouble with node \"pad_p\"\n")
+    message = lane.simulation_failure(tmp_path, 1, "run")
+    assert "Timestep too small" in message and "no waveform" in message
+    (tmp_path / "clean.log").write_text("Total analysis time (seconds) = 12\n")
+    assert lane.simulation_failure(tmp_path, 0, "clean") is None
+    assert "exit 1" in lane.simulation_failure(tmp_path, 1, "clean")
+    (tmp_path / "warned.log").write_text("Error: no such vector v(x)\n")
+    assert "no such vector" in lane.simulation_failure(tmp_path, 0, "warned")
+
+
+@pytest.mark.parametrize("delays", ["0,x", "0.2,1.0", "-0.1"])
+def test_tx_delays_garbled_or_outside_a_ui_fail(delays):
+    with pytest.raises(lane.LaneError):
+        lane.main(["lane", "--tx-delays", delays])
