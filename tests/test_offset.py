@@ -13,13 +13,16 @@ VDD = 1.2
 # another when it is powered down. Either offset can follow line_start, which only alterparam
 # changes, as a new mismatch draw would.
 # A master switch samples the comparison at the clock's mid-edge and a slave switch passes it to
-# q 120 ps later, so the comparison always sees the previous decision.
+# q 120 ps later, so the comparison always sees the previous decision. The bias currents, which
+# fed the CTLE, need a load of their own.
 STAND_IN = """
 * STAND-IN
 .param gain_in = 0.2
 bdiff eyediff 0 v = (1 - v(pd)/{vdd})*({gain_in}*v(pad_p, pad_n) + {on} + {ctle_drift}*{line_start}) + v(pd)/{vdd}*{off}
 beye_p eye_p 0 v = 0.9 + 0.5*v(eyediff)
 beye_n eye_n 0 v = 0.9 - 0.5*v(eyediff)
+rbias1 ibias1 0 1k
+rbias2 ibias2 0 1k
 bcode stand_code 0 v = (1 - 2*v(trim5)/{vdd})*(v(trim0) + 2*v(trim1) + 4*v(trim2) + 8*v(trim3) + 16*v(trim4))/{vdd}
 bdin din 0 v = v(eye_p, eye_n) > {base} + {drift}*{line_start} + (1 - v(pd)/{vdd})*{shift} + {step}*v(stand_code) + {hysteresis}*v(q)/{vdd} ? {vdd} : 0
 vmaster master_window 0 pulse(0 1 0.116n 5p 5p 10p 1n)
