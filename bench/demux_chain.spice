@@ -2,6 +2,7 @@ Cutos demux start chain from power-up, seven phases clocked through their sample
 
 .param ui=1n ramp=62.5p lead=0.21875
 .csparam ui={ui}
+.csparam supply={vdd}
 
 * SUPPLIES
 vsup vdd 0 {vdd}
@@ -123,9 +124,67 @@ xwsd start_done 0 cparasitic c=12f
 .control
 set num_threads=1
 let tstop = 17*ui
-tran 1p $&tstop 0 20p
+let vh = supply/2
 
-let vh = vecmax(v(vdd))/2
+* RUN TO START_0
+* The run ends 1.25 UI after the first ck4_0 rise 0.2 UI past start_done, when phase 6 is at most
+* 0.3 UI late, or at the 17 UI cap. A resume past the cap would restart the run, so each is guarded.
+stop when v(start_0) gt $&vh
+tran 1p $&tstop 0 20p
+delete all
+let npt = length(time)
+
+* RUN TO START_DONE
+* The last start_out may still be high from the operating point, and must fall before it can rise.
+* Its level is taken into a vector first, because ngspice misparses v() inside a compound test.
+let level = v(start_done)[npt-1]
+if (level gt vh) and (time[npt-1] lt tstop)
+  stop when v(start_done) lt $&vh
+  resume
+  delete all
+  let npt = length(time)
+end
+if time[npt-1] lt tstop
+  stop when v(start_done) gt $&vh
+  resume
+  delete all
+  let npt = length(time)
+end
+let t_ready = tstop
+if time[npt-1] lt tstop
+  let xa = v(start_done)[npt-2] - vh
+  let xb = v(start_done)[npt-1] - vh
+  let t_ready = time[npt-2] + (time[npt-1] - time[npt-2])*(0 - xa)/(xb - xa) + 0.2*ui
+end
+
+* RUN TO THE FIRST CK4_0 RISE AFTER IT
+let t_rise = 0
+while (t_rise le t_ready) and (time[npt-1] lt tstop)
+  if v(ck4_0)[npt-1] gt vh
+    stop when v(ck4_0) lt $&vh
+    resume
+    delete all
+    let npt = length(time)
+  end
+  if time[npt-1] lt tstop
+    stop when v(ck4_0) gt $&vh
+    resume
+    delete all
+    let npt = length(time)
+  end
+  let t_rise = time[npt-1]
+end
+
+* RUN ONE CHECK OF EVERY PHASE
+let t_end = t_rise + 1.25*ui
+while (time[npt-1] le t_end) and (time[npt-1] lt tstop)
+  stop when time gt $&t_end
+  resume
+  delete all
+  let npt = length(time)
+end
+
+* CROSSINGS
 let tt = time
 let npt = length(tt)
 let tl = tt[0,npt-2]
@@ -171,13 +230,13 @@ end
 let start_delay_ps = start_delay*1e12
 
 * CK4 PHASES AFTER START
-* Each ck4 period of phase 0 that starts after the last start_out and ends in the run is checked.
-* Every phase's ck4 must rise k/7 UI after phase 0's, within 0.3 UI.
+* Each ck4 period of phase 0 that starts 0.2 UI after the last start_out, and has 1.25 UI of run
+* after its rise, is checked. Every phase's ck4 must rise k/7 UI after phase 0's, within 0.3 UI.
 let out_of_step = vector(7)*0
 let periods = 0
 let wn = (tr gt done_at + 0.2*ui)
 let ref = vecmin(up_ck4_0*wn*tc_ck4_0 + (1 - up_ck4_0*wn))
-while ref lt tstop - 3.6*ui
+while ref + 1.25*ui lt tstop
   let wn = (tr gt ref - 0.5*ui) and (tr le ref + 3.5*ui)
   let phase = 0
   foreach sig ck4_0 ck4_1 ck4_2 ck4_3 ck4_4 ck4_5 ck4_6
