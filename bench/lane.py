@@ -175,11 +175,32 @@ def deck(env, levels, tx_delay, stop, trims, boost, raw_name, ui, max_step, trto
         ".control",
         "set filetype=binary",
         "run",
+        *rerun_lines(stop, trtol),
         f"write {raw_name} " + " ".join(saved),
         ".endc",
         ".end",
     ]
     return "\n".join(lines) + "\n"
+
+
+def rerun_lines(stop, trtol):
+    """Control lines that run the transient again from power-up, at a tighter factor, if it stopped short."""
+    # Once a Newton iterate holds NaN, ngspice retries every smaller step from that iterate and stops on
+    # "timestep too small", naming the first node that still moves (pad_p). Another factor moves every
+    # time point, so the rerun does not meet the same step.
+    factors = sorted({trtol - 1, trtol - 2, REFERENCE_TRTOL} - {trtol}, reverse=True)
+    lines = ["let last = time[length(time)-1]", "foreach factor " + " ".join(f"{factor:g}" for factor in factors)]
+    lines += [
+        f"  if last < {stop * (1 - 1e-6):.6e}",
+        "    echo rerun with trtol $factor",
+        "    reset",
+        "    option trtol=$factor",
+        "    run",
+        "    let last = time[length(time)-1]",
+        "  end",
+        "end",
+    ]
+    return lines
 
 
 def start_simulation(folder, text, name):
@@ -188,24 +209,24 @@ def start_simulation(folder, text, name):
     return subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
 
 
-def simulation_failure(folder, result, name):
-    """Why an ngspice run failed and how far it came, or None when it ran through."""
+def simulation_outcome(folder, result, name, stop):
+    """(failure or None, reruns) of an ngspice run that should reach stop.
+
+    A stop on "timestep too small" is no failure when a rerun of the deck reached the end.
+    """
     log = (folder / f"{name}.log").read_text(errors="replace")
-    errors = re.findall(r"^\s*(?:error.*|.*timestep too small.*|.*trouble with node.*)$", log,
-                        re.IGNORECASE | re.MULTILINE)
-    if result == 0 and not errors:
-        return None
+    reruns = len(re.findall(r"^rerun with trtol", log, re.MULTILINE))
+    stops = re.findall(r"^.*(?:timestep too small|trouble with node).*$", log, re.IGNORECASE | re.MULTILINE)
+    errors = re.findall(r"^\s*error.*$", log, re.IGNORECASE | re.MULTILINE)
     try:
-        reached = f"{rawfile.read(folder / f'{name}.raw')['time'][-1] * 1e9:.2f} ns"
+        reached = rawfile.read(folder / f"{name}.raw")["time"][-1]
     except (rawfile.RawFileError, KeyError, IndexError):
-        reached = "no waveform"
-    reason = "; ".join(line.strip() for line in errors[:2]) or f"exit {result}"
-    return f"{name}.sp stopped ({reason}), waveform to {reached}; see {folder / name}.log"
-
-
-def children_cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
+        reached = None
+    if result == 0 and not errors and reached is not None and reached >= stop * (1 - 1e-6):
+        return None, reruns
+    reason = "; ".join(line.strip() for line in (errors + stops)[:2]) or f"exit {result}"
+    where = "no waveform" if reached is None else f"waveform to {reached * 1e9:.2f} ns"
+    return f"{name}.sp stopped ({reason}), {where} of {stop * 1e9:.1f} ns; see {folder / name}.log", reruns
 
 
 # TIMING FROM THE MODEL
@@ -508,15 +529,17 @@ def lane_stage(env, plan):
             process.wait()
         raise
     trims = runs_planned[0][4]["trims"]
-    failures = [simulation_failure(folder, process.wait(), name) for name, process in started]
+    outcomes = [simulation_outcome(folder, process.wait(), name, plan.run_ui * ui) for name, process in started]
+    failures = [failure for failure, _ in outcomes]
     cpu_seconds = children_cpu() - before - model_cpu
     if any(failures) and not plan.tx_delays:
         raise LaneError("\n".join(failure for failure in failures if failure))
 
     figures = {"ui_ps": round(ui * 1e12, 3), "max_step_ps": round(plan.max_step * 1e12, 3), "trtol": plan.trtol}
     runs = []
-    for (tag, seed, _, tx_delay, model), (name, _), failure in zip(runs_planned, started, failures):
+    for (tag, seed, _, tx_delay, model), (name, _), (failure, reruns) in zip(runs_planned, started, outcomes):
         figures[f"run_{tag}_ran_through"] = int(failure is None)
+        figures[f"run_{tag}_reruns"] = reruns
         if failure:
             print(f"lane: {failure}", file=sys.stderr)
             continue

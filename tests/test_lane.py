@@ -1,3 +1,5 @@
+import subprocess
+
 import numpy as np
 import pytest
 
@@ -200,15 +202,41 @@ def test_model_wrap_either_direction():
     assert lane.model_wrap([(0.0, 3), (30e-9, 4)], 0.0, 0.0, ui) == -1
 
 
-def test_simulation_failure_reads_the_stop(tmp_path):
-    (tmp_path / "run.log").write_text("Note: ...\ndoAnalyses: TRAN:  Timestep too small; trouble with node \"pad_p\"\n")
-    message = lane.simulation_failure(tmp_path, 1, "run")
-    assert "Timestep too small" in message and "no waveform" in message
-    (tmp_path / "clean.log").write_text("Total analysis time (seconds) = 12\n")
-    assert lane.simulation_failure(tmp_path, 0, "clean") is None
-    assert "exit 1" in lane.simulation_failure(tmp_path, 1, "clean")
-    (tmp_path / "warned.log").write_text("Error: no such vector v(x)\n")
-    assert "no such vector" in lane.simulation_failure(tmp_path, 0, "warned")
+def run_rc(folder, name, tran_stop, control=()):
+    """A small RC deck run by ngspice in batch, writing its raw file as the lane deck does."""
+    lines = [f"rc {name}", "v1 a 0 pulse(0 1 0 10p 10p 1n 2n)", "r1 a b 1k", "c1 b 0 100f", ".control",
+             "set filetype=binary", f"tran 10p {tran_stop}", *control, f"write {name}.raw v(b)", ".endc", ".end"]
+    (folder / f"{name}.sp").write_text("\n".join(lines) + "\n")
+    with open(folder / f"{name}.log", "w") as log:
+        return subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                              timeout=60).returncode
+
+
+def test_simulation_outcome_judges_the_end_reached(tmp_path):
+    result = run_rc(tmp_path, "full", "1n")
+    assert lane.simulation_outcome(tmp_path, result, "full", 1e-9) == (None, 0)
+    failure, _ = lane.simulation_outcome(tmp_path, result, "full", 2e-9)
+    assert "waveform to 1.00 ns of 2.0 ns" in failure
+    (tmp_path / "lost.log").write_text("doAnalyses: TRAN:  Timestep too small; trouble with node \"pad_p\"\n")
+    failure, _ = lane.simulation_outcome(tmp_path, 1, "lost", 1e-9)
+    assert "Timestep too small" in failure and "no waveform" in failure
+    (tmp_path / "full.log").write_text("Error: no such vector v(x)\n")
+    assert "no such vector" in lane.simulation_outcome(tmp_path, 0, "full", 1e-9)[0]
+
+
+def test_rerun_lines_rerun_only_a_short_run(tmp_path):
+    assert "foreach factor 11 10 7" in lane.rerun_lines(160e-9, 12)
+    assert "foreach factor 13 12 7" in lane.rerun_lines(105e-9, 14)
+    assert "foreach factor 6 5" in lane.rerun_lines(160e-9, 7)
+
+    # a run that reaches its end is written once, unrerun
+    result = run_rc(tmp_path, "ended", "1n", lane.rerun_lines(1e-9, 12))
+    assert lane.simulation_outcome(tmp_path, result, "ended", 1e-9) == (None, 0)
+
+    # one that ends short is rerun at each factor, and still fails when none reaches the end
+    result = run_rc(tmp_path, "short", "1n", lane.rerun_lines(2e-9, 12))
+    failure, reruns = lane.simulation_outcome(tmp_path, result, "short", 2e-9)
+    assert reruns == 3 and "waveform to 1.00 ns" in failure
 
 
 @pytest.mark.parametrize("delays", ["0,x", "0.2,1.0", "-0.1"])
