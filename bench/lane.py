@@ -229,6 +229,11 @@ def simulation_outcome(folder, result, name, stop):
     return f"{name}.sp stopped ({reason}), {where} of {stop * 1e9:.1f} ns; see {folder / name}.log", reruns
 
 
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 # TIMING FROM THE MODEL
 def model_offset(tx_delay, ui, prefix_ui=MODEL_PREFIX_UI, ppm=PPM):
     """TX delay of the model run and the time by which its copy of the lane's pattern lies later.

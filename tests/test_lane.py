@@ -243,3 +243,59 @@ def test_rerun_lines_rerun_only_a_short_run(tmp_path):
 def test_tx_delays_garbled_or_outside_a_ui_fail(delays):
     with pytest.raises(lane.LaneError):
         lane.main(["lane", "--tx-delays", delays])
+
+
+class Finished:
+    """A stand-in for an ngspice process that has ended with exit status 0."""
+
+    def wait(self):
+        return 0
+
+    def kill(self):
+        pass
+
+
+RUN_FIGURES = {"bits_checked": 20, "bit_errors": 0, "phase_wraps": 0, "tx_delay_ps": 100.0, "path_delay_ps": 500.0,
+               "model_wrap_ui": -1, "wraps": [], "eye_v": 0.2, "model_eye_v": 0.2, "energy_j": 1e-11,
+               "clock_energy_j": 1e-12, "power_w": {"ctle": 1e-3}, "window_ui": 20, "short_words": 0,
+               "stuff_errors": 0}
+
+
+@pytest.fixture
+def stand_in_lane(tmp_path, monkeypatch):
+    """lane_stage with the characterisation, the model and ngspice stood in for; the deck's second run ends
+    at 10 of its 24 ns after one rerun."""
+    model = {"trims": [0] * 7, "cal_fail": [0] * 7, "picks": [(0.0, 3)], "shift": 0.0}
+    monkeypatch.setattr(lane.characterise, "run", lambda env, ui: {})
+    monkeypatch.setattr(lane, "model_run_for", lambda *args: (dict(model), 0.0))
+    monkeypatch.setattr(lane, "choose_tx_delay", lambda *args: (0.1e-9, dict(model, wrap_ui=12), 0.0))
+    monkeypatch.setattr(lane, "analyse", lambda *args: dict(RUN_FIGURES))
+    decks = {}
+
+    def start(folder, text, name):
+        decks[name] = text
+        short = len(decks) == 2
+        run_rc(folder, name, "10n" if short else "24n")
+        (folder / f"{name}.log").write_text("Timestep too small\nrerun with trtol 11\n" if short else "")
+        return Finished()
+
+    monkeypatch.setattr(lane, "start_simulation", start)
+    env = {"folder": tmp_path, "corner": "ff", "vdd": 1.2, "header": tmp_path / "h", "netlist": tmp_path / "n"}
+    return env, decks
+
+
+def test_lane_stage_records_a_stopped_run_of_fixed_delays(stand_in_lane):
+    env, decks = stand_in_lane
+    plan = lane.replace(lane.PLANS["full"], run_ui=24, ppm=-3000, tx_delays=(0.1, 0.6))
+    figures = lane.lane_stage(env, plan)
+    assert figures["run_5a_d0_ran_through"] == 1 and figures["run_5a_d0_reruns"] == 0
+    assert figures["run_5a_d1_ran_through"] == 0 and figures["run_5a_d1_reruns"] == 1
+    assert figures["runs_stopped"] == 1 and figures["bits_checked"] == 20
+    assert figures["clock_offset_ppm"] == -3000
+    assert "6264335751" in decks["lane_5a_d0"] and "foreach factor 11 10 7" in decks["lane_5a_d0"]
+
+
+def test_lane_stage_fails_on_a_stopped_run(stand_in_lane):
+    env, _ = stand_in_lane
+    with pytest.raises(lane.LaneError, match="lane_27.sp stopped"):
+        lane.lane_stage(env, lane.replace(lane.PLANS["full"], run_ui=24))
