@@ -712,6 +712,219 @@ commit 346a6f0 took 101 minutes 36 s wall and 547.1 CPU minutes, and failed.
   and gave the same figures of both lanes. The difference from 101 minutes 29 s and 733.0 CPU
   minutes for commit 96de133 was not traced.
 
+Measured before the third phase
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each bench of commit 3a20911 was run with ``signoff sim signoff/cutos.toml BENCH --corner tt``
+alone on an 8-core Intel Xeon at 2.0 GHz, with the reference deck (``bench/reference.py``) run alone
+just before it. CPU is user and system time of the whole command. The minutes in CI are the tt
+figure times the corners and the configurations that ran the bench then.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs in CI then
+     - CPU s at tt
+     - Reference deck, CPU s
+     - CPU min in CI, estimated
+   * - ``pad``
+     - 3 corners, in ``cutos`` and ``term``
+     - 85.3
+     - 11.60
+     - 8.5
+   * - ``ctle``
+     - 3 corners, in ``cutos`` and ``ctle``
+     - 149.6
+     - 11.89
+     - 15.0
+   * - ``sampler``
+     - 3 corners, in ``cutos`` and ``sampler``
+     - 203.7
+     - 14.17
+     - 20.4
+   * - ``demux``
+     - 3 corners, both rates
+     - 227.0
+     - 18.10
+     - 11.4
+   * - ``demux_chain``
+     - 3 corners, both rates
+     - 473.8
+     - 12.59
+     - 23.7
+   * - ``offset``
+     - 3 corners, 20 samples each
+     - 1354.4
+     - 11.74
+     - 67.7
+   * - ``model``
+     - 3 corners
+     - 160.5
+     - 10.86
+     - 8.0
+   * - ``model_half``
+     - 3 corners
+     - 126.7
+     - 11.15
+     - 6.3
+   * - ``logic``
+     - once
+     - 29.4
+     - 10.76
+     - 0.5
+   * - ``flow``
+     - once, 4 threads
+     - 2426.1 (857.7 s wall)
+     - 11.23
+     - 40.4
+   * - ``lane``
+     - 3 corners, 2 runs each
+     - 2539.7 (1322 s wall, 7.58 CPU s a UI)
+     - 12.56
+     - 127.0
+   * - ``lane_half``
+     - 3 corners, 2 runs each
+     - 3175.8 (1634 s wall, 14.62 CPU s a UI)
+     - 10.59
+     - 158.8
+
+The sum is about 488 CPU minutes, and the planted faults' reruns add about 20. A lane costs more at
+ff than at tt (14.5 against 10.4 CPU s a UI at the full rate in the CI run of commit 96de133), so
+the estimate is low for the lanes. The reference deck's own time moved from 10.6 to 18.1 s over
+the day on the same idle machine.
+
+Levers of the third phase
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- ``.ci/run`` runs the reference deck (``bench/reference.spice``, a ring of 155 inverters, 310 kit
+  devices, 20 ns on one thread) before anything else and prints its CPU seconds, so that a cost
+  measured on another machine compares as a ratio. signoff's report keeps each run's wall time but
+  no CPU time, so ``bench/ci_cost.py`` samples every process under ``build/signoff`` from /proc twice
+  a second while the configurations run and prints the CPU minutes of each bench, summed over
+  corners, samples and faults, and the longest single run (``ci_bench_cpu`` in
+  ``signoff/pending``).
+- The drawn sampler's and CTLE's project rows and the trim fault are judged in
+  ``signoff/sampler.toml`` and ``signoff/ctle.toml``, so benches ``sampler`` and ``ctle`` run in one
+  configuration each, about 35 CPU minutes less by the table above. Bench ``pad`` still runs in
+  ``cutos`` and ``term``, because both locked limits files hold its return-loss row.
+- The offset bench loads its sampler with the demultiplexer's input capacitance at tt (3, 19 and
+  20 fF), as benches ``ctle`` and ``pad`` do, in place of the circuit, whose dynamic nodes had also
+  needed a 100 Mohm shunt on every node. With ``signoff sim`` beside other runs on an 8-core AMD
+  EPYC at 2.0 GHz, the 20 samples took 605 CPU s at tt (1354 s with the circuit, alone on the
+  Xeon) and 1229 s at ss and ff together. The worst trimmed offset stayed 4.48, 5.05 and 6.77 mV at
+  tt, ss and ff, the untrimmed sigma moved from 7.47, 7.16 and 8.23 mV to 7.29, 7.07 and 7.91 mV,
+  and ctle #1's sigma stayed 0.58, 0.51 and 0.63 mV (datasheet figures of commit b723eab against
+  these runs of commit de867df).
+- The lane starts each transistor run as soon as the model has chosen its TX delay, so the first
+  run no longer waits for the second one's 28 model runs. ``.ci/run`` gives ``cutos`` three workers
+  a core, so that the half-rate lane, whose runs come after some seventy short block runs in the
+  order of the rows, starts within minutes, and the drawn blocks' configurations two each.
+- The flow's four threads were measured against one (``FLOW_CORES=1``, commit 3a20911, alone):
+  2925 CPU s and 2939 s wall against 2426 CPU s and 858 s wall, so the flow keeps four.
+- Bench ``demux_chain`` ran a fixed 17 UI. It now pauses on ``stop when`` at start_0's rise,
+  start_done's rise (after its fall, if the operating point left it high) and the first ck4_0 rise
+  0.2 UI after that, and ends 1.25 UI later, where phase 6 is at most 0.3 UI late, or at the old
+  17 UI if the chain never ends. A phase that does not rise inside the checked window is counted
+  out of step, as before. With ``signoff sim`` (both rates side by side, other runs on the machine)
+  the runs ended at 13.6 to 13.95 UI and took 186, 170 and 230 CPU s at tt, ss and ff against 237,
+  226 and 296 s, with every printed figure the same to six digits. With phase 5's presets crossed in
+  a copy of the deck, both versions printed misaligned = 1 at both rates, and with demux 4's start
+  input grounded the new deck ran to the cap and printed misaligned = 7. ngspice reads ``v(...)``
+  inside a compound ``if`` test wrongly and prints only "PPerror", which skipped a wait in the first
+  version at ss, so the deck takes the level into a vector first. The first pause of every run logs
+  "Too many iterations without convergence" followed by "tran simulation interrupted"; the run goes
+  on and its figures match the fixed-length run's.
+- Merged fingers were screened again on the lane's deck of run 0x5A at tt to 40 ns, the landed
+  step control (gear, factor 12, 20 ps cap), one thread each, with the unmerged deck rerun in every
+  round because the machine was shared (the same deck took 172 to 229 CPU s). Fingers sharing model,
+  nets, W and L are written once with m and each junction area and perimeter set to the group's sum
+  over m. The kit computes the junctions itself when ``as`` is 0, as on the trim's eight MOS
+  capacitors a sampler, so those fingers merge only with each other. A merged device's drain and
+  source capacitance matched its fingers' within 1e-7 in an ngspice AC run, gate on and off. The
+  lane went from 2506 kit devices to 1762 (a sampler 94, a CTLE stage 27).
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Deck (extracted)
+       - Iterations
+       - Rejected points
+       - CPU against the unmerged deck
+       - Eye difference, mV
+     * - unmerged
+       - 10794
+       - 12
+       - 1
+       - 0
+     * - fingers merged
+       - 13086
+       - 441
+       - 0.81, 0.87
+       - 2.2
+     * - fingers merged, ``chgtol=1e-13``
+       - 10865
+       - 16
+       - 0.68, 0.71
+       - 2.1
+     * - fingers merged, factor 16
+       - 11266
+       - 109
+       - 0.72, 0.74
+       - 2.0
+     * - fingers merged but those gated by ck
+       - 10795
+       - 12
+       - 0.78, 0.81
+       - 0.5
+     * - unmerged, default factor 7
+       - 17463
+       - 1121
+       - 1.53
+       - 4.0
+
+  The eye difference is the largest difference of eye_p - eye_n from the unmerged run over the
+  40 ns, and the supply current's mean moved by 0.03 % or less. The rejected points come from the
+  fingers gated by ck (the latch's tail, m = 10, and the precharge devices), whose one charge bound
+  stands for ten; keeping the clock inverters unmerged changed nothing. The earlier trial's loss
+  (502 against 375 CPU s, above) is reproduced by also merging fingers with drain and source
+  exchanged (64 devices a sampler, 17645 iterations), which put the trim's computed junctions on
+  fingers with drawn ones. So merging gains about a fifth of the lane's CPU at tt. It is not on the
+  main line yet: the comparison against the unmerged deck at half the cap and the default factor at
+  tt, ss and ff and both rates (about 900 CPU minutes) and the six stimuli of ``make lane-robust``
+  were not run for it in this phase. The script and its test are kept on branch ``merge-fingers``.
+- A review run outside the project stopped the full-rate lane at ff with the landed control
+  (factor 12) at 72.5 ns, "trouble with node pad_p", with another clock offset and TX delay. Its
+  stimulus is not on record. On the decks of commit 2b1daec at ff, run 0x27 with the factor at 14
+  stopped at 28.2 ns on a step of 2.5e-23 s at pad_p, at exactly the same time with the KLU solver,
+  with the nodes in another order (then naming eye_n) and with 10 aF on pad_p and pad_n. The
+  steps ran at the 20 ps cap up to that time point, which then took 1414 iterations, 14 attempts of
+  101 as the step was cut by 8 down to 2.5e-23 s. After the stop, ``show all`` gave NaN for every
+  PSP instance's vds, vgs and ids and for most capacitor currents. Read from ngspice's source
+  (dctran.c and niiter.c, not instrumented), a failed Newton step is retried at a smaller step from
+  the failed iterate, not from the last accepted point, so once it holds NaN no step converges, and
+  a NaN node passes the convergence test, so the message names the first node that still moves.
+  pad_p is node 5 of the deck. The first NaN lands on demultiplexer 0's ck4 edge while sampler 1
+  regenerates; which device gave it was not found. Any change that moves the time points carried
+  the run past 40 ns (cshunt 10 aF, 10 aF on the channel's skin nodes, rshunt 1e12, the
+  trapezoidal rule), which is why the factor at 12, 10 and 7 and the shunt had passed the notes'
+  case and the shunt failed the review's. Capacitance on the pads alone changed nothing, itl4 and
+  itl1 changed nothing (ngspice raises any limit below 100), and maxord 2 is already gear's
+  default. The trapezoidal rule moved the eye by up to 5.8 mV against gear, so it was not taken.
+- The lane deck now runs the transient again from power-up, at the factor less 1, less 2 and then
+  at 7, whenever it ended short of its stop; a run that reaches its end is written as before. The
+  bench reads each run's end from its waveform and prints its reruns. Run 0x27 with the factor at
+  14 stopped at 28.2 ns and its rerun at 13 reached 110 ns, with the same word bits as the stopped
+  run up to 28.2 ns and the eye within 0.47 mV rms (3.35 mV at most) from 8 ns on (891.7 CPU s in
+  all). Three more stimuli at ff and
+  factor 12 (TX delay 0.3 UI, -3000 ppm and +6000 ppm, 160 UI each, about 1010 CPU s each) and
+  the rerun deck on run 0x27 all reached their end without a rerun. A rerun makes the stop
+  unlikely rather than impossible, and costs the stopped part again.
+- The half rate keeps two runs of 105 UI a corner. One run of 150 UI would cost about 51 CPU minutes
+  at ff (20.5 CPU s a UI), longer than any run of CI, and would give about 127 compared bits with no
+  margin, and the merged deck, about a fifth cheaper at tt, is not yet compared at every corner
+  (above).
+
 Planted faults
 --------------
 

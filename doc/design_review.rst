@@ -12,7 +12,9 @@ with the logic's flow, C16 closed the ctle's misses at a crossed corner, and C17
 drawn CTLE. R14 to R21 come from
 the review of the release and were repaired with the half-rate mode. R22 to R26 come from the
 review of the second phase: R23 to R25 were repaired with the half-rate mode, and R22 and R26
-with the drawn termination and CTLE.
+with the drawn termination and CTLE. R27 to R34 come from the review of the third-phase plan. R28,
+R30, R31 and R34 were taken up with the cost of CI, and R27, R29, R32 and R33 wait for the
+redesigned demultiplexer and the receiver views.
 
 Every covering bench named here runs in CI at tt, ss and ff unless the row says otherwise. A
 covering test that is not built yet is marked so, and its part stands in ``signoff/pending``.
@@ -428,3 +430,67 @@ covering test that is not built yet is marked so, and its part stands in ``signo
        ``signoff/term.toml`` lists the drawn ctle as its load.
      - Benches ``pad``, ``ctle``, ``offset``, ``lane`` and ``lane_half`` at tt, ss and ff; bench
        ``pad`` in ``signoff/term.toml`` and bench ``ctle`` in ``signoff/ctle.toml``.
+   * - R27
+     - The demultiplexer was sized for wire loads that no drawing reaches: 45 fF of estimates against
+       381 to 501 fF in three drawings, which lost words at 1 GHz.
+     - high
+     - Not built yet. The redesign for its drawing (cells drawn and extracted before sizing, static
+       storage beyond half a UI, a Johnson divide-by-4) stands in ``signoff/pending`` as
+       ``demux_redesign``.
+     - Not built yet (``signoff/demux.toml``, benches ``demux`` and ``demux_chain`` on the
+       extraction, both lanes with every block extracted).
+   * - R28
+     - CI had no room to grow: 93 min 20 s and 670.5 CPU minutes (commit 38be117) and 102 min 42 s
+       and 756.3 CPU minutes (commit 3a20911) on an idle 8-core machine, against 120 minutes a
+       landing.
+     - high
+     - ``.ci/run`` runs a fixed reference deck first and prints its CPU seconds, and prints each
+       bench's CPU minutes and the longest single run from /proc samples. Each bench runs in one
+       configuration, the offset bench's demultiplexer is its input capacitance, bench
+       ``demux_chain`` ends after one check of every phase, and cutos gets three workers a core.
+       The 30-minute aim stays in ``signoff/pending`` as ``ci_cost``.
+     - ``.ci/run``'s cost print; the before-and-after table in the design notes, section *Cost of CI*.
+   * - R29
+     - A word load half a UI from the shift would move q out of the capture window, and Johnson
+       presets loaded as binary counts would put phases 1 and 4 one UI off.
+     - medium
+     - Not built yet, with the redesigned demultiplexer (``demux_redesign``).
+     - Not built yet (bench ``demux`` printing q's window against ck4).
+   * - R30
+     - The plan's 60-minute ceiling did not follow from its levers, one of which had been measured as
+       a loss.
+     - high
+     - Ceiling 75 minutes; each bench's CPU measured and printed; the half rate keeps two runs of
+       105 UI a corner, since one of 150 UI would be the longest run of CI; merged fingers counted
+       only with a measured gain and a comparison at every corner.
+     - ``.ci/run``'s cost print (each bench, the longest single run, the total).
+   * - R31
+     - The merged-finger check could not see what merging changes: the kit multiplies junction
+       areas by m, Magic gives a shared net's area to one finger, and the first check ran at tt only.
+     - medium
+     - Areas and perimeters shared out per finger, computed junctions (``as`` of 0) merged only
+       with each other, and merged against unmerged by transient. Screened at tt to 40 ns (design
+       notes, section *Cost of CI*), about a fifth cheaper with the ck-gated fingers kept; not on the
+       main line until compared at tt, ss and ff and both rates.
+     - The AC test of a merged group's junction capacitance on branch ``merge-fingers``; the
+       three-corner comparison is not run yet (``ci_cost``).
+   * - R32
+     - The jitter-tolerance plateau was neither the specification's nor inside the plan's budget.
+     - medium
+     - Not built yet. The plan's mask stands in ``signoff/pending`` as ``receiver_views``.
+     - Not built yet (the model's tolerance search and the mask points in CI).
+   * - R33
+     - A valid-word repair at the rate change alone would leave the same fault at wake.
+     - medium
+     - Not built yet (``receiver_views``, with ``rate_change_first_word``).
+     - Not built yet (logic bench wake cases across the 6 to 0 boundary, row ``wake_from_idle``).
+   * - R34
+     - The lane deck did not always simulate at ff: outside the project, another clock offset and TX
+       delay stopped it at 72.5 ns on a 2.5e-23 s step at pad_p.
+     - medium
+     - Traced at ff with the factor at 14, where run 0x27 stopped at 28.2 ns: a Newton iterate held
+       NaN, ngspice retried every smaller step from it, and the message named pad_p as the first
+       node that still moved. The deck reruns a transient that stopped short from power-up at a
+       tighter factor (design notes, section *Cost of CI*).
+     - ``make lane-robust``: the full-rate lane at ff for TX delays of 0.1, 0.43 and 0.77 UI at
+       +6000 and -3000 ppm, 160 UI each, recorded in the design notes.

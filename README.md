@@ -25,7 +25,8 @@ own script (`layout/term.tcl`, `layout/ctle.tcl`, `layout/sampler.tcl`, all buil
 and checked and extracted in its own configuration (`signoff/term.toml`, `signoff/ctle.toml`,
 `signoff/sampler.toml`). Their extracted netlists stand in the lane (the CTLE in both stages, the
 sampler in all seven phases) and in every bench of `signoff/cutos.toml`; the demultiplexer is
-still a schematic, and the routes between cells are estimates. The logic
+still a schematic, and the routes between cells are estimates in one include,
+`blocks/routes.spice`. The logic
 in `rtl/` is synthesisable SystemVerilog: the data path, the offset calibration, the wake sequencer
 and a register block under one top, `cutos_logic`, which goes through the kit's stock OpenROAD
 flow by `flow/run.sh` to a routed layout. `model/` holds a real-number SystemVerilog
@@ -130,7 +131,9 @@ make lane RATE=half
 `make lane eye` (with `EYE_CORNER=ss` and `RATE=half` as needed) plots that run's eye at ctle #2.
 `make timestep` runs the lane at tt at each rate with its own cap on the time step and again at
 half the cap with ngspice's default truncation error factor, and compares the two
-(`bench/compare_step.py`).
+(`bench/compare_step.py`). `make lane-robust` runs the full-rate lane deck at ff for TX delays of
+0.1, 0.43 and 0.77 UI at +6000 and -3000 ppm, 160 UI each (about 35 minutes on 8 cores), and fails
+if any run stops before its end.
 
 Run the tests as CI does, then sign off every configuration:
 
@@ -157,12 +160,23 @@ The project is signed off by `signoff`, a tool installed on the build machine an
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in
 `signoff/pending`, which CI prints with the reason for each row.
 
-The locked rows of the specification are in `signoff/cutos.limits.toml` and
-`signoff/sampler.limits.toml`, byte-equal copies of the locked files that are never edited.
-`signoff/cutos.toml` includes the first and adds the cells and benches of the lane; every bench
-there simulates the sampler from its extracted layout. `signoff/sampler.toml` includes the second
-and signs off the drawn sampler alone: DRC in the kit's deck, LVS, extraction, the sampler bench at
-tt, ss and ff, and the planted layout fault.
+The locked rows of the specification are in `signoff/cutos.limits.toml`,
+`signoff/sampler.limits.toml`, `signoff/ctle.limits.toml` and `signoff/term.limits.toml`,
+byte-equal copies of the locked files that are never edited. `signoff/cutos.toml` includes the
+first and adds the cells and benches of the lane, with the logic's and the CTLE's planted faults;
+every bench there simulates the drawn blocks from their extracted layouts. Each drawn block is
+signed off alone in its own configuration, which includes its locked file: DRC in the kit's deck,
+LVS, extraction, the block's bench at tt, ss and ff with the project's own rows on it, and the
+planted faults (`signoff/sampler.toml` with the trim fault and the layout fault,
+`signoff/ctle.toml` and `signoff/term.toml` with theirs). Bench `pad` runs in `cutos` and `term`,
+since both locked files hold its return-loss row; every other bench runs in one configuration.
+`signoff/demux.limits.toml` waits for the drawn demultiplexer's configuration (`demux_drawn`).
+
+`.ci/run` first runs a fixed reference deck (`bench/reference.spice`, 310 kit devices, one
+thread) and prints its CPU seconds, so that costs on different machines compare as ratios. At its
+end it prints the CPU minutes of each bench, summed over corners, samples and faults, and the
+longest single run, sampled from /proc while signoff runs (`bench/ci_cost.py`), then its wall
+time and total CPU minutes.
 
 ## Layout of the project
 
