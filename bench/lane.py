@@ -475,10 +475,14 @@ def model_stage(env, plan):
 
 
 def model_wrap(picks, shift, tx_delay, ui):
-    """UI of the model's first wrap of either direction in the lane's pattern, or -1."""
+    """UI of the model's first wrap of either direction in the lane's pattern, or -1.
+
+    The model's own prefix lies before the pattern, so its wraps fall at negative UI and are passed over.
+    """
     for (_, before), (time, after) in zip(picks, picks[1:]):
-        if {before, after} == {0, 6}:
-            return round((time - shift - tx_delay) / ui)
+        at = (time - shift - tx_delay) / ui
+        if {before, after} == {0, 6} and at >= 0:
+            return round(at)
     return -1
 
 

@@ -200,6 +200,9 @@ def test_model_wrap_either_direction():
     assert lane.model_wrap([(0.0, 5), (40e-9, 6), (70e-9, 0)], 10e-9, 0.5e-9, ui) == 60
     assert lane.model_wrap([(0.0, 1), (30e-9, 0), (52e-9, 6)], 0.0, 2e-9, ui) == 50
     assert lane.model_wrap([(0.0, 3), (30e-9, 4)], 0.0, 0.0, ui) == -1
+    # a wrap of the model's prefix, before the pattern, is passed over
+    assert lane.model_wrap([(0.0, 6), (5e-9, 0), (70e-9, 6)], 10e-9, 0.0, ui) == 60
+    assert lane.model_wrap([(0.0, 6), (5e-9, 0)], 10e-9, 0.0, ui) == -1
 
 
 def run_rc(folder, name, tran_stop, control=()):
