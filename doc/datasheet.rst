@@ -494,6 +494,11 @@ Every figure is from the run of the named bench in the clean-clone ``.ci/run`` o
 same run of 96de133 met the same flow rows. Transistor figures use the extracted termination,
 CTLE and sampler and the demultiplexer's schematic, with the routes between cells estimated;
 model figures come from the real-number model characterised on those netlists at the same corner.
+The offset rows and the lanes' simulation cost are from the clean-clone ``.ci/run`` of commit
+a4f8ad4 (2026-12-22, all four configurations SIGNOFF PASS), in which bench ``offset`` loads its
+sampler with the demultiplexer's input capacitance in place of the circuit; the lanes' words, eyes
+and energies of that run are those below, and it ran on an AMD EPYC host whose reference deck
+took 8.58 CPU s.
 
 .. csv-table::
    :header: "Figure", "tt", "ss", "ff", "Limit", "Source"
@@ -507,14 +512,14 @@ model figures come from the real-number model characterised on those netlists at
    "Eye difference, model against transistors", "0.8 %", "6.6 %", "6.0 %", "20 % or less", "lane"
    "Energy per bit, termination to demultiplexer outputs, with the clock sources", "9.14 pJ", "8.30 pJ", "10.16 pJ", "28 pJ at tt", "lane, extracted"
    "Of it, the seven clock sources", "0.34 pJ", "0.32 pJ", "0.36 pJ", "", "lane, extracted"
-   "Lane simulation cost, truncation error factor 12", "10.37 CPU s a UI", "9.83 CPU s a UI", "14.48 CPU s a UI", "", "lane"
+   "Lane simulation cost, truncation error factor 12", "4.84 CPU s a UI", "4.61 CPU s a UI", "6.62 CPU s a UI", "", "lane"
    "Inner eye at ctle #2 in the model, wake run", "229.5 mV", "214.0 mV", "221.0 mV", "80 mV", "model"
    "Wake from idle with kept codes, worst of 11 bursts (word clocks)", "12", "12", "12", "16 or less", "model"
    "Errors in 1,001,000 bits at +6000 and -6000 ppm", "0, 0", "0, 0", "0, 0", "0", "model"
    "Errors at +10000 and -10000 ppm (stretch)", "0, 0", "0, 0", "0, 0", "0", "model"
    "Trim codes found by the logic on the model's die", "-2 -4 -2 7 -5 -2 3", "-3 -6 -2 8 -6 -3 3", "-1 -4 -1 6 -4 -2 3", "", "model"
    "Worst sampler offset after trim, 20 mismatch samples", "4.48 mV", "5.05 mV", "6.77 mV", "10 mV or less", "offset, extracted"
-   "Untrimmed offset of sampler and ctle #2, sigma of 20 samples", "7.47 mV", "7.16 mV", "8.23 mV", "10 mV (project; the model draws from 10 mV)", "offset, extracted"
+   "Untrimmed offset of sampler and ctle #2, sigma of 20 samples", "7.29 mV", "7.07 mV", "7.91 mV", "10 mV (project; the model draws from 10 mV)", "offset, extracted"
    "Offset of ctle #1 at the sampler input, sigma of 20 samples", "0.58 mV", "0.51 mV", "0.63 mV", "2 mV (project; the model draws from 2 mV)", "offset, extracted"
    "Sampler decision for 5 mV, demultiplexer load", "201.9 ps", "290.1 ps", "142.2 ps", "350 ps (locked); 300 ps (project)", "sampler, extracted"
    "Sampler trim step, largest", "2.72 mV", "2.66 mV", "2.84 mV", "3 mV (project)", "sampler, extracted"
@@ -547,7 +552,7 @@ Its TX delays put the model's wrap inside the checked bits of each of its two ru
 within 1 % of the best eye); the half rate runs at code 4, the lowest within 1 % of the best eye
 at 250 MHz. The model draws each sampler's offset from a stated 10 mV rms with a fixed seed and
 ctle #1's from 2 mV, no smaller than bench ``offset`` finds on the extracted sampler (sigmas of
-7.47, 7.16 and 8.23 mV, and of 0.58, 0.51 and 0.63 mV, at tt, ss and ff). The model at tt, ss and ff opens 0.81, 0.79 and 0.84 UI at 10^-12 with the sampler noise and
+7.29, 7.07 and 7.91 mV, and of 0.58, 0.51 and 0.63 mV, at tt, ss and ff). The model at tt, ss and ff opens 0.81, 0.79 and 0.84 UI at 10^-12 with the sampler noise and
 0.01 UI rms of random jitter of its characterisation (``make bathtub-corners`` on the release's
 characterisation, recorded with the frequency-offset sweep in ``doc/sweeps.rst``).
 
@@ -557,7 +562,7 @@ Half-rate results over corners
 The half-rate figures are from benches ``lane_half`` and ``model_half`` in the clean-clone
 ``.ci/run`` of commit 96de133: two runs of 105 UI a corner side by side (PRBS offsets 0x5A and
 0x27, the model's wrap aimed at UI 80 and 100), the same cap of 20 ps on the time step and a
-truncation error factor of 14.
+truncation error factor of 14. The simulation cost is from the run of commit a4f8ad4, as above.
 
 .. csv-table::
    :header: "Figure", "tt", "ss", "ff", "Limit", "Source"
@@ -574,7 +579,7 @@ truncation error factor of 14.
    "Power of the samplers with their clock buffers (vdds)", "1.588 mW", "1.415 mW", "1.793 mW", "", "lane_half, extracted"
    "Power of the demultiplexers (vddd)", "0.276 mW", "0.248 mW", "0.309 mW", "", "lane_half, extracted"
    "Power of the seven clock sources into the lane", "0.172 mW", "0.161 mW", "0.184 mW", "", "lane_half, extracted"
-   "Lane simulation cost, truncation error factor 14", "18.15 CPU s a UI", "18.37 CPU s a UI", "20.46 CPU s a UI", "", "lane_half"
+   "Lane simulation cost, truncation error factor 14", "9.10 CPU s a UI", "9.01 CPU s a UI", "10.46 CPU s a UI", "", "lane_half"
    "Inner eye at ctle #2 in the model, wake run", "225.3 mV", "207.2 mV", "227.0 mV", "80 mV", "model_half"
    "Wake from idle with kept codes, worst of 11 bursts (word clocks)", "12", "12", "12", "16 or less", "model_half"
    "Errors in 1,001,000 bits at +6000 and -6000 ppm", "0, 0", "0, 0", "0, 0", "0", "model_half"

@@ -920,10 +920,107 @@ Levers of the third phase
   factor 12 (TX delay 0.3 UI, -3000 ppm and +6000 ppm, 160 UI each, about 1010 CPU s each) and
   the rerun deck on run 0x27 all reached their end without a rerun. A rerun makes the stop
   unlikely rather than impossible, and costs the stopped part again.
+- ``make lane-robust`` runs the full-rate lane deck at ff, as CI runs it (factor 12, 20 ps cap,
+  160 UI, PRBS offset 0x5A, the model's trim codes), for TX delays of 0.1, 0.43 and 0.77 UI at
+  +6000 and -3000 ppm, six runs side by side, and fails if any run ends short. On commit 550bccc
+  (2026-12-22, alone on the machine, 35 min 26 s wall and 123.1 CPU minutes) the run at +6000 ppm
+  and 766.7 ps stopped at 158.86 ns with "trouble with node pad_p", the review's failure at the
+  landed factor, and its rerun at 11 reached 160 ns. Every run reached its end with no error in
+  138 or 139 compared bits (415 at each offset), the eye at ctle #2 210.7 and 210.3 mV, one wrap
+  counted at each offset, and 6.5 and 8.6 CPU s a UI at -3000 and +6000 ppm (the second with the
+  rerun). On commit a4f8ad4 (2026-12-22, alone, after its CI run; 37 min 58 s wall and 131.0 CPU
+  minutes) the six runs gave the same: the same run stopped at 158.86 ns and its rerun at 11 reached
+  160 ns, no error in 415 compared bits at each offset, eyes of 210.7 and 210.3 mV, one wrap at
+  each offset, and the model's wraps in the pattern at UI 108, 53 and 4 at +6000 ppm and none, none
+  and 90 at -3000 ppm.
 - The half rate keeps two runs of 105 UI a corner. One run of 150 UI would cost about 51 CPU minutes
   at ff (20.5 CPU s a UI), longer than any run of CI, and would give about 127 compared bits with no
   margin, and the merged deck, about a fifth cheaper at tt, is not yet compared at every corner
   (above).
+
+After the third phase's levers
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The clean clone of commit a4f8ad4 (2026-12-22, empty HOME, alone on an 8-core AMD EPYC at
+2.0 GHz) ended SIGNOFF PASS in all four configurations, every row of both rates met and every
+planted fault caught, in 42 minutes 44 s wall and 310.2 CPU minutes. Its reference deck took
+8.58 CPU s. The CPU of each bench below is what ``bench/ci_cost.py`` sampled in that run, faults
+included; the earlier figures are the table above scaled by the ratio of the two reference decks,
+which moved by more than a half on the Xeon through one day, so the comparison holds to tens of
+percent.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Before, CPU min, scaled to 8.58 s
+     - After, CPU min
+     - Runs after
+   * - ``lane_half``
+     - 128.7
+     - 103.1
+     - 3 corners, 2 ngspice runs each
+   * - ``lane``
+     - 86.8
+     - 89.0
+     - 3 corners, 2 ngspice runs each
+   * - ``offset``
+     - 49.5
+     - 32.8
+     - 60
+   * - ``flow``
+     - 30.9
+     - 26.8
+     - 1
+   * - ``sampler``
+     - 12.4, and as much again in ``cutos``
+     - 12.4, with the trim fault
+     - 6
+   * - ``demux_chain``
+     - 16.2
+     - 11.8
+     - 6
+   * - ``model``
+     - 6.3
+     - 10.3, with the CTLE fault
+     - 6
+   * - ``demux``
+     - 5.4
+     - 6.5
+     - 6
+   * - ``ctle``
+     - 10.8, in two configurations
+     - 4.2
+     - 3
+   * - ``model_half``
+     - 4.8
+     - 4.1
+     - 3
+   * - ``pad``
+     - 6.3, in two configurations
+     - 3.9, in two configurations
+     - 6
+   * - ``logic``
+     - 0.4
+     - 0.6, with the vote fault
+     - 2
+
+- The longest single run was the full-rate lane at ff, 37.4 minutes wall and 36.5 CPU minutes; the
+  half-rate lane at ff took 33.3 minutes. The lanes cost 4.84, 4.61 and 6.62 CPU s a UI at tt, ss
+  and ff at the full rate and 9.10, 9.01 and 10.46 at the half rate, with the same bits, wraps, eyes
+  and energies as the run of commit 96de133 and no rerun.
+- The clean clones of commits 38be117 and 3a20911, on the same kind of machine with the same lane
+  decks, took 670.5 and 756.3 CPU minutes, and their lanes 10.4 and 14.5 CPU s a UI at tt and ff.
+  By the table, the levers take about 40 CPU minutes off at this machine's speed (offset 17,
+  benches sampler and ctle run once 19, demux_chain 4). The remaining fall, the lanes' cost a UI among it,
+  follows the machine and its load on the day, which those runs did not measure, since they ran
+  no reference deck.
+- The 30-minute aim and the 200 CPU minutes are still missed (``ci_cost``). The lanes are 192 CPU
+  minutes of the 310, and the merged fingers, about a fifth of a lane at tt, are the next lever.
+- signoff notes for bench ``demux_chain`` that "an operating point converged only by ngspice's
+  transient fallback". The operating point converges by dynamic gmin stepping, as before, and the
+  note follows the "Too many iterations without convergence" line that ngspice logs at the deck's
+  first ``stop when`` pause.
 
 Planted faults
 --------------

@@ -98,24 +98,26 @@ assumes. Longer sweeps outside CI (`make sweep-ppm`, `make bathtub-corners`) are
 ## Status
 
 The half-rate mode and the drawn termination and CTLE are built and signed off. The clean-clone
-`.ci/run` of commit 96de133 (2026-12-21, empty HOME) ended SIGNOFF PASS for all four
-configurations (`cutos`, `sampler`, `term`, `ctle`), with 3 of 3 planted faults caught in
-`signoff/cutos.toml` and the layout fault caught in each of the others. It took 101 min 29 s wall
-and 733.0 CPU minutes on this machine's 8 cores, over CI's aims (`ci_cost`). The clean-clone run
-of commit 38be117 (2026-12-22), after the demultiplexer bench's check of missing words, ended the
-same way with the same figures of both lanes, in 93 min 20 s wall and 670.5 CPU minutes. The release of the
+`.ci/run` of commit a4f8ad4 (2026-12-22, empty HOME, alone on this machine's 8 cores) ended
+SIGNOFF PASS for all four configurations (`cutos`, `sampler`, `term`, `ctle`), with every row of
+both rates met and every planted fault caught, in 42 min 44 s wall and 310.2 CPU minutes, over
+CI's aims (`ci_cost`); its reference deck took 8.58 CPU s. `make lane-robust` ran on the same
+commit with every run reaching its end (design notes, section *Cost of CI*). The release of the
 full rate was signed off with `signoff run --release` on commit a3f1bdd (2026-12-20).
 
-The demultiplexer is drawn on branch `demux-layout` but not signed off: its extraction loses
-words at 1 GHz at tt and ss after three recorded attempts (`demux_drawn`,
-`doc/records/demux_drawn_1.rst` to `_3.rst`), so the main line simulates its schematic.
+The demultiplexer was drawn but not signed off: its extraction loses words at 1 GHz at tt and ss
+after three recorded attempts (`demux_drawn`, `doc/records/demux_drawn_1.rst` to `_3.rst`), so the
+main line simulates its schematic. Branch `demux-layout`, which held those drawings, is not among
+this repository's branches. The redesign for its drawing is not built yet (`demux_redesign`).
 
-`signoff/pending` keeps five rows. `crossed_sampler` and `crossed_ctle_pole` are misses at crossed
+`signoff/pending` keeps eight rows. `crossed_sampler` and `crossed_ctle_pole` are misses at crossed
 corners outside the judged ones (`make crossed`); three recorded attempts show the sampler's out of
 reach for this latch and a five-bit trim magnitude (`doc/records/sampler_cold_1.rst` to `_3.rst`).
 `rate_change_first_word` is the 2 wrong bits in the first word after the host returns to the full
-rate. `ci_cost` is the cost of CI, which is over its aims (below). `demux_drawn` is the drawn
-demultiplexer (above).
+rate. `ci_cost` is the cost of CI, which is over its aims (below), and `ci_bench_cpu` says why
+each bench's CPU is sampled from /proc. `demux_drawn` and `demux_redesign` are the drawn
+demultiplexer and its redesign (above), and `receiver_views` the datasheet's receiver views, not
+built yet.
 
 ## Commands
 
@@ -148,9 +150,9 @@ logic through the stock OpenROAD flow into `build/flow/work` and prints bench `f
 `make crossed`, `make sweep-ppm` and `make bathtub-corners` (or `make bathtub-plots`) run the
 crossed corners and the long sweeps. `.ci/run` prints its wall time and CPU minutes at its end; it
 aims at 30 minutes on 8 cores and 200 CPU minutes, and misses both: the clean clone of commit
-96de133 with an empty HOME took 101 minutes 29 s wall and 733.0 CPU minutes on this machine's 8
-cores. The transistor lanes at both rates and three corners cost about 385 CPU minutes of it, and
-the offset bench's 60 mismatch runs are the next largest part (design notes, section *Cost of CI*).
+a4f8ad4 took 42 minutes 44 s wall and 310.2 CPU minutes. The transistor lanes at both rates and
+three corners cost 192 CPU minutes of it, and the offset bench's 60 mismatch runs are the next
+largest part (design notes, section *Cost of CI*).
 
 ## Sign-off
 
