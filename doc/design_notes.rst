@@ -814,8 +814,9 @@ Levers of the third phase
   EPYC at 2.0 GHz, the 20 samples took 605 CPU s at tt (1354 s with the circuit, alone on the
   Xeon) and 1229 s at ss and ff together. The worst trimmed offset stayed 4.48, 5.05 and 6.77 mV at
   tt, ss and ff, the untrimmed sigma moved from 7.47, 7.16 and 8.23 mV to 7.29, 7.07 and 7.91 mV,
-  and ctle #1's sigma stayed 0.58, 0.51 and 0.63 mV (datasheet figures of commit b723eab against
-  these runs of commit de867df).
+  and ctle #1's sigma stayed 0.58, 0.51 and 0.63 mV (the CI run of commit 96de133 against these runs of the
+  deck of commit 1c7f3c3, both on the extracted termination, CTLE and sampler). The CI run of
+  commit a4f8ad4 gave the same figures.
 - The lane starts each transistor run as soon as the model has chosen its TX delay, so the first
   run no longer waits for the second one's 28 model runs. ``.ci/run`` gives ``cutos`` three workers
   a core, so that the half-rate lane, whose runs come after some seventy short block runs in the
@@ -826,7 +827,8 @@ Levers of the third phase
   start_done's rise (after its fall, if the operating point left it high) and the first ck4_0 rise
   0.2 UI after that, and ends 1.25 UI later, where phase 6 is at most 0.3 UI late, or at the old
   17 UI if the chain never ends. A phase that does not rise inside the checked window is counted
-  out of step, as before. With ``signoff sim`` (both rates side by side, other runs on the machine)
+  out of step, as before. With ``signoff sim`` of commits 2b1daec and 51fff0e (the extracted
+  sampler and the demultiplexer's schematic, both rates side by side, other runs on the machine)
   the runs ended at 13.6 to 13.95 UI and took 186, 170 and 230 CPU s at tt, ss and ff against 237,
   226 and 296 s, with every printed figure the same to six digits. With phase 5's presets crossed in
   a copy of the deck, both versions printed misaligned = 1 at both rates, and with demux 4's start
