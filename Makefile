@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG = signoff/cutos.toml
 
-.PHONY: build test lane eye signoff channel budget clean crossed timestep lane-robust layout layout-plot flow python-packages
+.PHONY: build test lane eye signoff channel budget clean crossed timestep lane-robust layout layout-plot demux-placement flow python-packages
 
 # BUILD
 build: channel-check rtl-build layout
@@ -80,7 +80,7 @@ lane-robust: python-packages layout
 # signoff checks, extracts and simulates (each block in its own configuration and in
 # signoff/cutos.toml). layout-plot renders the committed doc/layout_*.png from them.
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LAYOUT_BLOCKS = sampler term ctle
+LAYOUT_BLOCKS = sampler term ctle demux
 LAYOUT_GDS = $(LAYOUT_BLOCKS:%=build/layout/%.gds)
 
 layout: $(LAYOUT_GDS)
@@ -93,6 +93,12 @@ build/layout/%.gds: layout/%.tcl
 	mkdir -p build/layout/magic_$*
 	cd build/layout/magic_$* && $(shell echo $* | tr a-z A-Z)_GDS=../$*.gds magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/$*.tcl </dev/null > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
 	@if grep -q "^Error" build/layout/magic_$*/magic.log || [ ! -s $@ ]; then tail -20 build/layout/magic_$*/magic.log; echo "layout: Magic did not write $@"; rm -f $@; exit 1; fi
+
+# The demultiplexer's placement, extracted for its wiring net by net, from which the schematic's
+# wire estimates are taken (bench/net_caps.py prints every net).
+demux-placement: build/layout/demux.gds
+	$(SIGNOFF) extract bench/demux_placement.toml demux
+	$(PYTHON_EXE) bench/net_caps.py build/extracted/demux.spice --ground vss,vdd --partners 4
 
 layout-plot: $(LAYOUT_GDS)
 	for block in $(LAYOUT_BLOCKS); do $(PYTHON_EXE) layout/plot_layout.py build/layout/$$block.gds doc/layout_$$block.png || exit 1; done

@@ -62,16 +62,22 @@ DECISION_LEVELS = (5e-3, 2.5e-3, 1.25e-3)   # well above the few tenths of a mV 
 UNSETTLED_LIMIT = 3            # search trials that end within a few uV of the trip, so q is still mid-rail
 
 # DEMUX
-# From ck edge 2 on, d toggles once a cycle at the bench clock edge plus an offset, rising at the
-# even edges and falling at the odd ones, so the captured bits bracket the setup time of each
-# direction at every corner. The order of q is the logic's: q0 is the oldest bit.
+# From ck edge 2 on, d toggles once a cycle at the bench clock edge plus an offset, rising and
+# falling in turn, so the captured bits bracket the setup time of each direction at every corner.
+# The newest bit of a word is taken by its word flip-flop through the enable mux, the others by the
+# first shift flip-flop, so the two paths have their own setup times. The sweep therefore runs four
+# times, each time one edge later in the word (a reset fall and a held edge end each run, 17 edges,
+# one more than a multiple of 4), so that every offset meets both paths. The order of q is the
+# logic's: q0 is the oldest bit.
 SWEEP_FIRST = 2
-# The demux input inverter adds about 30 ps to the flip-flop's own setup at tt, so the sweep runs
-# from d 165 ps (rising) and 135 ps (falling) before ck to 45 ps after it at tt.
-RISE_OFFSETS = (-125e-12, -99e-12, -73e-12, -47e-12, -21e-12, 5e-12, 31e-12, 57e-12, 83e-12)
-FALL_OFFSETS = (-95e-12, -65e-12, -35e-12, -5e-12, 25e-12, 55e-12, 85e-12, 115e-12)
-SWEEP_OFFSETS = tuple(offset for pair in zip(RISE_OFFSETS, FALL_OFFSETS + (None,)) for offset in pair
-                      if offset is not None)
+# d reaches the demux pin about 50 ps before ck at offset 0 (clock buffer less data driver), so the
+# sweep runs from d about 310 ps before ck to 35 ps before it.
+RISE_OFFSETS = (-265e-12, -225e-12, -185e-12, -145e-12, -105e-12, -65e-12, -25e-12, 15e-12)
+FALL_OFFSETS = (-245e-12, -205e-12, -165e-12, -125e-12, -85e-12, -45e-12, -5e-12)
+RESET_OFFSET = -300e-12
+SWEEP_RUN = tuple(offset for pair in zip(RISE_OFFSETS, FALL_OFFSETS + (None,)) for offset in pair
+                  if offset is not None) + (RESET_OFFSET, None)
+SWEEP_OFFSETS = SWEEP_RUN * 4
 DEMUX_EDGES = SWEEP_FIRST + len(SWEEP_OFFSETS) + 3
 
 # STATED CONSTANTS
@@ -456,21 +462,33 @@ def demux_timing(data, vdd, plan):
 
     # word bits after each load edge, q0 the oldest of the four, read just before the next ck edge
     # The first word may start from a mid-rail operating point, so its moves are not timed.
-    bits, ck_to_q = {}, []
+    # A swept bit taken inside the flip-flop's aperture leaves its word bit mid-rail, because the
+    # dynamic master has no feedback to resolve it. It counts as missed and its word goes untimed.
+    bits, ck_to_q, unsettled = {}, [], {bit: [] for bit in range(4)}
     load_edges = [index for index, _ in loads]
     for index in load_edges:
         if ck[index] + 0.95 * UI > time[-1]:
             continue
         for bit in range(4):
             sample = np.interp(ck[index] + 0.95 * UI, time, data[f"v(q{bit})"])
+            source = index - 3 + bit
             if abs(sample - level) < 0.3 * vdd:
-                raise CharacteriseError(f"q{bit} at {sample:.3f} V before the edge after {ck[index] * 1e9:.3f} ns")
-            bits[index - 3 + bit] = int(sample > level)
+                if not 0 <= source < len(plan) or plan[source]["offset"] is None:
+                    raise CharacteriseError(f"q{bit} at {sample:.3f} V before the edge after "
+                                            f"{ck[index] * 1e9:.3f} ns")
+                bits[source] = None
+                unsettled[bit].append(index)
+                continue
+            bits[source] = int(sample > level)
     for bit in range(4):
         wave = data[f"v(q{bit})"]
         moves = np.sort(np.concatenate([measure.crossings(time, wave, level, True),
                                         measure.crossings(time, wave, level, False)]))
         moves = moves[moves > ck[load_edges[0]] + UI]
+        for index in unsettled[bit]:
+            following = [edge for edge in load_edges if edge > index]
+            until = ck[following[0]] if following else time[-1]
+            moves = moves[(moves <= ck[index]) | (moves > until)]
         edges = np.searchsorted(ck, moves) - 1
         for index in set(edges):
             if index not in load_edges:
@@ -488,7 +506,7 @@ def demux_timing(data, vdd, plan):
                                     "the load edges are wrong")
     d_rising = measure.crossings(time, data["v(d)"], level, True)
     d_falling = measure.crossings(time, data["v(d)"], level, False)
-    leads = {1: ([], []), 0: ([], [])}
+    leads = {(level, newest): ([], []) for level in (1, 0) for newest in (True, False)}
     for index, entry in enumerate(plan):
         if entry["offset"] is None:
             continue
@@ -497,17 +515,20 @@ def demux_timing(data, vdd, plan):
         crossings = d_rising if entry["level"] else d_falling
         d_edge = edge_after(crossings, sources[index] + entry["offset"] - 0.3 * UI,
                             sources[index] + entry["offset"] + 0.3 * UI)
-        captured, missed = leads[entry["level"]]
+        captured, missed = leads[(entry["level"], index in load_edges)]
         (captured if bits[index] == entry["level"] else missed).append(ck[index] - d_edge)
     setup = {}
-    for direction, (captured, missed) in leads.items():
+    for (direction, newest), (captured, missed) in leads.items():
         name = "rising" if direction else "falling"
+        path = "newest bit" if newest else "shifted bits"
         if not captured or not missed:
-            raise CharacteriseError(f"the data sweep did not bracket the setup time of {name} d")
+            raise CharacteriseError(f"the data sweep did not bracket the setup time of {name} d ({path})")
         if min(captured) <= max(missed):
             raise CharacteriseError(f"{name} d is captured {min(captured) * 1e12:.1f} ps before ck but missed "
-                                    f"{max(missed) * 1e12:.1f} ps before it")
-        setup[name] = ((min(captured) + max(missed)) / 2, (min(captured) - max(missed)) / 2)
+                                    f"{max(missed) * 1e12:.1f} ps before it ({path})")
+        value, step = (min(captured) + max(missed)) / 2, (min(captured) - max(missed)) / 2
+        if name not in setup or value > setup[name][0]:
+            setup[name] = (value, step)
 
     # charge drawn by the demux inputs
     ck_falling = measure.crossings(time, data["v(ck)"], level, False)

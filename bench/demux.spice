@@ -68,36 +68,40 @@ xwck4 ck4 0 cparasitic c=30f
 xwstart start_out 0 cparasitic c=12f
 
 * FLIP-FLOP CHARACTERISATION
-* Four more flip-flops of the demux on the same ck and ckb, so that setup and hold are taken with the real clock edges.
-* They are the demux's own flip-flop, the one that takes d and every bit of the shift register.
-* Each is held at its old value until edge 2, then sees a setup step (ts before the edge) or a hold pulse (th after it).
+* Four more flip-flops of the demux on the same ck and ckb, so that setup and hold are taken with the
+* real clock edges. The setup pair sits behind a word mux with its select high, as the word takes
+* its bits, and the hold pair is bare, as the shift register takes d, so each time is the worse of the
+* two paths. Each is held at its old value until edge 2, then sees a setup step (ts before the edge)
+* or a hold pulse (th after it).
 vsr sr_src 0 PULSE({vdd} 0 {2.2*ui - ts} {ramp} {ramp} {10*ui} {20*ui})
 vsf sf_src 0 PULSE(0 {vdd} {2.2*ui - ts} {ramp} {ramp} {10*ui} {20*ui})
 vhr hr_src 0 PULSE({vdd} 0 {1.6*ui} {ramp} {ramp} {0.6*ui + th - ramp} {20*ui})
 vhf hf_src 0 PULSE(0 {vdd} {1.6*ui} {ramp} {ramp} {0.6*ui + th - ramp} {20*ui})
 rsr sr_src sr_in 50
-rsf sf_src sf_in 50
-rhr hr_src hr_in 50
-rhf hf_src hf_in 50
 xsrn dsr sr_in 0 0 sg13_lv_nmos w=0.6u l=0.13u
 xsrp dsr sr_in vdd vdd sg13_lv_pmos w=1.2u l=0.13u
+rsf sf_src sf_in 50
 xsfn dsf sf_in 0 0 sg13_lv_nmos w=0.6u l=0.13u
 xsfp dsf sf_in vdd vdd sg13_lv_pmos w=1.2u l=0.13u
+rhr hr_src hr_in 50
 xhrn dhr hr_in 0 0 sg13_lv_nmos w=0.6u l=0.13u
 xhrp dhr hr_in vdd vdd sg13_lv_pmos w=1.2u l=0.13u
+rhf hf_src hf_in 50
 xhfn dhf hf_in 0 0 sg13_lv_nmos w=0.6u l=0.13u
 xhfp dhf hf_in vdd vdd sg13_lv_pmos w=1.2u l=0.13u
-xfsr dsr asr msr ssr qsr ck ckb vdd 0 demux_ff
-xfsf dsf asf msf ssf qsf ck ckb vdd 0 demux_ff
-xfhr dhr ahr mhr shr qhr ck ckb vdd 0 demux_ff
-xfhf dhf ahf mhf shf qhf ck ckb vdd 0 demux_ff
+xmsr dsr qsr isr vdd 0 vdd 0 demux_mux
+xfsr isr qsr qbsr ck ckb vdd 0 demux_ff
+xmsf dsf qsf isf vdd 0 vdd 0 demux_mux
+xfsf isf qsf qbsf ck ckb vdd 0 demux_ff
+xfhr dhr qhr qbhr ck ckb vdd 0 demux_ff
+xfhf dhf qhf qbhf ck ckb vdd 0 demux_ff
 xwqsr qsr 0 cparasitic c=3f
 xwqsf qsf 0 cparasitic c=3f
 xwqhr qhr 0 cparasitic c=3f
 xwqhf qhf 0 cparasitic c=3f
 
-* The demux's dynamic nodes and the nodes between its clocked keeper devices have no DC path, so
-* the operating point needs a shunt. 10 Gohm on every node draws 0.12 nA at vdd.
+* The flip-flops' storage nodes have no DC path while their gates are off, so the operating point
+* needs a shunt. 10 Gohm on every node draws 0.12 nA at vdd.
 .options rshunt=1e10
 
 .control
@@ -129,12 +133,12 @@ let d_before_min = 1
 let d_after_min = 1
 let pin_before_min = 1
 let pin_after_min = 1
-let window_min = 1
-let latch_hold_min = 1
 let skew_max = -1
+let early_min = 1
 let duty_sum = 0
 let duty_count = 0
 let idd = 0
+let vsupply = 0
 let start_errors = 0
 let ck_edge = 1
 let ck_cross = 1
@@ -309,10 +313,8 @@ while pass_no lt 3
   let s_sr0 = v(xdut.sr0)
   let s_sr1 = v(xdut.sr1)
   let s_sr2 = v(xdut.sr2)
-  let s_sr3 = v(xdut.sr3)
-  let s_load = v(xdut.load)
   let s_so = v(start_out)
-  foreach sig ck ckb d dn ck4 q0 q1 q2 q3 sr0 sr1 sr2 sr3 load so
+  foreach sig ck ckb d dn ck4 q0 q1 q2 q3 sr0 sr1 sr2 so
     let sv = s_$sig
     let xa = sv[0,npt-2] - vh
     let xb = sv[1,npt-1] - vh
@@ -446,11 +448,10 @@ while pass_no lt 3
           let bit = bit + 1
         end
 
-        * stability of the shift register at the load edge
-        * The masters of the next stages take the word at this edge, and the word latches pass it on.
+        * stability of the word's sources at the load edge
         let wn = (tr gt edge[nn] - 1.3*ui) and (tr le edge[nn])
         let wa = (tr gt edge[nn]) and (tr le edge[nn] + 0.9*ui)
-        foreach node sr0 sr1 sr2 sr3
+        foreach node dn sr0 sr1 sr2
           let t_last = vecmax(ch_$node*wn*tc_$node)
           if t_last gt 0
             if edge[nn] - t_last lt before_min
@@ -460,32 +461,6 @@ while pass_no lt 3
           let t_first = vecmin(ch_$node*wa*tc_$node + (1 - ch_$node*wa)) - edge[nn]
           if t_first lt after_min
             let after_min = t_first
-          end
-        end
-
-        * word latch window
-        * Each latch must have its output settled before the load window closes, and its input must hold
-        * until after it closes. The outputs are loop nodes of their latches, so one that moves after the
-        * close gives a negative margin.
-        let close = vecmin(dn_load*wa*tc_load + (1 - dn_load*wa))
-        if close gt edge[nn] + 0.85*ui
-          echo "no load window after a ck4 edge, margins forced to fail"
-          let window_min = -1
-        end
-        let wz = (tr gt edge[nn]) and (tr le edge[nn] + 0.95*ui)
-        foreach node q0 q1 q2 q3
-          let t_last = vecmax(ch_$node*wz*tc_$node)
-          if t_last gt 0
-            if close - t_last lt window_min
-              let window_min = close - t_last
-            end
-          end
-        end
-        let wi = (tr gt close) and (tr le close + 0.9*ui)
-        foreach node sr3 sr2 sr1 sr0
-          let t_first = vecmin(ch_$node*wi*tc_$node + (1 - ch_$node*wi)) - close
-          if t_first lt latch_hold_min
-            let latch_hold_min = t_first
           end
         end
 
@@ -505,6 +480,10 @@ while pass_no lt 3
           if settle gt 0
             if settle - rise gt skew_max
               let skew_max = settle - rise
+            end
+            let first = vecmin(ch_$out*wn*tc_$out + (1 - ch_$out*wn))
+            if first - rise lt early_min
+              let early_min = first - rise
             end
           end
         end
@@ -530,6 +509,7 @@ while pass_no lt 3
     let wn = (tr gt edge[5]) and (tr le edge[25])
     let charge = (ia[0,npt-2] + ia[1,npt-1])/2*(tr - tl)*wn
     let idd = -mean(charge)*length(charge)/(edge[25] - edge[5])
+    let vsupply = vecmax(v(vdd))
   end
 
   let pass_no = pass_no + 1
@@ -542,21 +522,13 @@ if words lt 10
 end
 * A window in which nothing moved would read as a huge margin, and a run that loaded fewer words
 * than it sent has windows of nothing, so both are taken as failures.
-if (before_min gt 1.2*ui) or (after_min gt 0.8*ui) or (d_before_min gt 0.9*ui) or (d_after_min gt 0.9*ui) or (window_min gt 0.8*ui) or (latch_hold_min gt 0.85*ui) or (words lt 10)
+if (before_min gt 1.2*ui) or (after_min gt 0.8*ui) or (d_before_min gt 0.9*ui) or (d_after_min gt 0.9*ui) or (words lt 10) or (early_min gt 0.8*ui)
   echo "no transition seen in a timing window or a word missing, margins forced to fail"
   let t_setup = 1
   let t_hold = 1
 end
 let setup_margin = (before_min - t_setup)*1e12
 let hold_margin = (after_min - t_hold)*1e12
-if window_min*1e12 lt setup_margin
-  let setup_margin = window_min*1e12
-end
-if latch_hold_min*1e12 lt hold_margin
-  let hold_margin = latch_hold_min*1e12
-end
-let window_ps = window_min*1e12
-let latch_hold_ps = latch_hold_min*1e12
 let d_setup_margin = (d_before_min - t_setup)*1e12
 let d_hold_margin = (d_after_min - t_hold)*1e12
 let setup_ps = t_setup*1e12
@@ -568,7 +540,15 @@ if duty_count gt 0
   let duty = 100*duty_sum/duty_count
 end
 let skew = skew_max*1e12
+let q_early_ps = early_min*1e12
+let q_late_ui = 6/7 + skew_max/ui
+* with no q change seen both figures fail
+if skew_max lt 0
+  let q_late_ui = 99
+  let q_early_ps = -999
+end
 let idd_ua = idd*1e6
+let power7_mw = 7*idd*vsupply*1e3
 let ck_edge_ps = ck_edge*1e12
 let ck_cross_ps = ck_cross*1e12
 let ck_skew_rise_ps = skew_rise*1e12
@@ -583,15 +563,16 @@ echo "flop_setup_ps = $&setup_ps"
 echo "flop_hold_ps = $&hold_ps"
 echo "d_early_ps = $&d_early_ps"
 echo "d_late_ps = $&d_late_ps"
-echo "latch_window_ps = $&window_ps"
-echo "latch_hold_ps = $&latch_hold_ps"
 echo "setup_margin_ps = $&setup_margin"
 echo "hold_margin_ps = $&hold_margin"
 echo "d_setup_margin_ps = $&d_setup_margin"
 echo "d_hold_margin_ps = $&d_hold_margin"
 echo "ck4_duty_pct = $&duty"
 echo "q_to_ck4_skew_ps = $&skew"
+echo "q_early_ps = $&q_early_ps"
+echo "q_late_ui = $&q_late_ui"
 echo "idd_ua = $&idd_ua"
+echo "power7_mw = $&power7_mw"
 echo "words_checked = $&words"
 echo "pattern_errors = $&word_errors"
 echo "start_errors = $&start_errors"

@@ -57,15 +57,15 @@ rstart start_src start_0 50
 
 * DEMULTIPLEXERS
 * The start chain runs 0, 3, 6, 2, 5, 1, 4 and net start_k is the start input of phase k.
-* Presets (preset1 preset0) are 0 for phases 3 and 6, 1 for 2 and 5 and 2 for 1 and 4.
+* Presets (preset1 preset0) are Johnson states: 00 for phases 3 and 6, 01 for 2 and 5 and 11 for 1 and 4.
 * Every d is its sampler's q, held low, so the data path holds still and only the clocks and counters move.
 xd0 d_0 ck_0 ckb_0 vdd_dut start_0 start_3 0 0 q0_0 q1_0 q2_0 q3_0 ck4_0 vdd_dut 0 demux
 xd3 d_3 ck_3 ckb_3 0 start_3 start_6 0 0 q0_3 q1_3 q2_3 q3_3 ck4_3 vdd_dut 0 demux
 xd6 d_6 ck_6 ckb_6 0 start_6 start_2 0 0 q0_6 q1_6 q2_6 q3_6 ck4_6 vdd_dut 0 demux
 xd2 d_2 ck_2 ckb_2 0 start_2 start_5 vdd_dut 0 q0_2 q1_2 q2_2 q3_2 ck4_2 vdd_dut 0 demux
 xd5 d_5 ck_5 ckb_5 0 start_5 start_1 vdd_dut 0 q0_5 q1_5 q2_5 q3_5 ck4_5 vdd_dut 0 demux
-xd1 d_1 ck_1 ckb_1 0 start_1 start_4 0 vdd_dut q0_1 q1_1 q2_1 q3_1 ck4_1 vdd_dut 0 demux
-xd4 d_4 ck_4 ckb_4 0 start_4 start_done 0 vdd_dut q0_4 q1_4 q2_4 q3_4 ck4_4 vdd_dut 0 demux
+xd1 d_1 ck_1 ckb_1 0 start_1 start_4 vdd_dut vdd_dut q0_1 q1_1 q2_1 q3_1 ck4_1 vdd_dut 0 demux
+xd4 d_4 ck_4 ckb_4 0 start_4 start_done vdd_dut vdd_dut q0_4 q1_4 q2_4 q3_4 ck4_4 vdd_dut 0 demux
 
 * LOADS
 * ck4 of phase 0 clocks the logic, taken as 30 fF of clock input plus 30 fF of wire.
@@ -116,10 +116,12 @@ xws1 start_1 0 cparasitic c=12f
 xws4 start_4 0 cparasitic c=12f
 xwsd start_done 0 cparasitic c=12f
 
-* The demux's dynamic nodes and the nodes between its clocked keeper devices have no DC path, so
-* the operating point needs a shunt. 10 Gohm on every node draws 0.12 nA at vdd. Gear integration,
-* as in the lane, because the trapezoidal rule stalled on a clock node at ff and 0.5 GHz.
-.options method=gear rshunt=1e10
+* The demux's dynamic nodes have no DC path, so the operating point needs a shunt. With 10 Gohm
+* they settled mid-rail on leakage at ss and 125 C and the operating point failed. 1 Gohm draws
+* 1.1 nA at vdd and gives a 1 fF node a time constant of 1 us, far beyond the half UI it holds.
+* Gear integration, as in the lane, because the trapezoidal rule stalled on a clock node at ff and
+* 0.5 GHz.
+.options method=gear rshunt=1e9
 
 .control
 set num_threads=1

@@ -60,12 +60,12 @@ xcothers_p eye_p 0 cparasitic c=96f
 xcothers_n eye_n 0 cparasitic c=96f
 
 * SAMPLER
-* The demultiplexer stands as its input capacitance at tt (3, 19 and 20 fF), as in the ctle and pad
+* The demultiplexer stands as its input capacitance at tt (3, 49 and 48 fF), as in the ctle and pad
 * benches.
 xsampler eye_p eye_n clk trim0 trim1 trim2 trim3 trim4 trim5 q qb ck ckb vdd 0 sampler
 xcq q 0 cparasitic c=3f
-xcck ck 0 cparasitic c=19f
-xcckb ckb 0 cparasitic c=20f
+xcck ck 0 cparasitic c=49f
+xcckb ckb 0 cparasitic c=48f
 
 * Every transient starts from a decision of 1.
 .ic v(q)={vdd} v(qb)=0

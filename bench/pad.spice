@@ -43,26 +43,26 @@ xsampler4 outp2 outn2 0 0 0 0 0 0 0 q4 qb4 ck4 ckb4 vdd 0 sampler
 xsampler5 outp2 outn2 0 0 0 0 0 0 0 q5 qb5 ck5 ckb5 vdd 0 sampler
 xsampler6 outp2 outn2 0 0 0 0 0 0 0 q6 qb6 ck6 ckb6 vdd 0 sampler
 xcq0 q0 0 cparasitic c=3f
-xcck0 ck0 0 cparasitic c=19f
-xcckb0 ckb0 0 cparasitic c=20f
+xcck0 ck0 0 cparasitic c=49f
+xcckb0 ckb0 0 cparasitic c=48f
 xcq1 q1 0 cparasitic c=3f
-xcck1 ck1 0 cparasitic c=19f
-xcckb1 ckb1 0 cparasitic c=20f
+xcck1 ck1 0 cparasitic c=49f
+xcckb1 ckb1 0 cparasitic c=48f
 xcq2 q2 0 cparasitic c=3f
-xcck2 ck2 0 cparasitic c=19f
-xcckb2 ckb2 0 cparasitic c=20f
+xcck2 ck2 0 cparasitic c=49f
+xcckb2 ckb2 0 cparasitic c=48f
 xcq3 q3 0 cparasitic c=3f
-xcck3 ck3 0 cparasitic c=19f
-xcckb3 ckb3 0 cparasitic c=20f
+xcck3 ck3 0 cparasitic c=49f
+xcckb3 ckb3 0 cparasitic c=48f
 xcq4 q4 0 cparasitic c=3f
-xcck4 ck4 0 cparasitic c=19f
-xcckb4 ckb4 0 cparasitic c=20f
+xcck4 ck4 0 cparasitic c=49f
+xcckb4 ckb4 0 cparasitic c=48f
 xcq5 q5 0 cparasitic c=3f
-xcck5 ck5 0 cparasitic c=19f
-xcckb5 ckb5 0 cparasitic c=20f
+xcck5 ck5 0 cparasitic c=49f
+xcckb5 ckb5 0 cparasitic c=48f
 xcq6 q6 0 cparasitic c=3f
-xcck6 ck6 0 cparasitic c=19f
-xcckb6 ckb6 0 cparasitic c=20f
+xcck6 ck6 0 cparasitic c=49f
+xcckb6 ckb6 0 cparasitic c=48f
 
 * Sources on lp and ln hold the three latches at decisions of 1, 0 and 1 and carry a few pA. Nodesets alone
 * left the latches on their metastable point wherever the operating point fell back to gmin

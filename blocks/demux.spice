@@ -1,159 +1,160 @@
-.subckt demux_ff d a m s q ck ckb vdd vss wt=0.3u wmn=0.15u wmp=0.3u wn=0.3u wp=0.6u
-* MASTER, OPEN WHILE CK IS LOW
-xmtn d ckb a vss sg13_lv_nmos w={wt} l=0.13u $ transfer gate, set per instance
-xmtp d ck a vdd sg13_lv_pmos w={wt} l=0.13u $ equal to the nmos, only the gate load on a to charge
-xmin m a vss vss sg13_lv_nmos w={wmn} l=0.13u $ master inverter, minimum by default to keep d under 3 fF
-xmip m a vdd vdd sg13_lv_pmos w={wmp} l=0.13u $ master inverter, set per instance
+* Cutos 1:4 demultiplexer, redesigned against the loads of its drawn placement (layout/demux.tcl).
+* Every flip-flop is a master-slave pair of transmission gates and inverters, written once. Every
+* node that stores is written again every half UI: the shift register and the counter by the clock,
+* the word and the synchroniser through their enable muxes, which feed a flip-flop its own output
+* while it is not loaded. No node holds longer than half a UI, and no write fights a keeper.
 
-* SLAVE, OPEN WHILE CK IS HIGH
-xstn m ck s vss sg13_lv_nmos w={wt} l=0.13u $ transfer gate, as the master's
-xstp m ckb s vdd sg13_lv_pmos w={wt} l=0.13u $ transfer gate, as the master's
-xsin q s vss vss sg13_lv_nmos w={wn} l=0.13u $ output inverter, set by the fanout
-xsip q s vdd vdd sg13_lv_pmos w={wp} l=0.13u $ output inverter, set by the fanout
+* qb is the slave node, the output inverted, written only while ck is high.
+.subckt demux_ff d q qb ck ckb vdd vss wt=0.3u wmn=0.3u wmp=0.6u wqn=0.3u wqp=0.6u ca=1.3f cm=0.9f cqb=1.15f
+* master, open while ck is low
+xmn d ckb a vss sg13_lv_nmos w={wt} l=0.13u $ transfer gate, set per instance
+xmp d ck a vdd sg13_lv_pmos w={wt} l=0.13u $ equal to the nmos, so the gate shares its clock load evenly
+xin m a vss vss sg13_lv_nmos w={wmn} l=0.13u $ master inverter, drives the slave gate and s
+xip m a vdd vdd sg13_lv_pmos w={wmp} l=0.13u $ twice the nmos
+* slave, open while ck is high
+xsn m ck qb vss sg13_lv_nmos w={wt} l=0.13u $ transfer gate, as the master's
+xsp m ckb qb vdd sg13_lv_pmos w={wt} l=0.13u $ transfer gate, as the master's
+xon q qb vss vss sg13_lv_nmos w={wqn} l=0.13u $ output inverter, set by its fanout
+xop q qb vdd vdd sg13_lv_pmos w={wqp} l=0.13u $ output inverter, set by its fanout
+* inner wiring, from the placement's extraction (a 1.25 to 1.28 fF, m 0.86 to 0.91 fF, qb 1.14 to
+* 1.18 fF in the flip-flops of default size)
+xca a vss cparasitic c={ca}
+xcm m vss cparasitic c={cm}
+xcqb qb vss cparasitic c={cqb}
 .ends demux_ff
 
-.subckt demux_latch d q en enb vdd vss
-xtn d en x vss sg13_lv_nmos w=0.3u l=0.13u $ input gate, overrides the keeper within the window
-xtp d enb x vdd sg13_lv_pmos w=0.3u l=0.13u $ input gate, matched to the nmos
-xqn q x vss vss sg13_lv_nmos w=0.5u l=0.13u $ drives a logic input and 10 fF
-xqp q x vdd vdd sg13_lv_pmos w=1u l=0.13u $ drives a logic input and 10 fF
-xkn x q vss vss sg13_lv_nmos w=0.15u l=2u $ keeper, 2 um so the input gate overrides it at ss and -40 C
-xkp x q vdd vdd sg13_lv_pmos w=0.15u l=2u $ keeper, 2 um so the input gate overrides it at ss and -40 C
-.ends demux_latch
+.subckt demux_mux a b y sel selb vdd vss w=0.3u
+* y = a while sel is high, b while it is low
+xan a sel y vss sg13_lv_nmos w={w} l=0.13u $ pass gate, in series with the master's own
+xap a selb y vdd sg13_lv_pmos w={w} l=0.13u $ pass gate, equal to the nmos
+xbn b selb y vss sg13_lv_nmos w={w} l=0.13u $ pass gate, as for a
+xbp b sel y vdd sg13_lv_pmos w={w} l=0.13u $ pass gate, as for a
+.ends demux_mux
+
+.subckt demux_inv a y vdd vss wn=0.3u wp=0.6u
+xn y a vss vss sg13_lv_nmos w={wn} l=0.13u $ set per instance
+xp y a vdd vdd sg13_lv_pmos w={wp} l=0.13u $ set per instance
+.ends demux_inv
 
 .subckt demux d ck ckb master start_in start_out preset0 preset1 q0 q1 q2 q3 ck4 vdd vss
 * SHIFT REGISTER
-* The register holds inverted bits, so the word latches can invert and keep a simple keeper.
-xdn dn d vss vss sg13_lv_nmos w=0.3u l=0.13u $ d input, 1.3 fF of gate
-xdp dn d vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ twice the nmos
-xsr0 dn sr0_a sr0_m sr0_s sr0 ck ckb vdd vss demux_ff $ default, a flip-flop and a latch of fanout
-xsr1 sr0 sr1_a sr1_m sr1_s sr1 ck ckb vdd vss demux_ff $ default, a flip-flop and a latch of fanout
-xsr2 sr1 sr2_a sr2_m sr2_s sr2 ck ckb vdd vss demux_ff $ default, a flip-flop and a latch of fanout
-xsr3 sr2 sr3_a sr3_m sr3_s sr3 ck ckb vdd vss demux_ff $ default, a latch of fanout
+* d comes in inverted, so that the word's output inverters put q in the true sense and q changes one
+* inverter after ck4 rises at the same edge.
+xdin d dn vdd vss demux_inv wn=0.3u wp=0.6u $ input, the sampler's only load besides its wire
+xsr0 dn sr0 sr0_s ck ckb vdd vss demux_ff $ default: one flip-flop and one mux of fanout
+xsr1 sr0 sr1 sr1_s ck ckb vdd vss demux_ff $ default
+xsr2 sr1 sr2 sr2_s ck ckb vdd vss demux_ff $ default
 
-* WORD LATCHES
-* Open while ck is high in a UI of count 0. The shift register moves about 0.1 UI after the rising
-* edge and the window opens about 0.14 UI after it, so each latch sees a settled input for the whole
-* window, and that input holds until the next rising edge, half a UI after the window closes.
-* The word is the four bits held after the edge that leaves count 3, so it includes the bit taken at
-* that edge.
-xw3 sr0 q3 load loadb vdd vss demux_latch $ q3 the newest bit, sr0 inverted
-xw2 sr1 q2 load loadb vdd vss demux_latch $ q2, sr1 inverted
-xw1 sr2 q1 load loadb vdd vss demux_latch $ q1, sr2 inverted
-xw0 sr3 q0 load loadb vdd vss demux_latch $ q0 the oldest bit, sr3 inverted
+* WORD
+* Loaded on the edge that leaves count 3, the edge on which ck4 rises, with the bit taken at that
+* edge (dn) and the three before it. en is high through count 3 and picks the new word; otherwise
+* each flip-flop takes its own output back.
+xmw3 dn w3 w3i en enb vdd vss demux_mux $ default
+xmw2 sr0 w2 w2i en enb vdd vss demux_mux $ default
+xmw1 sr1 w1 w1i en enb vdd vss demux_mux $ default
+xmw0 sr2 w0 w0i en enb vdd vss demux_mux $ default
+xw3 w3i w3 w3_s ck ckb vdd vss demux_ff $ default: its own mux and the output inverter
+xw2 w2i w2 w2_s ck ckb vdd vss demux_ff $ default
+xw1 w1i w1 w1_s ck ckb vdd vss demux_ff $ default
+xw0 w0i w0 w0_s ck ckb vdd vss demux_ff $ default
+xq3 w3 q3 vdd vss demux_inv wn=0.35u wp=0.7u $ q3's 6.5 fF and the route to the logic
+xq2 w2 q2 vdd vss demux_inv wn=0.3u wp=0.6u $ q2's 3.7 fF and the route to the logic
+xq1 w1 q1 vdd vss demux_inv wn=0.25u wp=0.5u $ q1's 1.1 fF and the route to the logic
+xq0 w0 q0 vdd vss demux_inv wn=0.4u wp=0.8u $ q0's 9 fF and the route to the logic
 
 * COUNTER
-* Binary count (c1 c0), so a preset loads as it is. ck4 is the complement of c1, high in counts 0
-* and 1. The slave node of each counter flip-flop is the complement of its output and serves as a
-* gate input.
-xcx xin cx_a cmx csx c1 ck ckb vdd vss demux_ff wt=0.6u wmn=0.6u wmp=1.2u wn=1.2u wp=1.2u $ overrides the keeper; strong pull-down evens the ck4 duty
-xcy yin cy_a cmy csy c0 ck ckb vdd vss demux_ff wt=0.6u wmn=0.4u wmp=0.8u wn=0.4u wp=0.8u $ overrides the keeper, drives the toggle inverter and the selects
-* A counter of dynamic flip-flops has no stable DC state, and the operating point of the lane failed
-* on floating counter nodes. Weak keepers on both latches make the counter static.
-xkxn csx c1 vss vss sg13_lv_nmos w=0.15u l=0.5u $ keeper, long so the slave gate overrides it
-xkxp csx c1 vdd vdd sg13_lv_pmos w=0.15u l=0.5u $ keeper, long so the slave gate overrides it
-xkyn csy c0 vss vss sg13_lv_nmos w=0.15u l=0.5u $ keeper, long so the slave gate overrides it
-xkyp csy c0 vdd vdd sg13_lv_pmos w=0.15u l=0.5u $ keeper, long so the slave gate overrides it
-* The master keepers are clocked off while the master is open, because at ss and -40 C the three
-* gates in series of the x write path could not override an always-on keeper and c1 never rose.
-xkmxn cx_a ck kmxn vss sg13_lv_nmos w=0.15u l=0.13u $ keeper clock gate, minimum, on only while the master is shut
-xkmxn2 kmxn cmx vss vss sg13_lv_nmos w=0.15u l=0.13u $ keeper, minimum, no write fights it
-xkmxp cx_a ckb kmxp vdd sg13_lv_pmos w=0.15u l=0.13u $ keeper clock gate, minimum, on only while the master is shut
-xkmxp2 kmxp cmx vdd vdd sg13_lv_pmos w=0.15u l=0.13u $ keeper, minimum, no write fights it
-xkmyn cy_a ck kmyn vss sg13_lv_nmos w=0.15u l=0.13u $ keeper clock gate, as for x
-xkmyn2 kmyn cmy vss vss sg13_lv_nmos w=0.15u l=0.13u $ keeper, minimum, no write fights it
-xkmyp cy_a ckb kmyp vdd sg13_lv_pmos w=0.15u l=0.13u $ keeper clock gate, as for x
-xkmyp2 kmyp cmy vdd vdd sg13_lv_pmos w=0.15u l=0.13u $ keeper, minimum, no write fights it
-xc0bn c0b c0 vss vss sg13_lv_nmos w=0.6u l=0.13u $ toggle, drives the y master through one count gate within half a UI
-xc0bp c0b c0 vdd vdd sg13_lv_pmos w=1.2u l=0.13u $ toggle, drives the y master through one count gate within half a UI
-xxan c0 csx xr vss sg13_lv_nmos w=0.6u l=0.13u $ xor gate, first of three gates in series into the x master, which has half a UI
-xxap c0 c1 xr vdd sg13_lv_pmos w=0.6u l=0.13u $ xor gate, first of three gates in series into the x master, which has half a UI
-xxbn c0b c1 xr vss sg13_lv_nmos w=0.6u l=0.13u $ xor gate, first of three gates in series into the x master, which has half a UI
-xxbp c0b csx xr vdd sg13_lv_pmos w=0.6u l=0.13u $ xor gate, first of three gates in series into the x master, which has half a UI
+* Johnson divide-by-4 on two flip-flops. The state (j1 j0) runs 00, 01, 11, 10 for counts 0 to 3,
+* and the flip-flop that stores j1 inverted drives ck4, high in counts 0 and 1. Next j0 is ck4 (not
+* j1), next ck4 is not j0: the loop's one inversion is j0b. hold selects the preset, which is the
+* Johnson state of the first count shown (00, 01, 11 for counts 0, 1, 2).
+xmj0 preset0 ck4 j0i hold holdb vdd vss demux_mux $ default
+xj0 j0i j0 j0_s ck ckb vdd vss demux_ff wt=0.6u wmn=0.4u wmp=0.8u wqn=0.6u wqp=1.2u ca=1.4f cm=1.05f cqb=5.75f $ j0_s drives the nand through 5.76 fF, j0 the nor and the inverter
+xj0b j0 j0b vdd vss demux_inv wn=0.5u wp=1u $ the loop's inversion, into the 0.6 um select
+xp1b preset1 p1b vdd vss demux_inv wn=0.15u wp=0.15u $ static, minimum
+xmk p1b j0b ki hold holdb vdd vss demux_mux w=0.6u $ into xk's wide master, which must settle before the edge at ss
+xk ki ck4 ck4_s ck ckb vdd vss demux_ff wt=1.5u wmn=1.2u wmp=2.4u wqn=1.5u wqp=5u ca=2.05f cm=1.95f cqb=5.3f $ drives 60 fF of logic clock; wide master and slave so that ck4 rises ahead of q at ss
+xenn en ck4 vss vss sg13_lv_nmos w=0.5u l=0.13u $ nor: en = count 3, a full UI to settle
+xenn2 en j0 vss vss sg13_lv_nmos w=0.5u l=0.13u $ nor
+xenp1 enx2 ck4 vdd vdd sg13_lv_pmos w=2u l=0.13u $ nor, series pull-up
+xenp2 en j0 enx2 vdd sg13_lv_pmos w=2u l=0.13u $ nor, series pull-up
+* enb is decoded at the same time from the slave nodes, so that the muxes never have both gates on
+* for long, which at ss let the word load a UI late.
+xebn1 enb ck4_s enx vss sg13_lv_nmos w=1u l=0.13u $ nand, series pull-down
+xebn2 enx j0_s vss vss sg13_lv_nmos w=1u l=0.13u $ nand, series pull-down
+xebp1 enb ck4_s vdd vdd sg13_lv_pmos w=1u l=0.13u $ nand
+xebp2 enb j0_s vdd vdd sg13_lv_pmos w=1u l=0.13u $ nand
 
-* HOLD AND PRESET
-xhxpn preset1 hold xin vss sg13_lv_nmos w=0.3u l=0.13u $ preset gate, static
-xhxpp preset1 holdb xin vdd sg13_lv_pmos w=0.3u l=0.13u $ preset gate, static
-xhxcn xr holdb xin vss sg13_lv_nmos w=0.6u l=0.13u $ count gate, in series with the xor into the x master
-xhxcp xr hold xin vdd sg13_lv_pmos w=0.6u l=0.13u $ count gate, in series with the xor into the x master
-xhypn preset0 hold yin vss sg13_lv_nmos w=0.3u l=0.13u $ preset gate, static
-xhypp preset0 holdb yin vdd sg13_lv_pmos w=0.3u l=0.13u $ preset gate, static
-xhycn c0b holdb yin vss sg13_lv_nmos w=0.6u l=0.13u $ count gate, in series with the toggle into the y master
-xhycp c0b hold yin vdd sg13_lv_pmos w=0.6u l=0.13u $ count gate, in series with the toggle into the y master
+* HOLD
+* hold = not (master or started): the master's counter is never held.
 xhn1 hold master vss vss sg13_lv_nmos w=0.15u l=0.13u $ nor, static in a lane
-xhn2 hold started vss vss sg13_lv_nmos w=0.15u l=0.13u $ nor, one UI to settle
-xhp1 holdx master vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ series pull-up, one UI to settle
-xhp2 hold started holdx vdd sg13_lv_pmos w=0.6u l=0.13u $ series pull-up, one UI to settle
-xhbn holdb hold vss vss sg13_lv_nmos w=0.15u l=0.13u $ minimum, four gates of fanout
-xhbp holdb hold vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ minimum, four gates of fanout
-
-* LOAD WINDOW
-* Decoded from the counter masters, which hold the new count from the rising edge on, so the
-* window opens with ck in a UI of count 0 and never glitches at the next edge.
-xlp1 loadb ck vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ nand, closes the window on the falling edge
-xlp2 loadb cmx vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ nand, settles during ck low
-xlp3 loadb cmy vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ nand, settles during ck low
-xln1 loadb ck lx1 vss sg13_lv_nmos w=0.6u l=0.13u $ clock at the output for a fast open
-xln2 lx1 cmx lx2 vss sg13_lv_nmos w=0.6u l=0.13u $ three in series
-xln3 lx2 cmy vss vss sg13_lv_nmos w=0.6u l=0.13u $ three in series
-xlin load loadb vss vss sg13_lv_nmos w=0.4u l=0.13u $ eight gates of fanout
-xlip load loadb vdd vdd sg13_lv_pmos w=0.8u l=0.13u $ eight gates of fanout
-
-* CK4 BUFFER
-xk4n ck4 c1 vss vss sg13_lv_nmos w=1.2u l=0.13u $ drives 60 fF of logic clock input and wire
-xk4p ck4 c1 vdd vdd sg13_lv_pmos w=3.6u l=0.13u $ three times the nmos, because c1 falls later than it rises
+xhn2 hold started vss vss sg13_lv_nmos w=0.15u l=0.13u $ nor, a full UI to settle
+xhp1 hx master vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ nor, series pull-up
+xhp2 hold started hx vdd sg13_lv_pmos w=0.3u l=0.13u $ nor, series pull-up
+xhb hold holdb vdd vss demux_inv $ default, two mux gates of fanout
 
 * START
-* start_in meets only the transfer gate of xs1, so that a hop costs little more than a clock to
-* output. With master = 1, xs1 is the first synchroniser and xs2 the second, which takes a new
-* value only at the edge that ends count 3.
-xs1 start_in s1_a started_m started_s started ck ckb vdd vss demux_ff wt=0.8u wmn=0.6u wmp=1.2u wn=0.4u wp=0.8u $ fast slave node, a hop has 3/7 UI
-* The start chain passes seven blocks, and with a dynamic slave node in each the operating point
-* needed source stepping. A weak keeper makes started bistable there.
-xksn started_s started vss vss sg13_lv_nmos w=0.15u l=0.5u $ keeper, long so the transfer gate overrides it
-xksp started_s started vdd vdd sg13_lv_pmos w=0.15u l=0.5u $ keeper, long so the transfer gate overrides it
-
-* xs2 takes started through the count 3 gates and its own output in the other counts, so its master
-* is always driven and needs no keeper. A keeper that the count 3 gates had to override left s2_a
-* at mid-rail at ss and -40 C, and the slaves started a UI late.
-xqan started c1 qa vss sg13_lv_nmos w=0.6u l=0.13u $ count 3 select, two gates in series into the master
-xqap started csx qa vdd sg13_lv_pmos w=0.6u l=0.13u $ count 3 select, two gates in series into the master
-xqbn qa c0 qual vss sg13_lv_nmos w=0.6u l=0.13u $ count 3 select, two gates in series into the master
-xqbp qa csy qual vdd sg13_lv_pmos w=0.6u l=0.13u $ count 3 select, two gates in series into the master
-xrxn synced csx qual vss sg13_lv_nmos w=0.3u l=0.13u $ hold select while c1 = 0, one gate, half the width
-xrxp synced c1 qual vdd sg13_lv_pmos w=0.3u l=0.13u $ hold select while c1 = 0, one gate, half the width
-xryn synced csy qual vss sg13_lv_nmos w=0.3u l=0.13u $ hold select while c0 = 0, in parallel with the c1 gate
-xryp synced c0 qual vdd sg13_lv_pmos w=0.3u l=0.13u $ hold select while c0 = 0, in parallel with the c1 gate
-xs2 qual s2_a synced_m synced_s synced ck ckb vdd vss demux_ff wt=0.8u wmn=0.6u wmp=1.2u $ fast slave node, drives start_out of phase 0
-xkcn synced_s synced vss vss sg13_lv_nmos w=0.15u l=0.5u $ keeper, for the operating point as xs1
-xkcp synced_s synced vdd vdd sg13_lv_pmos w=0.15u l=0.5u $ keeper, for the operating point as xs1
-
-* With master = 1, started is high for a UI or more before synced rises, so the gate below
-* gives synced on the rising edge. It gives started whenever master = 0.
-xon1 start_out synced_s ox vss sg13_lv_nmos w=0.8u l=0.13u $ aoi21, rising start_in only in phase 0
-xon2 ox master vss vss sg13_lv_nmos w=0.8u l=0.13u $ aoi21, static
-xon3 start_out started_s vss vss sg13_lv_nmos w=0.6u l=0.13u $ aoi21, drives the 12 fF start wire
-xop1 oy synced_s vdd vdd sg13_lv_pmos w=3u l=0.13u $ aoi21, phase 0 only
-xop2 oy master vdd vdd sg13_lv_pmos w=3u l=0.13u $ aoi21, static and wide so xop3 sees a low source resistance
-xop3 start_out started_s oy vdd sg13_lv_pmos w=3u l=0.13u $ aoi21, rising edge of the 3/7 UI hop into 12 fF
+* started retimes start_in on ck; with master = 1, synced takes started at the edge that leaves
+* count 3 and keeps itself otherwise, so start_out rises with ck4.
+xst start_in started started_s ck ckb vdd vss demux_ff wt=1.5u wmn=1.5u wmp=3u ca=2f cm=2f cqb=3.15f $ slave drives the aoi's 5 um pmos, a hop has 3/7 UI
+xmsy started synced syi en enb vdd vss demux_mux w=0.8u $ into the synchroniser's wide master, late after en rises at ss
+xsy syi synced synced_s ck ckb vdd vss demux_ff wt=1.5u wmn=1.2u wmp=2.4u ca=2f cm=1.85f cqb=2.8f $ slave drives the aoi's 5 um pmos for phase 0's hop
+* start_out = started and (synced or not master), from the slave nodes, one gate after the edge,
+* because a hop has 3/7 UI.
+xon1 start_out synced_s ox vss sg13_lv_nmos w=0.6u l=0.13u $ aoi21
+xon2 ox master vss vss sg13_lv_nmos w=0.6u l=0.13u $ aoi21, static
+xon3 start_out started_s vss vss sg13_lv_nmos w=1.2u l=0.13u $ aoi21, the falling edge of the hop, alone in a lane slice
+xop1 oy synced_s vdd vdd sg13_lv_pmos w=5u l=0.13u $ aoi21
+xop2 oy master vdd vdd sg13_lv_pmos w=5u l=0.13u $ aoi21, static
+xop3 start_out started_s oy vdd sg13_lv_pmos w=5u l=0.13u $ aoi21, the rising edge of the hop into its route
 
 * WIRE LOADS
-xcck ck vss cparasitic c=8f
-xcckb ckb vss cparasitic c=8f
-xcd d vss cparasitic c=2f
-xcdn dn vss cparasitic c=1f
-xcsr0 sr0 vss cparasitic c=2f
-xcsr1 sr1 vss cparasitic c=2f
-xcsr2 sr2 vss cparasitic c=2f
-xcsr3 sr3 vss cparasitic c=2f
-xcc1 c1 vss cparasitic c=2f
-xcc0 c0 vss cparasitic c=2f
-xcxr xr vss cparasitic c=1f
-xcload load vss cparasitic c=2f
-xcloadb loadb vss cparasitic c=2f
-xchold hold vss cparasitic c=2f
-xcholdb holdb vss cparasitic c=2f
-xcstarted started vss cparasitic c=2f
-xcsynced synced vss cparasitic c=1f
-xcstart start_out vss cparasitic c=1f
+* From the extraction of the placement drawn by layout/demux.tcl (make demux-placement): each net's
+* every capacitor, to either rail or to another net, taken whole to vss, except the couplings
+* between the pairs that always move against each other, which are written between them. The
+* comment gives the placement's figure.
+xwck ck vss cparasitic c=16.83f $ 22.49 fF, less the 5.66 fF to ckb written below
+xwckb ckb vss cparasitic c=18.99f $ 24.65 fF, less the 5.66 fF to ck
+xwen en vss cparasitic c=10.08f $ 13.10 fF, less the 3.02 fF to enb written below
+xwenb enb vss cparasitic c=9.52f $ 12.54 fF, less the 3.02 fF to en
+xwhold hold vss cparasitic c=4.23f $ 6.01 fF, less the 1.78 fF to holdb written below
+xwholdb holdb vss cparasitic c=3.05f $ 4.83 fF, less the 1.78 fF to hold
+xwd d vss cparasitic c=1.03f $ 1.03 fF
+xwdn dn vss cparasitic c=6.61f $ 6.61 fF
+xwsr0 sr0 vss cparasitic c=8.68f $ 8.68 fF
+xwsr1 sr1 vss cparasitic c=7.67f $ 7.67 fF
+xwsr2 sr2 vss cparasitic c=7.56f $ 7.56 fF
+xww3i w3i vss cparasitic c=5.22f $ 5.22 fF
+xww2i w2i vss cparasitic c=4.25f $ 4.25 fF
+xww1i w1i vss cparasitic c=3.82f $ 3.82 fF
+xww0i w0i vss cparasitic c=2.68f $ 2.68 fF
+xww3 w3 vss cparasitic c=2.85f $ 2.85 fF
+xww2 w2 vss cparasitic c=3.35f $ 3.35 fF
+xww1 w1 vss cparasitic c=2.09f $ 2.09 fF
+xww0 w0 vss cparasitic c=2.86f $ 2.86 fF
+xwq3 q3 vss cparasitic c=6.55f $ 6.55 fF
+xwq2 q2 vss cparasitic c=3.66f $ 3.66 fF
+xwq1 q1 vss cparasitic c=1.03f $ 1.03 fF
+xwq0 q0 vss cparasitic c=9.03f $ 9.03 fF
+xwj0i j0i vss cparasitic c=3.61f $ 3.61 fF
+xwj0 j0 vss cparasitic c=4.5f $ 4.50 fF
+xwj0b j0b vss cparasitic c=2.16f $ 2.16 fF
+xwp1b p1b vss cparasitic c=1.65f $ 1.65 fF
+xwki ki vss cparasitic c=4.92f $ 4.92 fF
+xwck4 ck4 vss cparasitic c=5.8f $ 5.80 fF
+xwstarted started vss cparasitic c=6.84f $ 6.84 fF
+xwsyi syi vss cparasitic c=3.22f $ 3.22 fF
+xwsynced synced vss cparasitic c=2.43f $ 2.43 fF
+xwstart_in start_in vss cparasitic c=2.07f $ 2.07 fF
+xwstart_out start_out vss cparasitic c=2.53f $ 2.53 fF
+xwmaster master vss cparasitic c=6.32f $ 6.32 fF
+xwpreset0 preset0 vss cparasitic c=2.8f $ 2.80 fF
+xwpreset1 preset1 vss cparasitic c=2.67f $ 2.67 fF
+xwoy oy vss cparasitic c=3.6f $ 3.60 fF
+xwox ox vss cparasitic c=0.25f $ 0.25 fF
+xwenx enx vss cparasitic c=0.41f $ 0.41 fF
+xwenx2 enx2 vss cparasitic c=0.84f $ 0.84 fF
+xwhx hx vss cparasitic c=0.18f $ 0.18 fF
+xwck_ckb ck ckb cparasitic c=5.66f $ 5.66 fF
+xwen_enb en enb cparasitic c=3.02f $ 3.02 fF
+xwhold_holdb hold holdb cparasitic c=1.78f $ 1.78 fF
 .ends demux

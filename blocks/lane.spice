@@ -26,14 +26,15 @@ xsampler5 eye_p eye_n clk5 trim5_0 trim5_1 trim5_2 trim5_3 trim5_4 trim5_5 d5 db
 xsampler6 eye_p eye_n clk6 trim6_0 trim6_1 trim6_2 trim6_3 trim6_4 trim6_5 d6 db6 sck6 sckb6 vdd_samp vss sampler
 
 * DEMULTIPLEXERS
-* Start runs 0, 3, 6, 2, 5, 1, 4, 3/7 UI a hop; presets make every count equal phase 0's.
+* Start runs 0, 3, 6, 2, 5, 1, 4, 3/7 UI a hop; presets make every count equal phase 0's. A preset
+* (preset1 preset0) is the Johnson state of the first count: 00, 01 and 11 for counts 0, 1 and 2.
 xdemux0 d0 sck0 sckb0 vdd_demux start start0 vss vss q0_0 q0_1 q0_2 q0_3 ck4 vdd_demux vss demux
 xdemux3 d3 sck3 sckb3 vss start0 start3 vss vss q3_0 q3_1 q3_2 q3_3 word_ck3 vdd_demux vss demux
 xdemux6 d6 sck6 sckb6 vss start3 start6 vss vss q6_0 q6_1 q6_2 q6_3 word_ck6 vdd_demux vss demux
 xdemux2 d2 sck2 sckb2 vss start6 start2 vdd_demux vss q2_0 q2_1 q2_2 q2_3 word_ck2 vdd_demux vss demux
 xdemux5 d5 sck5 sckb5 vss start2 start5 vdd_demux vss q5_0 q5_1 q5_2 q5_3 word_ck5 vdd_demux vss demux
-xdemux1 d1 sck1 sckb1 vss start5 start1 vss vdd_demux q1_0 q1_1 q1_2 q1_3 word_ck1 vdd_demux vss demux
-xdemux4 d4 sck4 sckb4 vss start1 start4 vss vdd_demux q4_0 q4_1 q4_2 q4_3 word_ck4 vdd_demux vss demux
+xdemux1 d1 sck1 sckb1 vss start5 start1 vdd_demux vdd_demux q1_0 q1_1 q1_2 q1_3 word_ck1 vdd_demux vss demux
+xdemux4 d4 sck4 sckb4 vss start1 start4 vdd_demux vdd_demux q4_0 q4_1 q4_2 q4_3 word_ck4 vdd_demux vss demux
 
 * LOADS
 * Each word bit runs to the capture flip-flops of the logic; ck4 of phase 0 is the logic's clock.

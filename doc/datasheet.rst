@@ -152,10 +152,13 @@ Blocks
        demultiplexer. Drawn: see below
    * - demux
      - d ck ckb master start_in start_out preset0 preset1 q0 q1 q2 q3 ck4 vdd vss
-     - 150 transistors: 4-bit shift register of dynamic flip-flops, binary counter with
-       clocked master keepers, four word latches open while ck is high in count 0 (the word holds
-       the bit taken at the load edge and the three before it, q0 the oldest), ck4 at 250 MHz
-       rising with the word, start chain 0, 3, 6, 2, 5, 1, 4
+     - 150 transistors, every flip-flop of transmission gates: input inverter and 3-bit shift
+       register, four word flip-flops loaded through selects on the edge on which ck4 rises (the
+       word holds the bit taken at that edge and the three before it, q0 the oldest, q one
+       inverter after the load), Johnson divide-by-4 of two flip-flops with hold and presets
+       (preset1 preset0 = 00, 01, 11 for counts 0, 1, 2), ck4 at 250 MHz, start chain 0, 3, 6, 2,
+       5, 1, 4 through a retiming flip-flop, phase 0's synchroniser and an aoi21. Wire loads from
+       its extracted placement (``make demux-placement``, 180 fF)
 
 Drawn sampler
 -------------

@@ -44,6 +44,9 @@ CTLE
 Demultiplexer
 -------------
 
+These notes cover the demultiplexers before the redesign for the drawing, which has its own
+section below.
+
 - A 12-transistor flip-flop with always-on keepers left the Johnson counter stuck at 00, because
   the master keeper won against the write path through the enable mux. Clocked keepers (16
   transistors) make no write ratioed.
@@ -313,7 +316,8 @@ side from the pad to the termination and ctle #1, 10 fF a side from ctle #1 to c
 Drawn demultiplexer
 -------------------
 
-The demultiplexer is drawn by ``layout/demux.tcl`` on branch ``demux-layout``, with its own
+This section is the previous demultiplexer, of a binary counter and word latches, which the next
+section replaces. It was drawn by ``layout/demux.tcl`` on branch ``demux-layout``, with its own
 configuration ``signoff/demux.toml``, the demux's layout key in ``signoff/cutos.toml``, and the
 lane's route estimates from each sampler to its demultiplexer (2 fF on each of q, ck and ckb) and
 along the start chain (12 fF a hop). The drawing is DRC clean, matches LVS and its layout fault (a
@@ -347,6 +351,165 @@ simulate the demultiplexer's schematic with its wire estimates, and ``signoff/pe
   its gate differs from the pmos's; port labels that Magic moved onto via layers; vdd shorted to
   vss where metal1 rail joins crossed the other row's rail, now joined on metal3; M2.d on 0.3 um
   rail-join pads, now 0.4 um; M3.b between a rail join and a signal riser.
+
+Demultiplexer redesigned for its drawing
+----------------------------------------
+
+The drawn demultiplexer of the previous section failed because its schematic had been sized for
+45 fF of wire estimates. We designed its successor the other way round. ``layout/demux.tcl`` draws
+each kind of cell once, by one procedure (flip-flop, select, inverter, nor2, nand2, aoi21), and
+places 30 cells in three rows with every net between cells drawn as a path on its own metal2 track
+and metal3 riser. ``make demux-placement`` extracts that placement (capacitance only) and prints
+every net's capacitance with its largest couplings, and the wire loads at the end of
+``blocks/demux.spice`` are taken from it net by net, each comment naming the extracted figure.
+
+- Every flip-flop is a master-slave pair of transmission gates and inverters (8 transistors), and
+  every select a pair of transmission gates (4). The clocks never stop, the word and the
+  synchroniser feed their own output back through their select while they are not loaded, and the
+  held counter reloads its preset on every edge, so no node holds longer than half a UI and no write
+  fights a keeper.
+- The divide-by-4 is a Johnson counter of two flip-flops. The flip-flop that stores j1 inverted
+  drives ck4, the loop's one inversion is an inverter on j0, and hold selects the preset at the
+  input of each flip-flop. The presets (preset1 preset0) are the Johnson states of counts 0, 1 and
+  2 (00, 01, 11), so the lane and bench ``demux_chain`` tie both presets high for phases 1 and 4,
+  and the model decodes the state back to a count.
+- The word is loaded on the edge on which ck4 rises, from the bit taken at that edge and the three
+  before it. en, a NOR of ck4 and j0, is high through count 3 and picks the new word at the word
+  flip-flops' selects. q is one inverter after the word flip-flops, so q changes after ck4 at every
+  phase (bench ``demux``, rows ``demux_q_early`` and ``demux_q_late``).
+- The block has 150 transistors, as before.
+
+Placement against the old estimates
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The final placement is 40.245 by 23.7 um and carries 180.01 fF of wiring (``make
+demux-placement`` on the committed script, extracted layout). Each figure below is a net's whole
+capacitance to the rails and to other nets. The old estimates are those of the 254- and
+150-transistor schematics signed off before, for the net of the same role.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Old estimate (fF)
+     - Placement (fF)
+     - Largest coupling (fF)
+   * - ck
+     - 8
+     - 22.49
+     - ckb 5.66
+   * - ckb
+     - 8
+     - 24.65
+     - ck 5.66
+   * - en (old load)
+     - 2
+     - 13.10
+     - enb 3.02
+   * - enb (old loadb)
+     - 2
+     - 12.54
+     - en 3.02
+   * - d
+     - 2
+     - 1.03
+     - ck 0.16
+   * - dn
+     - 1
+     - 6.61
+     - sr1 1.97
+   * - sr0, sr1, sr2
+     - 2 each
+     - 8.68, 7.67, 7.56
+     - sr2 1.96, dn 1.97, q0 2.41
+   * - j0, ck4 (old c0, c1)
+     - 2 each
+     - 4.51, 5.80
+     - ck 0.52, master 0.92
+   * - hold, holdb
+     - 2 each
+     - 6.01, 4.83
+     - each other 1.78
+   * - started, synced
+     - 2, 1
+     - 6.84, 2.43
+     - syi 0.60, syi 0.46
+   * - start_out
+     - 1
+     - 2.53
+     - oy 0.87
+   * - q0 to q3
+     - none
+     - 9.03, 1.03, 3.66, 6.54
+     - sr2 2.41, w1 0.28, q3 1.42, q0 2.28
+
+Inside a flip-flop of default size the master node carries 1.25 to 1.28 fF, the master inverter's
+output 0.86 to 0.91 fF and the slave node 1.14 to 1.18 fF. The slave nodes that leave their cell
+carry more: j0_s 5.76, ck4_s 5.28, started_s 3.17 and synced_s 2.82 fF.
+
+- The first placement put ck and ckb side by side on adjacent levels along both flip-flop rows:
+  28.54 and 27.52 fF, 12.47 fF of it between them. Leaving the level between the two clock lines
+  empty brought the coupling to 5.66 fF and each clock to 22 to 25 fF.
+- The wiring is over the plan's 150 fF by 30 fF, and each clock input takes about 48 fF at tt
+  (the characterisation's charge per edge, wire, gates and the ck to ckb coupling together)
+  against the plan's 25 fF. The sampler's skew and decision rows, which judge the clock load, are
+  met with it (bench ``sampler`` in ``signoff/sampler.toml``, schematic load: skew 14.4 ps of 25 and
+  decision 290.8 ps of 300 at ss). The offset, ctle and pad benches, which stand the
+  demultiplexer in as its input capacitance, now take 3, 49 and 48 fF on q, ck and ckb in place
+  of 3, 19 and 20 fF.
+
+Failures met
+~~~~~~~~~~~~
+
+- enb came first from an inverter on en. At ss the two select lines then moved apart in time,
+  both gates of every select were half on together, and the word loaded late. enb is now a NAND of the counter's slave nodes, decoded in parallel
+  with en from the same state, so both lines move together.
+- The first en NOR was written with its two nmos in series. Both now go to vss.
+- The characterisation's setup sweep first ran the bit taken at the load edge and the shifted bits
+  together. The newest bit passes the word select before its flip-flop and needs more setup than the
+  shifted bits, so the captured and missed bits overlapped. The sweep now keeps the two paths apart
+  and takes the worse.
+- A swept bit taken inside the flip-flop's aperture leaves its word bit mid-rail for a whole word,
+  because a dynamic master has no feedback to resolve it. The characterisation stopped on it at ss
+  in the lane. Such a bit now counts as missed and its word is not timed, while a held bit at
+  mid-rail still stops the run.
+- With the shunt of 10 Gohm that the benches had used, the floating nodes settled mid-rail on
+  leakage at ss and 125 C, and the operating point of bench ``demux_chain`` failed with every node
+  NaN. 1 Gohm holds a 1 fF node for 1 us, far beyond half a UI, and the operating point converges at
+  every corner in bench ``demux_chain`` and the lane.
+- The start hop missed its 3/7 UI at ss at 1 GHz. With start flip-flops of 1.2 um and an aoi21 of
+  2.4 um pmos, clock to start_out was 309 ps, three hops slipped and six phases were out of step.
+  With 4 um pmos it was 317 ps and one hop slipped. With 5 um pmos it was 287 ps, but the falling
+  hop through the 0.4 um nmos took 1 + 3/7 UI, so stale state from the operating point was still in
+  the chain when start rose and no ck4 period could be checked. A 1.2 um nmos alone slowed the rise
+  to 438 ps with one slip. The start flip-flops' masters and slaves are now 1.5 um, the aoi's
+  started_s nmos 1.2 um, and the placement puts the aoi beside the start flip-flop (started_s from
+  4.77 to 3.17 fF). Clock to start_out is 204 ps at ss (bench ``demux_chain``, schematic).
+- Widening the synchroniser's master behind a 0.3 um select left its input mid-rail when the clock
+  rose at ss, because en rises 470 ps after the edge, and the synchroniser took start one word late.
+  Its select is 0.8 um.
+- With the final placement's loads, q1 (1.03 fF of wire) changed 55 ps before ck4 at ss at
+  1 GHz. ck took 390 ps to ck4 there, 147 ps into ck4_s (5.28 fF and the 6.5 um output inverter)
+  and 242 ps more into the logic's 60 fF. A wider master in the ck4 flip-flop behind the 0.3 um
+  select made it worse (q 158 ps early), because the master then settled only 65 ps before the
+  edge. The ck4 flip-flop now has 1.5 um gates, a 1.2/2.4 um master inverter fed through a 0.6 um
+  select from a 0.5/1 um inverter, and a 5 um output pmos, which gives 221 ps from ck to ck4. The
+  word's output inverters are sized to their loads (0.25 to 0.4 um nmos), so that the four bits
+  change closer together.
+- A 1.2 um pmos in that inverter broke the kit's Cnt.g1 rule at the vdd tap of row r2 and was
+  drawn at 1 um.
+
+Checks
+~~~~~~
+
+Bench ``demux`` and bench ``demux_chain`` on the schematic with these loads (``signoff sim
+signoff/cutos.toml demux demux_chain --corner tt``, then ss and ff, both rates) meet every row.
+At 1 GHz the word setup margin is 474, 363 and 547 ps at tt, ss and ff and the word hold margin
+at least 167, 231 and 115 ps; q changes 73 to 119, 134 to 280 and 46 to 72 ps after ck4, which
+puts phase 6's q at most 1.14 UI after phase 0's ck4 at ss; seven demultiplexers draw 0.93 mW at
+tt. Clock to start_out is 135, 212 and 94 ps, and the chain is in step. At ss and 1 GHz we also
+moved start's rise from 4.77 UI to 4.20, 4.45, 5.05, 5.35 and 5.60 UI, and the chain stayed in step
+with clock to start_out of 212 to 216 ps.
 
 Offset bench
 ------------

@@ -13,8 +13,8 @@ drawn CTLE. R14 to R21 come from
 the review of the release and were repaired with the half-rate mode. R22 to R26 come from the
 review of the second phase: R23 to R25 were repaired with the half-rate mode, and R22 and R26
 with the drawn termination and CTLE. R27 to R34 come from the review of the third-phase plan. R28,
-R30, R31 and R34 were taken up with the cost of CI, and R27, R29, R32 and R33 wait for the
-redesigned demultiplexer and the receiver views.
+R30, R31 and R34 were taken up with the cost of CI, R27 and R29 with the demultiplexer redesigned
+for its drawing, and R32 and R33 wait for the receiver views.
 
 Every covering bench named here runs in CI at tt, ss and ff unless the row says otherwise. A
 covering test that is not built yet is marked so, and its part stands in ``signoff/pending``.
@@ -434,11 +434,19 @@ covering test that is not built yet is marked so, and its part stands in ``signo
      - The demultiplexer was sized for wire loads that no drawing reaches: 45 fF of estimates against
        381 to 501 fF in three drawings, which lost words at 1 GHz.
      - high
-     - Not built yet. The redesign for its drawing (cells drawn and extracted before sizing, static
-       storage beyond half a UI, a Johnson divide-by-4) stands in ``signoff/pending`` as
-       ``demux_redesign``.
-     - Not built yet (``signoff/demux.toml``, benches ``demux`` and ``demux_chain`` on the
-       extraction, both lanes with every block extracted).
+     - Redesigned for its drawing. ``layout/demux.tcl`` draws each kind of cell once and places
+       the 150-transistor block in three rows, ``make demux-placement`` extracts it, and
+       ``blocks/demux.spice`` takes its wire loads from that extraction net by net (180 fF in all).
+       Flip-flops of transmission gates written every half UI, a two-flip-flop Johnson counter and
+       the word loaded into flip-flops through a one-gate enable, each device sized against the
+       drawn loads. The drawing completed, checked and extracted stands in ``signoff/pending`` as
+       ``demux_drawn``.
+     - Benches ``demux`` and ``demux_chain`` at tt, ss and ff at both rates on the schematic with
+       the placement's loads (rows ``demux_pattern``, ``demux_word_setup``, ``demux_word_hold``,
+       ``demux_data_setup``, ``demux_data_hold``, ``demux_power`` and ``demux_start_chain``);
+       bench ``sampler`` in ``signoff/sampler.toml`` with the new demultiplexer as its load; both
+       lanes. Not built yet: ``signoff/demux.toml`` and the benches on the extraction
+       (``demux_drawn``).
    * - R28
      - CI had no room to grow: 93 min 20 s and 670.5 CPU minutes (commit 38be117) and 102 min 42 s
        and 756.3 CPU minutes (commit 3a20911) on an idle 8-core machine, against 120 minutes a
@@ -454,8 +462,12 @@ covering test that is not built yet is marked so, and its part stands in ``signo
      - A word load half a UI from the shift would move q out of the capture window, and Johnson
        presets loaded as binary counts would put phases 1 and 4 one UI off.
      - medium
-     - Not built yet, with the redesigned demultiplexer (``demux_redesign``).
-     - Not built yet (bench ``demux`` printing q's window against ck4).
+     - The word loads on the edge on which ck4 rises, through en, a NOR of ck4 and j0, and q is one
+       inverter after the word flip-flops. The presets are the Johnson states 00, 01 and 11 in the
+       lane, bench ``demux_chain`` and the model, which decodes them back to counts.
+     - Bench ``demux``, rows ``demux_q_early`` (q changes 0 ps or more after ck4) and
+       ``demux_q_late`` (phase 6's q within 1.2 UI of phase 0's ck4) at tt, ss and ff and both
+       rates; bench ``demux_chain`` (row ``demux_start_chain``); the logic bench; bench ``flow``.
    * - R30
      - The plan's 60-minute ceiling did not follow from its levers, one of which had been measured as
        a loss.

@@ -4,7 +4,7 @@ module demux (
   input  logic       d,
   input  logic       master,
   input  logic       start_in,
-  input  logic [1:0] preset,
+  input  logic [1:0] preset,       // Johnson state (j1 j0) of the first count
   output logic       start_out,
   output logic [3:0] q,            // q[0] the oldest UI
   output logic       ck4
@@ -23,6 +23,16 @@ module demux (
   real        ck_to_q_ns;
   real        ck_to_ck4_ns;
 
+  // The counter runs through the Johnson states 00, 01, 11, 10 as counts 0 to 3.
+  function automatic logic [1:0] johnson_count(input logic [1:0] state);
+    case (state)
+      2'b00:   return 2'd0;
+      2'b01:   return 2'd1;
+      2'b11:   return 2'd2;
+      default: return 2'd3;
+    endcase
+  endfunction
+
   initial begin
     ck_to_q_ns   = 1e9 * model_params::number("demux.ck_to_q_s");
     ck_to_ck4_ns = 1e9 * model_params::number("demux.ck_to_ck4_s");
@@ -31,7 +41,7 @@ module demux (
     started      = 1'b0;
     synced       = 1'b0;
     start_out    = 1'b0;
-    count        = master ? 2'(int'(model_params::number("run.master_count"))) : preset;
+    count        = master ? 2'(int'(model_params::number("run.master_count"))) : johnson_count(preset);
     ck4          = count < 2'd2;
     ck4_next     = ck4;
   end
@@ -47,7 +57,7 @@ module demux (
   // every delayed update is a time step of its own. An edge counts only with ck high, as in the
   // sampler, because of the trigger at time 0.
   always @(posedge ck) if (ck) begin
-    count_next  = (!master && !started) ? preset : count + 2'd1;
+    count_next  = (!master && !started) ? johnson_count(preset) : count + 2'd1;
     synced_next = (count == 2'd3) ? started : synced;
 
     if (count == 2'd3)

@@ -8,7 +8,8 @@ module lane_model;
 
   // Start passes from phase k to phase k + 3, so phases 3 and 6 start in the UI of phase 0,
   // 2 and 5 one UI later and 1 and 4 two UIs later.
-  localparam logic [1:0] PRESET [PHASES] = '{2'd0, 2'd2, 2'd1, 2'd0, 2'd2, 2'd1, 2'd0};
+  // Johnson state (j1 j0) of each slave's first count: 00, 01 and 11 for counts 0, 1 and 2
+  localparam logic [1:0] PRESET [PHASES] = '{2'b00, 2'b11, 2'b01, 2'b00, 2'b11, 2'b01, 2'b00};
 
   logic [PHASES-1:0] ck;
   real               jitter_s [PHASES];

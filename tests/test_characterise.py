@@ -153,11 +153,13 @@ def ramp_wave(time, events, start, ramp=20e-12):
     return wave
 
 
-def demux_waves(setup_rise=40e-12, setup_fall=20e-12, buffer=100e-12, driver=30e-12, ck_to_q=200e-12,
-                ck_to_ck4=250e-12, first_load=3, order=(0, 1, 2, 3), charges=(20e-15, 4e-15), oldest=3):
+def demux_waves(setup_rise=140e-12, setup_fall=120e-12, buffer=70e-12, driver=20e-12, ck_to_q=200e-12,
+                ck_to_ck4=250e-12, first_load=3, order=(0, 1, 2, 3), charges=(20e-15, 4e-15), oldest=3,
+                newest_extra=0.0):
     """Waveforms of a demux that captures d by its setup times, in the deck's plan.
 
-    Its word holds the bits from the edge oldest edges before the load edge on, q0 the oldest."""
+    Its word holds the bits from the edge oldest edges before the load edge on, q0 the oldest. The
+    bit taken at the load edge itself needs newest_extra more setup."""
     plan = ch.demux_plan()
     time = np.arange(0, ch.demux_stop(), 1e-12)
     sources = np.array([ch.source_edge(k) for k in range(1, ch.DEMUX_EDGES + 1)])
@@ -179,19 +181,23 @@ def demux_waves(setup_rise=40e-12, setup_fall=20e-12, buffer=100e-12, driver=30e
     def d_at(t):
         return int(np.interp(t, time, data["v(d)"]) > VDD / 2)
 
-    captured = []
-    for k, edge in enumerate(ck):
-        before = d_at(edge - 60e-12)
-        late_rise = d_at(edge - setup_rise) if before == 0 else 1
-        late_fall = d_at(edge - setup_fall) if before == 1 else 0
-        captured.append(late_rise if before == 0 else late_fall)
+    def captures(extra):
+        bits = []
+        for edge in ck:
+            before = d_at(edge - 400e-12)
+            late_rise = d_at(edge - setup_rise - extra) if before == 0 else 1
+            late_fall = d_at(edge - setup_fall - extra) if before == 1 else 0
+            bits.append(late_rise if before == 0 else late_fall)
+        return bits
+
+    captured, captured_newest = captures(0.0), captures(newest_extra)
 
     loads = list(range(first_load, ch.DEMUX_EDGES, 4))
     q_events = [[] for _ in range(4)]
     for load in loads:
         for bit in range(4):
             source = load - oldest + order[bit]
-            value = captured[source] if source >= 0 else 0
+            value = (captured_newest if source == load else captured)[source] if source >= 0 else 0
             q_events[bit].append((ck[load] + ck_to_q - 10e-12, value))
     for bit in range(4):
         data[f"v(q{bit})"] = ramp_wave(time, q_events[bit], 0)
@@ -218,12 +224,12 @@ def test_demux_timing_of_a_known_demux():
     assert result["ck_to_q"] == pytest.approx(200e-12, abs=0.5e-12)
     assert result["ck_to_ck4"] == pytest.approx(250e-12, abs=0.5e-12)
     rising, falling = result["setup_by_direction"]["rising"], result["setup_by_direction"]["falling"]
-    assert abs(rising["setup_s"] - 40e-12) <= rising["resolution_s"]
-    assert abs(falling["setup_s"] - 20e-12) <= falling["resolution_s"]
+    assert abs(rising["setup_s"] - 140e-12) <= rising["resolution_s"]
+    assert abs(falling["setup_s"] - 120e-12) <= falling["resolution_s"]
     assert result["setup"] == rising["setup_s"]
     assert result["capacitance"]["ck"] == pytest.approx(20e-15 / VDD, rel=0.01, abs=0)
     assert result["capacitance"]["d"] == pytest.approx(4e-15 / VDD, rel=0.01, abs=0)
-    assert result["buffer_delay"] == pytest.approx(100e-12, abs=0.5e-12)
+    assert result["buffer_delay"] == pytest.approx(70e-12, abs=0.5e-12)
 
 
 def test_demux_late_ck4_belongs_to_its_load_edge():
@@ -234,17 +240,30 @@ def test_demux_late_ck4_belongs_to_its_load_edge():
 
 
 def test_demux_worst_setup_in_both_orders():
-    data, plan = demux_waves(setup_rise=10e-12, setup_fall=50e-12)
+    data, plan = demux_waves(setup_rise=80e-12, setup_fall=160e-12)
     result = ch.demux_timing(data, VDD, plan)
     assert result["setup"] == result["setup_by_direction"]["falling"]["setup_s"]
-    assert abs(result["setup"] - 50e-12) <= result["setup_by_direction"]["falling"]["resolution_s"]
+    assert abs(result["setup"] - 160e-12) <= result["setup_by_direction"]["falling"]["resolution_s"]
+    data, plan = demux_waves(setup_rise=160e-12, setup_fall=80e-12)
+    result = ch.demux_timing(data, VDD, plan)
+    assert result["setup"] == result["setup_by_direction"]["rising"]["setup_s"]
+    assert abs(result["setup"] - 160e-12) <= result["setup_by_direction"]["rising"]["resolution_s"]
+
+
+@pytest.mark.parametrize("first_load", [0, 1, 2, 3])
+def test_demux_newest_bit_path_sets_the_setup(first_load):
+    data, plan = demux_waves(newest_extra=60e-12, first_load=first_load)
+    result = ch.demux_timing(data, VDD, plan)
+    rising = result["setup_by_direction"]["rising"]
+    assert abs(rising["setup_s"] - 200e-12) <= rising["resolution_s"]
+    assert abs(result["setup"] - 200e-12) <= rising["resolution_s"]
 
 
 @pytest.mark.parametrize("first_load", [0, 1, 2, 3])
 def test_demux_timing_at_every_load_phase(first_load):
     data, plan = demux_waves(first_load=first_load)
     result = ch.demux_timing(data, VDD, plan)
-    assert abs(result["setup"] - 40e-12) <= result["setup_by_direction"]["rising"]["resolution_s"]
+    assert abs(result["setup"] - 140e-12) <= result["setup_by_direction"]["rising"]["resolution_s"]
 
 
 def test_demux_reversed_word_order_fails():
@@ -255,7 +274,7 @@ def test_demux_reversed_word_order_fails():
 
 def test_demux_word_one_ui_early_fails():
     data, plan = demux_waves(oldest=4)
-    with pytest.raises(ch.CharacteriseError, match="word order or"):
+    with pytest.raises(ch.CharacteriseError):
         ch.demux_timing(data, VDD, plan)
 
 
@@ -293,6 +312,51 @@ def test_demux_first_word_from_mid_rail_is_not_timed():
     later = ch.source_edge(8) + 100e-12
     data["v(q1)"] = np.where((time > later + 300e-12) & (time < later + 350e-12), VDD - data["v(q1)"], data["v(q1)"])
     with pytest.raises(ch.CharacteriseError):
+        ch.demux_timing(data, VDD, plan)
+
+
+def unsettle_word_bit(data, plan, want_swept, first_load=3):
+    """Hold q3 mid-rail through one word whose newest bit is swept or held, with a late
+    regeneration to its rail in a cycle that loads no word; returns the load edge. The lead of a
+    swept bit is the default buffer less the driver, less its offset."""
+    time = data["time"]
+    ck = np.array([ch.source_edge(k) for k in range(1, ch.DEMUX_EDGES + 1)]) + 70e-12
+    loads = list(range(first_load, ch.DEMUX_EDGES, 4))
+    words = [(load, following) for load, following in zip(loads[1:], loads[2:])
+             if (plan[load]["offset"] is not None) == want_swept]
+    if not words:
+        raise AssertionError("no such word in the plan")
+    if want_swept:
+        # the captured bit nearest its setup time, where a real flip-flop is left mid-rail
+        def slack(word):
+            entry = plan[word[0]]
+            lead = 70e-12 - 20e-12 - entry["offset"]
+            slack = lead - (140e-12 if entry["level"] else 120e-12)
+            return slack if slack > 0 else 1.0
+        words.sort(key=slack)
+    load, following = words[0]
+    final = np.interp(ck[following] - 10e-12, time, data["v(q3)"])
+    inside = (time > ck[load] + 200e-12) & (time < ck[load + 2])
+    data["v(q3)"] = np.where(inside, VDD / 2 + 0.1, data["v(q3)"])
+    after = (time >= ck[load + 2]) & (time < ck[following] + 200e-12)
+    data["v(q3)"] = np.where(after, VDD - final if final > VDD / 2 else final, data["v(q3)"])
+    return load
+
+
+def test_demux_swept_bit_left_mid_rail_counts_as_missed():
+    data, plan = demux_waves()
+    unsettle_word_bit(data, plan, want_swept=True)
+    result = ch.demux_timing(data, VDD, plan)
+    rising, falling = result["setup_by_direction"]["rising"], result["setup_by_direction"]["falling"]
+    assert abs(rising["setup_s"] - 140e-12) <= rising["resolution_s"] + 40e-12
+    assert abs(falling["setup_s"] - 120e-12) <= falling["resolution_s"] + 40e-12
+    assert result["ck_to_q"] == pytest.approx(200e-12, abs=0.5e-12)
+
+
+def test_demux_held_bit_left_mid_rail_fails():
+    data, plan = demux_waves()
+    unsettle_word_bit(data, plan, want_swept=False)
+    with pytest.raises(ch.CharacteriseError, match="before the edge"):
         ch.demux_timing(data, VDD, plan)
 
 

@@ -105,19 +105,19 @@ CI's aims (`ci_cost`); its reference deck took 8.58 CPU s. `make lane-robust` ra
 commit with every run reaching its end (design notes, section *Cost of CI*). The release of the
 full rate was signed off with `signoff run --release` on commit a3f1bdd (2026-12-20).
 
-The demultiplexer was drawn but not signed off: its extraction loses words at 1 GHz at tt and ss
-after three recorded attempts (`demux_drawn`, `doc/records/demux_drawn_1.rst` to `_3.rst`), so the
-main line simulates its schematic. Branch `demux-layout`, which held those drawings, is not among
-this repository's branches. The redesign for its drawing is not built yet (`demux_redesign`).
+The demultiplexer has been redesigned for its drawing. `layout/demux.tcl` places its cells and
+`make demux-placement` extracts that placement, from which `blocks/demux.spice` takes its wire
+loads net by net; the lane and every bench simulate that schematic. Its drawing is not complete or
+signed off yet (`demux_drawn`). The previous design's three drawings lost words at 1 GHz
+(`doc/records/demux_drawn_1.rst` to `_3.rst`).
 
-`signoff/pending` keeps eight rows. `crossed_sampler` and `crossed_ctle_pole` are misses at crossed
+`signoff/pending` keeps seven rows. `crossed_sampler` and `crossed_ctle_pole` are misses at crossed
 corners outside the judged ones (`make crossed`); three recorded attempts show the sampler's out of
 reach for this latch and a five-bit trim magnitude (`doc/records/sampler_cold_1.rst` to `_3.rst`).
 `rate_change_first_word` is the 2 wrong bits in the first word after the host returns to the full
 rate. `ci_cost` is the cost of CI, which is over its aims (below), and `ci_bench_cpu` says why
-each bench's CPU is sampled from /proc. `demux_drawn` and `demux_redesign` are the drawn
-demultiplexer and its redesign (above), and `receiver_views` the datasheet's receiver views, not
-built yet.
+each bench's CPU is sampled from /proc. `demux_drawn` is the drawing of the redesigned
+demultiplexer (above), and `receiver_views` the datasheet's receiver views, not built yet.
 
 ## Commands
 
