@@ -64,17 +64,17 @@ UNSETTLED_LIMIT = 3            # search trials that end within a few uV of the t
 # DEMUX
 # From ck edge 2 on, d toggles once a cycle at the bench clock edge plus an offset, rising and
 # falling in turn, so the captured bits bracket the setup time of each direction at every corner.
-# The newest bit of a word is taken by its word flip-flop through the enable mux, the others by the
-# first shift flip-flop, so the two paths have their own setup times. The sweep therefore runs four
-# times, each time one edge later in the word (a reset fall and a held edge end each run, 17 edges,
-# one more than a multiple of 4), so that every offset meets both paths. The order of q is the
-# logic's: q0 is the oldest bit.
+# The newest bit of a word is taken by its word flip-flop through the enable mux and is not read,
+# the others by the first shift flip-flop. The sweep runs four times, each time one edge later in
+# the word (a reset fall and a held edge end each run, 17 edges, one more than a multiple of 4), so
+# that every offset meets the shift flip-flop. The order of q is the logic's: q0 is the oldest bit.
 SWEEP_FIRST = 2
 # d reaches the demux pin about 50 ps before ck at offset 0 (clock buffer less data driver), so the
 # sweep runs from d about 310 ps before ck to 35 ps before it.
 RISE_OFFSETS = (-265e-12, -225e-12, -185e-12, -145e-12, -105e-12, -65e-12, -25e-12, 15e-12)
 FALL_OFFSETS = (-245e-12, -205e-12, -165e-12, -125e-12, -85e-12, -45e-12, -5e-12)
 RESET_OFFSET = -300e-12
+APERTURE = 2e-12               # reads of one offset that may differ at the setup time
 SWEEP_RUN = tuple(offset for pair in zip(RISE_OFFSETS, FALL_OFFSETS + (None,)) for offset in pair
                   if offset is not None) + (RESET_OFFSET, None)
 SWEEP_OFFSETS = SWEEP_RUN * 4
@@ -462,11 +462,13 @@ def demux_timing(data, vdd, plan):
 
     # word bits after each load edge, q0 the oldest of the four, read just before the next ck edge
     # The first word may start from a mid-rail operating point, so its moves are not timed.
-    # A swept bit taken inside the flip-flop's aperture leaves its word bit mid-rail, because the
-    # dynamic master has no feedback to resolve it. It counts as missed and its word goes untimed.
+    # The first word is loaded through an enable decoded from the counter's power-up state, so its
+    # bits are not read. A swept bit taken inside the flip-flop's aperture leaves its word bit
+    # mid-rail, because the dynamic master has no feedback to resolve it. It counts as missed and
+    # its word goes untimed.
     bits, ck_to_q, unsettled = {}, [], {bit: [] for bit in range(4)}
     load_edges = [index for index, _ in loads]
-    for index in load_edges:
+    for index in load_edges[1:]:
         if ck[index] + 0.95 * UI > time[-1]:
             continue
         for bit in range(4):
@@ -487,7 +489,7 @@ def demux_timing(data, vdd, plan):
         moves = moves[moves > ck[load_edges[0]] + UI]
         for index in unsettled[bit]:
             following = [edge for edge in load_edges if edge > index]
-            until = ck[following[0]] if following else time[-1]
+            until = ck[following[0]] + UI if following else time[-1]
             moves = moves[(moves <= ck[index]) | (moves > until)]
         edges = np.searchsorted(ck, moves) - 1
         for index in set(edges):
@@ -495,7 +497,10 @@ def demux_timing(data, vdd, plan):
                 raise CharacteriseError(f"q{bit} moves in the cycle of ck edge {index + 1}, which loads no word")
             if np.count_nonzero(edges == index) > 1:
                 raise CharacteriseError(f"q{bit} crosses half supply more than once after ck edge {index + 1}")
-        ck_to_q += list(moves - ck[edges])
+        # q3 holds the bit taken at the load edge itself, which the sweep brings inside its
+        # flip-flop's aperture, so its moves are checked but not timed.
+        if bit < 3:
+            ck_to_q += list(moves - ck[edges])
     if not ck_to_q:
         raise CharacteriseError("no word bit changed in the demux deck")
 
@@ -506,29 +511,32 @@ def demux_timing(data, vdd, plan):
                                     "the load edges are wrong")
     d_rising = measure.crossings(time, data["v(d)"], level, True)
     d_falling = measure.crossings(time, data["v(d)"], level, False)
-    leads = {(level, newest): ([], []) for level in (1, 0) for newest in (True, False)}
+    # The newest bit of a word reaches its word flip-flop through the select, which held the
+    # previous word's newest bit. d toggles every edge, so that bit is the same and the newest bit
+    # tells nothing of a setup time; only the shifted bits, taken by the first shift flip-flop, are
+    # read. Bench demux times the path through the select.
+    leads = {level: ([], []) for level in (1, 0)}
     for index, entry in enumerate(plan):
-        if entry["offset"] is None:
+        if entry["offset"] is None or index <= load_edges[0] or index in load_edges:
             continue
         if index not in bits:
             raise CharacteriseError(f"sweep bit at ck edge {index + 1} reached no word")
         crossings = d_rising if entry["level"] else d_falling
         d_edge = edge_after(crossings, sources[index] + entry["offset"] - 0.3 * UI,
                             sources[index] + entry["offset"] + 0.3 * UI)
-        captured, missed = leads[(entry["level"], index in load_edges)]
+        captured, missed = leads[entry["level"]]
         (captured if bits[index] == entry["level"] else missed).append(ck[index] - d_edge)
     setup = {}
-    for (direction, newest), (captured, missed) in leads.items():
+    for direction, (captured, missed) in leads.items():
         name = "rising" if direction else "falling"
-        path = "newest bit" if newest else "shifted bits"
         if not captured or not missed:
-            raise CharacteriseError(f"the data sweep did not bracket the setup time of {name} d ({path})")
-        if min(captured) <= max(missed):
+            raise CharacteriseError(f"the data sweep did not bracket the setup time of {name} d")
+        # Reads of one offset in two runs lie within a picosecond or two of each other and may
+        # differ when that offset is the setup time itself.
+        if min(captured) < max(missed) - APERTURE:
             raise CharacteriseError(f"{name} d is captured {min(captured) * 1e12:.1f} ps before ck but missed "
-                                    f"{max(missed) * 1e12:.1f} ps before it ({path})")
-        value, step = (min(captured) + max(missed)) / 2, (min(captured) - max(missed)) / 2
-        if name not in setup or value > setup[name][0]:
-            setup[name] = (value, step)
+                                    f"{max(missed) * 1e12:.1f} ps before it")
+        setup[name] = ((min(captured) + max(missed)) / 2, abs(min(captured) - max(missed)) / 2)
 
     # charge drawn by the demux inputs
     ck_falling = measure.crossings(time, data["v(ck)"], level, False)

@@ -363,6 +363,13 @@ and metal3 riser. ``make demux-placement`` extracts that placement (capacitance 
 every net's capacitance with its largest couplings, and the wire loads at the end of
 ``blocks/demux.spice`` are taken from it net by net, each comment naming the extracted figure.
 
+.. figure:: layout_demux.png
+
+   The demultiplexer's placement (``layout/demux.tcl``, rendered by ``layout/plot_layout.py``):
+   the shift register and three word flip-flops in the bottom row, the selects, inverters and
+   decodes in the middle row, and the last word flip-flop, the counter and the start chain in the
+   top row.
+
 - Every flip-flop is a master-slave pair of transmission gates and inverters (8 transistors), and
   every select a pair of transmission gates (4). The clocks never stop, the word and the
   synchroniser feed their own output back through their select while they are not loaded, and the
@@ -465,14 +472,21 @@ Failures met
   both gates of every select were half on together, and the word loaded late. enb is now a NAND of the counter's slave nodes, decoded in parallel
   with en from the same state, so both lines move together.
 - The first en NOR was written with its two nmos in series. Both now go to vss.
-- The characterisation's setup sweep first ran the bit taken at the load edge and the shifted bits
-  together. The newest bit passes the word select before its flip-flop and needs more setup than the
-  shifted bits, so the captured and missed bits overlapped. The sweep now keeps the two paths apart
-  and takes the worse.
+- The characterisation's setup sweep read the bit taken at the load edge with the shifted bits,
+  and the captured and missed bits overlapped. Kept apart, that bit still told nothing: it reaches
+  its word flip-flop through the select, which held the previous word's newest bit, and because d
+  toggles at every edge of the sweep that bit is always the same. In the first CI run of the
+  redesign (commit 3c5fe17) the lane and the model at ss stopped on it ("rising d is captured
+  282.4 ps before ck but missed 322.7 ps before it"). The sweep now reads only the shifted bits,
+  which the first shift flip-flop takes, and bench ``demux`` times the path through the select.
+  The first word, loaded through an enable decoded from the counter's power-up state, is not
+  read, q3's moves are checked but not timed, and two reads of one offset within 2 ps may differ
+  at the setup time itself.
 - A swept bit taken inside the flip-flop's aperture leaves its word bit mid-rail for a whole word,
   because a dynamic master has no feedback to resolve it. The characterisation stopped on it at ss
   in the lane. Such a bit now counts as missed and its word is not timed, while a held bit at
-  mid-rail still stops the run.
+  mid-rail still stops the run. The characterisation at ss then gives a setup of 222.5 ps and
+  clock to q of 347.5 to 402.7 ps (the CI run's deck at ss read again).
 - With the shunt of 10 Gohm that the benches had used, the floating nodes settled mid-rail on
   leakage at ss and 125 C, and the operating point of bench ``demux_chain`` failed with every node
   NaN. 1 Gohm holds a 1 fF node for 1 us, far beyond half a UI, and the operating point converges at

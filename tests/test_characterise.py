@@ -251,12 +251,11 @@ def test_demux_worst_setup_in_both_orders():
 
 
 @pytest.mark.parametrize("first_load", [0, 1, 2, 3])
-def test_demux_newest_bit_path_sets_the_setup(first_load):
+def test_demux_newest_bit_is_not_read_for_the_setup(first_load):
     data, plan = demux_waves(newest_extra=60e-12, first_load=first_load)
     result = ch.demux_timing(data, VDD, plan)
     rising = result["setup_by_direction"]["rising"]
-    assert abs(rising["setup_s"] - 200e-12) <= rising["resolution_s"]
-    assert abs(result["setup"] - 200e-12) <= rising["resolution_s"]
+    assert abs(rising["setup_s"] - 140e-12) <= rising["resolution_s"]
 
 
 @pytest.mark.parametrize("first_load", [0, 1, 2, 3])
@@ -341,6 +340,29 @@ def unsettle_word_bit(data, plan, want_swept, first_load=3):
     after = (time >= ck[load + 2]) & (time < ck[following] + 200e-12)
     data["v(q3)"] = np.where(after, VDD - final if final > VDD / 2 else final, data["v(q3)"])
     return load
+
+
+@pytest.mark.parametrize("first_load", [0, 1, 2, 3])
+def test_demux_first_word_is_not_read(first_load):
+    data, plan = demux_waves(first_load=first_load)
+    time = data["time"]
+    ck = ch.source_edge(first_load + 1) + 70e-12
+    word = (time > ck + 150e-12) & (time < ck + 4 * UI + 190e-12)
+    data["v(q3)"] = np.where(word, VDD - data["v(q3)"], data["v(q3)"])
+    result = ch.demux_timing(data, VDD, plan)
+    assert abs(result["setup"] - 140e-12) <= result["setup_by_direction"]["rising"]["resolution_s"]
+
+
+def test_demux_newest_bit_moves_are_not_timed():
+    data, plan = demux_waves()
+    time = data["time"]
+    data["v(q3)"] = np.interp(time - 300e-12, time, data["v(q3)"])
+    result = ch.demux_timing(data, VDD, plan)
+    assert result["ck_to_q"] == pytest.approx(200e-12, abs=0.5e-12)
+    data, plan = demux_waves()
+    data["v(q2)"] = np.interp(time - 300e-12, time, data["v(q2)"])
+    result = ch.demux_timing(data, VDD, plan)
+    assert result["ck_to_q"] == pytest.approx(500e-12, abs=0.5e-12)
 
 
 def test_demux_swept_bit_left_mid_rail_counts_as_missed():
