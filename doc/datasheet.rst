@@ -13,7 +13,7 @@ Every figure below names the run that made it and says whether it comes from the
 schematic or an extracted layout. The termination, the CTLE and the sampler with its clock buffer
 are drawn and extracted, and the lane and the model's characterisation use their extracted
 netlists (the CTLE in both stages, the sampler in all seven phases); the demultiplexers are
-schematics.
+schematics carrying the wire loads of the demultiplexer's extracted placement.
 
 Operating conditions
 --------------------
@@ -46,9 +46,10 @@ Operating conditions
 Modes
 -----
 
-The figures of both rates are from the clean-clone ``.ci/run`` of commit 96de133 (benches
+The figures of both rates are from the clean-clone ``.ci/run`` of commit 260886f (benches
 ``lane``, ``model``, ``lane_half`` and ``model_half``). Transistor figures use the extracted
-termination, CTLE and sampler and the demultiplexer's schematic.
+termination, CTLE and sampler and the demultiplexer's schematic with the wire loads of its
+extracted placement.
 
 .. list-table::
    :header-rows: 1
@@ -75,32 +76,32 @@ termination, CTLE and sampler and the demultiplexer's schematic.
      - 992 ns
      - model, tt
    * - Inner eye at ctle #2 at ss, seven samplers firing
+     - 227.0 mV
      - 229.2 mV
-     - 230.4 mV
      - lane, extracted
    * - Energy per bit at tt (limit 28 pJ; 20 pJ at the half rate)
-     - 9.14 pJ
-     - 14.22 pJ
+     - 9.91 pJ
+     - 14.99 pJ
      - lane, extracted
    * - Power at tt: CTLEs and bias references (vddc)
-     - 5.077 mW
-     - 5.076 mW
+     - 5.075 mW
+     - 5.073 mW
      - lane, extracted
    * - Power at tt: samplers with clock buffers (vdds)
-     - 3.164 mW
-     - 1.588 mW
+     - 3.740 mW
+     - 1.879 mW
      - lane, extracted
    * - Power at tt: demultiplexers (vddd)
-     - 0.554 mW
-     - 0.276 mW
+     - 0.744 mW
+     - 0.373 mW
      - lane, extracted
    * - Power at tt: the seven clock sources into the lane
-     - 0.344 mW
+     - 0.346 mW
      - 0.172 mW
      - lane, extracted
    * - Bit errors and bits compared at tt, ss, ff, 1000 ppm
      - 0 in 277, 0 in 277, 0 in 277
-     - 0 in 170, 0 in 170, 0 in 170
+     - 0 in 176, 0 in 176, 0 in 176
      - lane, extracted
    * - Errors in 1,001,000 bits at +6000 and -6000 ppm, every corner
      - 0, 0
@@ -114,7 +115,7 @@ termination, CTLE and sampler and the demultiplexer's schematic.
 The power figures are each supply's mean over the checked bits of the lane's runs; the bias
 references draw from vddc. At the half rate the samplers, the demultiplexers and the clock sources
 draw half their full-rate power, while the CTLEs' static current stays, so the energy per bit
-rises from 9.14 to 14.22 pJ, 10.2 pJ of it in the CTLEs.
+rises from 9.91 to 14.99 pJ, 10.1 pJ of it in the CTLEs.
 
 To change the rate, the host holds rst_n low, sets the seven clock phases to the new rate,
 releases rst_n and writes the rate's boost code to the boost register in the next word clocks,
@@ -491,17 +492,15 @@ Registers
 Results over corners
 --------------------
 
-Every figure is from the run of the named bench in the clean-clone ``.ci/run`` of commit 96de133
-(2026-12-21), in which all four configurations ended SIGNOFF PASS. The flow's figures (section
-*Logic layout*) are those of the release run of commit a3f1bdd, where they are recorded; the
-same run of 96de133 met the same flow rows. Transistor figures use the extracted termination,
-CTLE and sampler and the demultiplexer's schematic, with the routes between cells estimated;
-model figures come from the real-number model characterised on those netlists at the same corner.
-The offset rows and the lanes' simulation cost are from the clean-clone ``.ci/run`` of commit
-a4f8ad4 (2026-12-22, all four configurations SIGNOFF PASS), in which bench ``offset`` loads its
-sampler with the demultiplexer's input capacitance in place of the circuit; the lanes' words, eyes
-and energies of that run are those below, and it ran on an AMD EPYC host whose reference deck
-took 8.58 CPU s.
+Every figure is from the run of the named bench in the clean-clone ``.ci/run`` of commit 260886f
+(2026-12-23, empty HOME, alone on this machine's 8 cores, reference deck 8.05 CPU s), in which all
+four configurations ended SIGNOFF PASS. The flow's figures (section *Logic layout*) are those of
+the release run of commit a3f1bdd, where they are recorded; the same run of 260886f met the same
+flow rows. Transistor figures use the extracted termination, CTLE and sampler and the
+demultiplexer's schematic with the wire loads of its extracted placement, with the routes between
+cells estimated; model figures come from the real-number model characterised on those netlists at
+the same corner. Bench ``offset`` loads its sampler with the demultiplexer's input capacitance
+(3, 49 and 48 fF on q, ck and ckb) in place of the circuit.
 
 .. csv-table::
    :header: "Figure", "tt", "ss", "ff", "Limit", "Source"
@@ -510,41 +509,44 @@ took 8.58 CPU s.
    "PRBS7 bit errors through channel and lane, 1000 ppm", "0", "0", "0", "0", "lane, extracted"
    "Bits compared, in order from the first lock", "277", "277", "277", "254 or more", "lane, extracted"
    "Pick wraps inside the checked bits, 16 or more compared bits after each", "2", "2", "2", "1 or more", "lane, extracted"
-   "Inner eye at ctle #2, seven samplers firing", "231.7 mV", "229.2 mV", "210.7 mV", "80 mV at ss", "lane, extracted"
+   "Inner eye at ctle #2, seven samplers firing", "229.6 mV", "227.0 mV", "210.3 mV", "80 mV at ss", "lane, extracted"
    "Model's eye at ctle #2 on the same pattern", "229.8 mV", "214.5 mV", "223.3 mV", "", "lane, model"
-   "Eye difference, model against transistors", "0.8 %", "6.6 %", "6.0 %", "20 % or less", "lane"
-   "Energy per bit, termination to demultiplexer outputs, with the clock sources", "9.14 pJ", "8.30 pJ", "10.16 pJ", "28 pJ at tt", "lane, extracted"
-   "Of it, the seven clock sources", "0.34 pJ", "0.32 pJ", "0.36 pJ", "", "lane, extracted"
-   "Lane simulation cost, truncation error factor 12", "4.84 CPU s a UI", "4.61 CPU s a UI", "6.62 CPU s a UI", "", "lane"
+   "Eye difference, model against transistors", "0.9 %", "6.5 %", "6.2 %", "20 % or less", "lane"
+   "Energy per bit, termination to demultiplexer outputs, with the clock sources", "9.91 pJ", "9.06 pJ", "10.90 pJ", "28 pJ at tt", "lane, extracted"
+   "Of it, the seven clock sources", "0.35 pJ", "0.32 pJ", "0.36 pJ", "", "lane, extracted"
+   "Lane simulation cost, truncation error factor 12", "6.12 CPU s a UI", "5.16 CPU s a UI", "10.05 CPU s a UI", "", "lane"
    "Inner eye at ctle #2 in the model, wake run", "229.5 mV", "214.0 mV", "221.0 mV", "80 mV", "model"
    "Wake from idle with kept codes, worst of 11 bursts (word clocks)", "12", "12", "12", "16 or less", "model"
    "Errors in 1,001,000 bits at +6000 and -6000 ppm", "0, 0", "0, 0", "0, 0", "0", "model"
    "Errors at +10000 and -10000 ppm (stretch)", "0, 0", "0, 0", "0, 0", "0", "model"
    "Trim codes found by the logic on the model's die", "-2 -4 -2 7 -5 -2 3", "-3 -6 -2 8 -6 -3 3", "-1 -4 -1 6 -4 -2 3", "", "model"
-   "Worst sampler offset after trim, 20 mismatch samples", "4.48 mV", "5.05 mV", "6.77 mV", "10 mV or less", "offset, extracted"
-   "Untrimmed offset of sampler and ctle #2, sigma of 20 samples", "7.29 mV", "7.07 mV", "7.91 mV", "10 mV (project; the model draws from 10 mV)", "offset, extracted"
-   "Offset of ctle #1 at the sampler input, sigma of 20 samples", "0.58 mV", "0.51 mV", "0.63 mV", "2 mV (project; the model draws from 2 mV)", "offset, extracted"
-   "Sampler decision for 5 mV, demultiplexer load", "201.9 ps", "290.1 ps", "142.2 ps", "350 ps (locked); 300 ps (project)", "sampler, extracted"
-   "Sampler trim step, largest", "2.72 mV", "2.66 mV", "2.84 mV", "3 mV (project)", "sampler, extracted"
-   "Sampler trim range, smaller side", "57.4 mV", "47.8 mV", "69.8 mV", "45 mV (project)", "sampler, extracted"
-   "Skew of the sampler's ck and ckb at the demultiplexer", "14.0 ps", "18.1 ps", "10.1 ps", "25 ps (project)", "sampler, extracted"
-   "Sampler input capacitance", "15.5 fF", "15.0 fF", "16.0 fF", "", "sampler, extracted"
-   "Sampler power with its clock buffer, 1 GHz", "464 uW", "414 uW", "525 uW", "", "sampler, extracted"
+   "Worst sampler offset after trim, 20 mismatch samples", "4.03 mV", "4.59 mV", "6.77 mV", "10 mV or less", "offset, extracted"
+   "Untrimmed offset of sampler and ctle #2, sigma of 20 samples", "7.31 mV", "7.02 mV", "7.92 mV", "10 mV (project; the model draws from 10 mV)", "offset, extracted"
+   "Offset of ctle #1 at the sampler input, sigma of 20 samples", "0.58 mV", "0.52 mV", "0.63 mV", "2 mV (project; the model draws from 2 mV)", "offset, extracted"
+   "Sampler decision for 5 mV, demultiplexer load", "202.5 ps", "290.8 ps", "142.2 ps", "350 ps (locked); 300 ps (project)", "sampler, extracted"
+   "Sampler trim step, largest", "2.69 mV", "2.64 mV", "2.87 mV", "3 mV (project)", "sampler, extracted"
+   "Sampler trim range, smaller side", "56.7 mV", "47.4 mV", "70.1 mV", "45 mV (project)", "sampler, extracted"
+   "Skew of the sampler's ck and ckb at the demultiplexer", "10.9 ps", "14.4 ps", "7.7 ps", "25 ps (project)", "sampler, extracted"
+   "Sampler input capacitance", "15.5 fF", "15.0 fF", "15.9 fF", "", "sampler, extracted"
+   "Sampler power with its clock buffer and the demultiplexer's clock load, 1 GHz", "548 uW", "494 uW", "611 uW", "", "sampler, extracted"
    "Return loss at the pad, worst to 500 MHz", "-30.9 dB", "-24.2 dB", "-25.2 dB", "-10 dB or better", "pad, extracted"
    "CTLE peaking at 500 MHz, codes 0 to 7", "5.3 to 7.6 dB", "5.8 to 7.7 dB", "4.5 to 7.1 dB", "3 to 9 dB", "ctle, extracted"
    "CTLE output pole, worst stage and code, ctle #2 with the lane's load", "2.29 GHz", "2.10 GHz", "2.45 GHz", "2 GHz or more", "ctle, extracted"
    "Shift of ctle #2's output common mode, ctle #1 off", "-31.6 mV", "-34.8 mV", "-28.1 mV", "±50 mV", "ctle, extracted"
-   "Word load setup and hold margin in the demultiplexer, 1 GHz", "284, 91 ps", "201, 129 ps", "341, 64 ps", "positive", "demux, schematic"
-   "The same at 0.5 GHz", "784, 90 ps", "702, 129 ps", "841, 64 ps", "positive", "demux, schematic"
-   "Data setup and hold margin of the shift register, 1 GHz", "631, 126 ps", "593, 147 ps", "647, 113 ps", "positive", "demux, schematic"
-   "The same at 0.5 GHz", "1631, 126 ps", "1593, 147 ps", "1647, 113 ps", "positive", "demux, schematic"
+   "Word load setup and hold margin in the demultiplexer, 1 GHz", "474, 167 ps", "363, 231 ps", "547, 116 ps", "positive", "demux, schematic"
+   "The same at 0.5 GHz", "1474, 167 ps", "1363, 238 ps", "1548, 115 ps", "positive", "demux, schematic"
+   "Data setup and hold margin of the shift register, 1 GHz", "474, 168 ps", "359, 211 ps", "547, 143 ps", "positive", "demux, schematic"
+   "The same at 0.5 GHz", "1474, 168 ps", "1362, 211 ps", "1548, 144 ps", "positive", "demux, schematic"
+   "q after ck4 of its own phase, first and last move, 1 GHz", "73 to 119 ps", "134 to 280 ps", "46 to 72 ps", "0 ps or more", "demux, schematic"
+   "Phase 6's q after phase 0's ck4, 1 GHz and 0.5 GHz", "0.98, 0.92 UI", "1.14, 0.95 UI", "0.93, 0.89 UI", "1.2 UI or less", "demux, schematic"
+   "Power of seven demultiplexers, 1 GHz and 0.5 GHz", "0.93, 0.47 mW", "0.87, 0.44 mW", "0.98, 0.49 mW", "2.1 mW at tt, 1 GHz", "demux, schematic"
+   "Clock to start_out, worst hop, 1 GHz and 0.5 GHz", "135, 136 ps", "212, 196 ps", "94, 96 ps", "", "demux_chain, schematic"
    "Demultiplexers out of step after start, 1 GHz and 0.5 GHz", "0, 0", "0, 0", "0, 0", "0", "demux_chain, schematic"
 
 The demultiplexer benches clock each demultiplexer through an extracted sampler with its inputs
-held, as in the lane. Their figures rest on the schematic's wire estimates (1 to 2 fF a node, 8 fF
-on each clock). Three drawn attempts carried 10 to 35 fF a node and 30 to 43 fF on each clock,
-and lost words at 1 GHz at tt and ss (``doc/records/demux_drawn_1.rst`` to ``_3.rst``), so these
-margins are not those of a drawn demultiplexer. The ctle and pad benches load ctle #2 with the lane's 20 fF wire a side and
+held, as in the lane. Their figures rest on the wire loads of the demultiplexer's extracted
+placement (180 fF in all, each net's figure in ``blocks/demux.spice``), not on an extraction of a
+finished drawing, which is still open (``demux_drawn``). The ctle and pad benches load ctle #2 with the lane's 20 fF wire a side and
 seven extracted samplers, three decided and four in reset.
 
 The lane runs with the trim codes that the logic's calibration found on the model at the same
@@ -555,7 +557,7 @@ Its TX delays put the model's wrap inside the checked bits of each of its two ru
 within 1 % of the best eye); the half rate runs at code 4, the lowest within 1 % of the best eye
 at 250 MHz. The model draws each sampler's offset from a stated 10 mV rms with a fixed seed and
 ctle #1's from 2 mV, no smaller than bench ``offset`` finds on the extracted sampler (sigmas of
-7.29, 7.07 and 7.91 mV, and of 0.58, 0.51 and 0.63 mV, at tt, ss and ff). The model at tt, ss and ff opens 0.81, 0.79 and 0.84 UI at 10^-12 with the sampler noise and
+7.31, 7.02 and 7.92 mV, and of 0.58, 0.52 and 0.63 mV, at tt, ss and ff). The model at tt, ss and ff opens 0.81, 0.79 and 0.84 UI at 10^-12 with the sampler noise and
 0.01 UI rms of random jitter of its characterisation (``make bathtub-corners`` on the release's
 characterisation, recorded with the frequency-offset sweep in ``doc/sweeps.rst``).
 
@@ -563,30 +565,30 @@ Half-rate results over corners
 ------------------------------
 
 The half-rate figures are from benches ``lane_half`` and ``model_half`` in the clean-clone
-``.ci/run`` of commit 96de133: two runs of 105 UI a corner side by side (PRBS offsets 0x5A and
+``.ci/run`` of commit 260886f: two runs of 105 UI a corner side by side (PRBS offsets 0x5A and
 0x27, the model's wrap aimed at UI 80 and 100), the same cap of 20 ps on the time step and a
-truncation error factor of 14. The simulation cost is from the run of commit a4f8ad4, as above.
+truncation error factor of 14.
 
 .. csv-table::
    :header: "Figure", "tt", "ss", "ff", "Limit", "Source"
    :widths: 34, 12, 12, 12, 14, 16
 
    "PRBS7 bit errors through channel and lane, 1000 ppm", "0", "0", "0", "0", "lane_half, extracted"
-   "Bits compared, in order from the first lock, two runs", "170", "170", "170", "127 or more", "lane_half, extracted"
+   "Bits compared, in order from the first lock, two runs", "176", "176", "176", "127 or more", "lane_half, extracted"
    "Pick wraps inside the checked bits, 16 or more compared bits after each", "2", "2", "2", "1 or more", "lane_half, extracted"
-   "Inner eye at ctle #2, seven samplers firing", "234.4 mV", "230.4 mV", "222.8 mV", "80 mV at ss", "lane_half, extracted"
+   "Inner eye at ctle #2, seven samplers firing", "234.7 mV", "229.2 mV", "222.8 mV", "80 mV at ss", "lane_half, extracted"
    "Model's eye at ctle #2 on the same pattern", "226.7 mV", "208.3 mV", "228.7 mV", "", "lane_half, model"
-   "Eye difference, model against transistors", "3.4 %", "9.6 %", "2.7 %", "20 % or less", "lane_half"
-   "Energy per bit, termination to demultiplexer outputs, with the clock sources", "14.22 pJ", "12.98 pJ", "15.76 pJ", "20 pJ at tt", "lane_half, extracted"
-   "Power of the CTLEs and bias references (vddc)", "5.076 mW", "4.666 mW", "5.595 mW", "", "lane_half, extracted"
-   "Power of the samplers with their clock buffers (vdds)", "1.588 mW", "1.415 mW", "1.793 mW", "", "lane_half, extracted"
-   "Power of the demultiplexers (vddd)", "0.276 mW", "0.248 mW", "0.309 mW", "", "lane_half, extracted"
+   "Eye difference, model against transistors", "3.4 %", "9.1 %", "2.7 %", "20 % or less", "lane_half"
+   "Energy per bit, termination to demultiplexer outputs, with the clock sources", "14.99 pJ", "13.75 pJ", "16.51 pJ", "20 pJ at tt", "lane_half, extracted"
+   "Power of the CTLEs and bias references (vddc)", "5.073 mW", "4.664 mW", "5.591 mW", "", "lane_half, extracted"
+   "Power of the samplers with their clock buffers (vdds)", "1.879 mW", "1.698 mW", "2.082 mW", "", "lane_half, extracted"
+   "Power of the demultiplexers (vddd)", "0.373 mW", "0.351 mW", "0.398 mW", "", "lane_half, extracted"
    "Power of the seven clock sources into the lane", "0.172 mW", "0.161 mW", "0.184 mW", "", "lane_half, extracted"
-   "Lane simulation cost, truncation error factor 14", "9.10 CPU s a UI", "9.01 CPU s a UI", "10.46 CPU s a UI", "", "lane_half"
+   "Lane simulation cost, truncation error factor 14", "10.28 CPU s a UI", "9.47 CPU s a UI", "13.15 CPU s a UI", "", "lane_half"
    "Inner eye at ctle #2 in the model, wake run", "225.3 mV", "207.2 mV", "227.0 mV", "80 mV", "model_half"
    "Wake from idle with kept codes, worst of 11 bursts (word clocks)", "12", "12", "12", "16 or less", "model_half"
    "Errors in 1,001,000 bits at +6000 and -6000 ppm", "0, 0", "0, 0", "0, 0", "0", "model_half"
-   "Calibration after reset", "992.4 ns", "992.6 ns", "992.3 ns", "", "model_half"
+   "Calibration after reset", "992.3 ns", "992.5 ns", "992.3 ns", "", "model_half"
 
 Plots
 -----

@@ -516,8 +516,9 @@ Failures met
 Checks
 ~~~~~~
 
-Bench ``demux`` and bench ``demux_chain`` on the schematic with these loads (``signoff sim
-signoff/cutos.toml demux demux_chain --corner tt``, then ss and ff, both rates) meet every row.
+Bench ``demux`` and bench ``demux_chain`` on the schematic with these loads meet every row
+(``signoff sim signoff/cutos.toml demux demux_chain --corner tt``, then ss and ff, both rates, on
+the netlists of commit 3c5fe17).
 At 1 GHz the word setup margin is 474, 363 and 547 ps at tt, ss and ff and the word hold margin
 at least 167, 231 and 115 ps; q changes 73 to 119, 134 to 280 and 46 to 72 ps after ck4, which
 puts phase 6's q at most 1.14 UI after phase 0's ck4 at ss; seven demultiplexers draw 0.93 mW at
@@ -1196,6 +1197,13 @@ percent.
   no reference deck.
 - The 30-minute aim and the 200 CPU minutes are still missed (``ci_cost``). The lanes are 192 CPU
   minutes of the 310, and the merged fingers, about a fifth of a lane at tt, are the next lever.
+- The redesigned demultiplexer raised the cost. The clean clone of commit 260886f, alone on this
+  machine (reference deck 8.05 CPU s), took 54 min 19 s wall and 381.2 CPU minutes, all four
+  configurations SIGNOFF PASS. Its lanes are 238 CPU minutes (6.12, 5.16 and 10.05 CPU s a UI at
+  tt, ss and ff at the full rate and 10.28, 9.47 and 13.15 at the half rate), and the full-rate lane
+  at ff, 50.8 minutes wall and 55.2 CPU minutes, is the longest run and sets the wall time. We
+  have not measured which of the new demultiplexer's nodes cost the steps; its flip-flops are
+  wider than before at ck4 and the start chain, and it carries 180 fF of wiring against 45 fF.
 - signoff notes for bench ``demux_chain`` that "an operating point converged only by ngspice's
   transient fallback". The operating point converges by dynamic gmin stepping, as before, and the
   note follows the "Too many iterations without convergence" line that ngspice logs at the deck's
@@ -1217,6 +1225,12 @@ Planted faults
   eca0317: "patch exited with 1"). It now crosses the two bus lines in ``layout/sampler.tcl`` as
   well and rebuilds the layout; the sampler bench sees one reversal at tt, ss and ff
   (``signoff run signoff/cutos.toml --only faults``).
+- The demultiplexer's fault (``word_loaded_on_falling_edge``) gives the four word flip-flops ck and
+  ckb the other way round, so the word loads on the falling edge, the hazard of R29. On the
+  patched copy bench ``demux`` found no q move in its window at tt and ss at both rates and at ff
+  at 0.5 GHz, with 24 and 29 pattern errors at 1 GHz at tt and ss, while at ff and 1 GHz q moved
+  251 ps after ck4 and phase 6's q stayed at 1.11 UI (``signoff sim signoff/cutos.toml demux`` at
+  each corner). It is caught by row ``demux_q_late``.
 - The layout fault (``sampler_crossover_via_missing``) leaves out the via that takes dp from its
   top bar to its bottom bar at the crossover; LVS in ``signoff run signoff/sampler.toml`` finds
   the input pair's right-half dp strips on a net of their own.

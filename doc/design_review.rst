@@ -467,7 +467,9 @@ covering test that is not built yet is marked so, and its part stands in ``signo
        lane, bench ``demux_chain`` and the model, which decodes them back to counts.
      - Bench ``demux``, rows ``demux_q_early`` (q changes 0 ps or more after ck4) and
        ``demux_q_late`` (phase 6's q within 1.2 UI of phase 0's ck4) at tt, ss and ff and both
-       rates; bench ``demux_chain`` (row ``demux_start_chain``); the logic bench; bench ``flow``.
+       rates, with the planted fault ``word_loaded_on_falling_edge`` (the word flip-flops on the
+       falling edge) caught by ``demux_q_late``; bench ``demux_chain`` (row
+       ``demux_start_chain``); the logic bench; bench ``flow``.
    * - R30
      - The plan's 60-minute ceiling did not follow from its levers, one of which had been measured as
        a loss.

@@ -25,7 +25,8 @@ own script (`layout/term.tcl`, `layout/ctle.tcl`, `layout/sampler.tcl`, all buil
 and checked and extracted in its own configuration (`signoff/term.toml`, `signoff/ctle.toml`,
 `signoff/sampler.toml`). Their extracted netlists stand in the lane (the CTLE in both stages, the
 sampler in all seven phases) and in every bench of `signoff/cutos.toml`; the demultiplexer is
-still a schematic, and the routes between cells are estimates in one include,
+still a schematic, whose wire loads come from its placement (`layout/demux.tcl`, extracted by
+`make demux-placement`), and the routes between cells are estimates in one include,
 `blocks/routes.spice`. The logic
 in `rtl/` is synthesisable SystemVerilog: the data path, the offset calibration, the wake sequencer
 and a register block under one top, `cutos_logic`, which goes through the kit's stock OpenROAD
@@ -37,9 +38,10 @@ in `channel/` and the bench transmitter in `line/tx.py` belong to the testbench.
 
 Transistor figures come from the termination, the CTLE and the sampler extracted from their drawn
 layouts (the CTLE in both stages, the sampler in all seven phases of the lane) and the
-demultiplexer's schematic, with the routes between cells estimated. Model figures come from the
+demultiplexer's schematic with the wire loads of its extracted placement, with the routes between
+cells estimated. Model figures come from the
 real-number model, characterised on those same netlists at that corner. Every figure of both
-rates is from the named bench in the clean-clone `.ci/run` of commit 96de133, in which all four
+rates is from the named bench in the clean-clone `.ci/run` of commit 260886f, in which all four
 configurations ended SIGNOFF PASS. The datasheet (`doc/datasheet.rst`) holds every figure over
 the corners.
 
@@ -49,36 +51,38 @@ Full rate, 1 GBd:
 |---|---|---|---|---|---|
 | PRBS7 bit errors through channel and lane, 1000 ppm offset | 0 | 0 | 0 | 0 | bench `lane`, extracted |
 | Bits compared, in order from the first lock | 277 | 277 | 277 | 254 or more | bench `lane`, extracted |
-| Inner eye at ctle #2, seven samplers firing | 231.7 mV | 229.2 mV | 210.7 mV | 80 mV at ss | bench `lane`, extracted |
-| Eye difference, model against transistors | 0.8 % | 6.6 % | 6.0 % | 20 % or less | bench `lane`, extracted and model |
-| Energy per bit, termination to demultiplexer outputs with the clock sources | 9.14 pJ | 8.30 pJ | 10.16 pJ | 28 pJ at tt | bench `lane`, extracted |
-| Worst sampler offset after trim, 20 mismatch samples | 4.48 mV | 5.05 mV | 6.77 mV | 10 mV or less | bench `offset`, extracted |
+| Inner eye at ctle #2, seven samplers firing | 229.6 mV | 227.0 mV | 210.3 mV | 80 mV at ss | bench `lane`, extracted |
+| Eye difference, model against transistors | 0.9 % | 6.5 % | 6.2 % | 20 % or less | bench `lane`, extracted and model |
+| Energy per bit, termination to demultiplexer outputs with the clock sources | 9.91 pJ | 9.06 pJ | 10.90 pJ | 28 pJ at tt | bench `lane`, extracted |
+| Worst sampler offset after trim, 20 mismatch samples | 4.03 mV | 4.59 mV | 6.77 mV | 10 mV or less | bench `offset`, extracted |
 | Return loss at the pad, worst to 500 MHz | -30.9 dB | -24.2 dB | -25.2 dB | -10 dB or better | bench `pad`, extracted |
 | CTLE output pole, worst stage and code, lane's load | 2.29 GHz | 2.10 GHz | 2.45 GHz | 2 GHz or more | bench `ctle`, extracted |
 | Wake from idle with kept codes, worst of 11 bursts (word clocks) | 12 | 12 | 12 | 16 or less | bench `model`, model |
 | Errors in 1,001,000 bits at +6000 and -6000 ppm, 0.01 UI rms jitter | 0, 0 | 0, 0 | 0, 0 | 0 | bench `model`, model |
 | Errors at +10000 and -10000 ppm (stretch) | 0, 0 | 0, 0 | 0, 0 | 0 | bench `model`, model |
-| Sampler decision for 5 mV, demultiplexer load | 201.9 ps | 290.1 ps | 142.2 ps | 350 ps (locked); 300 ps (project) | bench `sampler`, extracted |
+| Sampler decision for 5 mV, demultiplexer load | 202.5 ps | 290.8 ps | 142.2 ps | 350 ps (locked); 300 ps (project) | bench `sampler`, extracted |
+| q after ck4 of its own phase, first and last move, 1 GHz | 73 to 119 ps | 134 to 280 ps | 46 to 72 ps | 0 ps or more; phase 6 within 1.2 UI | bench `demux`, schematic |
+| Power of seven demultiplexers, 1 GHz | 0.93 mW | 0.87 mW | 0.98 mW | 2.1 mW at tt | bench `demux`, schematic |
 
 Half rate, 0.5 GBd:
 
 | Figure | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|
 | PRBS7 bit errors through channel and lane, 1000 ppm offset | 0 | 0 | 0 | 0 | bench `lane_half`, extracted |
-| Bits compared, in order from the first lock, two runs | 170 | 170 | 170 | 127 or more | bench `lane_half`, extracted |
-| Inner eye at ctle #2, seven samplers firing | 234.4 mV | 230.4 mV | 222.8 mV | 80 mV at ss | bench `lane_half`, extracted |
-| Eye difference, model against transistors | 3.4 % | 9.6 % | 2.7 % | 20 % or less | bench `lane_half`, extracted and model |
-| Energy per bit, termination to demultiplexer outputs with the clock sources | 14.22 pJ | 12.98 pJ | 15.76 pJ | 20 pJ at tt | bench `lane_half`, extracted |
+| Bits compared, in order from the first lock, two runs | 176 | 176 | 176 | 127 or more | bench `lane_half`, extracted |
+| Inner eye at ctle #2, seven samplers firing | 234.7 mV | 229.2 mV | 222.8 mV | 80 mV at ss | bench `lane_half`, extracted |
+| Eye difference, model against transistors | 3.4 % | 9.1 % | 2.7 % | 20 % or less | bench `lane_half`, extracted and model |
+| Energy per bit, termination to demultiplexer outputs with the clock sources | 14.99 pJ | 13.75 pJ | 16.51 pJ | 20 pJ at tt | bench `lane_half`, extracted |
 | Wake from idle with kept codes, worst of 11 bursts (word clocks) | 12 | 12 | 12 | 16 or less | bench `model_half`, model |
 | Errors in 1,001,000 bits at +6000 and -6000 ppm, 0.01 UI rms jitter | 0, 0 | 0, 0 | 0, 0 | 0 | bench `model_half`, model |
-| Demultiplexer word load setup and hold margin at 0.5 GHz | 784, 90 ps | 702, 129 ps | 841, 64 ps | positive | bench `demux`, schematic |
+| Demultiplexer word load setup and hold margin at 0.5 GHz | 1474, 167 ps | 1363, 238 ps | 1548, 115 ps | positive | bench `demux`, schematic |
 
 The logic's routed layout is timed at the kit's slow (1.08 V, 125 °C) and fast (1.32 V, -40 °C)
 libraries with a 5 % derate, early and late, on cells and nets (bench `flow`, one run with no
 process corner: the stock OpenROAD flow by `flow/run.sh`, then one timing session a corner on the
 flow's extracted parasitics). Its figures are from the release run of commit a3f1bdd; the logic
 is unchanged since. The logic bench around the model ends with 0 failures and the Icarus reset
-test with 0 unknown outputs (bench `logic`, run 96de133).
+test with 0 unknown outputs (bench `logic`, run 260886f).
 
 | Figure | slow | fast | Limit | Source |
 |---|---|---|---|---|
@@ -97,12 +101,13 @@ assumes. Longer sweeps outside CI (`make sweep-ppm`, `make bathtub-corners`) are
 
 ## Status
 
-The half-rate mode and the drawn termination and CTLE are built and signed off. The clean-clone
-`.ci/run` of commit a4f8ad4 (2026-12-22, empty HOME, alone on this machine's 8 cores) ended
-SIGNOFF PASS for all four configurations (`cutos`, `sampler`, `term`, `ctle`), with every row of
-both rates met and every planted fault caught, in 42 min 44 s wall and 310.2 CPU minutes, over
-CI's aims (`ci_cost`); its reference deck took 8.58 CPU s. `make lane-robust` ran on the same
-commit with every run reaching its end (design notes, section *Cost of CI*). The release of the
+The half-rate mode, the drawn termination and CTLE and the demultiplexer redesigned for its
+drawing are built and signed off. The clean-clone `.ci/run` of commit 260886f (2026-12-23, empty
+HOME, alone on this machine's 8 cores) ended SIGNOFF PASS for all four configurations (`cutos`,
+`sampler`, `term`, `ctle`), with every row of both rates met and every planted fault caught, in
+54 min 19 s wall and 381.2 CPU minutes, over CI's aims (`ci_cost`); its reference deck took
+8.05 CPU s. `make lane-robust` last ran on commit a4f8ad4, before the redesign, with every run
+reaching its end (design notes, section *Cost of CI*). The release of the
 full rate was signed off with `signoff run --release` on commit a3f1bdd (2026-12-20).
 
 The demultiplexer has been redesigned for its drawing. `layout/demux.tcl` places its cells and
@@ -144,14 +149,16 @@ Run the tests as CI does, then sign off every configuration:
 ```
 
 `make test` runs the unit tests, the RTL lint, the RTL testbenches and the reset test. `make layout`
-draws the termination, the CTLE and the sampler into `build/layout/` (part of `make build`), and
-`make layout-plot` renders their committed PNGs. `make flow` takes the
+draws the termination, the CTLE, the sampler and the demultiplexer's placement into
+`build/layout/` (part of `make build`), and `make layout-plot` renders their committed PNGs.
+`make demux-placement` extracts the demultiplexer's placement and prints every net's capacitance,
+from which the wire loads of `blocks/demux.spice` are taken. `make flow` takes the
 logic through the stock OpenROAD flow into `build/flow/work` and prints bench `flow`'s figures.
 `make crossed`, `make sweep-ppm` and `make bathtub-corners` (or `make bathtub-plots`) run the
 crossed corners and the long sweeps. `.ci/run` prints its wall time and CPU minutes at its end; it
 aims at 30 minutes on 8 cores and 200 CPU minutes, and misses both: the clean clone of commit
-a4f8ad4 took 42 minutes 44 s wall and 310.2 CPU minutes. The transistor lanes at both rates and
-three corners cost 192 CPU minutes of it, and the offset bench's 60 mismatch runs are the next
+260886f took 54 minutes 19 s wall and 381.2 CPU minutes. The transistor lanes at both rates and
+three corners cost 238 CPU minutes of it, and the offset bench's 60 mismatch runs are the next
 largest part (design notes, section *Cost of CI*).
 
 ## Sign-off
@@ -165,7 +172,7 @@ The project is signed off by `signoff`, a tool installed on the build machine an
 The locked rows of the specification are in `signoff/cutos.limits.toml`,
 `signoff/sampler.limits.toml`, `signoff/ctle.limits.toml` and `signoff/term.limits.toml`,
 byte-equal copies of the locked files that are never edited. `signoff/cutos.toml` includes the
-first and adds the cells and benches of the lane, with the logic's and the CTLE's planted faults;
+first and adds the cells and benches of the lane, with the logic's, the CTLE's and the demultiplexer's planted faults;
 every bench there simulates the drawn blocks from their extracted layouts. Each drawn block is
 signed off alone in its own configuration, which includes its locked file: DRC in the kit's deck,
 LVS, extraction, the block's bench at tt, ss and ff with the project's own rows on it, and the
