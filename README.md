@@ -106,7 +106,9 @@ drawing are built and signed off. The clean-clone `.ci/run` of commit 260886f (2
 HOME, alone on this machine's 8 cores) ended SIGNOFF PASS for all four configurations (`cutos`,
 `sampler`, `term`, `ctle`), with every row of both rates met and every planted fault caught, in
 54 min 19 s wall and 381.2 CPU minutes, over CI's aims (`ci_cost`); its reference deck took
-8.05 CPU s. `make lane-robust` last ran on commit a4f8ad4, before the redesign, with every run
+8.05 CPU s. The clean clone of commit e15df2f, which adds the demultiplexer's planted fault, ended
+SIGNOFF PASS for all four with 3 of 3 faults caught in `cutos`, in 51 min 9 s wall and 364.9 CPU
+minutes. `make lane-robust` last ran on commit a4f8ad4, before the redesign, with every run
 reaching its end (design notes, section *Cost of CI*). The release of the
 full rate was signed off with `signoff run --release` on commit a3f1bdd (2026-12-20).
 
