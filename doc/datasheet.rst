@@ -357,7 +357,9 @@ calibration ``offset_cal``, the wake sequencer ``wake_seq`` and the register blo
    * - boost[2:0], trim[41:0]
      - CTLE boost code; phase k's trim code at [6k+5:6k], bit 6k+5 the sign
    * - word[7:0], word_valid, word_bits[3:0]
-     - first word of the clock, LSB first; word_bits below 8 marks the short word at idle entry
+     - first word of the clock, LSB first; word_bits below 8 marks the short word at idle entry.
+       Until the first error-free word after an entry into acquire, a word flagged valid can carry
+       wrong or missing bits; the wake figure is timed to that word.
    * - word2[7:0], word2_valid
      - second word, in a clock where the packer holds 16 bits or more
    * - word_clock
