@@ -39,6 +39,12 @@ RATE_TAIL_UI = 200         # after each burst, in UI of its rate, to reach idle 
 CHANGE_DELAY_S = 32e-9     # rst_n low to the new clock rate
 RELEASE_DELAY_S = 64e-9    # new clock rate to the release of rst_n
 CHECKER_LOCK_BITS = 64     # payload bits the logic's PRBS7 checker may spend before it counts
+NO_CAL_CONTROL = 0x05      # run and idle detection, calibration off
+NO_CAL_LEAD_UI = 800       # quiet line before the burst; without calibration idle comes near 250 UI
+NO_CAL_BITS = 1000
+# label, line level before the burst, ppm, word clock of the host's write, reset release, seed
+NO_CAL_CASES = [("no_cal_high_p6000", 1, 6000, 1, 10.37e-9, 71), ("no_cal_high_m6000", 1, -6000, 2, 13.91e-9, 72),
+                ("no_cal_low_p3000", 0, 3000, 1, 12.13e-9, 73)]
 
 
 class BenchError(Exception):
@@ -612,6 +618,30 @@ def expect_woken(verdict, part, piece, ppm, grid_ui):
     return checked, wake, strict
 
 
+def judge_no_calibration(verdict, outcome, payload, first_ui, ppm, ui):
+    """Checks of a run whose host turns calibration off straight after reset on a quiet line: the
+    states skip calibration, no word is flagged valid and no count moves before the burst, and the
+    burst wakes the lane as a first burst; return the words flagged valid before the burst, the
+    bits compared, the wake and the bits wrong from the first."""
+    path = state_path(outcome)
+    verdict.expect(path[:4] == [RESET, START, ACQUIRE, IDLE],
+                   f"states went {' '.join(map(str, path[:8]))}, not 0 1 4 6")
+    verdict.expect(calibration(outcome) is None, "calibration ran although the host turned it off")
+    arrival = burst_arrival(first_ui, ui)
+    early = [word for word in outcome.words if word[0] < arrival]
+    text = ""
+    if early:
+        time, count, value = early[0]
+        text = (f"{len(early)} words flagged valid on the quiet line before the burst left at {ns(arrival)}, "
+                f"the first at {ns(time)} with {count} bits, 0x{value:02X}")
+    verdict.expect(not early, text)
+    moves = count_moves_before(outcome, arrival)
+    verdict.expect(not moves, "a count moved on the quiet line, " + (describe_counts(moves[0]) if moves else ""))
+    piece = Piece("no_calibration", "full", ui, BOOST_RESET, payload, first_ui=first_ui)
+    checked, wake, strict = expect_woken(verdict, outcome, piece, ppm, ui)
+    return len(early), checked, wake, strict
+
+
 def judge_rate_change(verdicts, outcome, plan, ppm, grid_ui):
     """Checks of every piece of the rate-change run, one verdict a piece; return the bits compared and
     the wake of each."""
@@ -818,6 +848,27 @@ def case_rate_change(bench):
             bench.figures[f"first_bits_wrong_rate_change_{piece.label}"] = strict
 
 
+def case_no_calibration(bench):
+    """The host turns calibration off in the first word clocks after reset, as one that sets its own
+    trims does, and the line stays quiet at either level until one burst."""
+    early_total = 0
+    for label, level, ppm, clock, release_s, seed in NO_CAL_CASES:
+        payload, _ = run.payload_chunk(tx.prbs7(NO_CAL_BITS + 64, state=seed), 0, NO_CAL_BITS)
+        burst = tx.burst(payload, level=level)
+        levels = [level] * NO_CAL_LEAD_UI + burst + [burst[-1]] * run.TAIL_UI
+        outcome = bench.simulate(label, levels, ppm, rj_rms_ui=0.01, jitter_seed=seed, noise_seed=seed + 10,
+                                 reset_release_s=release_s, register_writes=[(clock, 0, NO_CAL_CONTROL)])
+        early, checked, wake, strict = judge_no_calibration(bench.verdict(label), outcome, payload, NO_CAL_LEAD_UI,
+                                                            ppm, bench.ui)
+        early_total += early
+        bench.figures[f"bits_{label}"] = checked
+        if wake is not None:
+            bench.figures[f"wake_{label}"] = wake
+        if strict is not None:
+            bench.figures[f"first_bits_wrong_{label}"] = strict
+    bench.figures["words_before_burst_no_calibration"] = early_total
+
+
 # MAIN
 def cpu_now():
     own = resource.getrusage(resource.RUSAGE_SELF)
@@ -836,7 +887,7 @@ def logic_bench(folder, params_path=PARAMS):
     offsets, ctle1_offset = run.draw_offsets(params)
     bench = Bench(folder / "model", params, offsets, ctle1_offset)
     for case in (case_power_up, case_quiet_calibration, case_bursts, case_offsets, case_cal_fail, case_registers,
-                 case_rate_change):
+                 case_rate_change, case_no_calibration):
         case(bench)
     failed = [text for verdict in bench.verdicts for text in verdict.failed]
     bench.figures = {

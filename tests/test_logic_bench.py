@@ -524,3 +524,64 @@ def test_rate_change_wraps_follow_the_sign_of_the_offset():
 
     assert judged(RATE_PPM, 1, 0) == [] and judged(-RATE_PPM, 0, 1) == []
     assert judged(-RATE_PPM, 1, 0) and judged(RATE_PPM, 0, 1)
+
+
+# NO CALIBRATION
+def uncalibrated_outcome(start=800, wake_clocks=3):
+    """A clean run with calibration off from reset: start, acquire, idle on the quiet line, then the burst."""
+    outcome = burst_outcome([PAYLOAD], [start], wake_clocks=wake_clocks, cal_done=0, state=logic.IDLE,
+                            **{f"trim_{k}": 0 for k in range(run.PHASES)})
+    outcome.states = [(3e-9, logic.RESET, 0, 0, [0] * 7), (23e-9, logic.START, 0, 0, [0] * 7),
+                      (55e-9, logic.ACQUIRE, 0, 0, [0] * 7), (183e-9, logic.IDLE, 0, 0, [0] * 7)]
+    return outcome
+
+
+def judge_uncalibrated(outcome, start=800, ppm=0):
+    return failures(logic.judge_no_calibration, outcome, PAYLOAD, start, ppm, UI)
+
+
+def test_no_calibration_passes():
+    found, (early, checked, wake, strict) = judge_uncalibrated(uncalibrated_outcome())
+    assert found == []
+    assert (early, checked, wake, strict) == (0, len(PAYLOAD), 3, 0)
+
+
+def test_no_calibration_word_on_the_quiet_line_fails():
+    # the one-bit word that a decoded toggle of no line bit once flushed at idle entry
+    outcome = uncalibrated_outcome()
+    outcome.words.insert(0, (106.6e-9, 1, 0x00))
+    outcome.idle[1:1] = [(90e-9, 0), (114e-9, 1)]
+    found, (early, _, _, _) = judge_uncalibrated(outcome)
+    assert early == 1
+    assert any("1 words flagged valid on the quiet line" in text and "with 1 bits" in text for text in found)
+    # two such words count two
+    outcome.words.insert(1, (300e-9, 8, 0x5A))
+    assert judge_uncalibrated(outcome)[1][0] == 2
+
+
+def test_no_calibration_word_after_the_burst_left_is_not_early():
+    # a word of the burst itself, one word clock after it left, is no early word
+    outcome = uncalibrated_outcome(wake_clocks=1)
+    found, (early, _, wake, _) = judge_uncalibrated(outcome)
+    assert early == 0 and wake == 1 and found == []
+
+
+def test_no_calibration_faults_fail():
+    calibrated = uncalibrated_outcome()
+    calibrated.states[2:2] = [(40e-9, logic.CAL, 0, 0, [0] * 7), (50e-9, logic.SETTLE, 1, 0, CODES)]
+    no_acquire = uncalibrated_outcome()
+    no_acquire.states = no_acquire.states[:2]
+    count = uncalibrated_outcome()
+    count.counts = [(400e-9, logic.IDLE, 1, 0, 0, 0, 0)]
+    cut = uncalibrated_outcome()
+    del cut.words[-2:]
+    slow = uncalibrated_outcome(wake_clocks=17)
+    for outcome in (calibrated, no_acquire, count, cut, slow):
+        assert judge_uncalibrated(outcome)[0]
+
+
+def test_no_calibration_missing_words_fail():
+    outcome = uncalibrated_outcome()
+    outcome.words = []
+    found, (early, checked, wake, strict) = judge_uncalibrated(outcome)
+    assert found and early == 0 and checked == 0 and wake is None
