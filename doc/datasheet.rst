@@ -401,7 +401,7 @@ Bench ``flow`` (``signoff sim signoff/cutos.toml flow``, or ``make flow``) takes
 through the kit's stock OpenROAD flow with ``flow/run.sh`` and then times the routed layout at each
 corner in a session of its own, on the flow's extracted parasitics, with a 5 % derate early and late
 on cells and nets. The figures are from its run in ``signoff run --release signoff/cutos.toml`` on
-commit a3f1bdd.
+commit a3f1bdd, before the data path's hold was made to end six word clocks after the sequencer's.
 
 .. list-table::
    :header-rows: 1
@@ -438,8 +438,11 @@ Wake sequencer
 States: 0 reset, 1 start (4 word clocks after start is raised), 2 calibration (ctle #1 powered
 down, all seven samplers searched at once, time-out after 512 word clocks), 3 settle (16 word
 clocks for ctle #1), 4 acquire (16 word clocks, or until the line goes idle), 5 track, 6 idle.
-Outside acquire and track the data path is held in idle: no word, no count and no wrap. A wake
-from idle keeps the trim codes.
+Outside acquire and track the data path is held in idle: no word, no count and no wrap. The hold
+ends for the data path six word clocks after the sequencer leaves it, when every word let through
+and the bit it is decoded against were sampled after the hold, so a line that was quiet through
+the hold gives no word, however short the start state (calibration off from reset). A wake from
+idle keeps the trim codes.
 
 Calibration
 ~~~~~~~~~~~

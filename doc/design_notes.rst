@@ -114,6 +114,26 @@ Logic
   now counted only after three windows in a row that held edges; the bench then counted 124
   forward and no backward wraps at +6000 ppm and the planted fault ``vote_drops_last_ui`` was still
   caught.
+- With calibration turned off straight after reset (control 0x05) on a line idling high, the logic
+  flagged a one-bit word 0x00, a 0 never sent, about 11 word clocks after the release, in acquire
+  (logic bench on commit 5923cff, cases ``no_cal_high_p6000`` and ``no_cal_high_m6000``: one word
+  each, ``words_before_burst_no_calibration`` = 2, 8 failed checks; the line idling low gave none).
+  The hold ended with the start state while the data path, five word clocks deep, still held
+  samples taken in it: the reset's zeros and, in the model, the zeros of the six demultiplexers
+  that start had not reached yet. The NRZI decoder took its reference level from those zeros, so
+  the line's first 1 decoded as a toggle, woke the destuffer, and six 1s later the bit was flushed
+  as a short word at idle entry. After a calibration the hold outlasts those samples by hundreds of
+  word clocks. A first repair marked each pair of samples filled once both demultiplexer words had
+  been taken since reset and started the decoder's reference at the first filled bit: it cleared
+  the case in Icarus with every demux_q bit at 1, but the model still gave both words, because
+  there the zeros came from the unstarted demultiplexers. The data path's hold now ends six word
+  clocks after the sequencer's (``cutos_rx``), when the words let through and the bit they are
+  decoded against were all sampled after it. The logic bench then gave 0 words and no failed check,
+  and every other figure of the bench was unchanged, the rate change's first word still with 2
+  wrong bits; 40 further runs of the case outside the bench (line high and low, -10000 to
+  +10000 ppm, the write at word clock 1 to 3, release at 9 to 16 ns, quiet lead of 300 to 800 UI)
+  gave no word before the burst and no wrong bit in it. The model bench at tt (``signoff sim``
+  ``model model_half``) kept the wake at 12 word clocks and no error at +-6000 and +-10000 ppm.
 
 Logic flow
 ----------

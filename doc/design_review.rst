@@ -14,7 +14,8 @@ the review of the release and were repaired with the half-rate mode. R22 to R26 
 review of the second phase: R23 to R25 were repaired with the half-rate mode, and R22 and R26
 with the drawn termination and CTLE. R27 to R34 come from the review of the third-phase plan. R28,
 R30, R31 and R34 were taken up with the cost of CI, R27 and R29 with the demultiplexer redesigned
-for its drawing, and R32 and R33 wait for the receiver views.
+for its drawing, and R32 and R33 wait for the receiver views. R35 is a fault found in the built
+logic.
 
 Every covering bench named here runs in CI at tt, ss and ff unless the row says otherwise. A
 covering test that is not built yet is marked so, and its part stands in ``signoff/pending``.
@@ -508,3 +509,9 @@ covering test that is not built yet is marked so, and its part stands in ``signo
        tighter factor (design notes, section *Cost of CI*).
      - ``make lane-robust``: the full-rate lane at ff for TX delays of 0.1, 0.43 and 0.77 UI at
        +6000 and -3000 ppm, 160 UI each, recorded in the design notes.
+   * - R35
+     - Calibration off straight after reset, line idling high: a never-sent one-bit word flagged
+       valid in acquire.
+     - low
+     - The data path's hold ends six word clocks late, once its words were sampled after it.
+     - Logic bench (no corner), row ``logic_quiet_line_words``.

@@ -1,11 +1,13 @@
 // Receive data path of the Cutos lane, from demux words to checked 8-bit words.
-module cutos_rx (
+module cutos_rx #(
+  parameter int HOLD_TAIL_WORDS = 6    // samples to the destuffer's input in 5 word clocks, and the reference bit's word
+) (
   input  logic        ck4,
   input  logic        rst_n,
   input  logic [27:0] demux_q,
   input  logic [6:0]  cal_fail,
   input  logic        idle_enable,
-  input  logic        hold,          // held in idle, counts cleared
+  input  logic        hold,          // held in idle, counts cleared, from the sequencer
   output logic [7:0]  word,
   output logic        word_valid,
   output logic [3:0]  word_bits,
@@ -35,6 +37,8 @@ module cutos_rx (
   logic [3:0]  data_count;
   logic        flush;
   logic [3:0]  flush_at;
+  logic [HOLD_TAIL_WORDS-1:0] hold_tail;
+  logic        held;
 
   // RESET
   // Released on ck4 while the word clock is still held, so the word-clock
@@ -60,6 +64,25 @@ module cutos_rx (
 
   assign word_clock = word_clock_q & core_rst_n;
 
+  // HOLD
+  // A pair of samples reaches the destuffer five word clocks after capture
+  // takes it, and the NRZI decoder sets its first bit against the last bit of
+  // the pair before. The hold therefore rises at once but ends for the data
+  // path only after HOLD_TAIL_WORDS more word clocks, when the words it lets
+  // through and the bit they are decoded against were all sampled after the
+  // sequencer's hold ended. Samples taken before, the reset's zeros or the
+  // preset words of demultiplexers that start has not reached, never make a
+  // word, however short the start state. The tail starts empty, because the
+  // sequencer holds from reset on, so a data path whose hold is tied low (the
+  // lane's replay) runs from its first word.
+  always_ff @(posedge word_clock or negedge core_rst_n)
+    if (!core_rst_n)
+      hold_tail <= '0;
+    else
+      hold_tail <= {hold_tail[HOLD_TAIL_WORDS-2:0], hold};
+
+  assign held = hold || |hold_tail;
+
   // DATA PATH
   capture u_capture (
     .ck4        (ck4),
@@ -76,7 +99,7 @@ module cutos_rx (
     .samples        (samples),
     .history        (history),
     .cal_fail       (cal_fail),
-    .clear          (hold),
+    .clear          (held),
     .bits           (line_bits),
     .bit_count      (line_count),
     .pick           (pick),
@@ -97,7 +120,7 @@ module cutos_rx (
     .word_clock   (word_clock),
     .rst_n        (core_rst_n),
     .idle_enable  (idle_enable),
-    .hold         (hold),
+    .hold         (held),
     .bits         (decoded),
     .bit_count    (decoded_count),
     .data         (data),
@@ -116,7 +139,7 @@ module cutos_rx (
   prbs7_check u_prbs7_check (
     .word_clock  (word_clock),
     .rst_n       (core_rst_n),
-    .clear       (hold),
+    .clear       (held),
     .bits        (data),
     .bit_count   (data_count),
     .flush       (flush),

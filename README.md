@@ -80,8 +80,8 @@ Half rate, 0.5 GBd:
 The logic's routed layout is timed at the kit's slow (1.08 V, 125 °C) and fast (1.32 V, -40 °C)
 libraries with a 5 % derate, early and late, on cells and nets (bench `flow`, one run with no
 process corner: the stock OpenROAD flow by `flow/run.sh`, then one timing session a corner on the
-flow's extracted parasitics). Its figures are from the release run of commit a3f1bdd; the logic
-is unchanged since. The logic bench around the model ends with 0 failures and the Icarus reset
+flow's extracted parasitics). Its figures are from the release run of commit a3f1bdd, before
+the data path's hold was made to end six word clocks after the sequencer's. The logic bench around the model ends with 0 failures and the Icarus reset
 test with 0 unknown outputs (bench `logic`, run 260886f).
 
 | Figure | slow | fast | Limit | Source |
