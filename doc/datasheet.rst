@@ -400,8 +400,7 @@ Logic layout
 Bench ``flow`` (``signoff sim signoff/cutos.toml flow``, or ``make flow``) takes ``cutos_logic``
 through the kit's stock OpenROAD flow with ``flow/run.sh`` and then times the routed layout at each
 corner in a session of its own, on the flow's extracted parasitics, with a 5 % derate early and late
-on cells and nets. The figures are from its run in ``signoff run --release signoff/cutos.toml`` on
-commit a3f1bdd, before the data path's hold was made to end six word clocks after the sequencer's.
+on cells and nets. The figures are from its run in the clean-clone ``.ci/run`` of commit 227bb80.
 
 .. list-table::
    :header-rows: 1
@@ -411,22 +410,22 @@ commit a3f1bdd, before the data path's hold was made to end six word clocks afte
      - slow (1.08 V, 125 °C)
      - fast (1.32 V, -40 °C)
    * - Worst setup slack
-     - 0.578 ns
-     - 0.819 ns
+     - 0.424 ns
+     - 0.817 ns
    * - Worst hold slack
-     - 0.018 ns
-     - 0.053 ns
+     - 0.031 ns
+     - 0.050 ns
    * - Standard cells (fill, decap and tap apart), area
-     - 6685, 110582 um2
+     - 6726, 111872 um2
      -
    * - Die
-     - 503.8 by 503.8 um
+     - 506.5 by 506.5 um
      -
    * - Detailed-routing DRC and antenna violations
      - 0
      -
-   * - Flow cost on 4 threads, in the sign-off run
-     - 585 s wall, 1260 CPU s
+   * - Flow cost on 4 threads, in the sign-off run beside the other benches
+     - 2377 s wall, 2834 CPU s
      -
 
 The flow's own report has no slew, capacitance or fanout violation. The parasitics come from the

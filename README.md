@@ -80,17 +80,17 @@ Half rate, 0.5 GBd:
 The logic's routed layout is timed at the kit's slow (1.08 V, 125 °C) and fast (1.32 V, -40 °C)
 libraries with a 5 % derate, early and late, on cells and nets (bench `flow`, one run with no
 process corner: the stock OpenROAD flow by `flow/run.sh`, then one timing session a corner on the
-flow's extracted parasitics). Its figures are from the release run of commit a3f1bdd, before
-the data path's hold was made to end six word clocks after the sequencer's. The logic bench around the model ends with 0 failures and the Icarus reset
-test with 0 unknown outputs (bench `logic`, run 260886f).
+flow's extracted parasitics). Its figures are from the clean-clone `.ci/run` of commit 227bb80.
+The logic bench around the model ends with 0 failures and the Icarus reset test with 0 unknown
+outputs (bench `logic`, same run).
 
 | Figure | slow | fast | Limit | Source |
 |---|---|---|---|---|
-| Worst setup slack | 0.578 ns | 0.819 ns | 0 or more | bench `flow`, routed logic |
-| Worst hold slack | 0.018 ns | 0.053 ns | 0 or more | bench `flow`, routed logic |
+| Worst setup slack | 0.424 ns | 0.817 ns | 0 or more | bench `flow`, routed logic |
+| Worst hold slack | 0.031 ns | 0.050 ns | 0 or more | bench `flow`, routed logic |
 | Derate, early and late, cells and nets | 5 % | 5 % | 5 % or more | bench `flow` |
 | Detailed-routing DRC and antenna violations | 0 | | 0 | bench `flow`, routed logic |
-| Standard cells and their area | 6685, 110582 um2 | | | bench `flow`, routed logic |
+| Standard cells and their area | 6726, 111872 um2 | | | bench `flow`, routed logic |
 
 A short run proves no low error rate: the transistor lane compares 277 bits a corner at the full
 rate and 170 at the half rate, and
@@ -108,7 +108,13 @@ HOME, alone on this machine's 8 cores) ended SIGNOFF PASS for all four configura
 54 min 19 s wall and 381.2 CPU minutes, over CI's aims (`ci_cost`); its reference deck took
 8.05 CPU s. The clean clone of commit e15df2f, which adds the demultiplexer's planted fault, ended
 SIGNOFF PASS for all four with 3 of 3 faults caught in `cutos`, in 51 min 9 s wall and 364.9 CPU
-minutes. `make lane-robust` last ran on commit a4f8ad4, before the redesign, with every run
+minutes. The clean clone of commit 227bb80, whose data path's hold ends six word clocks after the
+sequencer's, ended SIGNOFF PASS for all four with 3 of 3 faults caught in `cutos`, in 84 min 19 s
+wall and 612.0 CPU minutes, over the 75-minute ceiling: nothing else ran, but its reference deck
+took 13.39 CPU s (13.51 and 17.10 s again on the idle machine after it) against 8.05 s for
+260886f, and scaled by that ratio the run is 50.7 minutes and 367.9 CPU minutes, in line with the runs of 260886f and e15df2f; the
+full-rate lane at ff, whose decks the change does not touch, took 78.5 minutes wall.
+`make lane-robust` last ran on commit a4f8ad4, before the redesign, with every run
 reaching its end (design notes, section *Cost of CI*). The release of the
 full rate was signed off with `signoff run --release` on commit a3f1bdd (2026-12-20).
 
