@@ -429,9 +429,10 @@ def payload_chunk(stream, start, length):
     return stream[start:stop], stop
 
 
-def line_of_bursts(payloads, gaps, lead_ui=LEAD_UI, tail_ui=TAIL_UI):
-    """Line levels of a static lead, the bursts with their idle gaps, and a static tail; and each burst's first UI."""
-    levels, starts, level = [0] * lead_ui, [], 0
+def line_of_bursts(payloads, gaps, lead_ui=LEAD_UI, tail_ui=TAIL_UI, level=0):
+    """Line levels of a static lead at level, the bursts with their idle gaps, and a static tail; and each
+    burst's first UI."""
+    levels, starts = [level] * lead_ui, []
     for payload, gap in zip(payloads, gaps):
         levels += [level] * gap
         starts.append(len(levels))

@@ -1,7 +1,5 @@
 // Receive data path of the Cutos lane, from demux words to checked 8-bit words.
-module cutos_rx #(
-  parameter int HOLD_TAIL_WORDS = 6    // samples to the destuffer's input in 5 word clocks, and the reference bit's word
-) (
+module cutos_rx (
   input  logic        ck4,
   input  logic        rst_n,
   input  logic [27:0] demux_q,
@@ -37,6 +35,8 @@ module cutos_rx #(
   logic [3:0]  data_count;
   logic        flush;
   logic [3:0]  flush_at;
+
+  localparam int HOLD_TAIL_WORDS = 6;  // samples to the destuffer's input in 5 word clocks, and the reference bit's word
   logic [HOLD_TAIL_WORDS-1:0] hold_tail;
   logic        held;
 

@@ -167,6 +167,20 @@ def count_moves_before(outcome, time):
     return [count for count in outcome.counts if count[0] < time]
 
 
+def expect_quiet_before(verdict, outcome, time, event):
+    """No word flagged valid and no count moved before time, at which event happens; return the words."""
+    early = [word for word in outcome.words if word[0] < time]
+    text = ""
+    if early:
+        first, count, value = early[0]
+        text = (f"{len(early)} words flagged valid before {event} at {ns(time)}, the first at {ns(first)} with "
+                f"{count} bits, 0x{value:02X}")
+    verdict.expect(not early, text)
+    moves = count_moves_before(outcome, time)
+    verdict.expect(not moves, f"a count moved before {event}, " + (describe_counts(moves[0]) if moves else ""))
+    return early
+
+
 def describe_counts(count):
     time, state, forward, backward, stuff, bits, errors = count
     return (f"at {ns(time)} in state {state}: {forward} wraps forward, {backward} backward, "
@@ -203,11 +217,7 @@ def judge_power_up(verdict, outcome, ppm, ui):
     # nothing before acquire
     acquire = first_entry(outcome, ACQUIRE)
     if verdict.expect(acquire is not None, "acquire was never reached"):
-        early = [word[0] for word in outcome.words if word[0] < acquire]
-        verdict.expect(not early, f"a word was delivered at {ns(early[0]) if early else ''}, before acquire at "
-                                  f"{ns(acquire)} ({len(early)} in all)")
-        moves = count_moves_before(outcome, acquire)
-        verdict.expect(not moves, "a count moved before acquire, " + (describe_counts(moves[0]) if moves else ""))
+        expect_quiet_before(verdict, outcome, acquire, "acquire")
 
 
 def judge_quiet_calibration(verdict, outcome, payload, first_ui, ui):
@@ -216,11 +226,7 @@ def judge_quiet_calibration(verdict, outcome, payload, first_ui, ui):
     arrival = burst_arrival(first_ui, ui)
     acquire = first_entry(outcome, ACQUIRE)
     verdict.expect(acquire is not None and acquire < arrival, "acquire was not reached before the burst")
-    early = [word[0] for word in outcome.words if word[0] < arrival]
-    verdict.expect(not early, f"a word was delivered at {ns(early[0]) if early else ''}, before the burst left "
-                              f"at {ns(arrival)} ({len(early)} in all)")
-    moves = count_moves_before(outcome, arrival)
-    verdict.expect(not moves, "a count moved before the burst, " + (describe_counts(moves[0]) if moves else ""))
+    expect_quiet_before(verdict, outcome, arrival, "the burst left")
     return expect_delivered(verdict, outcome, [payload])
 
 
@@ -627,16 +633,7 @@ def judge_no_calibration(verdict, outcome, payload, first_ui, ppm, ui):
     verdict.expect(path[:4] == [RESET, START, ACQUIRE, IDLE],
                    f"states went {' '.join(map(str, path[:8]))}, not 0 1 4 6")
     verdict.expect(calibration(outcome) is None, "calibration ran although the host turned it off")
-    arrival = burst_arrival(first_ui, ui)
-    early = [word for word in outcome.words if word[0] < arrival]
-    text = ""
-    if early:
-        time, count, value = early[0]
-        text = (f"{len(early)} words flagged valid on the quiet line before the burst left at {ns(arrival)}, "
-                f"the first at {ns(time)} with {count} bits, 0x{value:02X}")
-    verdict.expect(not early, text)
-    moves = count_moves_before(outcome, arrival)
-    verdict.expect(not moves, "a count moved on the quiet line, " + (describe_counts(moves[0]) if moves else ""))
+    early = expect_quiet_before(verdict, outcome, burst_arrival(first_ui, ui), "the burst left")
     piece = Piece("no_calibration", "full", ui, BOOST_RESET, payload, first_ui=first_ui)
     checked, wake, strict = expect_woken(verdict, outcome, piece, ppm, ui)
     return len(early), checked, wake, strict
@@ -854,8 +851,7 @@ def case_no_calibration(bench):
     early_total = 0
     for label, level, ppm, clock, release_s, seed in NO_CAL_CASES:
         payload, _ = run.payload_chunk(tx.prbs7(NO_CAL_BITS + 64, state=seed), 0, NO_CAL_BITS)
-        burst = tx.burst(payload, level=level)
-        levels = [level] * NO_CAL_LEAD_UI + burst + [burst[-1]] * run.TAIL_UI
+        levels, _ = run.line_of_bursts([payload], [0], lead_ui=NO_CAL_LEAD_UI, level=level)
         outcome = bench.simulate(label, levels, ppm, rj_rms_ui=0.01, jitter_seed=seed, noise_seed=seed + 10,
                                  reset_release_s=release_s, register_writes=[(clock, 0, NO_CAL_CONTROL)])
         early, checked, wake, strict = judge_no_calibration(bench.verdict(label), outcome, payload, NO_CAL_LEAD_UI,

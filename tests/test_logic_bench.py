@@ -553,7 +553,7 @@ def test_no_calibration_word_on_the_quiet_line_fails():
     outcome.idle[1:1] = [(90e-9, 0), (114e-9, 1)]
     found, (early, _, _, _) = judge_uncalibrated(outcome)
     assert early == 1
-    assert any("1 words flagged valid on the quiet line" in text and "with 1 bits" in text for text in found)
+    assert any("1 words flagged valid before the burst left" in text and "with 1 bits" in text for text in found)
     # two such words count two
     outcome.words.insert(1, (300e-9, 8, 0x5A))
     assert judge_uncalibrated(outcome)[1][0] == 2

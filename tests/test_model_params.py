@@ -174,6 +174,14 @@ def test_line_of_bursts_places_bursts():
     assert levels[20:] == [0] * 7
 
 
+def test_line_of_bursts_from_a_high_lead():
+    levels, starts = run.line_of_bursts([[0, 1, 0]], [0], lead_ui=4, tail_ui=3, level=1)
+    assert starts == [4]
+    assert levels[:4] == [1] * 4
+    assert levels[4:7] == [0, 0, 1]            # the burst toggles away from the lead's level
+    assert levels[7:] == [1] * 3
+
+
 # BIT CHECKS
 def words_of(bits, start_s=0.0, sizes=None):
     """Words of the given bits, 8 a word unless sizes says otherwise, one word clock apart."""
