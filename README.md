@@ -80,7 +80,8 @@ Half rate, 0.5 GBd:
 The logic's routed layout is timed at the kit's slow (1.08 V, 125 °C) and fast (1.32 V, -40 °C)
 libraries with a 5 % derate, early and late, on cells and nets (bench `flow`, one run with no
 process corner: the stock OpenROAD flow by `flow/run.sh`, then one timing session a corner on the
-flow's extracted parasitics). Its figures are from the clean-clone `.ci/run` of commit 227bb80.
+flow's extracted parasitics). Its figures are from the clean-clone `.ci/run` of commit 227bb80,
+and the run of 44ce9cb gave the same.
 The logic bench around the model ends with 0 failures and the Icarus reset test with 0 unknown
 outputs (bench `logic`, same run).
 
@@ -108,12 +109,14 @@ HOME, alone on this machine's 8 cores) ended SIGNOFF PASS for all four configura
 54 min 19 s wall and 381.2 CPU minutes, over CI's aims (`ci_cost`); its reference deck took
 8.05 CPU s. The clean clone of commit e15df2f, which adds the demultiplexer's planted fault, ended
 SIGNOFF PASS for all four with 3 of 3 faults caught in `cutos`, in 51 min 9 s wall and 364.9 CPU
-minutes. The clean clone of commit 227bb80, whose data path's hold ends six word clocks after the
-sequencer's, ended SIGNOFF PASS for all four with 3 of 3 faults caught in `cutos`, in 84 min 19 s
-wall and 612.0 CPU minutes, over the 75-minute ceiling: nothing else ran, but its reference deck
-took 13.39 CPU s (13.51 and 17.10 s again on the idle machine after it) against 8.05 s for
-260886f, and scaled by that ratio the run is 50.7 minutes and 367.9 CPU minutes, in line with the runs of 260886f and e15df2f; the
-full-rate lane at ff, whose decks the change does not touch, took 78.5 minutes wall.
+minutes. The clean clones of commits 227bb80 and 44ce9cb, whose data path's hold ends six word
+clocks after the sequencer's, each ended SIGNOFF PASS for all four with 3 of 3 faults caught in
+`cutos`, in 84 min 19 s wall and 612.0 CPU minutes, and 83 min 49 s and 601.4 CPU minutes: over
+the 75-minute ceiling, with nothing else running. Their reference deck took 13.39 and 11.99 CPU s
+(13.51 and 17.10 s on the idle machine between them) against 8.05 s for 260886f, and the
+full-rate lane at ff, whose decks these commits do not change, took 78.5 and 77.0 minutes wall
+against 50.8; that the machine ran slower is the likely cause, but the reference deck's spread
+does not measure it closely enough to scale the runs.
 `make lane-robust` last ran on commit a4f8ad4, before the redesign, with every run
 reaching its end (design notes, section *Cost of CI*). The release of the
 full rate was signed off with `signoff run --release` on commit a3f1bdd (2026-12-20).
