@@ -312,6 +312,16 @@ side from the pad to the termination and ctle #1, 10 fF a side from ctle #1 to c
   trunk 0.16 um apart (M2.b), now one shared stub; xrref's EXTBlock within 0.31 um of the tap
   rail's pSD (EXTB.c), moved up 0.5 um; the diode's gate-drain landing 0.2 um from the rail's
   metal2 (M2.b), the rail narrowed.
+- The Metal5 bottom plates of the b2 and b1 boost caps, 28.0 and 20.2 um wide, stood 0.25 um
+  apart over a run of 20.2 um, against the kit's Mn.f (0.6 um beside a line wider than 10 um over
+  a run of more than 10 um). The kit's KLayout deck, as the sign-off runs it, gave no marker: it
+  measures each metal against its own wide part with shielding on, and the wide part's copy of
+  the first plate shields the gap (KLayout's ``separation_check`` on two such plates gives no
+  pair with shielding and two without). The b2 caps sit 0.45 um higher, 0.7 um from the b1
+  plates, with b2's plate via moved up with them. A separation check of each wide shape against
+  the other shapes of its layer (M1.e, M1.f, Mn.e and Mn.f on Metal1 to Metal5), written for this
+  and run once with KLayout's Python module on the GDS of all four drawn blocks, found no other
+  space below its rule; it is not part of CI.
 - LVS failures met on the CTLE, each fixed: the output bars' extensions to the neutralisation caps
   and the srcn bar's extension started short of their bars, leaving the loads, the drains and the
   pair's sources off their ports; xrref's heads left off refs and vss after it moved; the

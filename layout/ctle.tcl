@@ -123,7 +123,8 @@ proc res {name type w l x y {turned 0}} {
     identify $name
     set HEAD($name) [expr {$l / 2.0 + ($type eq "rppd" ? 0.24 : 0.2)}]
 }
-# MIM of side w centred on x y: its Metal5 plate is 0.6 um larger, its TopMetal1 0.2 um smaller.
+# MIM of side w centred on x y: its Metal5 plate is 0.6 um larger on each side, its TopMetal1
+# 0.2 um smaller on each side.
 proc cap {name w x y} {
     set cell [magic::gencell_makecell sg13g2::cap_cmim w $w l $w nx 1 ny 1 doports 0]
     load ctle
@@ -229,10 +230,12 @@ foreach name {xcnp xcnn} s {-1 1} yo [list $youtp $youtn] yi [list $yinp $yinn] 
 # CAP FIELD
 # The top plates of each side join on a TopMetal1 spine that rises to the side's source bar.
 # cdeg's top plate meets b0p's, and its bottom plate reaches b0n's top plate through a TopVia1
-# on a tab between the two.
+# on a tab between the two. The b2 and b1 bottom plates, both wider than 10 um, face each other
+# over 20.2 um, so they stand 0.7 um apart (the kit's rule Mn.f asks 0.6 um beside a line wider
+# than 10 um over a run of more than 10 um).
 set xsp 23.4
 foreach s {-1 1} side {p n} {
-    cap xcb2$side 26.8 [expr {$s * 17.0}] -14.0
+    cap xcb2$side 26.8 [expr {$s * 17.0}] -13.55
     cap xcb1$side 19 [expr {$s * 13.1}] -38.35
     cap xcb0$side 13.4 [expr {$s * 22.3}] -56.0
     rect metal6 [expr {$s * 21.0}] -50.0 [expr {$s * 24.1}] [expr {($s < 0 ? $ysrcp : $ysrcn) + 0.82}]
@@ -297,7 +300,7 @@ vw metal3 $xbias -74.0 [gy xmtail1] 0.4
 # Five fingers each, so that both switch nodes have three strips. The p node (even strips) leaves
 # to the left on a bar over the device, the n node to the right on a bar through the contacts.
 # bit, finger width, contact centre, plate drop x, plate via height, boost line x
-set switches {2 4 -51.0 4.6 -27.7 -1.02  1 2 -56.2 3.6 -48.15 0  0 1 -60.0 15.3 0 1.02}
+set switches {2 4 -51.0 4.6 -27.25 -1.02  1 2 -56.2 3.6 -48.15 0  0 1 -60.0 15.3 0 1.02}
 foreach {bit w y xe yv xl} $switches {
     set name xmb$bit
     fet $name sg13_lv_nmos $w 0.13 5 0 $y bot
