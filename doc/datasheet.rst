@@ -49,7 +49,9 @@ Modes
 The figures of both rates are from the clean-clone ``.ci/run`` of commit 260886f (benches
 ``lane``, ``model``, ``lane_half`` and ``model_half``). Transistor figures use the extracted
 termination, CTLE and sampler and the demultiplexer's schematic with the wire loads of its
-extracted placement.
+extracted placement. The clean-clone ``.ci/run`` of commit 89714ef, with the b2 caps of the drawn
+CTLE 0.45 um higher, gave the same figures but the half rate's eye at ss (229.1 mV) and the full
+rate's demultiplexer power (0.745 mW).
 
 .. list-table::
    :header-rows: 1
@@ -244,12 +246,17 @@ side), and beneath the cap field the tails (four rows of 29 fingers, A B B A fro
 dummies at the row ends), the boost switches, the degeneration resistors and the bias.
 ``doc/layout_term.png`` and ``doc/layout_ctle.png`` show them (``make layout-plot``).
 
-In the clean-clone ``.ci/run`` of commit 96de133, ``signoff run signoff/term.toml`` and
+In the clean-clone ``.ci/run`` of commit 89714ef, ``signoff run signoff/term.toml`` and
 ``signoff run signoff/ctle.toml`` ended SIGNOFF PASS: no violation in the kit's KLayout deck
 (density and antenna rules not run), LVS match, and each layout fault caught by LVS
-(``term_pad_via_missing``, ``ctle_boost1_gate_on_bit0``).
+(``term_pad_via_missing``, ``ctle_boost1_gate_on_bit0``). The kit's deck, as the sign-off runs it,
+gives no marker for the wide-metal spaces M1.e, M1.f, Mn.e and Mn.f between two shapes that are
+both wide (design notes, section *Drawn termination and CTLE*). Those spaces were measured once
+on the GDS of all four drawn blocks by a separation check of each wide shape against the other
+shapes of its layer, outside CI: none is below its rule. The closest is Mn.f between the
+Metal5 bottom plates of the b2 and b1 caps, 0.7 um against 0.6 um over a run of 20.2 um.
 
-.. list-table:: Drawn blocks, commit 96de133
+.. list-table:: Drawn blocks, commit 89714ef
    :header-rows: 1
    :widths: 40 30 30
 
@@ -261,15 +268,17 @@ In the clean-clone ``.ci/run`` of commit 96de133, ``signoff run signoff/term.tom
      - 6930 um2
    * - Wiring capacitance, capacitance-only extraction
      - 47.3 fF
-     - 581.9 fF (10.9 fF on outp, 11.2 fF on outn)
+     - 577.1 fF (10.9 fF on outp, 11.2 fF on outn)
 
 The schematic figures are from ``signoff sim signoff/cutos.toml ctle --corner C`` and ``pad`` on
 commit 163c32f, before either block was drawn, with the ctle's estimated wire loads (10 fF on each
 output and 5 fF on each source) and no route estimates, and ctle #1's offset from bench
 ``offset`` in the clean-clone ``.ci/run`` of commit b723eab. The extracted figures are from the
-clean-clone ``.ci/run`` of commit 96de133 (the CTLE in ``signoff/ctle.toml``, the termination in
+clean-clone ``.ci/run`` of commit 89714ef (the CTLE in ``signoff/ctle.toml``, the termination in
 ``signoff/term.toml``, the offset in ``signoff/cutos.toml``), with the routes between cells
 estimated (15 fF a side from the pad, 10 fF from ctle #1 to ctle #2, 20 fF of fan-out wire).
+The run of commit 96de133, before the b2 caps moved 0.45 um, gave the same return loss, peaking,
+DC gain and output pole.
 
 .. list-table:: Termination and CTLE, schematic against extracted layout
    :header-rows: 1
@@ -319,18 +328,23 @@ estimated (15 fF a side from the pad, 10 fF from ctle #1 to ctle #2, 20 fF of fa
      - 2.45 GHz
    * - ctle #1's offset at the sampler input, sigma of 20 samples
      - 0.89 mV
-     - 0.58 mV
+     - 0.97 mV
      - 0.78 mV
-     - 0.51 mV
+     - 0.80 mV
      - 0.96 mV
-     - 0.63 mV
+     - 1.07 mV
 
 The drawn CTLE carries about 11 fF on each output against the 10 fF estimate, and the route to
 ctle #2 adds 10 fF to ctle #1's load, so the output pole falls by 5 to 7 %. It keeps 5 % over the
 2 GHz row at ss. The peaking rises by up to 0.4 dB at code 0 because the drawn sources carry more
 capacitance than the 5 fF estimate, which lowers the degeneration's zero. ctle #1's offset at
-the sampler input is 0.51 to 0.63 mV extracted against 0.78 to 0.96 mV on the schematic, each
-from 20 mismatch samples a corner with a fixed seed; the cause of the difference was not traced.
+the sampler input is 0.80 to 1.07 mV extracted against 0.78 to 0.96 mV on the schematic, each
+the sigma of 20 mismatch samples a corner from one fixed seed. The kit's models draw each
+device's mismatch in the netlist's order from the run's seed, so a new extraction order gives new
+draws: the run of commit 96de133 gave 0.51 to 0.63 mV on the drawing before the b2 caps moved,
+whose extraction lists the CTLE's devices in another order. A DC offset does not depend on the
+wiring capacitance that the move changed, so the spread between the two runs is that of a
+20-sample sigma, not a change of the circuit.
 
 Logic
 -----
@@ -506,6 +520,14 @@ cells estimated; model figures come from the real-number model characterised on 
 the same corner. Bench ``offset`` loads its sampler with the demultiplexer's input capacitance
 (3, 49 and 48 fF on q, ck and ckb) in place of the circuit.
 
+The three offset rows are from the clean-clone ``.ci/run`` of commit 89714ef (2026-12-24, empty
+HOME, alone on this machine's 8 cores, reference deck 6.92 CPU s), in which all four
+configurations ended SIGNOFF PASS, with the b2 caps of the drawn CTLE 0.45 um higher. Its 20
+mismatch samples a corner are new draws, as the CTLE's extraction lists its devices in a new
+order (section *Drawn termination and CTLE*). Every other row of this table was read in that
+run's report and logs and is the same, but the lane's simulation cost (5.41, 4.60 and 8.91 CPU s
+a UI at tt, ss and ff).
+
 .. csv-table::
    :header: "Figure", "tt", "ss", "ff", "Limit", "Source"
    :widths: 34, 12, 12, 12, 14, 16
@@ -524,9 +546,9 @@ the same corner. Bench ``offset`` loads its sampler with the demultiplexer's inp
    "Errors in 1,001,000 bits at +6000 and -6000 ppm", "0, 0", "0, 0", "0, 0", "0", "model"
    "Errors at +10000 and -10000 ppm (stretch)", "0, 0", "0, 0", "0, 0", "0", "model"
    "Trim codes found by the logic on the model's die", "-2 -4 -2 7 -5 -2 3", "-3 -6 -2 8 -6 -3 3", "-1 -4 -1 6 -4 -2 3", "", "model"
-   "Worst sampler offset after trim, 20 mismatch samples", "4.03 mV", "4.59 mV", "6.77 mV", "10 mV or less", "offset, extracted"
-   "Untrimmed offset of sampler and ctle #2, sigma of 20 samples", "7.31 mV", "7.02 mV", "7.92 mV", "10 mV (project; the model draws from 10 mV)", "offset, extracted"
-   "Offset of ctle #1 at the sampler input, sigma of 20 samples", "0.58 mV", "0.52 mV", "0.63 mV", "2 mV (project; the model draws from 2 mV)", "offset, extracted"
+   "Worst sampler offset after trim, 20 mismatch samples (run of 89714ef)", "5.46 mV", "3.74 mV", "5.21 mV", "10 mV or less", "offset, extracted"
+   "Untrimmed offset of sampler and ctle #2, sigma of 20 samples (run of 89714ef)", "6.89 mV", "6.70 mV", "7.63 mV", "10 mV (project; the model draws from 10 mV)", "offset, extracted"
+   "Offset of ctle #1 at the sampler input, sigma of 20 samples (run of 89714ef)", "0.97 mV", "0.80 mV", "1.07 mV", "2 mV (project; the model draws from 2 mV)", "offset, extracted"
    "Sampler decision for 5 mV, demultiplexer load", "202.5 ps", "290.8 ps", "142.2 ps", "350 ps (locked); 300 ps (project)", "sampler, extracted"
    "Sampler trim step, largest", "2.69 mV", "2.64 mV", "2.87 mV", "3 mV (project)", "sampler, extracted"
    "Sampler trim range, smaller side", "56.7 mV", "47.4 mV", "70.1 mV", "45 mV (project)", "sampler, extracted"
@@ -561,7 +583,8 @@ Its TX delays put the model's wrap inside the checked bits of each of its two ru
 within 1 % of the best eye); the half rate runs at code 4, the lowest within 1 % of the best eye
 at 250 MHz. The model draws each sampler's offset from a stated 10 mV rms with a fixed seed and
 ctle #1's from 2 mV, no smaller than bench ``offset`` finds on the extracted sampler (sigmas of
-7.31, 7.02 and 7.92 mV, and of 0.58, 0.52 and 0.63 mV, at tt, ss and ff). The model at tt, ss and ff opens 0.81, 0.79 and 0.84 UI at 10^-12 with the sampler noise and
+6.89, 6.70 and 7.63 mV, and of 0.97, 0.80 and 1.07 mV, at tt, ss and ff, in the run of commit
+89714ef). The model at tt, ss and ff opens 0.81, 0.79 and 0.84 UI at 10^-12 with the sampler noise and
 0.01 UI rms of random jitter of its characterisation (``make bathtub-corners`` on the release's
 characterisation, recorded with the frequency-offset sweep in ``doc/sweeps.rst``).
 
@@ -571,7 +594,9 @@ Half-rate results over corners
 The half-rate figures are from benches ``lane_half`` and ``model_half`` in the clean-clone
 ``.ci/run`` of commit 260886f: two runs of 105 UI a corner side by side (PRBS offsets 0x5A and
 0x27, the model's wrap aimed at UI 80 and 100), the same cap of 20 ps on the time step and a
-truncation error factor of 14.
+truncation error factor of 14. In the clean-clone ``.ci/run`` of commit 89714ef every row was
+read and is the same, but the eye at ss (229.1 mV), the eye difference at ff (2.6 %), the model's
+wake-run eye at ff (226.9 mV) and the lane's simulation cost (8.88, 8.32 and 11.54 CPU s a UI).
 
 .. csv-table::
    :header: "Figure", "tt", "ss", "ff", "Limit", "Source"

@@ -42,8 +42,11 @@ demultiplexer's schematic with the wire loads of its extracted placement, with t
 cells estimated. Model figures come from the
 real-number model, characterised on those same netlists at that corner. Every figure of both
 rates is from the named bench in the clean-clone `.ci/run` of commit 260886f, in which all four
-configurations ended SIGNOFF PASS. The datasheet (`doc/datasheet.rst`) holds every figure over
-the corners.
+configurations ended SIGNOFF PASS, but the offset row, from the clean-clone `.ci/run` of commit
+89714ef (all four SIGNOFF PASS), whose mismatch samples are new draws because the CTLE's
+extraction lists its devices in a new order. That run gave every other figure of these tables the
+same, but the half rate's eye at ss (229.1 mV) and eye difference at ff (2.6 %). The datasheet
+(`doc/datasheet.rst`) holds every figure over the corners.
 
 Full rate, 1 GBd:
 
@@ -54,7 +57,7 @@ Full rate, 1 GBd:
 | Inner eye at ctle #2, seven samplers firing | 229.6 mV | 227.0 mV | 210.3 mV | 80 mV at ss | bench `lane`, extracted |
 | Eye difference, model against transistors | 0.9 % | 6.5 % | 6.2 % | 20 % or less | bench `lane`, extracted and model |
 | Energy per bit, termination to demultiplexer outputs with the clock sources | 9.91 pJ | 9.06 pJ | 10.90 pJ | 28 pJ at tt | bench `lane`, extracted |
-| Worst sampler offset after trim, 20 mismatch samples | 4.03 mV | 4.59 mV | 6.77 mV | 10 mV or less | bench `offset`, extracted |
+| Worst sampler offset after trim, 20 mismatch samples | 5.46 mV | 3.74 mV | 5.21 mV | 10 mV or less | bench `offset`, extracted |
 | Return loss at the pad, worst to 500 MHz | -30.9 dB | -24.2 dB | -25.2 dB | -10 dB or better | bench `pad`, extracted |
 | CTLE output pole, worst stage and code, lane's load | 2.29 GHz | 2.10 GHz | 2.45 GHz | 2 GHz or more | bench `ctle`, extracted |
 | Wake from idle with kept codes, worst of 11 bursts (word clocks) | 12 | 12 | 12 | 16 or less | bench `model`, model |
@@ -81,7 +84,7 @@ The logic's routed layout is timed at the kit's slow (1.08 V, 125 °C) and fast 
 libraries with a 5 % derate, early and late, on cells and nets (bench `flow`, one run with no
 process corner: the stock OpenROAD flow by `flow/run.sh`, then one timing session a corner on the
 flow's extracted parasitics). Its figures are from the clean-clone `.ci/run` of commit 227bb80,
-and the run of 44ce9cb gave the same.
+and the runs of 44ce9cb and 89714ef gave the same.
 The logic bench around the model ends with 0 failures and the Icarus reset test with 0 unknown
 outputs (bench `logic`, same run).
 
@@ -116,7 +119,11 @@ the 75-minute ceiling, with nothing else running. Their reference deck took 13.3
 (13.51 and 17.10 s on the idle machine between them) against 8.05 s for 260886f, and the
 full-rate lane at ff, whose decks these commits do not change, took 78.5 and 77.0 minutes wall
 against 50.8; that the machine ran slower is the likely cause, but the reference deck's spread
-does not measure it closely enough to scale the runs.
+does not measure it closely enough to scale the runs. The clean clone of commit 89714ef, whose
+drawn CTLE has its b2 caps 0.45 um higher so that their Metal5 plates keep the kit's wide-metal
+space (Mn.f) from the b1 plates, ended SIGNOFF PASS for all four with 3 of 3 faults caught in
+`cutos`, in 49 min 9 s wall and 348.7 CPU minutes, with the reference deck at 6.92 CPU s and the
+full-rate lane at ff at 45.9 minutes wall.
 `make lane-robust` last ran on commit a4f8ad4, before the redesign, with every run
 reaching its end (design notes, section *Cost of CI*). The release of the
 full rate was signed off with `signoff run --release` on commit a3f1bdd (2026-12-20).
