@@ -339,10 +339,12 @@ ctle #2 adds 10 fF to ctle #1's load, so the output pole falls by 5 to 7 %. It k
 2 GHz row at ss. The peaking rises by up to 0.4 dB at code 0 because the drawn sources carry more
 capacitance than the 5 fF estimate, which lowers the degeneration's zero. ctle #1's offset at
 the sampler input is 0.80 to 1.07 mV extracted against 0.78 to 0.96 mV on the schematic, each
-the sigma of 20 mismatch samples a corner from one fixed seed. The kit's models draw each
-device's mismatch in the netlist's order from the run's seed, so a new extraction order gives new
-draws: the run of commit 96de133 gave 0.51 to 0.63 mV on the drawing before the b2 caps moved,
-whose extraction lists the CTLE's devices in another order. A DC offset does not depend on the
+the sigma of 20 mismatch samples a corner from one fixed seed. The kit's mismatch models give
+each transistor instance its own ``agauss`` draws, and the run has one seed (``.option seed``),
+so an extraction that lists the devices in another order gets other draws: the run of commit
+96de133 gave 0.51 to 0.63 mV on the drawing before the b2 caps moved, whose extraction lists the
+CTLE's devices in another order, and bench ``offset`` at tt on that drawing (commit a9a006b)
+gave 0.58 mV again. A DC offset does not depend on the
 wiring capacitance that the move changed, so the spread between the two runs is that of a
 20-sample sigma, not a change of the circuit.
 
